@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+# Ring tuning bench
+import math
+import os
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from quietsample import edges as edge_times  # noqa: E402
+from quietsample.transistor_loop import kit_cell_include  # noqa: E402
+
+BANDS = range(8)
+VCTRL = [0.4, 0.65, 0.9, 1.15, 1.4]
+T_STOP = 40e-9
+T_SETTLE = 10e-9
+MAX_STEP = 8e-12
+SLOPE_STEP = 0.5e-12
+FINE_STOP = 25e-9
+PERIODS = 8
+
+DECK = """\
+* ring tuning, band {band}, vctrl {vctrl}
+.include {header}
+.include {netlist}
+{kit}
+
+* supplies and stimulus
+vdd vdd 0 {{vdd}}
+vload vload 0 {{vdd}}
+vctrl vctrl 0 {vctrl}
+vb0 band0 0 {b0}
+vb1 band1 0 {b1}
+vb2 band2 0 {b2}
+
+* bias block, enabled
+xbias vdd 0 vdd nbias pbias vmid bias
+
+xring vdd 0 vctrl band0 band1 band2 nbias ph_s ph_d ph_o ring
+
+* sampler copy on ph_s, tracking
+xtgn ph_s vload hold 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtgp ph_s 0 hold vload sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhold hold 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+cws ph_s 0 5f
+
+* divider and pulsegen inputs on ph_d, outbuf input on ph_o
+xdiv ph_d 0 0 vload vload div_in sky130_fd_sc_hd__inv_1
+xpg ph_d 0 0 vload vload pg_in sky130_fd_sc_hd__inv_1
+xout ph_o 0 0 vload vload out_in sky130_fd_sc_hd__inv_4
+
+* kick one ring node at start
+.ic v(xring.n1)=0
+.options method=trap
+
+.control
+set num_threads=1
+tran {step} {tstop} 0 {step}
+wrdata {data} v(ph_o) v(ph_s) i(vdd)
+.endc
+.end
+"""
+
+
+def fail(message):
+    print(f"# error: {message}", flush=True)
+    sys.exit(1)
+
+
+def simulate(band, vctrl, env, step, tstop=T_STOP):
+    tag = f"b{band}_v{vctrl:.2f}"
+    deck = os.path.join(env["dir"], f"tuning_{tag}.sp")
+    data = os.path.join(env["dir"], f"tuning_{tag}.txt")
+    log = os.path.join(env["dir"], f"tuning_{tag}.log")
+    bits = [env["vdd"] if (band >> k) & 1 else 0.0 for k in range(3)]
+    with open(deck, "w") as handle:
+        handle.write(DECK.format(band=band, vctrl=vctrl, header=env["header"],
+                                 netlist=env["netlist"], kit=kit_cell_include(),
+                                 b0=bits[0], b1=bits[1], b2=bits[2], step=f"{step:g}",
+                                 tstop=f"{tstop:g}", data=data))
+    if os.path.exists(data):
+        os.remove(data)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or not os.path.exists(data):
+        fail(f"ngspice failed on {deck}, see {log}")
+    with open(log) as handle:
+        text = handle.read()
+    if "Error" in text or "singular" in text.lower():
+        fail(f"ngspice reported an error on {deck}, see {log}")
+    t, values = edge_times.read_waveforms(data)
+    return t, values[:, 0], values[:, 1], values[:, 2]
+
+
+def measure(t, ph_o, ph_s, i_vdd, vdd, tag):
+    edges = edge_times.crossings(t, ph_o, vdd / 2, "rise")
+    edges = edges[edges > T_SETTLE]
+    if len(edges) < PERIODS + 1:
+        fail(f"{tag}: only {len(edges)} ph_o edges after settling")
+    last = edges[-(PERIODS + 1):]
+    period = (last[-1] - last[0]) / PERIODS
+    window = (t >= last[0]) & (t <= last[-1])
+    power = -np.trapezoid(i_vdd[window], t[window]) / (last[-1] - last[0]) * vdd
+    return 1.0 / period, power, last
+
+
+def falling_slope(t, ph_s, vdd, start):
+    slopes = []
+    for tc in edge_times.crossings(t, ph_s, vdd / 2, "fall"):
+        if tc < start:
+            continue
+        near = (np.abs(t - tc) < 6e-12) & (np.abs(ph_s - vdd / 2) < 0.06)
+        if near.sum() < 4:
+            continue
+        slopes.append(-np.polyfit(t[near], ph_s[near], 1)[0])
+    if len(slopes) < 3:
+        fail("ph_s falling edges not resolved")
+    return float(np.mean(slopes[-4:])) * 1e-9
+
+
+def main():
+    env = {"dir": os.environ["SIGNOFF_DIR"], "header": os.environ["SIGNOFF_HEADER"],
+           "netlist": os.environ["SIGNOFF_NETLIST"], "vdd": float(os.environ["SIGNOFF_VDD"])}
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    vdd = env["vdd"]
+    started = time.time()
+    print(f"# tuning sweep at {corner}, vdd {vdd} V", flush=True)
+
+    # sweep bands and control voltage
+    freq = {}
+    for band in BANDS:
+        for vctrl in VCTRL:
+            t, ph_o, ph_s, i_vdd = simulate(band, vctrl, env, MAX_STEP)
+            freq[band, vctrl] = measure(t, ph_o, ph_s, i_vdd, vdd, f"band {band} {vctrl} V")[0]
+        cells = "  ".join(f"{v:.2f}V {freq[band, v] / 1e9:.4f}" for v in VCTRL)
+        print(f"# band {band}  GHz at  {cells}", flush=True)
+
+    # rerun band 4 at mid control with a fine step for slope and power
+    t, ph_o, ph_s, i_vdd = simulate(4, 0.9, env, SLOPE_STEP, FINE_STOP)
+    f_mid, power, edges = measure(t, ph_o, ph_s, i_vdd, vdd, "band 4 0.9 V fine")
+    slope = falling_slope(t, ph_s, vdd, edges[0])
+
+    # write the table
+    with open(os.path.join(env["dir"], "tuning.csv"), "w") as handle:
+        handle.write(f"# ring tuning, corner {corner}, vdd {vdd}, schematic, nbias from the bias block\n")
+        handle.write("band,vctrl_v,freq_ghz\n")
+        for band in BANDS:
+            for vctrl in VCTRL:
+                handle.write(f"{band},{vctrl:.2f},{freq[band, vctrl] / 1e9:.5f}\n")
+
+    # reduce to figures
+    f_min = min(freq[b, 0.4] for b in BANDS)
+    f_max = max(freq[b, 1.4] for b in BANDS)
+    overlap = min((freq[b, 1.4] / freq[b + 1, 0.4] - 1) * 100 for b in BANDS if b < 7)
+    kvco = [(freq[b, 1.15] - freq[b, 0.65]) / 0.5 / 1e6 for b in BANDS]
+    position = [100 * math.log(freq[b, 0.9] / freq[b, 0.4]) / math.log(freq[b, 1.4] / freq[b, 0.4])
+                for b in BANDS]
+    ratio = [freq[b, 1.4] / freq[b, 0.4] for b in BANDS]
+    print(f"# band ratio lowest {min(ratio):.3f}, fine-step check of band 4 at 0.9 V {f_mid / 1e9:.4f} GHz")
+    print(f"# elapsed {time.time() - started:.0f} s")
+    print(f"f_min_ghz = {f_min / 1e9:.4f}")
+    print(f"f_max_ghz = {f_max / 1e9:.4f}")
+    print(f"overlap_min_pct = {overlap:.2f}")
+    print(f"ratio_min = {min(ratio):.4f}")
+    print(f"kvco_min_mhz_per_v = {min(kvco):.1f}")
+    print(f"kvco_max_mhz_per_v = {max(kvco):.1f}")
+    print(f"vmid_position_min_pct = {min(position):.1f}")
+    print(f"vmid_position_max_pct = {max(position):.1f}")
+    print(f"slope_mv_per_ps = {slope:.3f}")
+    print(f"ring_power_mw = {power * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    main()

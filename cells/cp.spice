@@ -1,0 +1,61 @@
+* Charge pump and vctrl preset
+.subckt cp vdd vss up dn en vhold vmid nbias vctrl
+
+* decode the switch drives
+* Drive both pumps from the same and2 cell, because a nand2 on up against an and2 on dn
+* shortened the up pulse by about 70 ps.
+xenb en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1
+xupp up en vss vss vdd vdd up_on sky130_fd_sc_hd__and2_1
+xupn up_on vss vss vdd vdd up_on_b sky130_fd_sc_hd__inv_1
+xdnp dn en vss vss vdd vdd dn_on sky130_fd_sc_hd__and2_1
+xdnn dn_on vss vss vdd vdd dn_on_b sky130_fd_sc_hd__inv_1
+xhldb vhold vss vss vdd vdd vhold_b sky130_fd_sc_hd__inv_1
+
+* gate the pump mirror with en
+xpgn nbias en ngate_pump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pass gate, carries no dc current
+xpgp nbias en_b ngate_pump vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pass gate, carries no dc current
+xpgd ngate_pump en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ holds the mirror off
+
+* up source, 3 units folded into a pfet mirror
+xnref pdiode ngate_pump vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ 3 bias units, 30 uA
+xpdio pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3  $ 0.2 V overdrive leaves headroom at vctrl 1.4 V
+xpsrc src_up pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3  $ matches the diode
+xpoff pdiode en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ parks the pfet gates high when off
+
+* dn sink, 3 units
+xnsnk src_dn ngate_pump vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ 3 bias units, 30 uA
+
+* steer each current to vctrl or to the follower output
+xsua vctrl up_on_b src_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4x min area, under 0.1 V drop at 30 uA
+xsub vdump up_on src_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as its partner
+xsdc vctrl dn_on src_dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4x min area, under 0.1 V drop at 30 uA
+xsdd vdump dn_on_b src_dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as its partner
+
+* vmid follower, nfet pair into pfet mirror
+* The follower stays on. Powering it down let the Miller capacitor kick vdump above vdd,
+* and the preset switch then leaked 21 nA into vctrl.
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  $ 2 bias units, 20 uA
+xinp ota vmid tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 um L for offset
+xinn mir vdump tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 um L for offset
+xldm mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
+xldo ota mir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
+
+* output stage
+xdrv vdump ota vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 5x the load pfet, same current density, no systematic offset
+xsnk vdump nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5  $ 50 uA sink, above the 45 uA that C1 can draw through R
+xcc ota vdump sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ Miller compensation, about 1 pF
+
+* preset switch
+xhn vdump vhold vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ a few kOhm with its partner at mid-rail, small against 20 kOhm
+xhp vdump vhold_b vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ a few kOhm with its partner at mid-rail, small against 20 kOhm
+
+* wire-load estimate
+cw1 up_on_b vss 5f
+cw2 up_on vss 5f
+cw3 dn_on vss 5f
+cw4 dn_on_b vss 5f
+cw5 src_up vss 5f
+cw6 src_dn vss 5f
+cw7 vdump vss 15f
+cw8 ota vss 5f
+.ends cp

@@ -1,0 +1,143 @@
+* Ring oscillator
+.subckt ring vdd vss vctrl band0 band1 band2 nbias ph_s ph_d ph_o
+
+* control voltage to current
+Xmv ni vctrl nr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt turns on inside the vctrl range, long L for flicker
+Xrv nr vss vss sky130_fd_pr__res_high_po_0p35 l=10  $ about 11 kOhm, makes the current nearly linear in vctrl
+Xmoff ni nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ bias units, floor current at low vctrl
+Xmpd ni ni vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lvt leaves the V-to-I drain near 0.9 V, in saturation
+Xmpc nn ni vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ copy of the reference for the pull-down side
+Xmnd nn nn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference diode of the pull-down starving
+
+* stage 1
+Xsp1 sp1 ni vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24  $ 24x mirror, same current as the pull-down
+Xip1 n2 n1 sp1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 4/3 min L, twice min L tops out near 1.5 GHz
+Xin1 n2 n1 sn1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ half the pfet width for equal edges
+Xsn1 sn1 nn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24  $ 24x mirror, equal to the pull-up current
+Cw1 n2 vss 15f  $ wire-load estimate
+
+* stage 2
+Xsp2 sp2 ni vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24  $ 24x mirror, same current as the pull-down
+Xip2 n3 n2 sp2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 4/3 min L, twice min L tops out near 1.5 GHz
+Xin2 n3 n2 sn2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ half the pfet width for equal edges
+Xsn2 sn2 nn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24  $ 24x mirror, equal to the pull-up current
+Cw2 n3 vss 15f  $ wire-load estimate
+
+* stage 3
+Xsp3 sp3 ni vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24  $ 24x mirror, same current as the pull-down
+Xip3 n1 n3 sp3 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 4/3 min L, twice min L tops out near 1.5 GHz
+Xin3 n1 n3 sn3 vss sky130_fd_pr__nfet_01v8 w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ half the pfet width for equal edges
+Xsn3 sn3 nn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=24  $ 24x mirror, equal to the pull-up current
+Cw3 n1 vss 15f  $ wire-load estimate
+
+* band capacitors, on when band < k
+Xc11 n1 x11 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ step 1, graded for 10% steps
+Xsw11 x11 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc12 n1 x12 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85  $ step 2, graded for 10% steps
+Xsw12 x12 on2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc13 n1 x13 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7  $ step 3, graded for 10% steps
+Xsw13 x13 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc14 n1 x14 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ step 4, graded for 10% steps
+Xsw14 x14 on4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc15 n1 x15 sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44  $ step 5, graded for 10% steps
+Xsw15 x15 on5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc16 n1 x16 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32  $ step 6, graded for 10% steps
+Xsw16 x16 on6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc17 n1 x17 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  $ step 7, graded for 10% steps
+Xsw17 x17 on7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+
+Xc21 n2 x21 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ step 1, graded for 10% steps
+Xsw21 x21 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc22 n2 x22 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85  $ step 2, graded for 10% steps
+Xsw22 x22 on2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc23 n2 x23 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7  $ step 3, graded for 10% steps
+Xsw23 x23 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc24 n2 x24 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ step 4, graded for 10% steps
+Xsw24 x24 on4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc25 n2 x25 sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44  $ step 5, graded for 10% steps
+Xsw25 x25 on5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc26 n2 x26 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32  $ step 6, graded for 10% steps
+Xsw26 x26 on6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc27 n2 x27 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  $ step 7, graded for 10% steps
+Xsw27 x27 on7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+
+Xc31 n3 x31 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ step 1, graded for 10% steps
+Xsw31 x31 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc32 n3 x32 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85  $ step 2, graded for 10% steps
+Xsw32 x32 on2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc33 n3 x33 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7  $ step 3, graded for 10% steps
+Xsw33 x33 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc34 n3 x34 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ step 4, graded for 10% steps
+Xsw34 x34 on4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc35 n3 x35 sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44  $ step 5, graded for 10% steps
+Xsw35 x35 on5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc36 n3 x36 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32  $ step 6, graded for 10% steps
+Xsw36 x36 on6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xc37 n3 x37 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  $ step 7, graded for 10% steps
+Xsw37 x37 on7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+
+* band decoder
+Xd1a d1x band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
+Xd1b d1y band1 d1x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd1c on1 band2 d1y vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd1d on1 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd1e on1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd1f on1 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd2a d2x band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd2b on2 band2 d2x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd2c on2 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd2d on2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd3a d3x band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd3b d3x band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd3c on3 band2 d3x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd3d on3 band0 d3y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd3e d3y band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd3f on3 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd4a on4 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd4b on4 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd5a on5 band0 d5x vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd5b d5x band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd5c on5 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd5d on5 band0 d5y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd5e on5 band1 d5y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd5f d5y band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd6a on6 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd6b on6 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd6c on6 band1 d6x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd6d d6x band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd7a on7 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd7b on7 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd7c on7 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd7d on7 band0 d7x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd7e d7x band1 d7y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd7f d7y band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* equal first buffer stage on every ring node
+Xbp1 b1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the ph_s switches before mid-swing
+Xbn1 b1 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same input load on each node
+Xbp2 b2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the ph_s switches before mid-swing
+Xbn2 b2 n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same input load on each node
+Xbp3 b3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the ph_s switches before mid-swing
+Xbn3 b3 n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same input load on each node
+
+* ph_d and ph_o drivers
+Xdp ph_d b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ two inv_1 inputs and wire
+Xdn ph_d b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xop ph_o b2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ one inv_4 input and wire
+Xon ph_o b2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Cwd ph_d vss 10f  $ wire-load estimate, two fanouts
+Cwo ph_o vss 5f  $ wire-load estimate
+
+* ph_s slew current from nbias
+Xsb pb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ 4 bias units
+Xsbd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ diode of the pull-up source
+Xsbc nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy for the pull-down source
+Xsbn nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode of the pull-down source
+
+* ph_s slew-limited driver
+Xscp tp pb vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16  $ 16x mirror, slope set by I over the sampler load
+Xssp ph_s b3 tp vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ switch drop small against the source
+Xssn ph_s b3 tn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ switch drop small against the source
+Xscn tn nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16  $ 16x mirror, equal to the pull-up current
+Cws ph_s vss 5f  $ wire-load estimate
+.ends ring

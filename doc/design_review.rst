@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it, and again later from the plan and the specification alone. Each finding below was worked through as a concrete case. The table gives the case, its severity, the fix taken in the plan or the design, and the test or run that covers it. A finding whose part is not built yet says so, and its item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - The closed-loop bandwidth is about 1.6 times the crossover. A 2.0 MHz crossover gives 3.2 MHz, and the high-gain end of the spread 5.6 MHz, above the 4.5 MHz limit.
+     - serious
+     - Crossover centred at 1.6 MHz (C1 = 30 pF). Bandwidth is taken as the -3 dB point of the closed-loop response.
+     - The linear loop in ``quietsample.behavioural`` prints crossover, phase margin and the -3 dB bandwidth for the nominal values (``tests/test_behavioural.py``). The model bench over corners, bands and N is not built yet.
+   * - DR2
+     - The plan's own ranges of detector slope, Kvco along a band and gate duty give a 4.9:1 loop-gain spread. At ss_hot the bandwidth then spans 1.2 to 7.0 MHz and the margin falls to 51 degrees.
+     - serious
+     - ph_s slew-limited by a bias current, transconductor current scaled by N/16, nearest-band search. Spread budget 2.2:1.
+     - Tuning bench prints the ph_s slope and the Kvco range at each corner. The spread over corners, bands and N needs the model bench, which is not built yet.
+   * - DR3
+     - A one-sided binary band search stops up to a band step from the target, the FLL rails and loss of lock repeats the same search.
+     - serious
+     - Fourth window on the neighbouring band, band ratio at least 1.30, f(vmid) in the middle 35% of each band, band step then cal_fail.
+     - Tuning bench prints where f(vmid) sits in each band. The loop bench's own band choice tries the neighbouring band. The logic bench case is not built yet.
+   * - DR4
+     - C1 charges to vmid through 20 kOhm from a weak divider, so the first count window runs 4.5% slow and picks the wrong band.
+     - serious
+     - vmid drives the preset switch through a follower inside cp. The search starts once C1 is within 5 mV.
+     - cp_settle bench prints C1's settling time to 5 mV from 0 V. The logic bench start from C1 = 0 V is not built yet.
+   * - DR5
+     - Handover after 32 cycles under 1 ns admits 0.31% frequency error, the sampling loop slips cycles and a count of 64 plus or minus 1 declares lock during the slips.
+     - serious
+     - wide window of 250 ps, lock from inwin held 64 cycles, loss from inwin low.
+     - pfdcp bench prints wide at 200 and 300 ps. The model runs with slips are not built yet.
+   * - DR6
+     - A sticky lor in the lock output keeps lock low for good after a late or missing reference.
+     - serious
+     - Lock uses the watchdog's live flag, only STATUS.lor is sticky.
+     - Not yet covered. The logic is not built.
+   * - DR7
+     - Loss of reference during FLL acquisition leaves DN set and the pump enabled, so vctrl runs to the rail.
+     - minor
+     - The watchdog clears the pump enable and the transconductor gate directly.
+     - Not yet covered. The logic is not built. The pump's off leakage is printed by the pfdcp bench.
+   * - DR8
+     - A short transistor run from a large error, or a 1 mV preset error, moves the lock and agreement figures on a working loop.
+     - serious
+     - Preset to the loop's own equilibrium from open-loop runs of the same deck on C1 and C2, 30 ps start, run of at most 2.4 us.
+     - The loop bench does the presets and prints the initial error it measured. The preset-offset sweep (0, 1 and 2 mV) is not run yet.
+   * - DR9
+     - Kit flip-flops at the taps need the data 22 to 179 ps ahead of the clock, so every tap reads the same.
+     - serious
+     - Symmetric arbiters and a centring step on the SUT itself.
+     - Not yet covered. The monitor is not built.
+   * - DR10
+     - With 1 ps of mismatch per cell the 12 ps reading fails with a probability of 0.4 to 0.77.
+     - serious
+     - 0.4 ps cell sigma and three-code averaging.
+     - Not yet covered. The monitor is not built.
+   * - DR11
+     - No line ring reaches the monitor's counter, and nothing selects ph_d or mon_test.
+     - serious
+     - mon_in and mon_count_sel with a retimed window.
+     - Not yet covered. The monitor is not built.
+   * - DR12
+     - 8 mV of ripple meets -35 dBc only at 222 MHz/V.
+     - minor
+     - Ripple budget 5 mV.
+     - The loop bench prints the vctrl ripple at 50 MHz beside the spur.
+   * - DR13
+     - The 30-minute rule was checked at tt only, and a run cut by a time-out fails.
+     - minor
+     - The rule applies at each corner, and the loop bench may run past 30 minutes so a slow run is measured.
+     - The loop bench prints its CPU minutes at each corner.
+   * - DR14
+     - A ring at -89 dBc/Hz at 1 MHz integrates to 10.7 ps at the lowest gain, and 15.5 ps with a 1 MHz flicker corner.
+     - serious
+     - Ring at most -92 dBc/Hz at 1 MHz at every corner with its 1/f^3 corner under 300 kHz, twice the minimum length.
+     - Not yet covered. The noise budget of the model is not built.
+
+Second review
+-------------
+
+These cases came from a second reading of the plan and the specification. Nothing was simulated for them when they were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With 9 to 12 ps rms of correlated jitter the 25 ps inwin window is under 3 sigma, so four low cycles in a row occur every 0.1 ms or so and restart the search.
+     - serious
+     - The logic's rule for loss of lock must tolerate isolated lows and require a longer run, and the window must be wider than the plan's. The logic bench must carry a case with 12 ps rms of correlated phase noise.
+     - Not yet covered. The logic is not built, and the case stands in signoff/pending.
+   * - R2
+     - The ph_s slope follows the beta-multiplier current, which moves about 1.7:1 from -40 to 125 C. Hot with low resistance against cold with high resistance gives 2.3:1 on its own, which the three sign-off corners hide.
+     - serious
+     - Open. The slope current must come from a source that is flat with temperature, and the model bench must add the hot, low-resistance and cold, high-resistance crossings.
+     - Not yet covered. Stands in signoff/pending until the crossings are run.
+   * - R3
+     - No block tells the logic that vctrl has left 0.5 to 1.3 V, so a band that cannot reach the target leaves the sequencer waiting for ever.
+     - serious
+     - A transistor window comparator on vctrl with two outputs to the logic, and a time limit on the PFD qualification that leads to the band step and then cal_fail.
+     - Not yet covered. The comparator and the logic are not built, and both stand in signoff/pending.
+   * - R4
+     - The monitor's window is set in SUT cycles, which nothing counts. At N = 20 a tap hit on every cycle reads 80%, so readings and centring are wrong.
+     - serious
+     - Window in reference cycles, the SUT clock as a further counter input with a wider csel, and its count used as the total.
+     - Not yet covered. The monitor is not built, and the case stands in signoff/pending.

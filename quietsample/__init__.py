@@ -1,0 +1,1 @@
+"""quietsample-pll measurement and model code."""
