@@ -13,7 +13,6 @@ from quietsample import transistor_loop as tl  # noqa: E402
 
 START_ERROR = 30e-12
 LONGEST_RUN = 2.4e-6
-AFTER_SETTLING = 0.4e-6
 
 # transconductance at N = 18 in the detector testbench at tt, until the model bench fits it
 GM_DESIGN = 0.88e-6
@@ -51,9 +50,11 @@ def main():
     print(f"# lock point {lock_point * 1e12:.1f} ps after the sampling instant, held gain "
           f"{held_gain * 1e-9:.1f} mV/ps, reference delay {delay * 1e9:.4f} ns")
 
-    # run length from the behavioural loop
+    # The behavioural loop leaves out the transconductor's recovery and static offset, and
+    # its settling time plus 0.4 us proved too short to show lock at tt and ff_cold, so the
+    # run takes the longest length allowed until the model bench fits those terms.
     settling = model_settling(folder / "model", loop.ratio, frequency, vctrl, kvco, held_gain)
-    stop = min(LONGEST_RUN, settling + AFTER_SETTLING)
+    stop = LONGEST_RUN
     print(f"# behavioural loop settles in {settling * 1e6:.2f} us, run {stop * 1e6:.2f} us")
 
     # closed run
@@ -70,6 +71,7 @@ def main():
     figures["kvco_mhz_per_v"] = kvco / 1e6
     figures["held_gain_mv_per_ps"] = held_gain * 1e-9
     figures["run_us"] = stop * 1e6
+    figures["model_settle_us"] = settling * 1e6
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
