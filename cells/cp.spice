@@ -4,12 +4,12 @@
 * decode the switch drives
 * Drive both pumps from the same and2 cell, because a nand2 on up against an and2 on dn
 * shortened the up pulse by about 70 ps.
-xenb en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1
-xupp up en vss vss vdd vdd up_on sky130_fd_sc_hd__and2_1
-xupn up_on vss vss vdd vdd up_on_b sky130_fd_sc_hd__inv_1
-xdnp dn en vss vss vdd vdd dn_on sky130_fd_sc_hd__and2_1
-xdnn dn_on vss vss vdd vdd dn_on_b sky130_fd_sc_hd__inv_1
-xhldb vhold vss vss vdd vdd vhold_b sky130_fd_sc_hd__inv_1
+xenb en vss vss vdd vdd en_b sky130_fd_sc_hd__inv_1  $ static control, smallest drive
+xupp up en vss vss vdd vdd up_on sky130_fd_sc_hd__and2_1  $ same cell as the dn path for matched delay
+xupn up_on vss vss vdd vdd up_on_b sky130_fd_sc_hd__inv_1  $ one switch gate, smallest drive
+xdnp dn en vss vss vdd vdd dn_on sky130_fd_sc_hd__and2_1  $ same cell as the up path for matched delay
+xdnn dn_on vss vss vdd vdd dn_on_b sky130_fd_sc_hd__inv_1  $ one switch gate, smallest drive
+xhldb vhold vss vss vdd vdd vhold_b sky130_fd_sc_hd__inv_1  $ static control, smallest drive
 
 * gate the pump mirror with en
 xpgn nbias en ngate_pump vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pass gate, carries no dc current

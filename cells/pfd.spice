@@ -20,9 +20,9 @@ xupd up vss vss vdd vdd up_late sky130_fd_sc_hd__dlygate4sd3_1  $ long-L cell, t
 xdnd dn vss vss vdd vdd dn_late sky130_fd_sc_hd__dlygate4sd3_1  $ long-L cell, tracks the flip-flop setup over corners
 xupc up vss vss vdd vdd up_clk sky130_fd_sc_hd__dlygate4sd2_1  $ delays the sampling clock, lowers the threshold toward 250 ps
 xdnc dn vss vss vdd vdd dn_clk sky130_fd_sc_hd__dlygate4sd2_1  $ delays the sampling clock, lowers the threshold toward 250 ps
-xwup dn_clk up_late vss vss vdd vdd wide_up sky130_fd_sc_hd__dfxtp_1
-xwdn up_clk dn_late vss vss vdd vdd wide_dn sky130_fd_sc_hd__dfxtp_1
-xwide wide_up wide_dn vss vss vdd vdd wide sky130_fd_sc_hd__or2_1
+xwup dn_clk up_late vss vss vdd vdd wide_up sky130_fd_sc_hd__dfxtp_1  $ smallest kit flip-flop, flag only
+xwdn up_clk dn_late vss vss vdd vdd wide_dn sky130_fd_sc_hd__dfxtp_1  $ smallest kit flip-flop, flag only
+xwide wide_up wide_dn vss vss vdd vdd wide sky130_fd_sc_hd__or2_1  $ static flag, smallest drive
 
 * wire-load estimate
 cupl up_late vss 5f

@@ -31,7 +31,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - C1 charges to vmid through 20 kOhm from a weak divider, so the first count window runs 4.5% slow and picks the wrong band.
      - serious
      - vmid drives the preset switch through a follower inside cp. The search starts once C1 is within 5 mV.
-     - cp_settle bench prints C1's settling time to 5 mV from 0 V. The logic bench start from C1 = 0 V is not built yet.
+     - cp_settle bench prints C1's settling time to 5 mV from 0 V: 2.6 to 4.8 us, against 0.3 us, because C1 sits behind the filter's 20 kOhm (row preset_settling, pending). The logic bench start from C1 = 0 V is not built yet.
    * - DR5
      - Handover after 32 cycles under 1 ns admits 0.31% frequency error, the sampling loop slips cycles and a count of 64 plus or minus 1 declares lock during the slips.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - A short transistor run from a large error, or a 1 mV preset error, moves the lock and agreement figures on a working loop.
      - serious
      - Preset to the loop's own equilibrium from open-loop runs of the same deck on C1 and C2, 30 ps start, run of at most 2.4 us.
-     - The loop bench does the presets and prints the initial error it measured. The preset-offset sweep (0, 1 and 2 mV) is not run yet.
+     - The loop bench presets band and vctrl from open-loop runs of its own deck, finds the lock point by a search on the held difference, starts 30 ps late of it and prints the initial error that the closed run shows. The preset-offset sweep (0, 1 and 2 mV) is not run yet.
    * - DR9
      - Kit flip-flops at the taps need the data 22 to 179 ps ahead of the clock, so every tap reads the same.
      - serious
@@ -105,8 +105,8 @@ These cases came from a second reading of the plan and the specification. Nothin
    * - R2
      - The ph_s slope follows the beta-multiplier current, which moves about 1.7:1 from -40 to 125 C. Hot with low resistance against cold with high resistance gives 2.3:1 on its own, which the three sign-off corners hide.
      - serious
-     - Open. The slope current must come from a source that is flat with temperature, and the model bench must add the hot, low-resistance and cold, high-resistance crossings.
-     - Not yet covered. Stands in signoff/pending until the crossings are run.
+     - The case held and was worse: the bias bench at tt, -40 C with high resistance gave 0.53 uA, because the start-up never released. The start-up now senses the core's own current, and the unit current is 15.7 uA at 125 C with low resistance and 6.9 uA at -40 C with high resistance. The 2.3:1 spread itself is open. The slope current must come from a source that is flat with temperature.
+     - bias bench at the two crossings (design run, recorded in the bias crossing note). The spread stands in signoff/pending (slope_crossings).
    * - R3
      - No block tells the logic that vctrl has left 0.5 to 1.3 V, so a band that cannot reach the target leaves the sequencer waiting for ever.
      - serious

@@ -4,6 +4,8 @@ quietsample-pll is the forwarded-clock PLL of the transmit die of a chiplet die-
 
 Every analog block is a hand-written SPICE subcircuit on the sky130A kit, simulated in ngspice 45. The behavioural loop (Verilog-A ring and filter compiled by OpenVAF) is the seed of the project's model.
 
+This is a first cut. Every analog block of the loop exists as transistors, the whole transistor loop locks at tt, and each block has its own testbench. The logic (sequencer, band search, lock detection and registers), the model bench with its noise budget, the jitter monitor and the detector's layout are not built yet. Until the logic exists, the loop bench presets the band and vctrl itself, and signoff/pending lists every part and row still open.
+
 ## Block diagram
 
 ```
@@ -32,11 +34,47 @@ Every analog block is a hand-written SPICE subcircuit on the sky130A kit, simula
 | cp | cells/cp.spice | 30 uA pump with enable, vctrl preset through a vmid follower |
 | outbuf | cells/outbuf.spice | four-stage inverter driver for the transmitter load |
 
-The transmitter load in every bench is two kit clkinv_16 inputs behind a 500 um met3 route (100 Ohm, 100 fF as a pi). The datasheet is doc/datasheet.md, the design review table doc/design_review.rst, and each design failure met so far has a note under doc/notes/.
+The transmitter load in the loop and output benches is two kit clkinv_16 inputs behind a 500 um met3 route (100 Ohm, 100 fF as a pi). The datasheet is doc/datasheet.md, the design review table doc/design_review.rst, and each design failure met so far has a note under doc/notes/.
 
 ## Results
 
-RESULTS_TABLE
+Figures are from schematic simulations (no block is drawn yet) at the three corners of the specification: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). Runs named "CI" are the benches of `signoff run signoff/pll.toml` in the clean-clone run of .ci/run on commit 31ae9a7. Runs named "sim" are `signoff sim signoff/pll.toml BENCH --corner tt,ss_hot,ff_cold` on the same cells.
+
+| Row | Limit | Figure | Run | Source |
+|---|---|---|---|---|
+| range_low | at most 0.8 GHz | 0.496 / 0.448 / 0.568 GHz (tt / ss_hot / ff_cold; the ff_cold run had not finished when this table was written) | tuning, sim and CI | schematic |
+| range_high | at least 1.0 GHz | 1.483 / 1.216 / 1.840 GHz | tuning, sim and CI | schematic |
+| band_overlap | at least 5% | 29.5 / 8.4 / 52.9% | tuning, sim and CI | schematic |
+| duty | 45 to 55%, mean and 3 sigma of 20 samples | 45.00 to 49.54% over the three corners, lowest at tt | output, sim and CI | schematic |
+| power | at most 20 mW | pending: no power bench, the logic and monitor are not built | none | |
+| lock_tt | locked | locked (phase spread 0.59 ps over the last 20 cycles, mean period off by 1.3 ppm) | loop, CI, tt | schematic |
+| lock_corners | locked at every corner | locked (0.59 ps, 1.3 ppm) / not locked (4.53 ps, 12.2 ppm) / not finished when this was written (no figure ps, no figure ppm) (tt / ss_hot / ff_cold; the ff_cold run had not finished when this table was written) | loop, CI | schematic |
+| spur | at most -35 dBc | -83.6 / -74.3 / no figure dBc | loop, CI | schematic detector, not extracted |
+| spur_stretch | at most -40 dBc (stretch) | as spur | loop, CI | schematic |
+| lock_time | at most 15 us | pending: the model bench and the logic are not built | none | |
+| bandwidth | 1.5 to 4.5 MHz | pending: the model bench is not built. The linear loop with the loop bench's gains gives about 0.85 MHz at ss_hot and 4.4 MHz at ff_cold, a miss | none | |
+| phase_margin | at least 55 deg | pending: the model bench is not built | none | |
+| jitter | at most 12 ps rms | pending: the noise budget is not built | none | |
+| agreement | at most 20% | pending: the model bench is not built | none | |
+| vernier_step, pp_reading, pp_reading_mismatch | 4 ps, 1 step | pending: the monitor is not built | none | |
+| logic_bench, logic_reset | 0 | pending: the logic is not built | none | |
+| route_violations, setup and hold slacks | 0, at least 0 ns | pending: the logic and its flow are not built | none | |
+
+The project's own rows on the block benches:
+
+| Row | Limit | Figure | Run | Source |
+|---|---|---|---|---|
+| divider_counts | 0 wrong counts, N = 16 to 20 at 0.7 GHz and 1.25 times the ring's top | 0 / 0 / 0 at 1.86 / 1.51 / 2.32 GHz | divider, sim and CI | schematic |
+| preset_settling | at most 0.3 us | 3.64 / 4.81 / 2.61 us, missed and pending | cp_settle, sim and CI | schematic |
+| gate_cycles | 1.95 to 2.05 ring periods at k = 2 | 1.988 / 2.008 / 1.980 | pulsegen, sim and CI | schematic |
+| bias_unit | 8 to 12 uA | 10.00 / 10.81 / 9.82 uA | bias, sim and CI | schematic |
+| pump_current | 27 to 33 uA | 29.31 / 29.44 / 29.28 uA | pfdcp, sim and CI | schematic |
+| wide_200ps_lead, wide_200ps_lag | flag clear at 200 ps | 0 at every corner | pfdcp, sim and CI | schematic |
+| wide_300ps_lead, wide_300ps_lag | flag set at 300 ps | 0 / 1 / 1, missed at tt and pending | pfdcp, sim and CI | schematic |
+
+The loop bench's own CPU time on one core, with every other bench of the CI run sharing the machine: 72 / 68 / no figure minutes at tt / ss_hot / ff_cold, each over 30 minutes only because the run is 2.4 us long at every corner. At ss_hot it stays under 30 minutes only because the run is capped at 2.4 us.
+
+Further figures of the loop bench (CI): at tt, band 4, vctrl preset 0.8714 V, Kvco 494 MHz/V, held gain 10.0 mV/ps, start 69 ps from the final lock point, within 2 ps after 1.52 us, vctrl ripple at 50 MHz 0.025 mV; at ss_hot, band 5, vctrl preset 0.9554 V, Kvco 236 MHz/V, held gain 6.8 mV/ps, start 58 ps from the final lock point, within 2 ps after inf us, vctrl ripple at 50 MHz 0.151 mV; at ff_cold, band no figure, vctrl preset no figure V, Kvco no figure MHz/V, held gain no figure mV/ps, start no figure ps from the final lock point, within 2 ps after no figure us, vctrl ripple at 50 MHz no figure mV.
 
 ## Getting started
 

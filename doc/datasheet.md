@@ -25,19 +25,44 @@ Before the sampling loop takes over, the band and vctrl must bring the ring with
 
 ## Performance
 
-DATASHEET_TABLE
+| Parameter | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| Ring range over bands, vctrl 0.4 to 1.4 V (GHz) | 0.496 to 1.483 | 0.448 to 1.216 | 0.568 to 1.840 | tuning |
+| Least adjacent band overlap (%) | 29.5 | 8.4 | 52.9 | tuning |
+| Least band ratio over vctrl | 1.43 | 1.21 | 1.66 | tuning |
+| Kvco near 0.9 V over bands (MHz/V) | 303 to 553 | 146 to 264 | 515 to 907 | tuning |
+| ph_s falling slope at mid-swing (mV/ps) | 11.5 | 10.7 | 12.2 | tuning |
+| Ring power at band 4, 0.9 V (mW) | 2.24 | 1.94 | 2.67 | tuning |
+| Duty cycle at clk_out, 20 mismatch samples (%) | 45.8 to 48.0 | 46.1 to 48.1 | 46.1 to 48.7 | output |
+| clk_out rise / fall (ps) | 57 / 53 | 69 / 73 | 46 / 35 | output |
+| Output buffer power at about 0.9 GHz (mW) | 1.5 to 1.6 | 1.25 to 1.32 | 1.8 to 2.1 | output |
+| Divider, every N at (GHz) | 1.86 | 1.51 | 2.32 | divider |
+| Divider power at 1 GHz, N = 18 (mW) | 0.20 | 0.19 | 0.22 | divider |
+| Unit bias current (uA) | 10.00 | 10.81 | 9.82 | bias |
+| Sampling pulse width (ns) | 0.40 | 0.46 | 0.34 | pulsegen |
+| Gate length at k = 2 (ring periods) | 1.988 | 2.008 | 1.980 | pulsegen |
+| Transconductance at N = 18 (uA/V) | 0.88 | 0.78 | 1.07 | detector |
+| Pump current up / down (uA) | 29.3 / 30.1 | 29.4 / 30.0 | 29.3 / 30.2 | pfdcp |
+| C1 preset settling to 5 mV (us) | 3.64 | 4.81 | 2.61 | cp_settle |
+| Loop locked, 2.4 us run | locked | not locked | not finished when this was written | loop |
+| Reference spur (dBc) | -83.6 | -74.3 | no figure | loop |
+| vctrl ripple at 50 MHz (mV) | 0.025 | 0.151 | no figure | loop |
+| Detector held gain in the loop (mV/ps) | 10.0 | 6.8 | no figure | loop |
+| Kvco at the lock point (MHz/V) | 494 | 236 | no figure | loop |
+
+The block benches were run with `signoff sim signoff/pll.toml BENCH --corner tt,ss_hot,ff_cold` and again by CI. The loop rows come from the loop bench in the CI run.
 
 ## Tuning
 
 ![Tuning curves](plots/tuning_tt.png)
 
-The curves were made from the tuning bench at tt (`make tuning`, run folder build/signoff/final_tuning/spec/tuning/tt, plotted by scripts/plot_tuning.py). Each band spans at least 1.21 times over vctrl = 0.4 to 1.4 V, and f(0.9 V) sits near the middle of each band on a log scale.
+The curves were made from the tuning bench at tt (`signoff sim signoff/pll.toml tuning --corner tt`, plotted from its tuning.csv by scripts/plot_tuning.py). Each band spans at least 1.21 times over vctrl = 0.4 to 1.4 V, and f(0.9 V) sits near the middle of each band on a log scale.
 
 ## Lock transient
 
 ![Lock transient at tt](plots/lock_tt.png)
 
-The transient is the loop bench at tt (`make loop`, run folder build/signoff/loop_tt/spec/loop/tt, plotted by scripts/plot_lock.py). The loop starts at its own equilibrium with the ring 30 ps late of its lock point. The upper trace is the phase error of clk_out at each sampling instant, less its final value. The band of ±2 ps is the lock criterion's spread over the last 20 reference cycles.
+The transient is the loop bench at tt (loop bench at tt in the CI run on commit 31ae9a7, plotted by scripts/plot_lock.py). The loop starts at its own equilibrium with the ring 30 ps late of its lock point. The upper trace is the phase error of clk_out at each sampling instant, less its final value. The band of ±2 ps is the lock criterion's spread over the last 20 reference cycles.
 
 ## Known limits
 
