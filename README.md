@@ -72,7 +72,7 @@ The project's own rows on the block benches:
 | wide_200ps_lead, wide_200ps_lag | flag clear at 200 ps | 0 at every corner | pfdcp, sim and CI | schematic |
 | wide_300ps_lead, wide_300ps_lag | flag set at 300 ps | 0 / 1 / 1, missed at tt and pending | pfdcp, sim and CI | schematic |
 
-The loop bench's own CPU time on one core, with every other bench of the CI run sharing the machine: 72 / 68 / no figure minutes at tt / ss_hot / ff_cold, each over 30 minutes only because the run is 2.4 us long at every corner. At ss_hot it stays under 30 minutes only because the run is capped at 2.4 us.
+The loop bench's own CPU time on one core, with the other benches of the CI run sharing the machine early on: 72 minutes at tt and 68 minutes at ss_hot (ff_cold had not finished when this was written). Every corner needs more than 30 minutes, because the closed run is the longest 2.4 us at every corner. The rule of two shorter runs in its place is not built, so this stands in signoff/pending (loop_cpu_time), and the whole CI run takes over 60 minutes.
 
 Further figures of the loop bench (CI): at tt, band 4, vctrl preset 0.8714 V, Kvco 494 MHz/V, held gain 10.0 mV/ps, start 69 ps from the final lock point, within 2 ps after 1.52 us, vctrl ripple at 50 MHz 0.025 mV; at ss_hot, band 5, vctrl preset 0.9554 V, Kvco 236 MHz/V, held gain 6.8 mV/ps, start 58 ps from the final lock point, within 2 ps after inf us, vctrl ripple at 50 MHz 0.151 mV; at ff_cold, band no figure, vctrl preset no figure V, Kvco no figure MHz/V, held gain no figure mV/ps, start no figure ps from the final lock point, within 2 ps after no figure us, vctrl ripple at 50 MHz no figure mV.
 
