@@ -42,14 +42,14 @@ Figures are from schematic simulations (no block is drawn yet) at the three corn
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| range_low | at most 0.8 GHz | 0.496 / 0.448 / 0.568 GHz (tt / ss_hot / ff_cold; the ff_cold run had not finished when this table was written) | tuning, sim and CI | schematic |
+| range_low | at most 0.8 GHz | 0.496 / 0.448 / 0.568 GHz (tt / ss_hot / ff_cold) | tuning, sim and CI | schematic |
 | range_high | at least 1.0 GHz | 1.483 / 1.216 / 1.840 GHz | tuning, sim and CI | schematic |
 | band_overlap | at least 5% | 29.5 / 8.4 / 52.9% | tuning, sim and CI | schematic |
 | duty | 45 to 55%, mean and 3 sigma of 20 samples | 45.00 to 49.54% over the three corners, lowest at tt | output, sim and CI | schematic |
 | power | at most 20 mW | pending: no power bench, the logic and monitor are not built | none | |
 | lock_tt | locked | locked (phase spread 0.59 ps over the last 20 cycles, mean period off by 1.3 ppm) | loop, CI, tt | schematic |
-| lock_corners | locked at every corner | locked (0.59 ps, 1.3 ppm) / not locked (4.53 ps, 12.2 ppm) / not finished when this was written (no figure ps, no figure ppm) (tt / ss_hot / ff_cold; the ff_cold run had not finished when this table was written) | loop, CI | schematic |
-| spur | at most -35 dBc | -83.6 / -74.3 / no figure dBc | loop, CI | schematic detector, not extracted |
+| lock_corners | locked at every corner | locked (0.59 ps, 1.3 ppm) / not locked (4.53 ps, 12.2 ppm) / locked (0.05 ps, 0.2 ppm) (tt / ss_hot / ff_cold) | loop, CI | schematic |
+| spur | at most -35 dBc | -83.6 / -74.3 / -78.3 dBc | loop, CI | schematic detector, not extracted |
 | spur_stretch | at most -40 dBc (stretch) | as spur | loop, CI | schematic |
 | lock_time | at most 15 us | pending: the model bench and the logic are not built | none | |
 | bandwidth | 1.5 to 4.5 MHz | pending: the model bench is not built. The linear loop with the loop bench's gains gives about 0.85 MHz at ss_hot and 4.4 MHz at ff_cold, a miss | none | |
@@ -72,7 +72,7 @@ The project's own rows on the block benches:
 | wide_200ps_lead, wide_200ps_lag | flag clear at 200 ps | 0 at every corner | pfdcp, sim and CI | schematic |
 | wide_300ps_lead, wide_300ps_lag | flag set at 300 ps | 0 / 1 / 1, missed at tt and pending | pfdcp, sim and CI | schematic |
 
-The loop bench's own CPU time on one core, with the other benches of the CI run sharing the machine early on: 72 minutes at tt and 68 minutes at ss_hot (ff_cold had not finished when this was written). Every corner needs more than 30 minutes, because the closed run is the longest 2.4 us at every corner. The rule of two shorter runs in its place is not built, so this stands in signoff/pending (loop_cpu_time), and the whole CI run takes over 60 minutes.
+The loop bench's own CPU time on one core, with the other benches of the CI run sharing the machine early on: 72 minutes at tt, 68 at ss_hot and 77 at ff_cold. Every corner needs more than 30 minutes, because the closed run is the longest 2.4 us at every corner. The rule of two shorter runs in its place is not built, so this stands in signoff/pending (loop_cpu_time), and the whole CI run takes over 60 minutes.
 
 Further figures of the loop bench (CI): at tt, band 4, vctrl preset 0.8714 V, Kvco 494 MHz/V, held gain 10.0 mV/ps, start 69 ps from the final lock point, within 2 ps after 1.52 us, vctrl ripple at 50 MHz 0.025 mV; at ss_hot, band 5, vctrl preset 0.9554 V, Kvco 236 MHz/V, held gain 6.8 mV/ps, start 58 ps from the final lock point, within 2 ps after inf us, vctrl ripple at 50 MHz 0.151 mV; at ff_cold, band no figure, vctrl preset no figure V, Kvco no figure MHz/V, held gain no figure mV/ps, start no figure ps from the final lock point, within 2 ps after no figure us, vctrl ripple at 50 MHz no figure mV.
 

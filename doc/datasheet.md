@@ -44,11 +44,11 @@ Before the sampling loop takes over, the band and vctrl must bring the ring with
 | Transconductance at N = 18 (uA/V) | 0.88 | 0.78 | 1.07 | detector |
 | Pump current up / down (uA) | 29.3 / 30.1 | 29.4 / 30.0 | 29.3 / 30.2 | pfdcp |
 | C1 preset settling to 5 mV (us) | 3.64 | 4.81 | 2.61 | cp_settle |
-| Loop locked, 2.4 us run | locked | not locked | not finished when this was written | loop |
-| Reference spur (dBc) | -83.6 | -74.3 | no figure | loop |
-| vctrl ripple at 50 MHz (mV) | 0.025 | 0.151 | no figure | loop |
-| Detector held gain in the loop (mV/ps) | 10.0 | 6.8 | no figure | loop |
-| Kvco at the lock point (MHz/V) | 494 | 236 | no figure | loop |
+| Loop locked, 2.4 us run | locked | not locked | locked | loop |
+| Reference spur (dBc) | -83.6 | -74.3 | -78.3 | loop |
+| vctrl ripple at 50 MHz (mV) | 0.025 | 0.151 | 0.028 | loop |
+| Detector held gain in the loop (mV/ps) | 10.0 | 6.8 | 10.7 | loop |
+| Kvco at the lock point (MHz/V) | 494 | 236 | 679 | loop |
 
 The block benches were run with `signoff sim signoff/pll.toml BENCH --corner tt,ss_hot,ff_cold` and again by CI. The loop rows come from the loop bench in the CI run.
 
