@@ -2,18 +2,21 @@
 
 CONFIG  := signoff/pll.toml
 CORNER  ?= tt
-PYTHON  ?= python3
+JOBS    ?= 1
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 OSDI    := build/osdi/ring.osdi build/osdi/filter.osdi
-DEPS    := build/.python-packages
+DEPS    := $(VENV)/.installed
 
 .PHONY: all build test loop tuning output divider pfdcp cp_settle bias detector pulsegen \
 	behavioural plots signoff clean
 
 all: build
 
-$(DEPS):
-	mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+# pinned interpreter for tests and command benches
+$(DEPS): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
 build: $(DEPS) $(OSDI)
@@ -27,7 +30,7 @@ test: build
 
 # one bench at one corner, e.g. make loop CORNER=ss_hot
 loop tuning output divider pfdcp cp_settle bias detector pulsegen: build
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS)
 
 behavioural: build
 	$(PYTHON) -m quietsample.behavioural
