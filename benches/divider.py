@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from quietsample import edges  # noqa: E402
+from quietsample import counting, edges  # noqa: E402
 from quietsample.transistor_loop import kit_cell_include  # noqa: E402
 
 MODULI = [16, 17, 18, 19, 20]
@@ -116,17 +116,12 @@ def count_errors(run, moduli):
     time = run["time"]
     errors = 0
     for modulus in moduli:
-        clock_edges = rising_edges(time, run[f"v(ph{modulus})"])
-        div_edges = rising_edges(time, run[f"v(div{modulus})"])[SKIPPED_CYCLES:]
-        counts = [
-            int(np.sum((clock_edges > start) & (clock_edges <= stop)))
-            for start, stop in zip(div_edges[:-1], div_edges[1:])
-        ]
-        counts = counts[:COUNTED_CYCLES]
-        wrong = sum(1 for count in counts if count != modulus)
-        missing = COUNTED_CYCLES - len(counts)
-        errors += wrong + missing
-        if wrong or missing:
+        wrong, counts = counting.divider_count_errors(
+            rising_edges(time, run[f"v(ph{modulus})"]),
+            rising_edges(time, run[f"v(div{modulus})"]),
+            modulus, COUNTED_CYCLES, SKIPPED_CYCLES)
+        errors += wrong
+        if wrong:
             log(f"N = {modulus}: counts {counts}")
     return errors
 

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from quietsample import edges
+from quietsample import counting, edges
 
 LOCK_CYCLES = 20
 REFERENCE_FREQUENCY = 50e6
@@ -58,10 +58,8 @@ def loop_figures(stamps, vctrl, sampling, falling, ratio, output=None, sampled=N
 
     # vctrl ripple over the same cycles
     span = (stamps >= start) & (stamps <= sampling[-1])
-    grid = np.linspace(start, start + cycles * reference_period, cycles * 256, endpoint=False)
-    level = np.interp(grid, stamps, vctrl)
-    tone = 2 * abs(np.mean((level - level.mean()) *
-                           np.exp(-2j * np.pi * reference_frequency * grid)))
+    tone = counting.tone_amplitude(stamps, vctrl, reference_frequency, start, cycles)
+    level = np.interp(np.linspace(start, sampling[-1], cycles * 256), stamps, vctrl)
 
     return {
         "locked": locked,
