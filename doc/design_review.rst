@@ -26,7 +26,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - A one-sided binary band search stops up to a band step from the target, the FLL rails and loss of lock repeats the same search.
      - serious
      - Fourth window on the neighbouring band, band ratio at least 1.30, f(vmid) in the middle 35% of each band, band step then cal_fail.
-     - Tuning bench prints where f(vmid) sits in each band. The loop bench's own band choice tries the neighbouring band. The logic bench case is not built yet.
+     - Tuning bench prints where f(vmid) sits in each band. The loop bench's own band choice tries the neighbouring band. Logic bench case vmid_at_70_percent (f(vmid) at the 70% point of a 1.25x band, target 1.5% under the next band) picks the upper band and locks at 0.85 V, and cold starts at N = 16 to 20 lock in 11.4 to 13.7 us over the three corners' figures (model, logic bench).
    * - DR4
      - C1 charges to vmid through 20 kOhm from a weak divider, so the first count window runs 4.5% slow and picks the wrong band.
      - serious
@@ -36,17 +36,17 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - Handover after 32 cycles under 1 ns admits 0.31% frequency error, the sampling loop slips cycles and a count of 64 plus or minus 1 declares lock during the slips.
      - serious
      - wide window of 250 ps, lock from inwin held 64 cycles, loss from inwin low.
-     - pfdcp bench prints wide at 200 and 300 ps. The model runs with slips are not built yet.
+     - pfdcp bench prints wide at 200 and 300 ps. Logic bench cases slow_kvco_2 to slow_kvco_11 (Kvco 150 MHz/V, band forced 2 to 11% under the target) count slips after the handover and check that lock rises after the last. The 8 and 11% cases step the band once.
    * - DR6
      - A sticky lor in the lock output keeps lock low for good after a late or missing reference.
      - serious
      - Lock uses the watchdog's live flag, only STATUS.lor is sticky.
-     - Not yet covered. The logic is not built.
+     - Logic bench cases late_reference (5 us late) and missing_reference (2 us gap while locked): lock falls 91 ns after the last edge and returns 12.4 us after the reference does.
    * - DR7
      - Loss of reference during FLL acquisition leaves DN set and the pump enabled, so vctrl runs to the rail.
      - minor
      - The watchdog clears the pump enable and the transconductor gate directly.
-     - Not yet covered. The logic is not built. The pump's off leakage is printed by the pfdcp bench.
+     - Logic bench case reference_stop_fll: cp_en falls 96 ns after the last reference edge and vctrl then holds within 0.01 mV for 2 us. The 93 mV lost before the watchdog acts is above 10 mV and can't be avoided by a watchdog clocked by the divider (watchdog latency note). The pump's off leakage is printed by the pfdcp bench.
    * - DR8
      - A short transistor run from a large error, or a 1 mV preset error, moves the lock and agreement figures on a working loop.
      - serious
@@ -101,7 +101,7 @@ These cases came from a second reading of the plan and the specification. Nothin
      - With 9 to 12 ps rms of correlated jitter the 25 ps inwin window is under 3 sigma, so four low cycles in a row occur every 0.1 ms or so and restart the search.
      - serious
      - The logic's rule for loss of lock must tolerate isolated lows and require a longer run, and the window must be wider than the plan's. The logic bench must carry a case with 12 ps rms of correlated phase noise.
-     - Not yet covered. The logic is not built, and the case stands in signoff/pending.
+     - Loss of lock is inwin low in 8 of any 16 cycles. Logic bench case phase_noise_12ps holds lock for 100 us with 12 ps rms of phase error correlated over 5 cycles added at the inwin comparators (0 lows at the detector's 50 ps window), and case cycle_slip shows that a real slip still clears lock within 251 ns.
    * - R2
      - The ph_s slope follows the beta-multiplier current, which moves about 1.7:1 from -40 to 125 C. Hot with low resistance against cold with high resistance gives 2.3:1 on its own, which the three sign-off corners hide.
      - serious
@@ -111,7 +111,7 @@ These cases came from a second reading of the plan and the specification. Nothin
      - No block tells the logic that vctrl has left 0.5 to 1.3 V, so a band that cannot reach the target leaves the sequencer waiting for ever.
      - serious
      - A transistor window comparator on vctrl with two outputs to the logic, and a time limit on the PFD qualification that leads to the band step and then cal_fail.
-     - Not yet covered. The comparator and the logic are not built, and both stand in signoff/pending.
+     - Logic bench case unreachable_band sets cal_fail and stops with the pump off. The comparator itself is not built and stands in signoff/pending.
    * - R4
      - The monitor's window is set in SUT cycles, which nothing counts. At N = 20 a tap hit on every cycle reads 80%, so readings and centring are wrong.
      - serious

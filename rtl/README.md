@@ -1,0 +1,117 @@
+# PLL control logic
+
+The logic brings the ring from reset to lock and keeps watch over it. It runs on two clocks. The sequencer, the lock detector and the registers run on the reference, and the divider-cycle counter and the reference watchdog run on the divider output. Every crossing goes through two flip-flops: the count window as a level, the count's completion and the watchdog's event as toggles, and the count itself by handshake, read only after its completion toggle has arrived.
+
+After reset the sequencer holds vctrl and C1 at vmid for 15 reference cycles (0.3 us). It then searches the band bit by bit from band 4. Each trial waits 4 reference cycles and counts divider cycles over 64 reference cycles, and keeps the bit when the count is at most 64. A fourth window counts the band next to the last trial on the target's side, and the band whose count is nearer 64 is kept. Band 7 with a count of at most 64 has no neighbour above, so it is kept without a fourth window. The fast counter counts ring cycles during the last two windows, so the chosen band's count at vmid is already there. With calsel high the counter then runs again at vcal, and the difference of the two counts sets the gain code. A difference outside 26 to 256 counts (Kvco outside 100 to 1000 MHz/V) repeats both counts once and then sets cal_fail. The code is chosen so that Kvco times the transconductance stays constant, with a boundary between codes c and c + 1 at 95.75 x 1.095^(7 - c) counts. A difference of 198 counts or more, or under 47, gives a code that was clamped.
+
+The FLL then runs with vhold low and cp_en high. Once wide has been low for 32 consecutive cycles, cp_en falls and ss_en rises on the same reference edge. If that has not happened within 256 cycles, or vlow or vhigh has stayed set for 64 cycles, the band is stepped once (up on vhigh, down on vlow, otherwise to the other band of the last pair), and the FLL starts again from the preset. A second failure sets cal_fail and stops with vctrl held at vmid.
+
+After the handover, lock is declared when inwin has been high in at least 60 of the last 64 cycles. Lock is lost when inwin is low in 8 of the last 16 cycles, or when two successive divider counts fall outside 63 to 65. The divider is counted continuously after the handover for this purpose. If lock is not declared within 1024 cycles of the handover, or two successive counts are wrong before it, the sequence restarts from the preset, and a window flag held for 8 cycles steps the band as in the FLL. A loss sets STATUS.lol and restarts the sequence from the preset. A write that changes CTRL.nsel, a write of CTRL.restart, or the watchdog's event restarts it as well.
+
+The watchdog flags ref_lost after 16 divider cycles without a change of the reference heartbeat, or after two while the pump or the transconductor is enabled. ref_lost clears cp_en, ss_en, window and lock at the outputs without a clock, so vctrl stays on the filter while the reference-domain flip-flops are stopped. The flag falls after 16 reference cycles of heartbeat, by which time the sequencer has seen the event, set STATUS.lor and restarted from the preset.
+
+## Files
+
+| File | Content |
+|---|---|
+| pll_logic.sv | core top, reset and flag synchronisers, output gating |
+| pll_sequencer.sv | preset, band search, gain calibration, FLL, handover and lock states |
+| pll_lock_detect.sv | sliding counts of inwin over 64 and 16 cycles |
+| pll_divider_domain.sv | divider-cycle counter and reference watchdog |
+| pll_registers.sv | register bank |
+| pll_sync.sv | two-flip-flop and reset synchronisers |
+| pll_logic_cosim.sv | co-simulation top with one input and one output vector |
+
+## Ports
+
+The reference input is named ref_clk, and the divider input div_clk, because ref is a SystemVerilog keyword.
+
+| Port | Direction | Description |
+|---|---|---|
+| ref_clk | in | 50 MHz reference |
+| div_clk | in | divider output |
+| rst_n | in | asynchronous reset, active low, released per clock domain after two edges |
+| wide, inwin, vlow, vhigh | in | analog flags, synchronised on the reference |
+| count[15:0] | in | mon_counter output, read two cycles after the window closes |
+| reg_en, reg_we, reg_addr[3:0], reg_wdata[7:0] | in | register bus, written on the rising reference edge |
+| reg_rdata[7:0] | out | read data, combinational from reg_addr while reg_en is high, else 0 |
+| band[2:0] | out | ring band, higher is faster |
+| nsel[2:0] | out | N - 16, to the divider and the detector |
+| gate_k[1:0] | out | transconductor gate of gate_k + 1 ring cycles |
+| gain[3:0] | out | transconductor gain code, higher is more transconductance |
+| vhold, calsel | out | preset switches closed, follower on vcal |
+| cp_en, ss_en | out | pump enable, transconductor gate enable |
+| csel[2:0] | out | counter input select, fixed at 4 (sut) |
+| window, clear | out | fast counter window and clear |
+| lock | out | lock, cleared at once by ref_lost |
+
+## Co-simulation vectors
+
+pll_logic_cosim has one input vector din[36:0] and one output vector dout[29:0]. d_cosim maps the first node of each list to the highest bit, so list the nodes in the order of these tables.
+
+| din bits | Signal |
+|---|---|
+| 36 | ref |
+| 35 | div |
+| 34 | rst_n |
+| 33 | wide |
+| 32 | inwin |
+| 31 | vlow |
+| 30 | vhigh |
+| 29 to 14 | count[15:0] |
+| 13 | reg_en |
+| 12 | reg_we |
+| 11 to 8 | reg_addr[3:0] |
+| 7 to 0 | reg_wdata[7:0] |
+
+| dout bits | Signal |
+|---|---|
+| 29 to 27 | band[2:0] |
+| 26 to 24 | nsel[2:0] |
+| 23, 22 | gate_k[1:0] |
+| 21 to 18 | gain[3:0] |
+| 17 | vhold |
+| 16 | calsel |
+| 15 | cp_en |
+| 14 | ss_en |
+| 13 to 11 | csel[2:0] |
+| 10 | window |
+| 9 | clear |
+| 8 | lock |
+| 7 to 0 | reg_rdata[7:0] |
+
+## Registers
+
+| Address | Name | Bits | Reset |
+|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 restart (reads 0), 4:2 nsel | enable 1, nsel 2 (N = 18) |
+| 1 | STATUS | 0 lock, 1 lol, 2 lor, 3 cal_fail, 4 mon_fail (0 for now), 7:5 state | 0 |
+| 2 | BAND | 2:0 band (read only), 3 override, 6:4 override value | override value 4 |
+| 3 | LOOP | 1:0 gate_k, 5:2 gain (read back, or written with override), 6 override, 7 clamped (read only) | gate_k 1, gain 7 |
+| 4, 5 | MON_CTRL, MON_TAP | plain storage | 0 |
+| 6, 7 | MON_CODE_T | bits 7:0, then bit 8, plain storage | 0 |
+| 8, 9 | MON_CODE_A, MON_CODE_B | plain storage | 0 |
+| 10, 11 | MON_COUNT | last fast count, low then high byte, read only | 0 |
+
+Write a one to STATUS.lol or STATUS.lor to clear it. With BAND.override set, the search is replaced by one window on the override band. With LOOP.override set, the gain calibration is skipped and the written code is used.
+
+| state | Name |
+|---|---|
+| 0 | idle (CTRL.enable low) |
+| 1 | preset |
+| 2 | band search |
+| 3 | gain calibration |
+| 4 | FLL |
+| 5 | sampling loop, lock not yet declared |
+| 6 | locked |
+| 7 | failed (cal_fail) |
+
+## Testbenches
+
+Run `build/venv/bin/python benches/logic.py`. It runs the reset test in Icarus and then every case of the loop testbench, printing each case as it finishes, and ends with `unknown_outputs = N` and `failures = N`. The loop testbench closes the logic's loops around an equation model of the ring, filter, pump, PFD, detector, window comparators and fast counter, with each corner's first-cut tuning figures. You can run one case by hand:
+
+```
+iverilog -g2012 -o build/logic/loop.vvp rtl/pll_sync.sv rtl/pll_divider_domain.sv rtl/pll_lock_detect.sv \
+    rtl/pll_sequencer.sv rtl/pll_registers.sv rtl/pll_logic.sv tests/logic/loop_tb.sv
+vvp -n build/logic/loop.vvp +case=cold_start +corner=ss_hot +n=20
+```
