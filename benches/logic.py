@@ -15,6 +15,7 @@ RTL = [
     "rtl/pll_registers.sv",
     "rtl/pll_logic.sv",
 ]
+COSIM_TOP = "rtl/pll_logic_cosim.sv"
 RESET_BENCH = "tests/logic/reset_tb.sv"
 LOOP_BENCH = "tests/logic/loop_tb.sv"
 
@@ -33,6 +34,9 @@ CASES = COLD_STARTS + [
         "gap_vmid_window",
         "gap_vcal_window",
         "phase_noise_12ps",
+        "inwin_lows_7_of_16",
+        "inwin_lows_8_of_16",
+        "lock_needs_60_of_64",
         "cycle_slip",
         "late_reference",
         "missing_reference",
@@ -46,6 +50,15 @@ CASES = COLD_STARTS + [
     )
 ]
 CASE_SECONDS = 120
+
+# din nodes from bit 31 down, and the expected dout from bit 29 down at three times
+COSIM_INPUTS = ["ref", "zero", "rst", "zero", "zero", "zero", "zero"] + ["zero"] * 12 \
+    + ["regen", "zero", "zero", "zero", "zero", "addr0"] + ["zero"] * 7
+COSIM_EXPECTED = {
+    "40n": "100" "010" "01" "0111" "1000" "100" "000" "00000000",
+    "90n": "100" "010" "01" "0111" "1000" "100" "000" "00001001",
+    "240n": "100" "010" "01" "0111" "1000" "100" "000" "00100000",
+}
 
 
 def log(message):
@@ -103,12 +116,74 @@ def run_loop(work):
         if code != 0 or not found:
             missing += 1
             failures += 1
-            log(f"case {index}/{len(CASES)} {label}: did not run")
+            log(f"case {index}/{len(CASES) + 1} {label}: did not run")
         else:
             if found.group(1) != "pass":
                 failures += 1
-            log(f"case {index}/{len(CASES)} {label}: {found.group(1)}")
+            log(f"case {index}/{len(CASES) + 1} {label}: {found.group(1)}")
     return failures, missing
+
+
+def cosim_deck():
+    digital = {name: "d" + name for name in ("ref", "zero", "rst", "regen", "addr0")}
+    outputs = [f"q{bit}" for bit in range(29, -1, -1)]
+    levels = [f"o{bit}" for bit in range(29, -1, -1)]
+    lines = [
+        "Co-simulation bit order check",
+        ".model adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)",
+        ".model dac dac_bridge(out_low=0 out_high=1.8 t_rise=1e-12 t_fall=1e-12)",
+        '.model dut d_cosim simulation="./pll_logic_cosim.so"',
+        "vref ref 0 pulse(0 1.8 10n 0.1n 0.1n 10n 20n)",
+        "vrst rst 0 pwl(0 1.8 5n 1.8 5.1n 0 100n 0 100.1n 1.8)",
+        "vregen regen 0 pwl(0 0 50n 0 50.1n 1.8)",
+        "vaddr addr0 0 pwl(0 0 150n 0 150.1n 1.8)",
+        "vzero zero 0 0",
+        "aadc [" + " ".join(digital) + "] [" + " ".join(digital.values()) + "] adc",
+        "adut [ " + " ".join(digital[name] for name in COSIM_INPUTS) + " ] [ " + " ".join(outputs) + " ] dut",
+        "adac [ " + " ".join(outputs) + " ] [ " + " ".join(levels) + " ] dac",
+        ".control",
+        "set num_threads=1",
+        "tran 0.1n 250n",
+    ]
+    for moment in COSIM_EXPECTED:
+        for bit in range(29, -1, -1):
+            lines.append(f"meas tran o{bit}_{moment} find v(o{bit}) at={moment}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_cosim(work):
+    folder = work / "cosim"
+    folder.mkdir(parents=True, exist_ok=True)
+    source = folder / "pll_logic_cosim.v"
+    source.write_text("".join((ROOT / name).read_text() for name in [COSIM_TOP] + RTL))
+    log("building the co-simulation library with vlnggen")
+    environment = dict(os.environ, TMPDIR="/tmp")
+    build = subprocess.run(
+        ["ngspice", "vlnggen", "+systemverilogext+v", source.name],
+        cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+        env=environment, timeout=CASE_SECONDS,
+    )
+    if not (folder / "pll_logic_cosim.so").exists():
+        log(build.stdout[-2000:])
+        return False
+    (folder / "order.sp").write_text(cosim_deck())
+    run = subprocess.run(
+        ["ngspice", "-b", "order.sp"], cwd=folder, capture_output=True, text=True,
+        timeout=CASE_SECONDS,
+    )
+    passed = run.returncode == 0
+    for moment, expected in COSIM_EXPECTED.items():
+        bits = ""
+        for bit in range(29, -1, -1):
+            found = re.search(rf"^o{bit}_{moment}\s*=\s*(\S+)", run.stdout, re.MULTILINE)
+            if not found:
+                bits += "?"
+            else:
+                bits += "1" if float(found.group(1)) > 0.9 else "0"
+        log(f"  dout at {moment}: {bits}, expected {expected}")
+        passed = passed and bits == expected
+    return passed
 
 
 def main():
@@ -129,6 +204,17 @@ def main():
     except (RuntimeError, OSError) as error:
         log(f"loop testbench could not run: {error}")
         return 1
+
+    # check the co-simulation vectors' bit order in ngspice
+    try:
+        cosim_passed = run_cosim(work)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        log(f"co-simulation check could not run: {error}")
+        cosim_passed = False
+    log(f"case {len(CASES) + 1}/{len(CASES) + 1} cosim_bit_order: {'pass' if cosim_passed else 'fail'}")
+    if not cosim_passed:
+        failures += 1
+
     print(f"failures = {failures}", flush=True)
     if missing:
         log(f"{missing} cases did not run")

@@ -88,6 +88,7 @@ module loop_tb;
   integer error_samples = 0;
   integer inwin_lows = 0;
   logic   measure_error = 1'b0;
+  logic [63:0] low_pattern = '0;
 
   integer failures = 0;
   real    ring_frequency;
@@ -195,7 +196,7 @@ module loop_tb;
       if (held > 0.9) held = 0.9;
       if (held < -0.9) held = -0.9;
       seen = held_slope * $sin(2.0 * PI * (e + noise_ps * 1.0e-12 * f)) / (2.0 * PI * f);
-      inwin = (seen < 0.5) && (seen > -0.5);
+      inwin = (seen < 0.5) && (seen > -0.5) && !low_pattern[ref_index % 64];
       if (measure_error) begin
         error_sum_sq = error_sum_sq + (e / f * 1.0e12 + noise_ps) ** 2;
         error_samples = error_samples + 1;
@@ -457,6 +458,40 @@ module loop_tb;
         $display("  observed error %.1f ps rms over %0d cycles, %0d inwin lows",
                  $sqrt(error_sum_sq / error_samples), error_samples, inwin_lows);
         check("lock_held_100us", lock && !status[1], $sformatf("lock %b, STATUS 0x%02h", lock, status));
+      end
+
+      // inwin forced low on 7 or 8 of every 16 cycles, never twice in a row
+      else if (name == "inwin_lows_7_of_16" || name == "inwin_lows_8_of_16") begin
+        set_corner("tt");
+        power_up(18);
+        wait_lock(30000.0, t_lock);
+        t_mark = $realtime;
+        low_pattern = name == "inwin_lows_7_of_16" ? {4{16'b0001_0101_0101_0101}} : {4{16'b0101_0101_0101_0101}};
+        while (lock && $realtime < t_mark + 10000.0) #10;
+        t_fall = $realtime;
+        low_pattern = '0;
+        #100;
+        bus_read(4'd1, status);
+        if (name == "inwin_lows_7_of_16") begin
+          check("lock_held", status[1] == 1'b0 && t_fall >= t_mark + 10000.0, $sformatf("STATUS 0x%02h after 10 us", status));
+        end else begin
+          check("loss_declared", status[1] == 1'b1 && t_fall < t_mark + 1000.0,
+                $sformatf("STATUS 0x%02h, lock fell %.0f ns after the pattern began", status, t_fall - t_mark));
+        end
+      end
+
+      // inwin forced low on 5 of every 64 cycles from the start, then released
+      else if (name == "lock_needs_60_of_64") begin
+        set_corner("tt");
+        low_pattern = 64'h8000_4000_2001_0010;
+        power_up(18);
+        wait (ss_en);
+        t_mark = $realtime;
+        #10000;
+        check("no_lock_at_59_of_64", !lock, $sformatf("lock %b after 10 us with 59 of 64 highs", lock));
+        low_pattern = '0;
+        wait_lock($realtime + 15000.0, t_lock);
+        check("lock_after_release", t_lock > 0, $sformatf("%.2f us", (t_lock - t_mark) / 1000.0));
       end
 
       // a real cycle slip from a 0.15 V kick on the filter

@@ -47,22 +47,22 @@ The reference input is named ref_clk, and the divider input div_clk, because ref
 
 ## Co-simulation vectors
 
-pll_logic_cosim has one input vector din[36:0] and one output vector dout[29:0]. d_cosim maps the first node of each list to the highest bit, so list the nodes in the order of these tables.
+pll_logic_cosim has one input vector din[31:0] and one output vector dout[29:0]. d_cosim maps the first node of each list to the highest bit, so list the nodes in the order of these tables. The shim that vlnggen builds sets and reads bits with a 32-bit int shift, so neither vector may be wider than 32 bits. To fit, the wrapper ties count[15:12] and reg_wdata[7] low. Twelve bits hold the largest calibration count (about 2400 at 1.84 GHz), and bit 7 is used only by the monitor's storage registers. Build the library from one file that holds the wrapper first and then the other sources, with `ngspice vlnggen +systemverilogext+v pll_logic_cosim.v`.
 
 | din bits | Signal |
 |---|---|
-| 36 | ref |
-| 35 | div |
-| 34 | rst_n |
-| 33 | wide |
-| 32 | inwin |
-| 31 | vlow |
-| 30 | vhigh |
-| 29 to 14 | count[15:0] |
-| 13 | reg_en |
-| 12 | reg_we |
-| 11 to 8 | reg_addr[3:0] |
-| 7 to 0 | reg_wdata[7:0] |
+| 31 | ref |
+| 30 | div |
+| 29 | rst_n |
+| 28 | wide |
+| 27 | inwin |
+| 26 | vlow |
+| 25 | vhigh |
+| 24 to 13 | count[11:0] |
+| 12 | reg_en |
+| 11 | reg_we |
+| 10 to 7 | reg_addr[3:0] |
+| 6 to 0 | reg_wdata[6:0] |
 
 | dout bits | Signal |
 |---|---|
@@ -108,7 +108,7 @@ Write a one to STATUS.lol or STATUS.lor to clear it. With BAND.override set, the
 
 ## Testbenches
 
-Run `build/venv/bin/python benches/logic.py`. It runs the reset test in Icarus and then every case of the loop testbench, printing each case as it finishes, and ends with `unknown_outputs = N` and `failures = N`. The loop testbench closes the logic's loops around an equation model of the ring, filter, pump, PFD, detector, window comparators and fast counter, with each corner's first-cut tuning figures. You can run one case by hand:
+Run `build/venv/bin/python benches/logic.py`. It runs the reset test in Icarus and then every case of the loop testbench, printing each case as it finishes, and ends with `unknown_outputs = N` and `failures = N`. Its last case builds the co-simulation library and checks the bit order of both vectors in ngspice. The loop testbench closes the logic's loops around an equation model of the ring, filter, pump, PFD, detector, window comparators and fast counter, with each corner's first-cut tuning figures. You can run one case by hand:
 
 ```
 iverilog -g2012 -o build/logic/loop.vvp rtl/pll_sync.sv rtl/pll_divider_domain.sv rtl/pll_lock_detect.sv \
