@@ -37,6 +37,7 @@ CASES = COLD_STARTS + [
         "inwin_lows_7_of_16",
         "inwin_lows_8_of_16",
         "lock_needs_60_of_64",
+        "divider_miscount",
         "cycle_slip",
         "late_reference",
         "missing_reference",

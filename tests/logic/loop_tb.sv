@@ -89,6 +89,7 @@ module loop_tb;
   integer inwin_lows = 0;
   logic   measure_error = 1'b0;
   logic [63:0] low_pattern = '0;
+  integer divider_offset = 0;
 
   integer failures = 0;
   real    ring_frequency;
@@ -102,7 +103,7 @@ module loop_tb;
   endfunction
 
   function automatic integer modulus();
-    return 16 + nsel;
+    return 16 + nsel + divider_offset;
   endfunction
 
   // secant Kvco between vmid and vcal, in MHz/V
@@ -492,6 +493,22 @@ module loop_tb;
         low_pattern = '0;
         wait_lock($realtime + 15000.0, t_lock);
         check("lock_after_release", t_lock > 0, $sformatf("%.2f us", (t_lock - t_mark) / 1000.0));
+      end
+
+      // divider dividing by 19 at N = 18 while inwin stays high
+      else if (name == "divider_miscount") begin
+        set_corner("tt");
+        power_up(18);
+        wait_lock(30000.0, t_lock);
+        t_mark = $realtime;
+        divider_offset = 1;
+        while (lock && $realtime < t_mark + 10000.0) #10;
+        t_fall = $realtime;
+        divider_offset = 0;
+        #100;
+        bus_read(4'd1, status);
+        check("loss_on_counts", !lock && status[1] && t_fall < t_mark + 5000.0,
+              $sformatf("STATUS 0x%02h, lock fell %.2f us after the miscount began", status, (t_fall - t_mark) / 1000.0));
       end
 
       // a real cycle slip from a 0.15 V kick on the filter
