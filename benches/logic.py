@@ -212,6 +212,7 @@ def main():
     except (OSError, subprocess.TimeoutExpired) as error:
         log(f"co-simulation check could not run: {error}")
         cosim_passed = False
+        missing += 1
     log(f"case {len(CASES) + 1}/{len(CASES) + 1} cosim_bit_order: {'pass' if cosim_passed else 'fail'}")
     if not cosim_passed:
         failures += 1

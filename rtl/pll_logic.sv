@@ -63,6 +63,7 @@ module pll_logic (
   logic        lost_last;
   logic        lor_set;
   logic [2:0]  heartbeat;
+  logic        heartbeat_fast;
   logic        loop_active;
 
   logic        fast_window;
@@ -110,11 +111,22 @@ module pll_logic (
 
   assign lor_set = lost_sync != lost_last;
 
+  // Launch the fast heartbeat on the falling edge, because once the loop has
+  // aligned the divider with the reference, a rising-edge heartbeat would be
+  // sampled inside its own transition and could read as two quiet cycles.
+  always_ff @(negedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      heartbeat_fast <= 1'b0;
+    end else begin
+      heartbeat_fast <= !heartbeat_fast;
+    end
+  end
+
   // divider counter and reference watchdog
   pll_divider_domain divider_domain (
     .div(div_clk), .rst_n(div_rst_n),
     .count_window(count_window),
-    .heartbeat_fast(heartbeat[0]),
+    .heartbeat_fast(heartbeat_fast),
     .heartbeat_slow(heartbeat[2]),
     .loop_active(loop_active),
     .divider_count(divider_count),

@@ -115,7 +115,8 @@ module pll_sequencer (
     .highs_in_64(highs_in_64), .lows_in_16(lows_in_16)
   );
 
-  // map the count difference to a gain code
+  // Boundaries between codes c and c + 1 lie at 95.75 x 1.095^(7 - c) counts,
+  // which puts code 7.5 at 374 MHz/V.
   function automatic logic [4:0] code_of(input logic signed [16:0] count);
     logic [3:0] code;
     code = 4'd0;

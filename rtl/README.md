@@ -8,7 +8,7 @@ The FLL then runs with vhold low and cp_en high. Once wide has been low for 32 c
 
 After the handover, lock is declared when inwin has been high in at least 60 of the last 64 cycles. Lock is lost when inwin is low in 8 of the last 16 cycles, or when two successive divider counts fall outside 63 to 65. The divider is counted continuously after the handover for this purpose. If lock is not declared within 1024 cycles of the handover, or two successive counts are wrong before it, the sequence restarts from the preset, and a window flag held for 8 cycles steps the band as in the FLL. A loss sets STATUS.lol and restarts the sequence from the preset. A write that changes CTRL.nsel, a write of CTRL.restart, or the watchdog's event restarts it as well.
 
-The watchdog flags ref_lost after 16 divider cycles without a change of the reference heartbeat, or after two while the pump or the transconductor is enabled. ref_lost clears cp_en, ss_en, window and lock at the outputs without a clock, so vctrl stays on the filter while the reference-domain flip-flops are stopped. The flag falls after 16 reference cycles of heartbeat, by which time the sequencer has seen the event, set STATUS.lor and restarted from the preset.
+The watchdog flags ref_lost after 16 divider cycles without a change of the slow reference heartbeat (a toggle every 4 reference cycles), or after two cycles without a change of the fast heartbeat (a toggle on every falling reference edge) while the pump or the transconductor is enabled. ref_lost clears cp_en, ss_en, window and lock at the outputs without a clock, so vctrl stays on the filter while the reference-domain flip-flops are stopped. The flag falls after 16 reference cycles of heartbeat, by which time the sequencer has seen the event, set STATUS.lor and restarted from the preset.
 
 ## Files
 
