@@ -40,7 +40,7 @@ def main():
              for i in range(len(offset))]
 
     # draw each source, the free-running ring and the total
-    figure, axes = plt.subplots(figsize=(5.6, 3.8), dpi=110)
+    figure, axes = plt.subplots(figsize=(7.2, 3.8), dpi=100)
     axes.semilogx(offset, columns["free_ring"], color="grey", linestyle=":", label="free-running ring")
     for name, values in sources.items():
         axes.semilogx(offset, values, linewidth=1, label=name)
@@ -50,7 +50,7 @@ def main():
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Phase noise by source (estimate), {args.run}", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=6, loc="upper right")
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0))
     figure.tight_layout()
     figure.savefig(args.png, metadata={"Comment": f"phase noise by source, {args.run}"})
     print(f"wrote {args.png}")
