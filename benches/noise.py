@@ -2,6 +2,7 @@
 # Ring noise and jitter budget bench
 import math
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -61,7 +62,7 @@ def main():
     # run the budget
     try:
         figures = noise_runs.jitter_budget(env, env["folder"], parameters, log)
-    except (noise_runs.NoiseRunError, ValueError, OSError) as error:
+    except (noise_runs.NoiseRunError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         log(f"# error: {error}")
         sys.exit(1)
 

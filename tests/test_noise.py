@@ -255,3 +255,17 @@ def test_device_spectra_need_devices():
 ])
 def test_source_group(device, group):
     assert noise_runs.source_group(device) == group
+
+
+# charge packets
+
+def test_kick_source_charge():
+    text = noise_runs.kick_source([(40e-9, 2e-15), (50e-9, 1e-15)])
+    tokens = text.split("pwl(")[1].replace(")", " ").split()
+    numbers = [float(token) for token in tokens if token != "+"]
+    times, currents = np.array(numbers[0::2]), np.array(numbers[1::2])
+    first = times < 45e-9
+    charges = [np.trapezoid(currents[first], times[first]), np.trapezoid(currents[~first], times[~first])]
+    print(f"packet charges {charges[0] * 1e15:.3f} and {charges[1] * 1e15:.3f} fC")
+    assert charges == pytest.approx([2e-15, 1e-15], rel=1e-6)
+    assert text.startswith("ikick 0 xring.n1 ")
