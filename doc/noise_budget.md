@@ -67,7 +67,7 @@ The bias and ring instances are written in one place, `ring_lines` in quietsampl
 
 ## Results
 
-The figures below come from the noise bench (`signoff sim signoff/pll.toml noise --corner CORNER -j 1`) on the schematic of the present ring and bias block, with the first-cut loop figures. The ring misses its phase-noise budget by about 20 dB at every corner, so the jitter row is missed by three to six times. The cause and the fix are in doc/notes/ring-shared-bias-noise.md.
+The figures below come from the noise bench (`signoff sim signoff/pll.toml noise --corner CORNER -j 1`) on the schematic of the present ring and bias block, with the first-cut loop figures. The ring misses its phase-noise budget by 14 to 20 dB, so the jitter row is missed by three to six times. The cause and the fix are in doc/notes/ring-shared-bias-noise.md.
 
 | Figure | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
@@ -103,7 +103,7 @@ Each source's share of the integrated jitter (ps rms, and percent of the varianc
 | Transconductor (hand estimate of its noise) | 0.006 | 0.006 | 0.007 |
 | Reference (assumed −150 dBc/Hz) | 0.27 | 0.16 | 0.36 |
 
-The bench took 5.7, 5.5 and 5.9 minutes at tt, ss_hot and ff_cold on one core, most of it in the kicked transient. At ss_hot the low loop bandwidth leaves more of the ring's noise unsuppressed, which is why the corner with the quietest ring has the largest jitter.
+The bench took 5.7, 5.5 and 5.9 minutes of wall-clock time at tt, ss_hot and ff_cold on one core, most of it in the kicked transient. At ss_hot the low loop bandwidth leaves more of the ring's noise unsuppressed, which is why the corner with the quietest ring has the largest jitter.
 
 ## Phase noise at tt
 
@@ -113,4 +113,4 @@ The plot shows the output phase noise of each source at tt, from the noise bench
 
 ## Limits of the estimate
 
-The frozen points hold only the three ring nodes, so the starving sources and the bias nets sit at their DC values for each phase. Thirty-six phases resolve each edge of the ISF with about six points. The loop model is linear and continuous, so it is less exact near half the reference frequency. The ring's loads on ph_d and ph_o are kit inverters in place of the divider, the pulse generator and the output buffer.
+The frozen points hold only the three ring nodes, so the starving sources and the bias nets sit at their DC values for each phase. The ISF of the starved ring is broad, with a positive lobe over the rising edge and a negative lobe over the falling edge, each spanning about 40% of a cycle, so 24 packets and 36 frozen phases give each lobe ten points or more. The loop model is linear and continuous, so it is less exact near half the reference frequency. The ring's loads on ph_d and ph_o are kit inverters in place of the divider, the pulse generator and the output buffer.
