@@ -7,15 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = [
-    "rtl/pll_sync.sv",
-    "rtl/pll_divider_domain.sv",
-    "rtl/pll_lock_detect.sv",
-    "rtl/pll_sequencer.sv",
-    "rtl/pll_registers.sv",
-    "rtl/pll_logic.sv",
-]
-COSIM_TOP = "rtl/pll_logic_cosim.sv"
+sys.path.insert(0, str(ROOT))
+
+from quietsample.cosim import RTL, BuildError, build_library  # noqa: E402
+
 RESET_BENCH = "tests/logic/reset_tb.sv"
 LOOP_BENCH = "tests/logic/loop_tb.sv"
 
@@ -155,18 +150,10 @@ def cosim_deck():
 
 def run_cosim(work):
     folder = work / "cosim"
-    folder.mkdir(parents=True, exist_ok=True)
-    source = folder / "pll_logic_cosim.v"
-    source.write_text("".join((ROOT / name).read_text() for name in [COSIM_TOP] + RTL))
-    log("building the co-simulation library with vlnggen")
-    environment = dict(os.environ, TMPDIR="/tmp")
-    build = subprocess.run(
-        ["ngspice", "vlnggen", "+systemverilogext+v", source.name],
-        cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-        env=environment, timeout=CASE_SECONDS,
-    )
-    if not (folder / "pll_logic_cosim.so").exists():
-        log(build.stdout[-2000:])
+    try:
+        build_library(folder, log)
+    except BuildError as error:
+        log(str(error))
         return False
     (folder / "order.sp").write_text(cosim_deck())
     run = subprocess.run(
