@@ -112,10 +112,9 @@ def write_deck(folder, parameters, ratio, library):
         raise ValueError(f"ratio {ratio} outside 16 to 20")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    p = parameters
-    vdd = p["vdd"]
+    vdd = parameters["vdd"]
     half = vdd / 2
-    period = 1 / p["reference_frequency"]
+    period = 1 / parameters["reference_frequency"]
     edge = 1e-12
     first = 10e-9
     aperture = 20e-12
@@ -123,7 +122,7 @@ def write_deck(folder, parameters, ratio, library):
     nsel = ratio - 16
 
     # register write of CTRL one reference cycle after the reset synchronisers
-    write = first + period / 2 + period * math.ceil((p["reset_release"] + 100e-9 - first) / period)
+    write = first + period / 2 + period * math.ceil((parameters["reset_release"] + 100e-9 - first) / period)
     code_bits = [nsel >> 2 & 1, nsel >> 1 & 1, nsel & 1]
     data = ["dzero", "dzero"] + ["done" if bit else "dzero" for bit in code_bits] + ["dzero", "done"]
 
@@ -138,7 +137,7 @@ def write_deck(folder, parameters, ratio, library):
               "gain3", "gain2", "gain1", "gain0", "vhold", "calsel", "cp_en", "ss_en",
               "window", "clear", "lock", "up", "dn"]
 
-    gm = p["transconductance"] * ratio / 18
+    gm = parameters["transconductance"] * ratio / 18
     code = "+".join(f"{1 << bit}*v(gain{bit})/{vdd:g}" for bit in range(4))
     cycles = f"(1+v(gk0)/{vdd:g}+2*v(gk1)/{vdd:g})"
 
@@ -149,7 +148,7 @@ def write_deck(folder, parameters, ratio, library):
         f"vref ref 0 pulse(0 {vdd:g} {first - edge / 2:.6g} {edge:g} {edge:g} {period / 2 - edge:.6g} {period:.6g})",
         f"vsamp samp 0 pulse(0 {vdd:g} {first - aperture - edge / 2:.6g} {edge:g} {edge:g} "
         f"{aperture - edge:.6g} {period:.6g})",
-        f"vrst rst 0 pwl(0 0 {p['reset_release']:.6g} 0 {p['reset_release'] + edge:.6g} {vdd:g})",
+        f"vrst rst 0 pwl(0 0 {parameters['reset_release']:.6g} 0 {parameters['reset_release'] + edge:.6g} {vdd:g})",
         f"vbus bus 0 pwl(0 0 {write:.9g} 0 {write + edge:.9g} {vdd:g} {write + period:.9g} {vdd:g} "
         f"{write + period + edge:.9g} 0)",
         f"vone one 0 {vdd:g}",
@@ -158,9 +157,9 @@ def write_deck(folder, parameters, ratio, library):
         "* ring as a phase integrator, band law in front",
         "* The ring model is run at 1 GHz per volt of its control input, so tune carries the",
         "* frequency in GHz and the band law stays outside the Verilog-A model.",
-        f"btune tune 0 v = max(0.01,\n+ {band_law(p['ring'], vdd)})",
+        f"btune tune 0 v = max(0.01,\n+ {band_law(parameters['ring'], vdd)})",
         "nring tune ph out 0 ring_model",
-        f".model ring_model ring f0=1e9 kvco=1e9 v0=1 vdd={vdd:g} slope={p['ring']['slope']:.6g}",
+        f".model ring_model ring f0=1e9 kvco=1e9 v0=1 vdd={vdd:g} slope={parameters['ring']['slope']:.6g}",
         "",
         "* bridges",
         f".model adc_mid adc_bridge(in_low={half:g} in_high={half:g} rise_delay=1e-12 fall_delay=1e-12)",
@@ -193,10 +192,10 @@ def write_deck(folder, parameters, ratio, library):
         "aup done dref null dpfd_reset dup null flop",
         "adown done ddiv null dpfd_reset ddn null flop",
         "apfd_reset [dup ddn] dpfd_reset pfd_reset",
-        f".model pfd_reset d_and(rise_delay={p['reset_delay']:.6g} fall_delay=1e-12)",
+        f".model pfd_reset d_and(rise_delay={parameters['reset_delay']:.6g} fall_delay=1e-12)",
         "aactive [dup ddn] dactive any",
         "alate dactive dlate late",
-        f".model late d_buffer(rise_delay={p['wide_threshold']:.6g} fall_delay={p['wide_threshold']:.6g})",
+        f".model late d_buffer(rise_delay={parameters['wide_threshold']:.6g} fall_delay={parameters['wide_threshold']:.6g})",
         "awide dlate ~dactive null null dwide null flop",
         "",
         "* logic",
@@ -204,34 +203,34 @@ def write_deck(folder, parameters, ratio, library):
         "alogic [" + " ".join(inputs) + "]\n+ [" + " ".join(outputs) + "] logic",
         "",
         "* pump and preset follower",
-        f"bpump 0 vctrl i = {p['pump_current']:.6g}*(v(up)-v(dn))/{vdd:g}*v(cp_en)/{vdd:g}",
-        f"bfollow_vctrl 0 vctrl i = {p['follower_vctrl']:.6g}*({p['ring']['vmid']:.6g}"
-        f"+{p['vcal_offset']:.6g}*v(calsel)/{vdd:g}-v(vctrl))*v(vhold)/{vdd:g}",
-        f"bfollow_nz 0 nz i = {p['follower_nz']:.6g}*({p['ring']['vmid']:.6g}"
-        f"+{p['vcal_offset']:.6g}*v(calsel)/{vdd:g}-v(nz))*v(vhold)/{vdd:g}",
+        f"bpump 0 vctrl i = {parameters['pump_current']:.6g}*(v(up)-v(dn))/{vdd:g}*v(cp_en)/{vdd:g}",
+        f"bfollow_vctrl 0 vctrl i = {parameters['follower_vctrl']:.6g}*({parameters['ring']['vmid']:.6g}"
+        f"+{parameters['vcal_offset']:.6g}*v(calsel)/{vdd:g}-v(vctrl))*v(vhold)/{vdd:g}",
+        f"bfollow_nz 0 nz i = {parameters['follower_nz']:.6g}*({parameters['ring']['vmid']:.6g}"
+        f"+{parameters['vcal_offset']:.6g}*v(calsel)/{vdd:g}-v(nz))*v(vhold)/{vdd:g}",
         "",
         "* loop filter",
         "nlpf vctrl nz 0 lpf_model",
-        f".model lpf_model filter r={p['filter_r']:.6g} c1={p['filter_c1']:.6g} c2={p['filter_c2']:.6g}",
+        f".model lpf_model filter r={parameters['filter_r']:.6g} c1={parameters['filter_c1']:.6g} c2={parameters['filter_c2']:.6g}",
         "",
         "* sampler, held difference and ring cycles since the sample",
         "* Both holds track through a 0.2 ps time constant during a 20 ps aperture before the",
         "* reference edge. Gear integration keeps these stiff nodes from ringing.",
-        f"btarget target 0 v = {p['held_gain']:.6g}*sin(2*pi*v(ph))/(2*pi*1e9*v(tune))",
+        f"btarget target 0 v = {parameters['held_gain']:.6g}*sin(2*pi*v(ph))/(2*pi*1e9*v(tune))",
         f"bsample 0 held i = {1e-12 / track:.6g}*(v(target)-v(held))*v(samp)/{vdd:g}",
         "chold held 0 1p",
         f"bcycles 0 cycles i = 1e-3*v(tune)-{1e-12 / track:.6g}*v(cycles)*v(samp)/{vdd:g}",
         "ccycles cycles 0 1p",
         "",
         "* gated transconductor",
-        f"bgm 0 vctrl i = -{gm:.6g}*pow({p['gain_step']:.6g}, {code}-7.5)"
-        f"*max(-{p['held_limit']:g}, min({p['held_limit']:g}, v(held)))"
+        f"bgm 0 vctrl i = -{gm:.6g}*pow({parameters['gain_step']:.6g}, {code}-7.5)"
+        f"*max(-{parameters['held_limit']:g}, min({parameters['held_limit']:g}, v(held)))"
         f"*0.5*(1-tanh((v(cycles)-{cycles})/0.01))*(1-v(samp)/{vdd:g})*v(ss_en)/{vdd:g}",
         "",
         "* window flags",
-        f"binside inside 0 v = {p['window']:g}-abs(v(held))",
-        f"blowside lowside 0 v = {p['vlow']:g}-v(vctrl)",
-        f"bhighside highside 0 v = v(vctrl)-{p['vhigh']:g}",
+        f"binside inside 0 v = {parameters['window']:g}-abs(v(held))",
+        f"blowside lowside 0 v = {parameters['vlow']:g}-v(vctrl)",
+        f"bhighside highside 0 v = v(vctrl)-{parameters['vhigh']:g}",
         "",
         "* fast counter of ring cycles in the window",
         "* The count is presented only while the window is closed, which is when the logic reads",
@@ -251,7 +250,7 @@ def write_deck(folder, parameters, ratio, library):
         "* cold start with C1 and vctrl at 0 V",
         ".ic v(vctrl)=0 v(nz)=0 v(ph)=0.25 v(held)=0 v(cycles)=10 v(count)=0",
         ".options method=gear maxord=2",
-        f".tran {p['output_step']:.6g} {p['stop_time']:.6g} 0 {p['max_step']:.6g}",
+        f".tran {parameters['output_step']:.6g} {parameters['stop_time']:.6g} 0 {parameters['max_step']:.6g}",
         "",
         ".control",
         f"pre_osdi {ROOT / 'build' / 'osdi' / 'ring.osdi'}",
@@ -452,6 +451,7 @@ def main():
         return 1
 
     failed = 0
+    worst = 0.0
     for ratio in ratios:
         print(f"# cold start at N = {ratio}", flush=True)
         try:
@@ -463,8 +463,14 @@ def main():
             continue
         for name, value in details.items():
             if name != "trajectory":
-                print(f"n{ratio}.{name} = {value:.6g}", flush=True)
-    return 1 if failed else 0
+                print(f"{name}_n{ratio} = {value:.6g}", flush=True)
+        worst = max(worst, details["lock_time_us"])
+
+    # worst lock time over the ratios that ran
+    if failed:
+        return 1
+    print(f"lock_time_us = {worst:.6g}", flush=True)
+    return 0
 
 
 if __name__ == "__main__":

@@ -67,8 +67,9 @@ def test_error_sign_and_scale():
     assert details["final_error_ps"] == pytest.approx(-4.0, abs=0.01)
 
 
-def test_error_outside_band_never_settles():
-    details = details_of(synthetic_run(error_ps=lambda t: np.full_like(t, 20.0), lock_rise=1e-6))
+@pytest.mark.parametrize("offset_ps", [20.0, -20.0, 555.0])
+def test_error_outside_band_never_settles(offset_ps):
+    details = details_of(synthetic_run(error_ps=lambda t: np.full_like(t, offset_ps), lock_rise=1e-6))
     assert details["locked"] == 0
     assert math.isinf(details["lock_time_us"])
 
