@@ -121,7 +121,7 @@ def write_deck(folder, parameters, ratio, library):
     track = 0.2e-12
     nsel = ratio - 16
 
-    # register write of CTRL one reference cycle after the reset synchronisers
+    # write CTRL on a falling reference edge 100 ns after reset release
     write = first + period / 2 + period * math.ceil((parameters["reset_release"] + 100e-9 - first) / period)
     code_bits = [nsel >> 2 & 1, nsel >> 1 & 1, nsel & 1]
     data = ["dzero", "dzero"] + ["done" if bit else "dzero" for bit in code_bits] + ["dzero", "done"]
