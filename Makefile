@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 OSDI    := build/osdi/ring.osdi build/osdi/filter.osdi
 DEPS    := $(VENV)/.installed
 
-.PHONY: all build test loop tuning output divider pfdcp cp_settle bias detector pulsegen logic \
+.PHONY: all build test loop tuning output divider pfdcp cp_settle bias detector pulsegen logic noise cold_start \
 	behavioural plots signoff clean
 
 all: build
@@ -29,11 +29,15 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, e.g. make loop CORNER=ss_hot
-loop tuning output divider pfdcp cp_settle bias detector pulsegen logic: build
+loop tuning output divider pfdcp cp_settle bias detector pulsegen logic noise: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS)
 
 behavioural: build
 	$(PYTHON) -m quietsample.behavioural
+
+# cold start of the model with the co-simulated logic, first-cut tt figures
+cold_start: build
+	$(PYTHON) -m quietsample.cold_start --run-dir build/cold_start
 
 signoff: build
 	signoff run $(CONFIG)
