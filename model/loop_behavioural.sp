@@ -5,6 +5,9 @@ Sub-sampling loop, behavioural
 .param fref = 50e6
 .param f0 = 900e6
 .param kvco = 250e6
+.param kvco2 = 0
+.param kvco3 = 0
+.param kvco4 = 0
 .param v0 = 0.9
 .param vdd = 1.8
 .param slope = 10e9
@@ -59,7 +62,7 @@ nlpf vctrl vz 0 lpf_model
 
 * ring oscillator
 nring vctrl ph out 0 ring_model
-.model ring_model ring f0={f0} kvco={kvco} v0={v0} vdd={vdd} slope={slope}
+.model ring_model ring f0={f0} kvco={kvco} kvco2={kvco2} kvco3={kvco3} kvco4={kvco4} v0={v0} vdd={vdd} slope={slope}
 
 * preset to equilibrium with the ring leading by lead
 * The sampler tracks ron*chold behind the ring, so the lock point sits that far ahead of the

@@ -8,6 +8,9 @@ module ring(vctrl, ph, out, vss);
 
     parameter real f0 = 900e6 from (0:inf);
     parameter real kvco = 250e6;
+    parameter real kvco2 = 0;
+    parameter real kvco3 = 0;
+    parameter real kvco4 = 0;
     parameter real v0 = 0.9;
     parameter real vdd = 1.8 from (0:inf);
     parameter real slope = 10e9 from (0:inf);
@@ -15,13 +18,15 @@ module ring(vctrl, ph, out, vss);
     parameter real cph = 1e-12 from (0:inf);
 
     real freq;
+    real offset;
     real excess;
     real sharpness;
 
     analog begin
         // floor the frequency at fmin
         // The softplus is exact to 1e-9 above 20 fmin, so it never biases the tuning law.
-        excess = (f0 + kvco * (V(vctrl, vss) - v0) - fmin) / fmin;
+        offset = V(vctrl, vss) - v0;
+        excess = (f0 + offset * (kvco + offset * (kvco2 + offset * (kvco3 + offset * kvco4))) - fmin) / fmin;
         if (excess > 20)
             freq = fmin * (1 + excess);
         else
