@@ -16,7 +16,8 @@ from quietsample import loop_model as lm  # noqa: E402
 RATIOS = (16, 18, 20)
 CENTRE_RATIO = 18
 STEP_LEAD = 30e-12
-STEP_RUN = 2.5e-6
+STEP_RUN = 4e-6
+OFFSET_CHARGE = 0.05e-15
 RING_PARAMETERS = ("f0", "kvco", "kvco2", "kvco3", "kvco4")
 
 
@@ -85,8 +86,13 @@ def measure_detector(bench, ratio, band, vctrl, setting):
     gains["gm"] = gm
     say(f"# N = {ratio}: held gain {gains['held_gain'] * 1e-9:.2f} mV/ps, charge "
         f"{gains['charge_gain'] * 1e15:.2f} fC/V, gm {gm * 1e6:.3f} uA/V, charge at zero held "
-        f"{gains['charge_at_zero'] * 1e15:.3f} fC, lock {gains['lock_offset'] * 1e12:.1f} ps "
-        f"from the ph_d rise, {gains['samples']} samples")
+        f"{gains['charge_at_zero'] * 1e15:.3f} fC, held zero {gains['lock_offset'] * 1e12:.1f} ps "
+        f"before the ph_d rise, {gains['samples']} samples")
+    shift = -gains["charge_at_zero"] / gains["charge_gain"] / gains["held_gain"]
+    if abs(gains["charge_at_zero"]) > OFFSET_CHARGE:
+        say(f"# N = {ratio}: the charge at zero held difference is over {OFFSET_CHARGE * 1e15:.2f} fC, so the "
+            f"loop locks about {shift * 1e12:.0f} ps from the zero by the linear fit, and the gains "
+            f"there may differ from these")
     return gains
 
 

@@ -33,7 +33,8 @@ PULSE_DELAY_GUESS = 0.6e-9
 APERTURE_GUESS = 100e-12
 NOMINAL_HELD_GAIN = 10e-3 / 1e-12
 HELD_LINEAR = 0.35
-SIDE_OFFSETS = (-15e-12, 15e-12)
+HELD_FIT = 0.25
+SIDE_OFFSETS = (-15e-12, 0.0, 15e-12)
 SEARCH_RUNS = 5
 
 # filter impedance
@@ -260,7 +261,7 @@ class Bench:
         for start in starts:
             end = start + (FIRST_DWELL if start == 0 else DWELL)
             window = rising[(rising > end - MEASURED_TAIL) & (rising <= end)]
-            if len(window) < 4:
+            if len(window) < 3:
                 raise BenchError(f"{len(window)} ring edges in the step ending at {end * 1e9:.1f} ns")
             frequencies.append((len(window) - 1) / (window[-1] - window[0]))
         return np.array(frequencies)
@@ -393,9 +394,9 @@ class Bench:
         zero = run["offset"] - run["held"] / NOMINAL_HELD_GAIN
         for side in SIDE_OFFSETS:
             runs.append(run_at(zero + side))
-        linear = [r for r in runs if abs(r["held"]) < HELD_LINEAR]
+        linear = [r for r in runs if abs(r["held"]) < HELD_FIT]
         if len(linear) < 3:
-            raise BenchError(f"N = {ratio}: {len(linear)} samples inside the linear range")
+            raise BenchError(f"N = {ratio}: {len(linear)} samples within {HELD_FIT} V of the zero")
 
         # fit both gains
         offsets = np.array([r["offset"] for r in linear])
