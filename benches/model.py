@@ -16,7 +16,9 @@ from quietsample import loop_model as lm  # noqa: E402
 RATIOS = (16, 18, 20)
 CENTRE_RATIO = 18
 STEP_LEAD = 30e-12
-STEP_RUN = 4e-6
+# The behavioural ring's unwrapped phase loses the solver's time step after about 3000 cycles,
+# so the step run stays at the deck's own 2.5 us.
+STEP_RUN = 2.5e-6
 OFFSET_CHARGE = 0.05e-15
 RING_PARAMETERS = ("f0", "kvco", "kvco2", "kvco3", "kvco4")
 
