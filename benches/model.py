@@ -2,6 +2,7 @@
 
 import json
 import resource
+import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,7 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from quietsample import agreement, behavioural, blocks, calibration  # noqa: E402
+from quietsample import agreement, behavioural, blocks, calibration, cold_start, cosim  # noqa: E402
+from quietsample import noise_runs  # noqa: E402
 from quietsample import loop_model as lm  # noqa: E402
 
 RATIOS = (16, 18, 20)
@@ -55,7 +57,7 @@ def measure_ring(bench):
         say(f"# band {band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f}" for v, f in
                                           zip(levels, frequencies)) +
             f" GHz, fit within {curves[band].worst_residual * 100:.3f} %")
-    return vmid, chosen, curves
+    return vmid, chosen, curves, at_vmid
 
 
 def calibrate(curve, vmid):
@@ -116,6 +118,8 @@ class Measured:
     settings: dict
     filter: tuple
     detector: dict
+    at_vmid: dict
+    detector_has_gain: bool
     cases: list = field(default_factory=list)
 
 
@@ -124,7 +128,7 @@ def measure(bench):
     corner = bench.corner
 
     # ring
-    vmid, chosen, curves = measure_ring(bench)
+    vmid, chosen, curves, at_vmid = measure_ring(bench)
     lock = {}
     for ratio in RATIOS:
         curve = curves[chosen[ratio]]
@@ -144,7 +148,8 @@ def measure(bench):
     for ratio in RATIOS:
         detector[ratio] = measure_detector(bench, ratio, chosen[ratio], lock[ratio], settings[ratio])
     say(f"# block measurements: {bench.runs} ngspice runs, {cpu_minutes():.2f} CPU minutes so far")
-    return Measured(corner, vmid, chosen, curves, lock, ends, settings, filter_values, detector)
+    return Measured(corner, vmid, chosen, curves, lock, ends, settings, filter_values, detector,
+                    at_vmid, bench.detector_has_gain)
 
 
 def write_fitted(measured):
@@ -230,8 +235,76 @@ def behavioural_step(measured):
     say(f"behavioural_locked = {figures['locked']:.0f}")
 
 
-# Each step takes the corner's measurements. Lock time and the noise budget join here.
-MODEL_STEPS = [linear_loop, behavioural_step]
+def cold_start_parameters(measured, at_vmid):
+    """Cold-start model figures from the corner's measurements."""
+    resistance, c1, c2 = measured.filter
+    gains = measured.detector[CENTRE_RATIO]
+
+    # Kvco of a band that was not swept scales with its frequency from the nearest swept band
+    swept = {band: (float(curve(measured.vmid)), float(curve.kvco(measured.vmid)))
+             for band, curve in measured.curves.items()}
+    kvco = []
+    for band in range(cold_start.BANDS):
+        nearest = min(swept, key=lambda swept_band: abs(swept_band - band))
+        frequency, gain = swept[nearest]
+        kvco.append(at_vmid[band] * gain / frequency)
+
+    parameters = dict(cold_start.TT_PARAMETERS)
+    parameters.update({
+        "ring": {"band_frequency": [at_vmid[band] for band in range(cold_start.BANDS)],
+                 "band_kvco": kvco, "vmid": measured.vmid, "slope": gains["held_gain"]},
+        "vdd": measured.corner.vdd,
+        "held_gain": gains["held_gain"],
+        "transconductance": gains["gm"],
+        "filter_r": resistance, "filter_c1": c1, "filter_c2": c2,
+    })
+    return parameters
+
+
+def lock_time(measured):
+    """Cold start of the model with the co-simulated logic at each ratio."""
+    at_vmid = measured.at_vmid
+    parameters = cold_start_parameters(measured, at_vmid)
+    if not measured.detector_has_gain:
+        # The present detector has no gain code, so the code the logic picks must not
+        # scale the model's transconductance either.
+        parameters["gain_step"] = 1.0
+        say("# cold start: the gain code has no effect, as in the present detector")
+    folder = measured.corner.folder / "cold_start"
+    library = cosim.build_library(folder / "cosim", say)
+    worst = 0.0
+    for ratio in RATIOS:
+        say(f"# cold start at N = {ratio} from C1 at 0 V")
+        details = cold_start.cold_start(folder / f"n{ratio}", dict(parameters), ratio, log=say,
+                                        library=library)
+        say(f"# N = {ratio}: lock time {details['lock_time_us']:.3f} us, band {details['band']}, "
+            f"gain code {details['gain_code']}, final error {details['final_error_ps']:.2f} ps, "
+            f"{details['period_error_ppm']:.2f} ppm, {details['cpu_seconds']:.0f} CPU s")
+        worst = max(worst, details["lock_time_us"])
+    say(f"lock_time_us = {worst:.4f}")
+
+
+def jitter(measured):
+    """Noise budget at the centre ratio's lock point."""
+    resistance, c1, c2 = measured.filter
+    gains = measured.detector[CENTRE_RATIO]
+    curve = measured.curves[measured.chosen[CENTRE_RATIO]]
+    vlock = measured.lock[CENTRE_RATIO]
+    loop = {"band": measured.chosen[CENTRE_RATIO], "vctrl": vlock, "n": CENTRE_RATIO,
+            "held_gain": gains["held_gain"], "gm": gains["gm"], "kvco": float(curve.kvco(vlock)),
+            "r": resistance, "c1": c1, "c2": c2}
+    parameters = noise_runs.loop_noise_parameters(loop, measured.corner.temperature + 273.15)
+    env = {"header": measured.corner.header, "netlist": measured.corner.netlist,
+           "vdd": measured.corner.vdd}
+    figures = noise_runs.jitter_budget(env, measured.corner.folder / "noise", parameters, say)
+    for name in ("ring_frequency_ghz", "isf_halving_ratio", "gamma_rms", "gamma_dc", "q_max_fc",
+                 "isf_dc_check_ratio", "ring_pn_1mhz_dbc", "ring_flicker_corner_khz"):
+        say(f"{name} = {figures[name]:.4f}")
+    say(f"jitter_rms_ps = {figures['jitter_rms_ps']:.4f}")
+
+
+# Each step takes the corner's measurements.
+MODEL_STEPS = [linear_loop, behavioural_step, jitter, lock_time]
 
 
 def main():
@@ -253,6 +326,8 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (blocks.BenchError, behavioural.SimulationError, ValueError) as error:
+    except (blocks.BenchError, behavioural.SimulationError, cold_start.ColdStartError,
+            cosim.BuildError, noise_runs.NoiseRunError, subprocess.TimeoutExpired, ValueError,
+            OSError) as error:
         say(f"# model bench failed: {error}")
         sys.exit(1)

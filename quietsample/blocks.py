@@ -55,6 +55,7 @@ class Corner:
     folder: Path
     vdd: float
     name: str
+    temperature: float = 27.0
 
     @classmethod
     def from_environment(cls):
@@ -64,7 +65,8 @@ class Corner:
             raise BenchError("not set: " + ", ".join(missing))
         return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                    Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
-                   os.environ.get("SIGNOFF_CORNER", "unnamed"))
+                   os.environ.get("SIGNOFF_CORNER", "unnamed"),
+                   float(os.environ.get("SIGNOFF_TEMP", "27")))
 
 
 def subcircuit_ports(netlist_text):

@@ -436,6 +436,20 @@ def log_interpolate(x, xp, fp):
     return np.exp(np.interp(np.log(x), np.log(xp), np.log(np.maximum(fp, floor))))
 
 
+
+# The transconductor's input noise is a hand estimate: the thermal noise of its two
+# degeneration resistors, doubled for the pair and the mirrors.
+DEGENERATION = 150e3
+LOOP_COMMON = {"k": 2, "fref": 50e6, "c_hold": 100e-15, "reference_l": 10 ** (-150 / 10)}
+
+
+def loop_noise_parameters(loop, temperature):
+    """Loop figures of a corner with the fixed noise terms added."""
+    parameters = dict(LOOP_COMMON, **loop)
+    parameters["temperature"] = temperature
+    parameters["gm_noise"] = 2 * 4 * noise.BOLTZMANN * temperature * 2 * DEGENERATION
+    return parameters
+
 def jitter_budget(env, folder, loop_parameters, log=print):
     """Ring phase noise from its ISF and .noise, and the loop's integrated jitter.
 

@@ -28,6 +28,7 @@ class LoopSetting:
     band: int = 4
     ratio: int = 18
     gate_cycles: int = 2
+    gain_code: int = 8
     vctrl: float = 0.9
     reference_delay: float = 5e-9
     sampling_enabled: bool = False
@@ -62,6 +63,46 @@ def kit_cell_include():
     return ".include " + str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS)
 
 
+# Each block's ports are wired by name, so that a block that gains a port needs no change
+# here. Ports that a block does not have yet are left out.
+LOOP_BLOCKS = [
+    ("bias", "bias", {"ref": "ref_buf"}),
+    ("ring", "ring", {}),
+    ("pulsegen", "pulse", {"ref": "ref_buf"}),
+    ("detector", "detector", {}),
+    ("lpf", "filter", {}),
+    ("divider", "divider", {"ndiv0": "nsel0", "ndiv1": "nsel1", "ndiv2": "nsel2"}),
+    ("pfd", "pfd", {"ref": "ref_buf"}),
+    ("cp", "pump", {"en": "cp_en"}),
+    ("vwin", "vwin", {}),
+    ("outbuf", "out", {}),
+]
+
+
+def loop_instances(netlist):
+    """Instance lines of every loop block that the cell netlist holds."""
+    from quietsample import blocks  # blocks builds on this module
+
+    ports = blocks.subcircuit_ports(Path(netlist).read_text(errors="replace"))
+    lines = []
+    for cell, name, renamed in LOOP_BLOCKS:
+        if cell not in ports:
+            if cell == "vwin":
+                continue
+            raise SimulationError(f"no subcircuit {cell} in the cell netlist")
+        nodes = {port: renamed.get(port, "0" if port == "vss" else port) for port in ports[cell]}
+        lines.append(blocks.instance(ports, cell, name, nodes))
+    return lines
+
+
+def filter_node(netlist):
+    """The C1 node: a port of lpf where it has one, else its inner node."""
+    from quietsample import blocks  # blocks builds on this module
+
+    ports = blocks.subcircuit_ports(Path(netlist).read_text(errors="replace"))
+    return "nz" if "nz" in ports.get("lpf", []) else "xfilter.nz"
+
+
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
@@ -72,9 +113,19 @@ def deck_text(setting, env, name):
     band = bits(setting.band, 3)
     nsel = bits(setting.ratio - 16, 3)
     gate_k = bits(setting.gate_cycles - 1, 2)
+    gain = bits(setting.gain_code, 4)
     period = 1 / REFERENCE_FREQUENCY
     vectors = " ".join(f"v({vector})" for vector in setting.vectors)
     ss_en = high(1 if setting.sampling_enabled else 0)
+
+    codes = "\n".join(
+        [f"vband{k} band{k} 0 {high(band[k])}" for k in range(3)]
+        + [f"vnsel{k} nsel{k} 0 {high(nsel[k])}" for k in range(3)]
+        + [f"vgatek{k} gate_k{k} 0 {high(gate_k[k])}" for k in range(2)]
+        + [f"vgain{k} gain{k} 0 {high(gain[k])}" for k in range(4)]
+        + [f"vssen ss_en 0 {ss_en}", "vcpen cp_en 0 0", "vvhold vhold 0 0", "vcalsel calsel 0 0",
+           f"ven en 0 {vdd:g}"])
+    instances = "\n".join(loop_instances(env["netlist"]))
 
     return f"""* quietsample-pll whole loop, {name}
 .include {env['header']}
@@ -87,29 +138,10 @@ vref ref_src 0 pulse(0 {vdd:g} {setting.reference_delay:.6e} 100p 100p {period /
 xrefbuf ref_src 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4
 
 * preset codes from the logic
-vband0 band0 0 {high(band[0])}
-vband1 band1 0 {high(band[1])}
-vband2 band2 0 {high(band[2])}
-vnsel0 nsel0 0 {high(nsel[0])}
-vnsel1 nsel1 0 {high(nsel[1])}
-vnsel2 nsel2 0 {high(nsel[2])}
-vgatek0 gate_k0 0 {high(gate_k[0])}
-vgatek1 gate_k1 0 {high(gate_k[1])}
-vssen ss_en 0 {ss_en}
-vcpen cp_en 0 0
-vvhold vhold 0 0
-ven en 0 {vdd:g}
+{codes}
 
 * loop
-xbias vdd 0 en nbias pbias vmid bias
-xring vdd 0 vctrl band0 band1 band2 nbias ph_s ph_d ph_o ring
-xpulse vdd 0 ref_buf ph_d gate_k0 gate_k1 ss_en samp gate pulsegen
-xdetector vdd 0 ph_s samp gate nbias nsel0 nsel1 nsel2 vctrl inwin detector
-xfilter vctrl 0 lpf
-xdivider vdd 0 ph_d nsel0 nsel1 nsel2 div divider
-xpfd vdd 0 ref_buf div up dn wide pfd
-xpump vdd 0 up dn cp_en vhold vmid nbias vctrl cp
-xout vdd 0 ph_o clk_out outbuf
+{instances}
 
 * transmitter load, 500 um of met3 as a pi
 croute1 clk_out 0 50f
@@ -119,7 +151,7 @@ xtx1 tx_in 0 0 vdd vdd tx_out1 sky130_fd_sc_hd__clkinv_16
 xtx2 tx_in 0 0 vdd vdd tx_out2 sky130_fd_sc_hd__clkinv_16
 
 * preset state
-.ic v(vctrl)={setting.vctrl:.6f} v(xfilter.nz)={setting.vctrl:.6f}
+.ic v(vctrl)={setting.vctrl:.6f} v({filter_node(env['netlist'])})={setting.vctrl:.6f}
 .ic v(xring.n1)=0
 
 .options method=trap
