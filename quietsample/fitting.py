@@ -1,0 +1,229 @@
+"""Block measurements and fits of the loop model at one corner"""
+
+import json
+import resource
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from quietsample import agreement, behavioural, blocks, calibration
+from quietsample import loop_model as lm
+
+RATIOS = (16, 18, 20)
+CENTRE_RATIO = 18
+STEP_LEAD = 30e-12
+# The behavioural ring's unwrapped phase loses the solver's time step after about 3000 cycles,
+# so the step run stays at the deck's own 2.5 us.
+STEP_RUN = 2.5e-6
+OFFSET_CHARGE = 0.05e-15
+RING_PARAMETERS = ("f0", "kvco", "kvco2", "kvco3", "kvco4")
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def measure_ring(bench):
+    """Bands that the search picks, their tuning curves and the lock points."""
+    at_vmid, vmid = bench.bands_at_vmid()
+    say(f"# vmid {vmid:.4f} V, band frequencies at vmid (GHz): " +
+        ", ".join(f"{b}: {f / 1e9:.4f}" for b, f in sorted(at_vmid.items())))
+
+    # choose each ratio's band as the logic's search would
+    chosen = {}
+    for ratio in RATIOS:
+        band, counts = lm.search_band(lambda b: at_vmid[b], ratio)
+        chosen[ratio] = band
+        say(f"# N = {ratio}: band {band}, search counts " +
+            ", ".join(f"{b}: {c}" for b, c in sorted(counts.items())))
+
+    # sweep vctrl in each chosen band
+    curves = {}
+    for band in sorted(set(chosen.values())):
+        levels, frequencies = bench.vctrl_sweep(band)
+        curves[band] = lm.TuningCurve.fit(band, levels, frequencies)
+        say(f"# band {band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f}" for v, f in
+                                          zip(levels, frequencies)) +
+            f" GHz, fit within {curves[band].worst_residual * 100:.3f} %")
+    return vmid, chosen, curves, at_vmid
+
+
+def calibrate(curve, vmid):
+    """Gain code that the logic would set from the counted Kvco."""
+    counts = [calibration.window_count(float(curve(v))) for v in (vmid, vmid + calibration.CALIBRATION_STEP)]
+    try:
+        setting = calibration.gain_code(*counts)
+    except calibration.CalibrationError as error:
+        say(f"# gain calibration in band {curve.band} rejected: {error}")
+        return None
+    say(f"# band {curve.band}: counts {counts[0]} and {counts[1]}, counted Kvco "
+        f"{setting.kvco / 1e6:.0f} MHz/V, gain code {setting.code}"
+        + (" (clamped)" if setting.clamped else ""))
+    return setting
+
+
+def measure_filter(bench):
+    frequencies, impedance = bench.filter_impedance()
+    resistance, c1, c2, worst = lm.fit_filter(frequencies, impedance)
+    say(f"# filter: R {resistance / 1e3:.2f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF, "
+        f"fit within {worst * 100:.2f} %")
+    return resistance, c1, c2
+
+
+def measure_detector(bench, ratio, band, vctrl, setting):
+    """Detector gains at one ratio, at the calibrated code where the detector has one."""
+    code = setting.code if (setting and bench.detector_has_gain) else None
+    gains = bench.detector_gains(band, ratio, vctrl, code)
+    gm = gains["charge_gain"] * ratio * blocks.REFERENCE_FREQUENCY / blocks.GATE_CYCLES
+    gains["gm"] = gm
+    say(f"# N = {ratio}: held gain {gains['held_gain'] * 1e-9:.2f} mV/ps, charge "
+        f"{gains['charge_gain'] * 1e15:.2f} fC/V, gm {gm * 1e6:.3f} uA/V, charge at zero held "
+        f"{gains['charge_at_zero'] * 1e15:.3f} fC, held zero {gains['lock_offset'] * 1e12:.1f} ps "
+        f"before the ph_d rise, {gains['samples']} samples")
+    shift = -gains["charge_at_zero"] / gains["charge_gain"] / gains["held_gain"]
+    if abs(gains["charge_at_zero"]) > OFFSET_CHARGE:
+        say(f"# N = {ratio}: the charge at zero held difference is over {OFFSET_CHARGE * 1e15:.2f} fC, so the "
+            f"loop locks about {shift * 1e12:.0f} ps from the zero by the linear fit, and the gains "
+            f"there may differ from these")
+    return gains
+
+
+def overshoot_pct(errors):
+    errors = np.asarray(errors)
+    return float(max(0.0, -np.min(errors * np.sign(errors[0]))) / abs(errors[0]) * 100)
+
+
+@dataclass
+class Measured:
+    """Block figures of one corner, shared by every model step."""
+
+    corner: blocks.Corner
+    vmid: float
+    chosen: dict
+    curves: dict
+    lock: dict
+    ends: list
+    settings: dict
+    filter: tuple
+    detector: dict
+    at_vmid: dict
+    detector_has_gain: bool
+    cases: list = field(default_factory=list)
+
+
+def measure(bench):
+    """Ring, filter and detector at the corner."""
+    corner = bench.corner
+
+    # ring
+    vmid, chosen, curves, at_vmid = measure_ring(bench)
+    lock = {}
+    for ratio in RATIOS:
+        curve = curves[chosen[ratio]]
+        lock[ratio] = curve.vctrl_for(ratio * blocks.REFERENCE_FREQUENCY)
+        say(f"# N = {ratio}: lock at vctrl {lock[ratio]:.4f} V, Kvco {curve.kvco(lock[ratio]) / 1e6:.1f} MHz/V")
+    centre = curves[chosen[CENTRE_RATIO]]
+    ends = centre.middle_third()
+    say(f"# band {centre.band} middle third: " + ", ".join(
+        f"{v:.4f} V Kvco {centre.kvco(v) / 1e6:.1f} MHz/V" for v in ends))
+    settings = {ratio: calibrate(curves[chosen[ratio]], vmid) for ratio in RATIOS}
+
+    # filter
+    filter_values = measure_filter(bench)
+
+    # detector
+    detector = {}
+    for ratio in RATIOS:
+        detector[ratio] = measure_detector(bench, ratio, chosen[ratio], lock[ratio], settings[ratio])
+    say(f"# block measurements: {bench.runs} ngspice runs, {cpu_minutes():.2f} CPU minutes so far")
+    return Measured(corner, vmid, chosen, curves, lock, ends, settings, filter_values, detector,
+                    at_vmid, bench.detector_has_gain)
+
+
+def write_fitted(measured):
+    """Fitted ring, filter and detector parameters into the run folder."""
+    resistance, c1, c2 = measured.filter
+    fitted = {
+        "corner": measured.corner.name,
+        "source": "model bench, schematic blocks",
+        "vmid": measured.vmid,
+        "filter": {"r": resistance, "c1": c1, "c2": c2},
+        "ring": {},
+        "detector": {str(ratio): values for ratio, values in measured.detector.items()},
+        "gain_code": {str(ratio): (setting.code if setting else None)
+                      for ratio, setting in measured.settings.items()},
+    }
+    for ratio in RATIOS:
+        curve = measured.curves[measured.chosen[ratio]]
+        coefficients = map(float, curve.about(measured.lock[ratio]))
+        fitted["ring"][str(ratio)] = dict(zip(RING_PARAMETERS, coefficients),
+                                          band=measured.chosen[ratio], v0=measured.lock[ratio])
+    path = measured.corner.folder / "fitted.json"
+    path.write_text(json.dumps(fitted, indent=2) + "\n")
+    say(f"# fitted parameters in {path}")
+
+
+def linear_loop(measured):
+    """Bandwidth and margin of every case, one row line per case."""
+    resistance, c1, c2 = measured.filter
+    centre = measured.curves[measured.chosen[CENTRE_RATIO]]
+    for ratio in RATIOS:
+        curve = measured.curves[measured.chosen[ratio]]
+        gains = measured.detector[ratio]
+        measured.cases.append(lm.LoopCase(f"N = {ratio}", ratio, float(curve.kvco(measured.lock[ratio])),
+                                          gains["held_gain"], gains["charge_gain"], resistance, c1, c2))
+    gains = measured.detector[CENTRE_RATIO]
+    for label, vctrl in zip(("low", "high"), measured.ends):
+        measured.cases.append(lm.LoopCase(f"N = {CENTRE_RATIO}, {label} end of the middle third",
+                                          CENTRE_RATIO, float(centre.kvco(vctrl)), gains["held_gain"],
+                                          gains["charge_gain"], resistance, c1, c2))
+
+    # print each case
+    for case in measured.cases:
+        figures = lm.loop_figures(case)
+        say(f"# {case.name}: Kvco {case.kvco / 1e6:.1f} MHz/V, Kd {case.detector_gain * 1e6:.4f} uA/rad, "
+            f"crossover {figures['crossover_mhz']:.3f} MHz, peaking {figures['peaking_db']:.2f} dB, "
+            f"zero {figures['zero_mhz']:.3f} MHz, pole {figures['pole_mhz']:.2f} MHz")
+        say(f"bandwidth_mhz = {figures['bandwidth_mhz']:.4f}")
+        say(f"phase_margin_deg = {figures['phase_margin_deg']:.2f}")
+    say("# loop gain over the cases: " + ", ".join(f"{case.loop_gain:.4g}" for case in measured.cases)
+        + " rad/s2")
+    say(f"loop_gain_spread = {lm.gain_spread(measured.cases):.3f}")
+
+
+def behavioural_step(measured):
+    """Step response of the fitted behavioural loop against the linear loop."""
+    index = RATIOS.index(CENTRE_RATIO)
+    case = measured.cases[index]
+    vlock = measured.lock[CENTRE_RATIO]
+    gains = measured.detector[CENTRE_RATIO]
+    coefficients = measured.curves[measured.chosen[CENTRE_RATIO]].about(vlock)
+    gm = gains["charge_gain"] * case.output_frequency / blocks.GATE_CYCLES
+    overrides = dict(zip(RING_PARAMETERS, map(float, coefficients)))
+    overrides.update({
+        "n": case.ratio, "v0": vlock, "slope": gains["held_gain"],
+        "gmscale": gm / (1.6e-6 * case.ratio / 16), "k": blocks.GATE_CYCLES,
+        "r": case.resistance, "c1": case.c1, "c2": case.c2, "lead": STEP_LEAD, "tstop": STEP_RUN,
+    })
+
+    # run the behavioural loop, then the linear loop from its first sample
+    folder = measured.corner.folder / "behavioural"
+    figures = behavioural.run(folder, overrides, log=say)
+    trajectory = np.loadtxt(folder / "phase_error.csv", delimiter=",", skiprows=1, ndmin=2)
+    times, errors = trajectory[:, 0], trajectory[:, 2]
+    linear_times, linear_errors = lm.step_trajectory(case, errors[0] * 1e-12, times[-1] - times[0])
+    linear_errors = linear_errors * 1e12
+    difference = agreement.step_error_pct(linear_times, linear_errors, times, errors)
+
+    say(f"# behavioural step at N = {CENTRE_RATIO}: start {errors[0]:.1f} ps, overshoot "
+        f"{overshoot_pct(errors):.1f} %, settled to 10 ps in {figures['settle_10ps_us']:.3f} us and to "
+        f"2 ps in {figures['settle_2ps_us']:.3f} us, locked {figures['locked']:.0f}")
+    say(f"# linear step at N = {CENTRE_RATIO}: overshoot {overshoot_pct(linear_errors):.1f} %")
+    say(f"linear_step_difference_pct = {difference:.2f}")
+    say(f"behavioural_locked = {figures['locked']:.0f}")
