@@ -199,8 +199,9 @@ def open_loop_frequency(setting, env, name, vdd):
 class Loop:
     """Open-loop presets and the closed run of the transistor loop at one corner."""
 
-    def __init__(self, ratio=18, log=print):
+    def __init__(self, ratio=18, log=print, gain_code=8):
         self.env = environment()
+        self.gain_code = gain_code
         self.vdd = self.env["vdd"]
         self.ratio = ratio
         self.target = ratio * REFERENCE_FREQUENCY
@@ -210,7 +211,8 @@ class Loop:
 
     def open_loop(self, band, vctrl, stop=25e-9):
         self.runs += 1
-        setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl, stop=stop,
+        setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl, gain_code=self.gain_code,
+                              stop=stop,
                               vectors=["ref_src", "samp", "ph_s", "clk_out"])
         frequency, time, waves = open_loop_frequency(
             setting, self.env, f"open{self.runs:02d}", self.vdd)
@@ -251,11 +253,13 @@ class Loop:
         return result, slope
 
     def phase_preset(self, band, vctrl, time, waves, start_error, earliest=8e-9,
-                     delay_used=5e-9, runs=6):
+                     delay_used=5e-9, runs=6, held_target=0.0):
         """Reference delay that starts the loop start_error late of its own lock point.
 
         The lock point is the offset of the ring's phase (a clk_out rise less the
-        sampling instant) at which the held main and dummy samples are equal. It is
+        sampling instant) at which the held difference (main less dummy) equals
+        held_target, the difference at which the detector's own charge per cycle
+        is cancelled. It is
         found by a secant search on short open-loop runs. ph_s itself is not used,
         because the sampler loads it while tracking and moves its crossing with the
         sampling instant.
@@ -288,6 +292,7 @@ class Loop:
         points = []
         for trial in range(runs):
             held, measured = self.held_difference(band, vctrl, delay_for(offset))
+            held -= held_target
             self.log(f"# lock point search: offset {measured * 1e12:.1f} ps, held {held * 1e3:.0f} mV")
             if abs(held) > HELD_LINEAR:
                 offset = measured - np.sign(held) * SEARCH_STEP
@@ -310,7 +315,7 @@ class Loop:
     def held_difference(self, band, vctrl, reference_delay):
         """Main less dummy hold voltage after the first sample, and its edge offset."""
         self.runs += 1
-        setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl,
+        setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl, gain_code=self.gain_code,
                               reference_delay=reference_delay, stop=reference_delay + 6e-9,
                               vectors=["samp", "clk_out", "xdetector.vmain", "xdetector.vdum"])
         time, waves = run(setting, self.env, f"held{self.runs:02d}")
@@ -328,10 +333,10 @@ class Loop:
 
     def closed(self, band, vctrl, reference_delay, stop, max_step=10e-12):
         self.runs += 1
-        setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl,
+        setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl, gain_code=self.gain_code,
                               reference_delay=reference_delay, sampling_enabled=True,
                               stop=stop, max_step=max_step,
-                              vectors=["samp", "ph_s", "clk_out", "vctrl"])
+                              vectors=["samp", "ph_s", "clk_out", "vctrl", "inwin"])
         self.log(f"# closed loop: band {band}, vctrl {vctrl:.4f} V, {stop * 1e6:.2f} us")
         return run(setting, self.env, "closed")
 
