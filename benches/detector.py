@@ -156,8 +156,8 @@ def deck_text(name, program, load):
         lines += [
             "* control voltage on the loop filter",
             "vvc vctrl filter 0",
-            "xlpf filter 0 lpf",
-            f".ic v(vctrl)={VCTRL} v(filter)={VCTRL} v(xlpf.nz)={VCTRL}",
+            "xlpf filter filter_zero 0 lpf",
+            f".ic v(vctrl)={VCTRL} v(filter)={VCTRL} v(filter_zero)={VCTRL}",
         ]
     saved = " ".join(SAVED)
     lines += [

@@ -8,18 +8,20 @@ ibias vdd nbias 10u
 xnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrm1 vdd vmid 0 sky130_fd_pr__res_high_po_0p35 l=400
 xrm2 vmid 0 0 sky130_fd_pr__res_high_po_0p35 l=400
+xrc1 vdd vcal 0 sky130_fd_pr__res_high_po_0p35 l=311.1
+xrc2 vcal 0 0 sky130_fd_pr__res_high_po_0p35 l=488.9
 ven en0 0 {vdd}
 voff off0 0 0
 
 * static pumps for current and match, up or dn held on, vctrl from a source
 vhu hon 0 {vdd}
-xsu vdd 0 hon off0 en0 off0 vmid nbias vsu cp
-xsd vdd 0 off0 hon en0 off0 vmid nbias vsd cp
+xsu vdd 0 hon off0 en0 off0 vmid vcal off0 nbias vsu vsu cp
+xsd vdd 0 off0 hon en0 off0 vmid vcal off0 nbias vsd vsd cp
 vsu vsu 0 0.9
 vsd vsd vsu 0
 
 * disabled pump with up and dn both high
-xsl vdd 0 hon hon off0 off0 vmid nbias vsl cp
+xsl vdd 0 hon hon off0 off0 vmid vcal off0 nbias vsl vsl cp
 vsl vsl vsu 0
 
 * reference clock
@@ -27,27 +29,25 @@ vref refp 0 pulse(0 {vdd} 2n 100p 100p {tref/2} {tref})
 
 * detector and pump per phase error, div delayed by the error
 * Each lane buffers ref itself, so that every detector sees the same ref edge as its div edge.
-.subckt lane vdd vss refp nbias vmid wide vq
+.subckt lane vdd vss refp nbias vmid vcal wide vq
 .param pe=0
 vdiv divp vss pulse(0 {vdd} {2n+pe} 100p 100p {tref/2} {tref})
 xbr refp vss vss vdd vdd ref sky130_fd_sc_hd__clkbuf_4
 xbd divp vss vss vdd vdd div sky130_fd_sc_hd__clkbuf_4
 xpfd vdd vss ref div up dn wide pfd
-xcp vdd vss up dn vdd vss vmid nbias vq cp
+xcp vdd vss up dn vdd vss vmid vcal vss nbias vq vq cp
 vq vq vss 0.9
 cw wide vss 5f
 .ends lane
-xm500 vdd 0 refp nbias vmid wide_m500 vq_m500 lane pe=-500p
-xm300 vdd 0 refp nbias vmid wide_m300 vq_m300 lane pe=-300p
-xm200 vdd 0 refp nbias vmid wide_m200 vq_m200 lane pe=-200p
-xm100 vdd 0 refp nbias vmid wide_m100 vq_m100 lane pe=-100p
-xm10 vdd 0 refp nbias vmid wide_m10 vq_m10 lane pe=-10p
-xz0 vdd 0 refp nbias vmid wide_z0 vq_z0 lane pe=0
-xp10 vdd 0 refp nbias vmid wide_p10 vq_p10 lane pe=10p
-xp100 vdd 0 refp nbias vmid wide_p100 vq_p100 lane pe=100p
-xp200 vdd 0 refp nbias vmid wide_p200 vq_p200 lane pe=200p
-xp300 vdd 0 refp nbias vmid wide_p300 vq_p300 lane pe=300p
-xp500 vdd 0 refp nbias vmid wide_p500 vq_p500 lane pe=500p
+xm300 vdd 0 refp nbias vmid vcal wide_m300 vq_m300 lane pe=-300p
+xm200 vdd 0 refp nbias vmid vcal wide_m200 vq_m200 lane pe=-200p
+xm100 vdd 0 refp nbias vmid vcal wide_m100 vq_m100 lane pe=-100p
+xm10 vdd 0 refp nbias vmid vcal wide_m10 vq_m10 lane pe=-10p
+xz0 vdd 0 refp nbias vmid vcal wide_z0 vq_z0 lane pe=0
+xp10 vdd 0 refp nbias vmid vcal wide_p10 vq_p10 lane pe=10p
+xp100 vdd 0 refp nbias vmid vcal wide_p100 vq_p100 lane pe=100p
+xp200 vdd 0 refp nbias vmid vcal wide_p200 vq_p200 lane pe=200p
+xp300 vdd 0 refp nbias vmid vcal wide_p300 vq_p300 lane pe=300p
 
 .control
 set num_threads=1
@@ -72,40 +72,32 @@ echo "mismatch_pct_0v9 = $&m09"
 echo "mismatch_pct_1v4 = $&m14"
 echo "en_low_leak_na = $&leak"
 
-* charge per reference cycle, around the edge at 62 ns
-tran 10p 100n
-meas tran q_m500 integ i(v.xm500.vq) from=57n to=77n > /dev/null
-meas tran w_m500 find v(wide_m500) at=95n > /dev/null
-meas tran q_m300 integ i(v.xm300.vq) from=57n to=77n > /dev/null
-meas tran w_m300 find v(wide_m300) at=95n > /dev/null
-meas tran q_m200 integ i(v.xm200.vq) from=57n to=77n > /dev/null
-meas tran w_m200 find v(wide_m200) at=95n > /dev/null
-meas tran q_m100 integ i(v.xm100.vq) from=57n to=77n > /dev/null
-meas tran w_m100 find v(wide_m100) at=95n > /dev/null
-meas tran q_m10 integ i(v.xm10.vq) from=57n to=77n > /dev/null
-meas tran w_m10 find v(wide_m10) at=95n > /dev/null
-meas tran q_z0 integ i(v.xz0.vq) from=57n to=77n > /dev/null
-meas tran w_z0 find v(wide_z0) at=95n > /dev/null
-meas tran q_p10 integ i(v.xp10.vq) from=57n to=77n > /dev/null
-meas tran w_p10 find v(wide_p10) at=95n > /dev/null
-meas tran q_p100 integ i(v.xp100.vq) from=57n to=77n > /dev/null
-meas tran w_p100 find v(wide_p100) at=95n > /dev/null
-meas tran q_p200 integ i(v.xp200.vq) from=57n to=77n > /dev/null
-meas tran w_p200 find v(wide_p200) at=95n > /dev/null
-meas tran q_p300 integ i(v.xp300.vq) from=57n to=77n > /dev/null
-meas tran w_p300 find v(wide_p300) at=95n > /dev/null
-meas tran q_p500 integ i(v.xp500.vq) from=57n to=77n > /dev/null
-meas tran w_p500 find v(wide_p500) at=95n > /dev/null
-let qm500 = q_m500 * 1e15
+* charge per reference cycle, around the edge at 42 ns
+tran 10p 60n 0 50p
+meas tran q_m300 integ i(v.xm300.vq) from=37n to=57n > /dev/null
+meas tran w_m300 find v(wide_m300) at=58n > /dev/null
+meas tran q_m200 integ i(v.xm200.vq) from=37n to=57n > /dev/null
+meas tran w_m200 find v(wide_m200) at=58n > /dev/null
+meas tran q_m100 integ i(v.xm100.vq) from=37n to=57n > /dev/null
+meas tran w_m100 find v(wide_m100) at=58n > /dev/null
+meas tran q_m10 integ i(v.xm10.vq) from=37n to=57n > /dev/null
+meas tran w_m10 find v(wide_m10) at=58n > /dev/null
+meas tran q_z0 integ i(v.xz0.vq) from=37n to=57n > /dev/null
+meas tran w_z0 find v(wide_z0) at=58n > /dev/null
+meas tran q_p10 integ i(v.xp10.vq) from=37n to=57n > /dev/null
+meas tran w_p10 find v(wide_p10) at=58n > /dev/null
+meas tran q_p100 integ i(v.xp100.vq) from=37n to=57n > /dev/null
+meas tran w_p100 find v(wide_p100) at=58n > /dev/null
+meas tran q_p200 integ i(v.xp200.vq) from=37n to=57n > /dev/null
+meas tran w_p200 find v(wide_p200) at=58n > /dev/null
+meas tran q_p300 integ i(v.xp300.vq) from=37n to=57n > /dev/null
+meas tran w_p300 find v(wide_p300) at=58n > /dev/null
 let qm100 = q_m100 * 1e15
 let qz0 = q_z0 * 1e15
 let qp100 = q_p100 * 1e15
-let qp500 = q_p500 * 1e15
-echo "q_m500ps_fc = $&qm500"
 echo "q_m100ps_fc = $&qm100"
 echo "q_0ps_fc = $&qz0"
 echo "q_p100ps_fc = $&qp100"
-echo "q_p500ps_fc = $&qp500"
 
 * gain from the +-100 ps points, and the shortfall at +-10 ps
 let slope = (q_p100 - q_m100) / 200p

@@ -31,8 +31,8 @@ rbot ph_s 0 10k
 xpg vdd_pg 0 ref ph_d gate_k0 gate_k1 ss_en samp gate pulsegen
 xdet vdd 0 ph_s samp gate nbias nsel0 nsel1 nsel2 vctrl inwin detector
 cinwin inwin 0 5f
-xlpf vctrl 0 lpf
-.ic v(vctrl)=0.9 v(xlpf.nz)=0.9
+xlpf vctrl nz 0 lpf
+.ic v(vctrl)=0.9 v(nz)=0.9
 
 .control
 set num_threads=1

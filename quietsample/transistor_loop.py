@@ -98,6 +98,7 @@ vgatek1 gate_k1 0 {high(gate_k[1])}
 vssen ss_en 0 {ss_en}
 vcpen cp_en 0 0
 vvhold vhold 0 0
+vcalsel calsel 0 0
 ven en 0 {vdd:g}
 
 * loop
@@ -105,10 +106,11 @@ xbias vdd 0 en nbias pbias vmid bias
 xring vdd 0 vctrl band0 band1 band2 nbias ph_s ph_d ph_o ring
 xpulse vdd 0 ref_buf ph_d gate_k0 gate_k1 ss_en samp gate pulsegen
 xdetector vdd 0 ph_s samp gate nbias nsel0 nsel1 nsel2 vctrl inwin detector
-xfilter vctrl 0 lpf
+xfilter vctrl nz 0 lpf
 xdivider vdd 0 ph_d nsel0 nsel1 nsel2 div divider
 xpfd vdd 0 ref_buf div up dn wide pfd
-xpump vdd 0 up dn cp_en vhold vmid nbias vctrl cp
+xpump vdd 0 up dn cp_en vhold vmid vcal calsel nbias vctrl nz cp
+xwindow vdd 0 vctrl nbias vlow vhigh vwin
 xout vdd 0 ph_o clk_out outbuf
 
 * transmitter load, 500 um of met3 as a pi
@@ -119,7 +121,7 @@ xtx1 tx_in 0 0 vdd vdd tx_out1 sky130_fd_sc_hd__clkinv_16
 xtx2 tx_in 0 0 vdd vdd tx_out2 sky130_fd_sc_hd__clkinv_16
 
 * preset state
-.ic v(vctrl)={setting.vctrl:.6f} v(xfilter.nz)={setting.vctrl:.6f}
+.ic v(vctrl)={setting.vctrl:.6f} v(nz)={setting.vctrl:.6f}
 .ic v(xring.n1)=0
 
 .options method=trap
