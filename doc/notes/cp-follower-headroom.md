@@ -19,3 +19,16 @@ The input pair is back at w=4 l=1, which leaves about 0.2 V across the tail at s
 | ff_cold | 0.105 | 0.115 | -0.13 | -0.17 |
 
 These figures are from the preset testbench on the schematic.
+
+## Crossings
+
+At the corner crossings the preset still settles from 0 V in time except at ss_cold, and the step to vcal fails there.
+
+| Crossing | C1 from 0 V (us) | vmid to vcal (us) | C1 error at vcal (mV) |
+|---|---|---|---|
+| hot_low_r (tt, 1.8 V, 125 C, low) | 0.149 | 0.137 | -0.13 |
+| cold_high_r (tt, 1.8 V, -40 C, high) | 0.131 | 0.271 | -0.14 |
+| ss_cold (ss, 1.71 V, -40 C) | 0.311 | 0.950 | -13.4 |
+| ff_hot (ff, 1.89 V, 125 C) | 0.193 | 0.143 | -0.27 |
+
+At ss_cold the nfet thresholds are highest and the pfet driver needs the most gate drive, so the first stage runs out of headroom at vcal in the same way as the first sizing did at ss_hot, and C1 stops 13 mV short. A pfet input pair, or a driver with a lower threshold, is the next step there.

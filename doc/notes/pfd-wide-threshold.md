@@ -21,3 +21,15 @@ The rising delays of the candidate kit cells, each driving one dfxtp_1 input, ar
 With the dlygate4sd3_1 on D and dlygate4sd2_1 on the clock, the delay difference is 253, 120 and 180 ps, so the flip-flop's effective setup is about 59 ps (tt), 92 ps (ss_hot) and 32 ps (ff_cold). Every kit cell and the setup time run about 0.72 to 0.77 times as long at ff_cold as at tt, so any threshold built from them keeps a ratio near 0.7 between ff_cold and tt, against the 200/300 that the rows allow. Solving for a mix of dlygate4sd3_1 and ordinary cells that meets both ends leaves under 5 ps of margin at ff_cold, which is not a design. A delay that is not faster at ff_cold is needed, for example one set by a bias current, but the PFD has no bias port.
 
 Matched clkbuf_1 input buffers on ref and div inside the PFD were also tried. They left tt unchanged and moved ss_hot down to between 175 and 200 ps, so they were taken out again. The testbench keeps one clkbuf_4 for each input of each lane, so the two flip-flops already see equal edges there.
+
+## Results
+
+The PFD and charge pump testbench with the reworked pump gives the following flags. A 1 means the flag is set.
+
+| Corner | lead 200 ps | lag 200 ps | lead 300 ps | lag 300 ps | offset (ps) |
+|---|---|---|---|---|---|
+| tt | 0 | 0 | 1 | 0 | -15 |
+| ss_hot | 0 | 0 | 1 | 1 | -14 |
+| ff_cold | 0 | 0 | 1 | 1 | +7 |
+
+At tt the threshold sits within a few ps of 300 ps, so the lagging case still misses and the leading case passes by a small margin only.

@@ -14,3 +14,21 @@ A w=16 lvt device at 5 uA for the low threshold sat deeper in weak inversion. It
 
 | Corner | vlow trip (V) | vhigh trip (V) | vctrl input capacitance (fF) |
 |---|---|---|---|
+| tt | 0.506 | 1.304 | 83 |
+| ss_hot | 0.474 | 1.284 | 82 |
+| ff_cold | 0.526 | 1.314 | 84 |
+
+These are schematic runs of the vwin testbench, with vctrl swept from 0.2 to 1.6 V and each flag loaded by a dfxtp_1 input. The dc current into vctrl reads 0 pA because the kit's models here carry no gate tunnelling current, so the capacitance is the load that matters. About 83 fF on C2 is 10% of its 0.83 pF, so it is part of the ripple pole.
+
+## Crossings
+
+The cancellation relies on the slow process going with high temperature and the fast process with low temperature, so it does not hold at the crossings.
+
+| Crossing | vlow trip (V) | vhigh trip (V) |
+|---|---|---|
+| hot_low_r (tt, 1.8 V, 125 C, low) | 0.452 | 1.228 |
+| cold_high_r (tt, 1.8 V, -40 C, high) | 0.548 | 1.366 |
+| ss_cold (ss, 1.71 V, -40 C) | 0.569 | 1.435 |
+| ff_hot (ff, 1.89 V, 125 C) | 0.430 | 1.176 |
+
+The thresholds then move by up to 135 mV, mostly with temperature. If the window must hold there too, the references need a temperature-compensated source, for example a trimmed fraction of vmid and vcal, which would mean new ports on vwin.
