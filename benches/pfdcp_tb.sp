@@ -73,7 +73,7 @@ echo "mismatch_pct_1v4 = $&m14"
 echo "en_low_leak_na = $&leak"
 
 * charge per reference cycle, around the edge at 42 ns
-tran 10p 60n 0 50p
+tran 10p 60n
 meas tran q_m300 integ i(v.xm300.vq) from=37n to=57n > /dev/null
 meas tran w_m300 find v(wide_m300) at=58n > /dev/null
 meas tran q_m200 integ i(v.xm200.vq) from=37n to=57n > /dev/null

@@ -8,4 +8,6 @@ Driving both from an and2_1 (the up pfet through one more inverter) moved the of
 
 The offset at zero phase error stayed at +131 ps (tt), +135 ps (ss_hot) and +113 ps (ff_cold) after the preset rework, about +4.4 fC a cycle. The cause is the order in which each pump's two steering switches change. On the up side the vctrl switch is driven one inverter after the dump switch, so at turn-on both are briefly off, src_up charges, and the parked charge goes into vctrl. On the dn side the vctrl switch was driven by dn_on directly and the dump switch one inverter later, so the dn gap fell at turn-off and its charge came from vdump instead of vctrl.
 
-The dn vctrl switch is now driven through one more inverter (dn_on_b to dn_on_d), so both pumps park their charge the same way. An inv_1 in that place overshot to -46 ps at tt. An inv_2, with its faster edge, gives -16 ps (tt), -59 ps (ss_hot) and -20 ps (ff_cold) in the PFD and charge pump lane with -100, 0 and +100 ps errors. The gain and the sign of the pump are unchanged.
+The dn vctrl switch is now driven through one more inverter (dn_on_b to dn_on_d), so both pumps park their charge the same way. An inv_1 in that place overshot to -46 ps at tt. An inv_2, with its faster edge, gives -15 ps (tt), -14 ps (ss_hot) and +7 ps (ff_cold) on the PFD and charge pump testbench, and -17 ps at tt on a single lane run with a 10 ps maximum step. The gain and the sign of the pump are unchanged.
+
+Note that the testbench must keep its 10 ps maximum step. A run with 50 ps moved the charge at a 100 ps error by about 1 fC and showed a false dead zone of 10 to 14 ps at tt and ss_hot, while the 10 ps run gives 92% of the full gain at +-10 ps.

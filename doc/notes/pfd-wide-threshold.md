@@ -24,7 +24,7 @@ Matched clkbuf_1 input buffers on ref and div inside the PFD were also tried. Th
 
 ## Results
 
-The PFD and charge pump testbench with the reworked pump gives the following flags. A 1 means the flag is set.
+The PFD and charge pump testbench with the reworked pump gives the following flags (runs with a 50 ps maximum step). A 1 means the flag is set.
 
 | Corner | lead 200 ps | lag 200 ps | lead 300 ps | lag 300 ps | offset (ps) |
 |---|---|---|---|---|---|
@@ -33,3 +33,5 @@ The PFD and charge pump testbench with the reworked pump gives the following fla
 | ff_cold | 0 | 0 | 1 | 1 | +7 |
 
 At tt the threshold sits within a few ps of 300 ps, so the lagging case still misses and the leading case passes by a small margin only.
+
+At the crossings the flag misses 300 ps at hot_low_r (both signs) and at cold_high_r (lagging), and at ss_cold it is already set at 200 ps for both signs, where the pump offset is also -126 ps. ff_hot gives the right flags with an offset of +29 ps.
