@@ -32,6 +32,6 @@ The PFD and charge pump testbench with the reworked pump gives the following fla
 | ss_hot | 0 | 0 | 1 | 1 | -14 |
 | ff_cold | 0 | 0 | 1 | 1 | +7 |
 
-At tt the threshold sits within a few ps of 300 ps, so the lagging case still misses and the leading case passes by a small margin only.
+At tt the threshold sits within a few ps of 300 ps. The committed testbench with its 10 ps maximum step misses both 300 ps cases at tt, with an offset of -18 ps and no dead zone, so neither wide_300ps row is met at tt.
 
 At the crossings the flag misses 300 ps at hot_low_r (both signs) and at cold_high_r (lagging), and at ss_cold it is already set at 200 ps for both signs, where the pump offset is also -126 ps. ff_hot gives the right flags with an offset of +29 ps.
