@@ -1,0 +1,52 @@
+# Monitor counter
+
+The monitor counter counts the cycles of one selected clock over a window set by the logic. The gain calibration uses it to count ring cycles (ph_d on sut) over 64 reference cycles, and the monitor's calibration and measurement use it to count line rings and hits. It consists of two blocks. mon_count_sel selects the clock and retimes the window on it, and mon_counter is a 16-bit ripple counter that the logic reads after the window has closed.
+
+## Operation
+
+mon_count_sel merges its five inputs with three-state inverters that the decoded csel code enables. Two flip-flops clocked on the falling edge of the selected clock retime the window, so the gate that forms clk opens and closes only while the selected clock is low. clk therefore carries whole pulses only, and a window of duration D passes floor(D/T) or ceil(D/T) cycles of a clock of period T, depending on the window's phase. The window reaches the counter two cycles of the selected clock after it changes, at both edges. With no input selected, clk is held low.
+
+mon_counter is clocked by clk. Bits 0 and 1 are single-phase clocked toggle stages for the input rate, and bits 2 to 15 are static master-slave toggle flip-flops. Each bit is clocked by the inverse of the bit before it, so the count ripples up the chain after each edge and bit 15 settles a few hundred picoseconds after the last counted edge. The count wraps from 65535 to 0.
+
+To take a count, the logic must:
+
+1. Select the input with csel while the window is low.
+2. Assert clear for at least one reference cycle, then release it.
+3. Raise the window for the counting time, then lower it.
+4. Read count[15:0] at least one reference cycle after the window falls.
+
+Clear only while the window is low, so that clk is low. Bits 0 and 1 are dynamic, and a stopped clock leaves them holding their state on a node for several microseconds at 125 C, which is much longer than the read takes. With hit selected, the window is retimed on the hit pulses themselves, so the window opens and closes two hits after its edges.
+
+## Ports
+
+| Block | Port | Direction | Description |
+|---|---|---|---|
+| mon_count_sel | vdd, vss | supply | 1.8 V |
+| | hit, ring, ring_a, ring_b, sut | in | clocks to count |
+| | csel0 to csel2 | in | input select code, static during a window |
+| | window | in | counting window from the logic, asynchronous to the clocks |
+| | clk | out | gated clock to mon_counter |
+| mon_counter | vdd, vss | supply | 1.8 V |
+| | clk | in | counted clock from mon_count_sel |
+| | clear | in | asynchronous clear, active high |
+| | count0 to count15 | out | count, count0 least significant |
+
+## Select codes
+
+| csel[2:0] | Input |
+|---|---|
+| 0 | none, clk held low |
+| 1 | sut |
+| 2 | ring |
+| 3 | ring_a |
+| 4 | ring_b |
+| 5 | hit |
+| 6, 7 | none, clk held low |
+
+## Testbench
+
+benches/counter.py runs two decks at each corner. A clock from a pulse source with 100 ps edges reaches sut or ring through a kit clkbuf_4, and a 0.7 GHz clock drives another, unselected input. The window and clear come from kit flip-flops clocked by a 50 MHz reference through a clkbuf_4, as the logic drives them. Each count pin is loaded with 6.7 fF, the 5 fF wire estimate and a kit flip-flop's D input (1.68 fF in the tt Liberty).
+
+The first deck counts on sut at 1.25 times the ring's highest frequency at the corner (1.85, 1.52 and 2.30 GHz at tt, ss_hot and ff_cold, raised by a quarter cycle per window so that the three windows of four reference cycles open at different phases). The second deck counts on ring at 0.7 GHz, raised by a third of a cycle per window. In each deck the first window starts from a count preset through the bits' initial state, 0xFFE8 in the first deck and 0x7FF8 in the second, so that the carry ripples through all 16 bits and bit 15 toggles both ways. A window counts as wrong if the count is not floor(D/T) or ceil(D/T) within 30 ps of edge skew, if it differs from the number of full pulses that reached clk, if any runt reached clk, or if a pin is not at a logic level when it is read. The bench prints count_errors, the counter's supply current while counting and idle, the selector's current, and the time the top bit takes to settle after its clock edge.
+
+## Results
