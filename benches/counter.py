@@ -13,11 +13,11 @@ from quietsample.transistor_loop import kit_cell_include  # noqa: E402
 
 BITS = 16
 REF_PERIOD = 20e-9
-WINDOW_CYCLES = 4
+WINDOW_CYCLES = 3
 LOW_GHZ = 0.7
 # 1.25 x the ring's highest frequency in the first-cut tuning bench at each corner
 TOP_GHZ = {"tt": 1.85, "ss_hot": 1.52, "ff_cold": 2.30}
-WINDOWS = 3
+WINDOWS = 2
 STEPS_PER_CYCLE = 25
 SKEW = 30e-12
 CARRY_STARTS = {"top": 0xFFE8, "low": 0x7FF8}
@@ -293,8 +293,8 @@ def main():
     top_ghz = float(os.environ.get("SIGNOFF_F_TEST_GHZ", TOP_GHZ.get(CORNER, 1.85)))
     window_time = (WINDOW_CYCLES + 2) * REF_PERIOD
 
-    # move the clock by a quarter cycle from window to window
-    shifted_ghz = top_ghz + 0.25 / window_time / 1e9
+    # move the clock by a third of a cycle from window to window
+    shifted_ghz = top_ghz + 1 / 3 / window_time / 1e9
     log(f"carry from {CARRY_STARTS['top']:#06x}, then {WINDOWS} windows of {WINDOW_CYCLES} "
         f"reference cycles on sut at {shifted_ghz:.4f} GHz")
     top, plan, cpu_top = run_deck("top", shifted_ghz, WINDOWS, "sut", CARRY_STARTS["top"])

@@ -20,16 +20,16 @@ xmn9 q_g ck vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd
 xmn10 q clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ q is not driven while ck is low
 
 * carry to the next bit and count output
-xmp17 next q vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ clocks the next bit and its 20 fF of wire
-xmn18 next q vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ clocks the next bit and its 20 fF of wire
-xmp19 count next vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one flip-flop input in the logic
-xmn20 count next vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one flip-flop input in the logic
+xmp11 next q vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ clocks the next bit and its 20 fF of wire
+xmn12 next q vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ clocks the next bit and its 20 fF of wire
+xmp13 count next vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one flip-flop input in the logic
+xmn14 count next vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one flip-flop input in the logic
 
 * wire-load estimate, 5 fF per fanout
 cw_a a vss 5f  $ wire-load estimate, 1 fanout
 cw_b b vss 5f  $ wire-load estimate, 1 fanout
 cw_q q vss 10f  $ wire-load estimate, 2 fanouts
-cw_next next vss 20f  $ wire-load estimate, clock inverter and 2 latches of the next bit, count inverter
+cw_next next vss 20f  $ wire-load estimate, clock of the next bit on six gates, count inverter
 cw_count count vss 5f  $ wire-load estimate, 1 fanout
 .ends mon_counter_first
 
@@ -50,22 +50,22 @@ xmn8 q b q_g vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.
 xmn9 q_g ck vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ half the input rate, sized like the divider's first stage
 
 * clear q
-xmn10 q clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ q is not driven while ck is low
+xmn10 q clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pulls q low once b is held high
 
 * hold b high while ck is high, and clear a and b
 * A low b is left dynamic with ck high, because a pull-down keeper on the old q discharges b at the very edge
 * that must toggle q.
-xmp21 b q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, long channel, the evaluating pair overrides it
-xmn23 a clear vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ ck is high during clear, so a is not driven
-xmp24 b clear_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ keeps the output stage off during clear
-xmp25 clear_n clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ local clear, minimum
-xmn26 clear_n clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ local clear, minimum
+xmp11 b q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak, long channel, the evaluating pair overrides it
+xmn12 a clear vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ ck is high during clear, so a is not driven
+xmp13 b clear_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ keeps the output stage off during clear
+xmp14 clear_n clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ local clear, minimum
+xmn15 clear_n clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ local clear, minimum
 
 * carry to the next bit and count output
-xmp17 next q vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ clocks the next bit and its 20 fF of wire
-xmn18 next q vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ clocks the next bit and its 20 fF of wire
-xmp19 count next vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one flip-flop input in the logic
-xmn20 count next vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one flip-flop input in the logic
+xmp16 next q vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ clocks the next bit and its 20 fF of wire
+xmn17 next q vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ clocks the next bit and its 20 fF of wire
+xmp18 count next vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ one flip-flop input in the logic
+xmn19 count next vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ one flip-flop input in the logic
 
 * wire-load estimate, 5 fF per fanout
 cw_a a vss 5f  $ wire-load estimate, 1 fanout

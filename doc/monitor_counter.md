@@ -47,6 +47,22 @@ Clear only while the window is low, so that clk is low. Bits 0 and 1 are dynamic
 
 benches/counter.py runs two decks at each corner. A clock from a pulse source with 100 ps edges reaches sut or ring through a kit clkbuf_4, and a 0.7 GHz clock drives another, unselected input. The window and clear come from kit flip-flops clocked by a 50 MHz reference through a clkbuf_4, as the logic drives them. Each count pin is loaded with 6.7 fF, the 5 fF wire estimate and a kit flip-flop's D input (1.68 fF in the tt Liberty).
 
-The first deck counts on sut at 1.25 times the ring's highest frequency at the corner (1.85, 1.52 and 2.30 GHz at tt, ss_hot and ff_cold, raised by a quarter cycle per window so that the three windows of four reference cycles open at different phases). The second deck counts on ring at 0.7 GHz, raised by a third of a cycle per window. In each deck the first window starts from a count preset through the bits' initial state, 0xFFE8 in the first deck and 0x7FF8 in the second, so that the carry ripples through all 16 bits and bit 15 toggles both ways. A window counts as wrong if the count is not floor(D/T) or ceil(D/T) within 30 ps of edge skew, if it differs from the number of full pulses that reached clk, if any runt reached clk, or if a pin is not at a logic level when it is read. The bench prints count_errors, the counter's supply current while counting and idle, the selector's current, and the time the top bit takes to settle after its clock edge.
+The first deck counts on sut at 1.25 times the ring's highest frequency at the corner (1.85, 1.52 and 2.30 GHz at tt, ss_hot and ff_cold, raised by a third of a cycle per window so that its windows open at different phases). The second deck counts on ring at 0.7 GHz, raised in the same way. After the carry window, each deck has two windows of three reference cycles. In each deck the first window starts from a count preset through the bits' initial state, 0xFFE8 in the first deck and 0x7FF8 in the second, so that the carry ripples through all 16 bits and bit 15 toggles both ways. A window counts as wrong if the count is not floor(D/T) or ceil(D/T) within 30 ps of edge skew, if it differs from the number of full pulses that reached clk, if any runt reached clk, or if a pin is not at a logic level when it is read. The bench prints count_errors, the counter's supply current while counting and idle, the selector's current, and the time the top bit takes to settle after its clock edge.
 
 ## Results
+
+These figures are from schematic simulations (signoff sim, counter testbench). Only tt has been run with the final cells. The counter's own current is its supply alone, averaged over the first counting window, and the selector's current is that of mon_count_sel over the same window.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Test frequency, sut (GHz) | 1.853 | not run | not run |
+| Wrong windows (count_errors) | 2, both for a runt on clk, every count right | not run | not run |
+| Counts at the top frequency (expected) | 37 (37 or 38), 111 (111 or 112), 111 (111 or 112) | not run | not run |
+| Counts at 0.703 GHz (expected) | 14 (14 or 15), 42 (42 or 43), 42 (42 or 43) | not run | not run |
+| Carry through 0xFFFF and 0x7FFF | right | not run | not run |
+| Bit 15 settles after its clock edge (ns) | 1.31 | not run | not run |
+| Counter current while counting at 1.853 GHz (uA) | 322 | not run | not run |
+| Selector current at 1.853 GHz (uA) | 496 | not run | not run |
+| Counter current with the window closed (nA) | 1075 | not run | not run |
+
+The runt that the testbench finds after each window closes is described in the note on the runt at window close, and is not fixed yet. With an earlier sizing of the retiming flip-flops, a short run of the two blocks at ff_cold (2.30 GHz) counted exactly the pulses that reached clk, and one at ss_hot (1.52 GHz) counted within one of them. The testbench has not been run at either corner with the final cells. With an earlier sizing of the selector no pulse passed at 2.5 GHz and tt, and 2.5 GHz has not been tried since, so the architecture's 2.5 GHz rating is not shown.

@@ -1,0 +1,13 @@
+# Runt on clk when the window closes
+
+## What failed
+
+In the counter testbench at tt and 1.853 GHz, clk carried one partial pulse just after each window closed (peaks of 0.28, 0.32 and 0.50 V, 49 to 105 ps wide, at 66.6, 166.4 and 266.2 ns). The counter did not count them, so every count was right, but the testbench counts any excursion above 10% of the supply that does not reach 90% as a failure.
+
+## Cause
+
+The enable flip-flop's output falls about 300 ps after the falling edge of the selected clock, and at tt the clock is low for only about 300 ps of its 540 ps period. The NAND that forms clk therefore sees enable still falling while the clock is already rising, which is the runt that the retiming is meant to prevent.
+
+## Fix
+
+Not fixed yet. Enable must settle well inside the low phase, for example by delaying the clock into the NAND by two inverters, by a faster output stage on the enable flip-flop, or by a clock duty nearer 50% at the sampling edge. The row stays open until the testbench shows no runt at every corner.
