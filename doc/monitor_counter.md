@@ -51,11 +51,11 @@ The first deck counts on sut at 1.25 times the ring's highest frequency at the c
 
 ## Results
 
-These figures are from schematic simulations (signoff sim, counter testbench). Only tt has been run with the final cells. The counter's own current is its supply alone, averaged over the first counting window, and the selector's current is that of mon_count_sel over the same window.
+These figures are from schematic simulations (signoff sim, counter testbench). Only tt has given figures with the final cells. At ss_hot the testbench stopped with an error, because the selector's retiming clock (sync_ck) swung only between 1.04 and 1.74 V and no pulse reached clk. The counter's own current is its supply alone, averaged over the first counting window, and the selector's current is that of mon_count_sel over the same window.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Test frequency, sut (GHz) | 1.853 | not run | not run |
+| Test frequency, sut (GHz) | 1.853 | 1.523, no pulse passed | not run |
 | Wrong windows (count_errors) | 2, both for a runt on clk, every count right | not run | not run |
 | Counts at the top frequency (expected) | 37 (37 or 38), 111 (111 or 112), 111 (111 or 112) | not run | not run |
 | Counts at 0.703 GHz (expected) | 14 (14 or 15), 42 (42 or 43), 42 (42 or 43) | not run | not run |
@@ -65,4 +65,4 @@ These figures are from schematic simulations (signoff sim, counter testbench). O
 | Selector current at 1.853 GHz (uA) | 496 | not run | not run |
 | Counter current with the window closed (nA) | 1075 | not run | not run |
 
-The runt that the testbench finds after each window closes is described in the note on the runt at window close, and is not fixed yet. With an earlier sizing of the retiming flip-flops, a short run of the two blocks at ff_cold (2.30 GHz) counted exactly the pulses that reached clk, and one at ss_hot (1.52 GHz) counted within one of them. The testbench has not been run at either corner with the final cells. With an earlier sizing of the selector no pulse passed at 2.5 GHz and tt, and 2.5 GHz has not been tried since, so the architecture's 2.5 GHz rating is not shown.
+The runt that the testbench finds after each window closes is described in the note on the runt at window close, and is not fixed yet. With an earlier sizing of the retiming flip-flops, a short run of the two blocks at ff_cold (2.30 GHz) counted exactly the pulses that reached clk, and one at ss_hot (1.52 GHz) counted within one of them. The testbench has not been run at ff_cold with the final cells, and it fails at ss_hot as described above. With an earlier sizing of the selector no pulse passed at 2.5 GHz and tt, and 2.5 GHz has not been tried since, so the architecture's 2.5 GHz rating is not shown.

@@ -11,3 +11,7 @@ The enable flip-flop's output falls about 300 ps after the falling edge of the s
 ## Fix
 
 Not fixed yet. Enable must settle well inside the low phase, for example by delaying the clock into the NAND by two inverters, by a faster output stage on the enable flip-flop, or by a clock duty nearer 50% at the sampling edge. The row stays open until the testbench shows no runt at every corner.
+
+## At ss_hot
+
+With the same cells the testbench at ss_hot (1.523 GHz) stopped with an error, because no clock edge reached clk. The retiming clock sync_ck swung only between 1.04 and 1.74 V. The three-state nfets were reduced to w=0.84 to even out the duty at ff_cold, and the retiming flip-flops' clock load grew with their larger input gates, so at ss_hot the merge node can no longer follow the clock. This is not fixed yet. The merge and the retiming clock must be resized together at ss_hot and ff_cold.
