@@ -35,7 +35,7 @@ module pll_logic (
 );
 
   // mon_count_sel input order: hit, ring, ring_a, ring_b, sut
-  localparam logic [2:0] CSEL_SUT = 3'd4;
+  localparam logic [2:0] CSEL_SUT = 3'd1;
 
   logic        ref_rst_n;
   logic        div_rst_n;

@@ -41,7 +41,7 @@ The reference input is named ref_clk, and the divider input div_clk, because ref
 | gain[3:0] | out | transconductor gain code, higher is more transconductance |
 | vhold, calsel | out | preset switches closed, follower on vcal |
 | cp_en, ss_en | out | pump enable, transconductor gate enable |
-| csel[2:0] | out | counter input select, fixed at 4 (sut) |
+| csel[2:0] | out | counter input select of mon_count_sel, fixed at 1 (sut) |
 | window, clear | out | fast counter window and clear |
 | lock | out | lock, cleared at once by ref_lost |
 
