@@ -11,6 +11,12 @@ from quietsample.fitting import (CENTRE_RATIO, RATIOS, behavioural_step, cpu_min
                                  linear_loop, measure, say, write_fitted)
 
 
+# A cold start costs about 2.5 CPU minutes, and a fault reruns the whole bench at every
+# corner, so the bench starts cold at N = 18 alone. The logic bench starts every N from 16
+# to 20 on its own loop model.
+COLD_START_RATIOS = (CENTRE_RATIO,)
+
+
 def cold_start_parameters(measured, at_vmid):
     """Cold-start model figures from the corner's measurements."""
     resistance, c1, c2 = measured.filter
@@ -49,7 +55,7 @@ def lock_time(measured):
     folder = measured.corner.folder / "cold_start"
     library = cosim.build_library(folder / "cosim", say)
     worst = 0.0
-    for ratio in RATIOS:
+    for ratio in COLD_START_RATIOS:
         say(f"# cold start at N = {ratio} from C1 at 0 V")
         details = cold_start.cold_start(folder / f"n{ratio}", dict(parameters), ratio, log=say,
                                         library=library)
