@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 OSDI    := build/osdi/ring.osdi build/osdi/filter.osdi
 DEPS    := $(VENV)/.installed
 
-.PHONY: all build test loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model cold_start \
+.PHONY: all build test loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model counter vwin cold_start \
 	behavioural plots signoff clean
 
 all: build
@@ -29,7 +29,7 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, e.g. make loop CORNER=ss_hot
-loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model: build
+loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model counter vwin: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS)
 
 behavioural: build

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from quietsample import behavioural, blocks, cold_start, cosim, noise_runs  # noqa: E402
-from quietsample.fitting import (CENTRE_RATIO, RATIOS, behavioural_step, cpu_minutes,  # noqa: E402
+from quietsample.fitting import (CENTRE_RATIO, behavioural_step, cpu_minutes,  # noqa: E402
                                  linear_loop, measure, say, write_fitted)
 
 
