@@ -16,12 +16,12 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - The closed-loop bandwidth is about 1.6 times the crossover. A 2.0 MHz crossover gives 3.2 MHz, and the high-gain end of the spread 5.6 MHz, above the 4.5 MHz limit.
      - serious
      - Crossover centred at 1.6 MHz (C1 = 30 pF). Bandwidth is taken as the -3 dB point of the closed-loop response.
-     - The linear loop in ``quietsample.behavioural`` prints crossover, phase margin and the -3 dB bandwidth for the nominal values (``tests/test_behavioural.py``). The model bench over corners, bands and N is not built yet.
+     - Model bench prints the -3 dB bandwidth and phase margin at every corner for N = 16, 18 and 20 at their lock points and for N = 18 at both ends of the middle third of its band (rows bandwidth and phase_margin). The bandwidth is 1.32 to 1.43 MHz at tt and 0.54 to 0.61 MHz at ss_hot, a miss, because the detector has no gain code yet.
    * - DR2
      - The plan's own ranges of detector slope, Kvco along a band and gate duty give a 4.9:1 loop-gain spread. At ss_hot the bandwidth then spans 1.2 to 7.0 MHz and the margin falls to 51 degrees.
      - serious
      - ph_s slew-limited by a bias current, transconductor current scaled by N/16, nearest-band search. Spread budget 2.2:1.
-     - Tuning bench prints the ph_s slope and the Kvco range at each corner. The spread over corners, bands and N needs the model bench, which is not built yet.
+     - Tuning bench prints the ph_s slope and the Kvco range at each corner. Model bench prints loop_gain_spread over N and the band's middle third from the slope, charge gain and Kvco that it measures: 1.09 at tt, 1.17 at ss_hot and 1.12 at ff_cold. The spread across corners is 6.8:1 and waits for the gain code.
    * - DR3
      - A one-sided binary band search stops up to a band step from the target, the FLL rails and loss of lock repeats the same search.
      - serious
@@ -31,7 +31,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - C1 charges to vmid through 20 kOhm from a weak divider, so the first count window runs 4.5% slow and picks the wrong band.
      - serious
      - vmid drives the preset switch through a follower inside cp. The search starts once C1 is within 5 mV.
-     - cp_settle bench prints C1's settling time to 5 mV from 0 V: 2.6 to 4.8 us, against 0.3 us, because C1 sits behind the filter's 20 kOhm (row preset_settling, pending). The logic bench start from C1 = 0 V is not built yet.
+     - cp_settle bench prints C1's settling time to 5 mV from 0 V (row preset_settling): 0.158, 0.220 and 0.105 us at tt, ss_hot and ff_cold with the preset switch on nz. The logic bench and the model's cold start begin from C1 = 0 V.
    * - DR5
      - Handover after 32 cycles under 1 ns admits 0.31% frequency error, the sampling loop slips cycles and a count of 64 plus or minus 1 declares lock during the slips.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - No line ring reaches the monitor's counter, and nothing selects ph_d or mon_test.
      - serious
      - mon_in and mon_count_sel with a retimed window.
-     - Not yet covered. The monitor is not built.
+     - Partly covered. mon_count_sel selects and retimes the counter's input, and the counter bench checks its counts (row counter_counts, pending: 2 runts at tt, no clock at ss_hot). mon_in and the monitor are not built.
    * - DR12
      - 8 mV of ripple meets -35 dBc only at 222 MHz/V.
      - minor
@@ -76,12 +76,126 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - The 30-minute rule was checked at tt only, and a run cut by a time-out fails.
      - minor
      - The rule applies at each corner, and the loop bench may run past 30 minutes so a slow run is measured.
-     - The loop bench prints its CPU minutes at each corner.
+     - The loop bench prints its CPU minutes and the closed run's own CPU minutes at each corner (row loop_closed_cpu).
    * - DR14
      - A ring at -89 dBc/Hz at 1 MHz integrates to 10.7 ps at the lowest gain, and 15.5 ps with a 1 MHz flicker corner.
      - serious
      - Ring at most -92 dBc/Hz at 1 MHz at every corner with its 1/f^3 corner under 300 kHz, twice the minimum length.
-     - Not yet covered. The noise budget of the model is not built.
+     - Model bench prints each noise source's share of the jitter and the ring's phase noise at 1 MHz from its impulse sensitivity function and .noise at the cycle's bias points: -74 dBc/Hz and 68 ps at tt (row jitter, pending).
+
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor loop was read as netlists and waveforms, and its block benches were run again. A part that is not built or not met says so, and its item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LR1
+     - inwin reads 0 through steady cycles at every corner, because the window branches copy a creeping mirror node, so lock would never be declared.
+     - serious
+     - Two clocked comparators on the held difference at plus and minus 0.5 V, read once a cycle after the hold settles.
+     - Not yet covered. A first detector with clocked comparators missed its window at tt and is not in the loop (detector_rework). The loop bench prints inwin over its last 20 cycles.
+   * - LR2
+     - The transconductor delivers -0.55 fC a cycle at zero held difference, so the loop locks about 45 ps from the zero and gm k/N falls 1.42:1 over N.
+     - serious
+     - Output units stay on and are steered between vctrl and a dump node held at vctrl.
+     - Not yet covered. The model bench measures the charge at zero held difference in the loop's own band (-0.97, -0.46 and -0.79 fC at tt, ss_hot and ff_cold at N = 18), and the loop bench aims its preset at the lock point that this charge predicts. The steered detector is not in the loop (detector_rework). agreement row, pending.
+   * - LR3
+     - The sampling instant follows the input, and the detector bench fed by an ideal ph_s reads 31 mV/ps where the loop reads 10.
+     - serious
+     - Bottom-plate sampling, and the detector measured from the ring cell's own ph_s buffer.
+     - The model bench measures the held gain with the ring cell and pulsegen driving the detector (8.71, 6.59 and 8.17 mV/ps at N = 18), and the loop bench compares it with its own (row loop_held_gain). Bottom-plate sampling is not in the loop (detector_rework).
+   * - LR4
+     - The loop gain spreads 5.5:1 over the corners, so the bandwidth is 0.77 MHz at ss_hot and 5.3 MHz at ff_cold.
+     - serious
+     - Gain calibration of Kvco by the fast counter into a transconductor gain code.
+     - The logic measures Kvco and sets the 4-bit code (logic bench cases for each clamp and cal_fail). The model bench prints bandwidth and phase_margin at N = 16, 18 and 20 at every corner. The detector has no gain code yet, so the bandwidth row is still missed. The crossing runs are not made.
+   * - LR5
+     - C1 settles to 5 mV in 2.6 to 4.8 us behind the filter's 20 kOhm.
+     - serious
+     - nz port on lpf and a preset switch on nz from the same follower.
+     - preset_settling row at every corner: 0.158, 0.220 and 0.105 us. preset_cal_settling row for vmid to vcal. Planted fault cp_nz_switch_on_vctrl fails the row. Model lock time from cold start: 12.95 us at tt.
+   * - LR6
+     - Noise on nbias and in the starving references gives about -76 dBc/Hz at 1 MHz.
+     - serious
+     - nbias filtered at the ring and larger reference devices.
+     - Model bench noise budget with each source's share (jitter row, pending at 68 ps at tt, where the bias block and the references give 99%). A reworked ring met -94 dBc/Hz in a linearised estimate but is not in the loop (ring_rework).
+   * - LR7
+     - The output bench judges duty at 1.12 to 1.29 GHz, outside 0.8 to 1.0 GHz, and P/N = 2 lowers the trip point.
+     - serious
+     - Output bench in each corner's own lock band at 0.9 GHz, P/N near 3.
+     - Not yet covered. The reworked ring and output bench are not in the loop (ring_rework). The loop bench's output_frequency row judges the locked clock at 0.8 to 1.0 GHz.
+   * - LR8
+     - Band steps are 11.7 to 12.1% at ss_hot and 9.2 to 10.1% at ff_cold.
+     - minor
+     - Band capacitors graded for the ss_hot step.
+     - Not yet covered. The reworked ring is not in the loop (ring_rework).
+   * - LR9
+     - The lock-point search ignores the detector's own charge, so the loop starts 35 to 69 ps from its lock point and the fixed 2.4 us run costs 72 to 77 CPU minutes.
+     - serious
+     - Preset at the lock point that the detector measurement predicts, 30 ps late, and run until settled.
+     - Loop bench prints its start and the closed run's CPU minutes (rows loop_start and loop_closed_cpu, pending). The run length follows the fitted model only once the detector's charge at zero held difference is within 0.05 fC.
+   * - LR10
+     - The PFD has a 127 ps static offset, and the wide threshold lies between 300 and 490 ps at tt.
+     - minor
+     - Matched ref and div paths.
+     - pfdcp rows at every corner. The static offset is now -18 ps at tt after the pump's switch drive was matched, but the threshold lies between 300 and 325 ps at tt (wide_300ps rows, pending).
+   * - LR11
+     - Measurement code without tests.
+     - serious
+     - Functions in quietsample with known-answer tests.
+     - pytest: tuning reductions, divider counts, the 50 MHz tone, settling time, the gain-code rule, the agreement figure, the filter and tuning fits, the noise budget and the cold start's lock time.
+   * - LR12
+     - Unpinned packages in the system interpreter.
+     - minor
+     - A virtual environment in build/ with pinned versions for the Makefile and every command bench.
+     - .ci/run on a clean clone.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - PR1
+     - A 3-bit code cannot span the Kvco range, and a clamped code raises no flag.
+     - serious
+     - 4-bit code in 9.5% steps spanning 3.9:1, with a clamped status bit.
+     - Logic bench cases gain_clamp_low and gain_clamp_high. The transistor detector has no gain code yet (detector_rework).
+   * - PR2
+     - A resistor-referenced slew current gives a slope as 1/(RC), which the Kvco count can't see.
+     - serious
+     - Slew current from a MIM capacitor switched at fref.
+     - Not yet covered. The switched-capacitor islew is not in the loop (ring_rework).
+   * - PR3
+     - The inwin window is centred on zero held difference, but the loop locks 0.45 V away, so lock never qualifies under jitter.
+     - serious
+     - Offset charge within 0.05 fC at every corner and code.
+     - Not yet covered. The loop bench prints inwin over its last 20 cycles. The detector's offset is listed (detector_figures).
+   * - PR4
+     - A reference gap during a calibration window leaves it open and picks code 0 with no flag.
+     - serious
+     - The watchdog voids the window, the sequence restarts, and a Kvco outside 100 to 1000 MHz/V is rejected.
+     - Logic bench cases gap_vmid_window and gap_vcal_window, and kvco_rejected.
+   * - PR5
+     - A first closed run plus settling breaks the 30-minute rule.
+     - serious
+     - No first closed run. The preset aims at the predicted lock point.
+     - The loop bench has no first closed run and prints its CPU minutes at every corner (row loop_closed_cpu, pending).
+
 
 Second review
 -------------
