@@ -35,16 +35,16 @@ Band, vctrl, held gain and Kvco come from the loop bench of the first transistor
 
 ## Running it
 
-You run the budget at one corner with
+The model bench runs the budget at each corner with its own fitted loop figures (band, vctrl, held gain, gm, Kvco and the filter measured at that corner) and prints jitter_rms_ps with each source's share:
 
 ```
-signoff sim signoff/pll.toml noise --corner tt -j 1 --out DIR
+signoff sim signoff/pll.toml model --corner tt -j 1 --out DIR
 ```
 
-It takes about 5 to 6 CPU minutes a corner, prints its progress and the figures, and writes phase_noise.csv into DIR/spec/noise/tt. You plot that table with
+The budget takes about 6 CPU minutes of the bench's run and writes phase_noise.csv into DIR/spec/model/tt/noise. You plot that table with
 
 ```
-build/venv/bin/python scripts/plot_phase_noise.py DIR/spec/noise/tt/phase_noise.csv doc/plots/phase_noise_tt.png --run "noise bench, tt"
+build/venv/bin/python scripts/plot_phase_noise.py DIR/spec/model/tt/noise/phase_noise.csv doc/plots/phase_noise_tt.png --run "model bench, tt"
 ```
 
 The model bench calls `jitter_budget(env, folder, loop_parameters, log)` in quietsample/noise_runs.py with its own fitted figures. env holds the corner's header, netlist and vdd, and loop_parameters holds the keys below. The function returns the figures as a dictionary and writes phase_noise.csv into folder.
@@ -67,7 +67,7 @@ The bias and ring instances are written in one place, `ring_lines` in quietsampl
 
 ## Results
 
-The figures below come from the noise bench (`signoff sim signoff/pll.toml noise --corner CORNER -j 1`) on the schematic of the present ring and bias block, with the first-cut loop figures. The ring misses its phase-noise budget by 14 to 20 dB, so the jitter row is missed by three to six times. The cause and the fix are in doc/notes/ring-shared-bias-noise.md.
+The table below comes from the budget run as a bench of its own (noise bench on commit 16642ab, `signoff sim signoff/pll.toml noise --corner CORNER -j 1`, since folded into the model bench) on the schematic of the present ring and bias block, with the first-cut loop figures of the table above. The model bench at tt, with its own fitted figures (bandwidth 1.32 to 1.43 MHz), gives 68 ps, with the bias block at 69% and the references at 30% (`signoff sim signoff/pll.toml model --corner tt -j 1`, schematic). The ring misses its phase-noise budget by 14 to 20 dB, so the jitter row is missed by three to six times. The cause and the fix are in doc/notes/ring-shared-bias-noise.md.
 
 | Figure | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
@@ -109,7 +109,7 @@ The bench took 5.7, 5.5 and 5.9 minutes of wall-clock time at tt, ss_hot and ff_
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
-The plot shows the output phase noise of each source at tt, from the noise bench at tt (`signoff sim signoff/pll.toml noise --corner tt -j 1`, schematic, first-cut loop figures), drawn by scripts/plot_phase_noise.py from that run's phase_noise.csv. The dotted line is the free-running ring. The bias block and the ring's references set the total over the whole band, which peaks at about −77 dBc/Hz near 470 kHz.
+The plot shows the output phase noise of each source at tt, from the noise bench at tt on commit 16642ab (schematic, first-cut loop figures), drawn by scripts/plot_phase_noise.py from that run's phase_noise.csv. The dotted line is the free-running ring. The bias block and the ring's references set the total over the whole band, which peaks at about −77 dBc/Hz near 470 kHz.
 
 ## Limits of the estimate
 
