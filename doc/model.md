@@ -6,7 +6,7 @@ You run it at one corner with
 
     signoff sim signoff/pll.toml model --corner tt -j 1
 
-It takes about five CPU minutes a corner and reports its progress as comment lines that begin with #.
+It takes about 13 CPU minutes a corner (about 5 for the measurements and the linear and behavioural loops, 6 for the noise budget and 2.5 for the cold start) and reports its progress as comment lines that begin with #.
 
 ## Measurements
 
@@ -32,6 +32,12 @@ The bench prints one bandwidth_mhz and one phase_margin_deg line for each of fiv
 
 The behavioural loop (the OpenVAF ring and filter with the fitted parameters, in model/loop_behavioural.sp) is then run from a 30 ps phase step at N = 18. The linear loop is integrated from the behavioural run's first sample, and the largest difference between the two trajectories is printed as a percentage of the initial error.
 
+## Noise budget and lock time
+
+The noise budget (doc/noise_budget.md) runs at N = 18 with the measured band, lock point, held gain, gm, Kvco and filter, and prints jitter_rms_ps, the figure of the jitter row, as an estimate with each source's share.
+
+The cold start (doc/cold_start.md) then runs the behavioural loop with the co-simulated logic from C1 at 0 V at N = 18. Its ring takes the measured frequency of every band at vmid, and the Kvco of each swept band (a band that was not swept takes the Kvco per hertz of the nearest swept band). It prints lock_time_us, the figure of the lock_time row. Because a fault reruns the whole bench at every corner, the bench starts cold at N = 18 alone, and the logic bench starts every N from 16 to 20 on its own loop model. The present detector has no gain code, so the model's transconductance does not follow the code either.
+
 ## Output
 
 | Figure | Unit | Meaning |
@@ -41,6 +47,8 @@ The behavioural loop (the OpenVAF ring and filter with the fitted parameters, in
 | loop_gain_spread | ratio | highest over lowest Kd · Kvco of the five cases |
 | linear_step_difference_pct | % | linear against behavioural step response at N = 18 |
 | behavioural_locked | 0 or 1 | the behavioural loop locked after the step |
+| jitter_rms_ps | ps | integrated jitter from 10 kHz to 100 MHz, estimate |
+| lock_time_us | us | cold start to lock at N = 18 |
 | cpu_minutes | min | CPU time of the bench and its simulations |
 
 The fitted parameters of every corner are written to fitted.json in the run folder. The ring's entries are the polynomial about each lock point (f0, kvco, kvco2, kvco3 and kvco4, with v0), in the parameter names of model/ring.va.
