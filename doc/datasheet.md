@@ -6,7 +6,7 @@ quietsample-pll multiplies a 50 MHz reference by N = 16 to 20 to give the 0.8 to
 
 The ring runs in one of eight bands. Its buffered node ph_s is slew-limited to about 10 mV/ps and sampled onto a 100 fF MIM capacitor during a 0.4 ns pulse that ends shortly after each reference edge. A dummy sampler holds the trip point of a replica inverter, so the held difference is zero when the ring's falling edge sits at the loop's lock point, and charge injection appears on both holds alike. For k ring periods after each sample (k = 2 by default) a degenerated transconductor drives the loop filter with the held difference. Its output current is scaled by N/16, so the gate's duty of k/N does not change the loop gain.
 
-Before the sampling loop takes over, the band and vctrl must bring the ring within the sampler's capture range. In the product this is done by the logic (band search and the frequency-locked helper through the divider, PFD and charge pump), which is not built yet. The loop bench does it instead with open-loop runs of the same transistor deck, and presets the filter to that equilibrium.
+Before the sampling loop takes over, the band and vctrl must bring the ring within the sampler's capture range. The logic (rtl/) does this: it presets vctrl and C1 to vmid through the pump's follower, searches the band over 64-reference windows, counts the ring at vmid and at vcal to set the transconductor's gain code, runs the frequency-locked helper through the divider, PFD and charge pump, and hands over to the sampling loop once the PFD's wide flag has stayed low for 32 cycles. Lock is declared when inwin has been high in 60 of 64 cycles. The logic is verified on its own loop model and in the behavioural model's cold start. In the transistor loop bench the band and vctrl come instead from open-loop runs of the same transistor deck, and the filter is preset to that equilibrium.
 
 ## Ports of the loop
 
@@ -18,7 +18,9 @@ Before the sampling loop takes over, the band and vctrl must bring the ring with
 | nsel0 to nsel2 | in | N = 16 + nsel, sets the divider and scales the transconductor |
 | gate_k0, gate_k1 | in | transconductor gate of k = 1 + gate_k ring periods |
 | ss_en | in | enables the transconductor gate |
-| cp_en, vhold | in | enables the charge pump, presets vctrl to vmid |
+| cp_en | in | enables the charge pump |
+| vhold, calsel | in | preset switches on vctrl and C1 closed, follower on vcal (vmid + 0.2 V) instead of vmid |
+| vlow, vhigh | out | vctrl below 0.5 V or above 1.3 V (vwin) |
 | clk_out | out | forwarded clock, N × 50 MHz |
 | inwin | out | held sample within about 0.25 V of the replica level |
 | wide | out | PFD phase error above 250 ps |
@@ -43,14 +45,16 @@ Before the sampling loop takes over, the band and vctrl must bring the ring with
 | Gate length at k = 2 (ring periods) | 1.988 | 2.008 | 1.980 | pulsegen |
 | Transconductance at N = 18 (uA/V) | 0.88 | 0.78 | 1.07 | detector |
 | Pump current up / down (uA) | 29.3 / 30.1 | 29.4 / 30.0 | 29.3 / 30.2 | pfdcp |
-| C1 preset settling to 5 mV (us) | 3.64 | 4.81 | 2.61 | cp_settle |
+| C1 preset settling to 5 mV from 0 V (us) | 0.158 | 0.220 | 0.105 | cp_settle |
+| C1 settling from vmid to vcal (us) | 0.148 | 0.187 | 0.115 | cp_settle |
+| vwin low / high threshold (V) | 0.506 / 1.304 | 0.474 / 1.284 | 0.526 / 1.314 | vwin |
 | Loop locked, 2.4 us run | locked | not locked | locked | loop |
 | Reference spur (dBc) | -83.6 | -74.3 | -78.3 | loop |
 | vctrl ripple at 50 MHz (mV) | 0.025 | 0.151 | 0.028 | loop |
 | Detector held gain in the loop (mV/ps) | 10.0 | 6.8 | 10.7 | loop |
 | Kvco at the lock point (MHz/V) | 494 | 236 | 679 | loop |
 
-The block benches were run with `signoff sim signoff/pll.toml BENCH --corner tt,ss_hot,ff_cold` and again by CI. The loop rows come from the loop bench in the CI run.
+The block benches were run with `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`. The rows of the first-cut blocks (ring, output buffer, divider, bias, pulse generator, detector) are from the CI run on commit 31ae9a7, whose cells are unchanged. The cp_settle and vwin rows are from runs of the present cells at each corner. The loop rows come from the loop bench in the CI run.
 
 ## Tuning
 
@@ -62,7 +66,7 @@ The curves were made from the tuning bench at tt (`signoff sim signoff/pll.toml 
 
 ![Lock transient at tt](plots/lock_tt.png)
 
-The transient is the loop bench at tt (loop bench at tt in the CI run on commit 31ae9a7, plotted by scripts/plot_lock.py). The loop starts at its own equilibrium with the ring 30 ps late of its lock point. The upper trace is the phase error of clk_out at each sampling instant, less its final value. The band of ±2 ps is the lock criterion's spread over the last 20 reference cycles.
+The transient is the loop bench at tt (loop bench at tt in the CI run on commit 31ae9a7, plotted by scripts/plot_lock.py). The loop starts at its own equilibrium. The bench aimed the start 30 ps late of its lock point, but the closed run showed 69 ps, because the aim left out the detector's own charge per cycle. The upper trace is the phase error of clk_out at each sampling instant, less its final value. The band of ±2 ps is the lock criterion's spread over the last 20 reference cycles.
 
 ## Known limits
 
