@@ -52,9 +52,10 @@ def main():
     arguments = parser.parse_args()
     ratio = arguments.ratio
 
-    # block measurements and fits of the model at this corner
+    # block measurements and fits of the model at this corner, at this ratio and the centre
     corner = blocks.Corner.from_environment()
-    measured = fitting.measure(blocks.Bench(corner, log=say))
+    ratios = tuple(sorted({ratio, fitting.CENTRE_RATIO}))
+    measured = fitting.measure(blocks.Bench(corner, log=say), ratios=ratios)
     fitting.write_fitted(measured)
     gains = measured.detector[ratio]
     setting = measured.settings[ratio]

@@ -29,7 +29,7 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
-def measure_ring(bench):
+def measure_ring(bench, ratios=RATIOS):
     """Bands that the search picks, their tuning curves and the lock points."""
     at_vmid, vmid = bench.bands_at_vmid()
     say(f"# vmid {vmid:.4f} V, band frequencies at vmid (GHz): " +
@@ -37,7 +37,7 @@ def measure_ring(bench):
 
     # choose each ratio's band as the logic's search would
     chosen = {}
-    for ratio in RATIOS:
+    for ratio in ratios:
         band, counts = lm.search_band(lambda b: at_vmid[b], ratio)
         chosen[ratio] = band
         say(f"# N = {ratio}: band {band}, search counts " +
@@ -117,14 +117,16 @@ class Measured:
     cases: list = field(default_factory=list)
 
 
-def measure(bench):
-    """Ring, filter and detector at the corner."""
+def measure(bench, ratios=RATIOS):
+    """Ring, filter and detector at the corner, for ratios that hold the centre ratio."""
+    if CENTRE_RATIO not in ratios:
+        raise ValueError(f"the measured ratios {ratios} leave out N = {CENTRE_RATIO}")
     corner = bench.corner
 
     # ring
-    vmid, chosen, curves, at_vmid = measure_ring(bench)
+    vmid, chosen, curves, at_vmid = measure_ring(bench, ratios)
     lock = {}
-    for ratio in RATIOS:
+    for ratio in ratios:
         curve = curves[chosen[ratio]]
         lock[ratio] = curve.vctrl_for(ratio * blocks.REFERENCE_FREQUENCY)
         say(f"# N = {ratio}: lock at vctrl {lock[ratio]:.4f} V, Kvco {curve.kvco(lock[ratio]) / 1e6:.1f} MHz/V")
@@ -132,14 +134,14 @@ def measure(bench):
     ends = centre.middle_third()
     say(f"# band {centre.band} middle third: " + ", ".join(
         f"{v:.4f} V Kvco {centre.kvco(v) / 1e6:.1f} MHz/V" for v in ends))
-    settings = {ratio: calibrate(curves[chosen[ratio]], vmid) for ratio in RATIOS}
+    settings = {ratio: calibrate(curves[chosen[ratio]], vmid) for ratio in ratios}
 
     # filter
     filter_values = measure_filter(bench)
 
     # detector
     detector = {}
-    for ratio in RATIOS:
+    for ratio in ratios:
         detector[ratio] = measure_detector(bench, ratio, chosen[ratio], lock[ratio], settings[ratio])
     say(f"# block measurements: {bench.runs} ngspice runs, {cpu_minutes():.2f} CPU minutes so far")
     return Measured(corner, vmid, chosen, curves, lock, ends, settings, filter_values, detector,
@@ -159,7 +161,7 @@ def write_fitted(measured):
         "gain_code": {str(ratio): (setting.code if setting else None)
                       for ratio, setting in measured.settings.items()},
     }
-    for ratio in RATIOS:
+    for ratio in measured.chosen:
         curve = measured.curves[measured.chosen[ratio]]
         coefficients = map(float, curve.about(measured.lock[ratio]))
         fitted["ring"][str(ratio)] = dict(zip(RING_PARAMETERS, coefficients),
