@@ -63,23 +63,25 @@ def main():
     say(f"# gain code {code}" + ("" if measured.detector_has_gain else
                                  " (the detector has no gain code, so it has no effect)"))
 
-    # predicted lock point: the held difference that cancels the detector's own charge
-    held_target = -gains["charge_at_zero"] / gains["charge_gain"]
-    say(f"# detector: {gains['charge_at_zero'] * 1e15:.3f} fC at zero held difference, so the "
-        f"loop is predicted to lock at a held difference of {held_target * 1e3:.1f} mV")
+    # The detector's own charge moves the lock point from the held-difference zero. A linear
+    # fit of that charge overshot the first cut's measured shift by about 1.7 times, so the
+    # preset still aims at the held-difference zero, and the predicted shift is only printed.
+    shift = -gains["charge_at_zero"] / gains["charge_gain"] / gains["held_gain"]
+    say(f"# detector: {gains['charge_at_zero'] * 1e15:.3f} fC at zero held difference, a predicted "
+        f"shift of the lock point of {shift * 1e12:.0f} ps by a linear fit")
 
-    # band and vctrl presets from open-loop runs of this deck
+    # band from the fitted model, vctrl from open-loop runs of this deck
     loop = tl.Loop(ratio=ratio, log=say, gain_code=code)
-    band, at_vmid = loop.choose_band()
-    say(f"# band {band} chosen (the model's search chose {measured.chosen[ratio]}), f(vmid) by "
-        "band: " + ", ".join(f"{b}: {f / 1e9:.4f}" for b, f in sorted(at_vmid.items())))
-    (vctrl, frequency, time, waves), kvco = loop.equilibrium(band, at_vmid[band])
+    band = measured.chosen[ratio]
+    at_vmid = loop.open_loop(band, tl.VMID)[0]
+    say(f"# band {band} from the model's search, {at_vmid / 1e9:.4f} GHz at vmid in this deck")
+    (vctrl, frequency, time, waves), kvco = loop.equilibrium(band, at_vmid)
     say(f"# equilibrium vctrl {vctrl:.4f} V at {frequency / 1e9:.6f} GHz, Kvco {kvco / 1e6:.0f} MHz/V")
 
-    # phase preset 30 ps late of the predicted lock point
+    # phase preset 30 ps late of the held-difference zero
     delay, pulse_delay, lock_point, held_gain = loop.phase_preset(
-        band, vctrl, time, waves, START_ERROR, held_target=held_target)
-    say(f"# predicted lock point {lock_point * 1e12:.1f} ps after the sampling instant, held gain "
+        band, vctrl, time, waves, START_ERROR)
+    say(f"# held-difference zero {lock_point * 1e12:.1f} ps after the sampling instant, held gain "
         f"{held_gain * 1e-9:.2f} mV/ps, reference delay {delay * 1e9:.4f} ns")
 
     # run length from the fitted model's settling

@@ -12,6 +12,7 @@ import numpy as np
 from quietsample import edges, lock
 
 REFERENCE_FREQUENCY = 50e6
+VMID = 0.9
 STARTUP = 10e-9
 APERTURE_GUESS = 100e-12
 HELD_LINEAR = 0.6
