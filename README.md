@@ -45,55 +45,55 @@ The transmitter load in the loop and output benches is two kit clkinv_16 inputs 
 
 ## Results
 
-Runs named "CI" are the benches of `signoff run signoff/pll.toml` in the clean-clone run of .ci/run on commit @CI_COMMIT@. Runs named "sim" are `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1` on the same cells. The three corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). No block is drawn yet, so nothing is extracted. Figures are given as tt / ss_hot / ff_cold.
+Runs named "CI" are the benches of `signoff run signoff/pll.toml` in the clean-clone run of .ci/run on commit f53af71 (started with .ci/run on a clean clone with an empty HOME). In that run the loop bench reached its 90-minute limit before its closed runs ended, so it gave no figure; the loop bench now has 150 minutes, and the loop figures below are from the first cut's CI run on commit 31ae9a7, whose loop cells (all but cp, lpf and vwin, which are idle or passive in the closed run) are unchanged. Runs named "sim" are `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1` on the same cells. The three corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). No block is drawn yet, so nothing is extracted. Figures are given as tt / ss_hot / ff_cold.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| range_low | at most 0.8 GHz | @range_low@ GHz | tuning, CI | schematic |
-| range_high | at least 1.0 GHz | @range_high@ GHz | tuning, CI | schematic |
-| band_overlap | at least 5% | @band_overlap@% | tuning, CI | schematic |
-| duty | 45 to 55%, mean and 3 sigma of 20 samples | @duty@ | output, CI | schematic |
+| range_low | at most 0.8 GHz | 0.496 / 0.448 / 0.568 GHz | tuning, CI | schematic |
+| range_high | at least 1.0 GHz | 1.483 / 1.216 / 1.840 GHz | tuning, CI | schematic |
+| band_overlap | at least 5% | 29.5 / 8.4 / 52.9% | tuning, CI | schematic |
+| duty | 45 to 55%, mean and 3 sigma of 20 samples | mean 46.8 / 46.9 / 47.3%, 3 sigma low side about 45.0 / 45.3 / 45.2% | output, CI | schematic |
 | power | at most 20 mW | pending: no power bench, the monitor is not built | none | |
-| lock_tt | locked | @lock_tt@ | loop, CI | schematic |
-| lock_corners | locked at every corner | @lock_corners@ | loop, CI | schematic |
-| spur | at most -35 dBc | @spur@ dBc | loop, CI | schematic detector, not extracted |
+| lock_tt | locked | locked (0.59 ps spread over the last 20 cycles, 1.3 ppm), first cut | loop, CI | schematic |
+| lock_corners | locked at every corner | locked / not locked (4.53 ps, 12.2 ppm) / locked, first cut | loop, CI | schematic |
+| spur | at most -35 dBc | -83.6 / -74.3 / -78.3, first cut dBc | loop, CI | schematic detector, not extracted |
 | spur_stretch | at most -40 dBc (stretch) | as spur | loop, CI | schematic |
 | lock_time | at most 15 us | 12.81 / 14.15 / 11.81 us, cold start at N = 18 from C1 at 0 V | model, CI | model fitted to the schematic |
 | bandwidth | 1.5 to 4.5 MHz | 1.32 to 1.43 / 0.54 to 0.61 / 1.74 to 1.94 MHz over N = 16, 18, 20 and the middle third of the band, missed at tt and ss_hot | model, CI | model fitted to the schematic |
 | phase_margin | at least 55 deg | 64.8 to 65.4 / 56.3 to 58.8 / 63.7 to 64.3 deg | model, CI | model fitted to the schematic |
 | jitter | at most 12 ps rms | 68.0 / 83.2 / 63.1 ps, missed (estimate) | model, CI | estimate from the schematic |
-| agreement | at most 20% | @agreement@ | loop, CI | model against schematic |
+| agreement | at most 20% | not measured: the loop bench did not finish in the CI run on f53af71 | loop, CI | model against schematic |
 | vernier_step, pp_reading, pp_reading_mismatch | 4 ps, 1 step | pending: the monitor is not built | none | |
-| logic_bench | 0 | @logic_bench@ | logic, CI | RTL around its loop model |
-| logic_reset | 0 | @logic_reset@ | logic, CI | RTL in Icarus |
+| logic_bench | 0 | 0 failed checks of 37 cases | logic, CI | RTL around its loop model |
+| logic_reset | 0 | 0 unknown outputs | logic, CI | RTL in Icarus |
 | route_violations, setup and hold slacks | 0, at least 0 ns | pending: the logic's flow is not built | none | |
 
 The project's own rows:
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| divider_counts | 0 wrong counts, N = 16 to 20 at 0.7 GHz and 1.25 times the ring's top | @divider_counts@ | divider, CI | schematic |
-| preset_settling | at most 0.3 us, C1 from 0 V to within 5 mV | @preset_settling@ us | cp_settle, CI | schematic |
-| preset_cal_settling | at most 0.3 us, C1 from vmid to vcal | @preset_cal_settling@ us | cp_settle, CI | schematic |
-| vwin_low_threshold, vwin_high_threshold | 0.45 to 0.55 V, 1.25 to 1.35 V | @vwin@ V | vwin, CI | schematic |
-| gate_cycles | 1.95 to 2.05 ring periods at k = 2 | @gate_cycles@ | pulsegen, CI | schematic |
-| bias_unit | 8 to 12 uA | @bias_unit@ uA | bias, CI | schematic |
-| pump_current | 27 to 33 uA | @pump_current@ uA | pfdcp, CI | schematic |
-| wide_200ps_lead, wide_200ps_lag | flag clear at 200 ps | @wide200@ | pfdcp, CI | schematic |
-| wide_300ps_lead, wide_300ps_lag | flag set at 300 ps | @wide300@ | pfdcp, CI | schematic |
-| counter_counts | 0 wrong counts | @counter@ | counter, CI | schematic |
-| loop_start | 20 to 40 ps from the final lock point | @loop_start@ ps | loop, CI | schematic |
-| loop_closed_cpu | at most 30 CPU minutes | @loop_closed_cpu@ min | loop, CI | schematic |
-| loop_output_frequency | 0.8 to 1.0 GHz | @loop_output@ GHz | loop, CI | schematic |
-| loop_held_gain | detector measurement within 10% of the loop's held gain | @loop_held_gain@% | loop, CI | schematic |
+| divider_counts | 0 wrong counts, N = 16 to 20 at 0.7 GHz and 1.25 times the ring's top | 0 / 0 / 0 at 1.86 / 1.51 / 2.32 GHz | divider, CI | schematic |
+| preset_settling | at most 0.3 us, C1 from 0 V to within 5 mV | 0.158 / 0.220 / 0.105 us | cp_settle, CI | schematic |
+| preset_cal_settling | at most 0.3 us, C1 from vmid to vcal | 0.148 / 0.187 / 0.115 us | cp_settle, CI | schematic |
+| vwin_low_threshold, vwin_high_threshold | 0.45 to 0.55 V, 1.25 to 1.35 V | 0.506 / 0.474 / 0.526 and 1.304 / 1.284 / 1.314 V | vwin, CI | schematic |
+| gate_cycles | 1.95 to 2.05 ring periods at k = 2 | 1.988 / 2.008 / 1.980 | pulsegen, CI | schematic |
+| bias_unit | 8 to 12 uA | 10.00 / 10.81 / 9.82 uA | bias, CI | schematic |
+| pump_current | 27 to 33 uA | 29.31 / 29.44 / 29.28 uA | pfdcp, CI | schematic |
+| wide_200ps_lead, wide_200ps_lag | flag clear at 200 ps | clear at every corner | pfdcp, CI | schematic |
+| wide_300ps_lead, wide_300ps_lag | flag set at 300 ps | clear at tt (missed), set at ss_hot and ff_cold | pfdcp, CI | schematic |
+| counter_counts | 0 wrong counts | 2 (runts, every count right) / no count (no clock passes) / 2, missed | counter, CI | schematic |
+| loop_start | 20 to 40 ps from the final lock point | not measured in CI (69 / 58 / 35 in the first cut) ps | loop, CI | schematic |
+| loop_closed_cpu | at most 30 CPU minutes | not measured in CI (the closed runs took about 81 minutes of wall time each in the run on f53af71) min | loop, CI | schematic |
+| loop_output_frequency | 0.8 to 1.0 GHz | not measured in CI GHz | loop, CI | schematic |
+| loop_held_gain | detector measurement within 10% of the loop's held gain | not measured in CI; the model bench's detector measurement gives 8.71 / 6.59 / 8.17 mV/ps against the loop's 10.0 / 6.8 / 10.7 in the first cut% | loop, CI | schematic |
 
-Further figures of the loop bench (CI): @loop_details@
+Further figures of the loop bench (CI): none from the run on f53af71. Before its closed run, the loop bench at tt found vctrl 0.8714 V at 0.900001 GHz in band 4, Kvco 485 MHz/V, the held-difference zero at a held gain of 9.96 mV/ps, and a detector charge of -0.974 fC at zero held difference, a shift of the lock point of 81 ps by a linear fit (`signoff sim signoff/pll.toml loop --corner tt -j 1`, stopped once its closed run had started).
 
-The model bench at N = 18 chose the gain codes 5, 12 and 2 at tt, ss_hot and ff_cold from the counted Kvco, but the detector has no gain input yet, so these codes change no figure. The ring's phase noise at 1 MHz is -74.4, -78 and -73 dBc/Hz (model bench, CI, estimate), against -94 at tt and -92 at every corner, and the bias block and the ring's starving references give 99% of the jitter. The logic bench locks its own loop model from cold start at every N from 16 to 20 at each corner's first-cut figures in 11.4 to 13.7 us, and passes its 37 cases (logic bench, CI).
+The model bench at N = 18 chose the gain codes 5, 12 and 1 at tt, ss_hot and ff_cold from the counted Kvco, but the detector has no gain input yet, so these codes change no figure. The ring's phase noise at 1 MHz is -74.4, -78.1 and -73.3 dBc/Hz (model bench, CI, estimate), against -94 at tt and -92 at every corner, and the bias block and the ring's starving references give 99% of the jitter. The logic bench locks its own loop model from cold start at every N from 16 to 20 at each corner's first-cut figures in 11.4 to 13.7 us, and passes its 37 cases (logic bench, CI).
 
 ## CI time
 
-@ci_time@
+The clean-clone run of .ci/run on f53af71 took about 113 minutes on 8 cores (building and tests 3, tuning and output 13 before the loop benches could start, the loop benches 95 until their time-out, then the faults). The closed transistor run alone costs about 2 CPU seconds per simulated nanosecond, 80 minutes for 2.4 us, so CI exceeds its 45-minute aim (listed as ci_time). Per corner, the model bench took 12.7 / 12.4 / 13.9 CPU minutes, the logic bench about 1 minute once, the counter bench about 14 minutes, and the tuning bench about 12 minutes.
 
 ## Getting started
 

@@ -53,8 +53,13 @@ Before the sampling loop takes over, the band and vctrl must bring the ring with
 | vctrl ripple at 50 MHz (mV) | 0.025 | 0.151 | 0.028 | loop |
 | Detector held gain in the loop (mV/ps) | 10.0 | 6.8 | 10.7 | loop |
 | Kvco at the lock point (MHz/V) | 494 | 236 | 679 | loop |
+| Closed-loop bandwidth over N and band (MHz) | 1.32 to 1.43 | 0.54 to 0.61 | 1.74 to 1.94 | model |
+| Phase margin (deg) | 64.8 to 65.4 | 56.3 to 58.8 | 63.7 to 64.3 | model |
+| Lock time from cold start, N = 18 (us) | 12.81 | 14.15 | 11.81 | model |
+| Ring phase noise at 1 MHz, estimate (dBc/Hz) | -74.4 | -78.1 | -73.3 | model |
+| Integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | 68.0 | 83.2 | 63.1 | model |
 
-The block benches were run with `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`. The rows of the first-cut blocks (ring, output buffer, divider, bias, pulse generator, detector) are from the CI run on commit 31ae9a7, whose cells are unchanged. The cp_settle and vwin rows are from runs of the present cells at each corner. The loop rows come from the loop bench in the CI run.
+The block benches were run with `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`. The rows of the first-cut blocks (ring, output buffer, divider, bias, pulse generator, detector) are from the CI run on commit 31ae9a7, whose cells are unchanged. The cp_settle and vwin rows are from runs of the present cells at each corner. The loop rows come from the loop bench in the first cut's CI run on commit 31ae9a7, because the loop bench of the CI run on f53af71 reached its time limit. The model rows come from the model bench in the CI run on f53af71.
 
 ## Tuning
 
@@ -67,6 +72,12 @@ The curves were made from the tuning bench at tt (`signoff sim signoff/pll.toml 
 ![Lock transient at tt](plots/lock_tt.png)
 
 The transient is the loop bench at tt (loop bench at tt in the CI run on commit 31ae9a7, plotted by scripts/plot_lock.py). The loop starts at its own equilibrium. The bench aimed the start 30 ps late of its lock point, but the closed run showed 69 ps, because the aim left out the detector's own charge per cycle. The upper trace is the phase error of clk_out at each sampling instant, less its final value. The band of ±2 ps is the lock criterion's spread over the last 20 reference cycles.
+
+## Phase noise
+
+![Phase noise by source at tt](plots/phase_noise_tt.png)
+
+The plot is the noise budget at tt with the first-cut loop figures (noise bench on commit 16642ab, schematic, an estimate), drawn by scripts/plot_phase_noise.py. The bias block and the ring's starving references set the output's phase noise over the whole band. doc/noise_budget.md describes the method.
 
 ## Known limits
 
