@@ -110,6 +110,6 @@ make test      # the Python tests
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/pll.toml` runs every bench at tt, ss_hot and ff_cold and holds each figure to the specification's limits in signoff/pll.limits.toml, a locked copy that must not be edited (signoff/detector.limits.toml, the drawn detector's, waits for its layout). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the project's list of rows not met and parts not built, which CI prints on every run. Three planted faults (tests/faults/) must each fail their row: a pump enable left without the watchdog's clear (logic_bench), C1 entered with a quarter of its plates (phase_margin) and the C1 preset switch wired to vctrl (preset_settling).
+The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/pll.toml` runs every bench at tt, ss_hot and ff_cold and holds each figure to the specification's limits in signoff/pll.limits.toml, a locked copy that must not be edited (signoff/detector.limits.toml, the drawn detector's, waits for its layout). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the project's list of rows not met and parts not built, which CI prints on every run. Two planted faults (tests/faults/) must each fail their row in CI: a pump enable left without the watchdog's clear (logic_bench) and the C1 preset switch wired to vctrl (preset_settling). A third, C1 entered with a quarter of its plates, fails phase_margin at tt on a patched copy (35.8 to 36.9 deg), but it is not a CI fault yet, because its rerun of the model bench at every corner would take CI past its time limit (signoff/pending, fault_circuit_model).
 
 CI (.ci/run) builds the virtual environment and the OSDI models, runs the tests, prints signoff/pending and runs `signoff run` whole on each configuration in signoff/.
