@@ -93,7 +93,7 @@ The model bench at N = 18 chose the gain codes 5, 12 and 1 at tt, ss_hot and ff_
 
 ## CI time
 
-The clean-clone run of .ci/run on f53af71 took about 113 minutes on 8 cores (building and tests 3, tuning and output 13 before the loop benches could start, the loop benches 95 until their time-out, then the faults). The closed transistor run alone costs about 2 CPU seconds per simulated nanosecond, 80 minutes for 2.4 us, so CI exceeds its 45-minute aim (listed as ci_time). Per corner, the model bench took 12.7 / 12.4 / 13.9 CPU minutes, the logic bench about 1 minute once, the counter bench about 14 minutes, and the tuning bench about 12 minutes.
+The clean-clone run of .ci/run on f53af71 took 133 minutes on 8 cores and ended in SIGNOFF FAIL, because the loop benches reached their 90-minute limit. It spent 3 minutes building and testing, 13 on tuning and output before the loop benches could start, 90 in the loop benches until their time-out, and 28 on the faults, most of them the model-row fault's rerun of the model bench, which is now out of CI. The closed transistor run alone costs about 2 CPU seconds per simulated nanosecond, 80 minutes for 2.4 us, so a whole run is expected to take about 110 minutes, far over the 45-minute aim (listed as ci_time). Per corner, the model bench took 12.7 / 12.4 / 13.9 CPU minutes, the logic bench about 1 minute once, the counter bench about 14 minutes, and the tuning bench about 12 minutes.
 
 ## Getting started
 
