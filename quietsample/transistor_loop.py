@@ -221,21 +221,6 @@ class Loop:
         self.measured[(band, round(vctrl, 6))] = frequency
         return frequency, time, waves
 
-    def choose_band(self, vctrl=0.9):
-        # Nearest band at vmid, as the logic's search does it
-        frequency = {}
-        band = 0
-        for bit in (2, 1, 0):
-            trial = band | (1 << bit)
-            frequency[trial] = self.open_loop(trial, vctrl)[0]
-            if frequency[trial] <= self.target:
-                band = trial
-        for candidate in (band, band + 1):
-            if 0 <= candidate <= 7 and candidate not in frequency:
-                frequency[candidate] = self.open_loop(candidate, vctrl)[0]
-        candidates = [b for b in (band, band + 1) if b in frequency]
-        return min(candidates, key=lambda b: abs(np.log(frequency[b] / self.target))), frequency
-
     def equilibrium(self, band, frequency_at_vmid, vctrl=0.9, runs=3):
         # Secant search on vctrl, from vmid and a first guess at 250 MHz/V
         points = [(vctrl, frequency_at_vmid)]
@@ -254,13 +239,11 @@ class Loop:
         return result, slope
 
     def phase_preset(self, band, vctrl, time, waves, start_error, earliest=8e-9,
-                     delay_used=5e-9, runs=6, held_target=0.0):
+                     delay_used=5e-9, runs=6):
         """Reference delay that starts the loop start_error late of its own lock point.
 
         The lock point is the offset of the ring's phase (a clk_out rise less the
-        sampling instant) at which the held difference (main less dummy) equals
-        held_target, the difference at which the detector's own charge per cycle
-        is cancelled. It is
+        sampling instant) at which the held main and dummy samples are equal. It is
         found by a secant search on short open-loop runs. ph_s itself is not used,
         because the sampler loads it while tracking and moves its crossing with the
         sampling instant.
@@ -293,7 +276,6 @@ class Loop:
         points = []
         for trial in range(runs):
             held, measured = self.held_difference(band, vctrl, delay_for(offset))
-            held -= held_target
             self.log(f"# lock point search: offset {measured * 1e12:.1f} ps, held {held * 1e3:.0f} mV")
             if abs(held) > HELD_LINEAR:
                 offset = measured - np.sign(held) * SEARCH_STEP
