@@ -1,4 +1,4 @@
-"""Whole transistor loop at one corner"""
+"""Whole loop at one corner, in the two-run form"""
 
 import argparse
 import sys
@@ -8,34 +8,54 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from quietsample import agreement, behavioural, blocks, edges, fitting  # noqa: E402
+from quietsample import agreement, behavioural, blocks, edges, fitting, lock  # noqa: E402
 from quietsample import transistor_loop as tl  # noqa: E402
 
 START_ERROR = 30e-12
-LONGEST_RUN = 2.4e-6
+IN_LOCK_ERROR = 10e-12
+TRANSISTOR_CYCLES = 10
+# The settling run's length stays within the 30-minute rule at about 1.1 CPU seconds per
+# simulated nanosecond, so it is capped at 1.5 us.
+LONGEST_RUN = 1.5e-6
+SHORTEST_RUN = 1.0e-6
 SETTLING_MARGIN = 0.4e-6
+MODEL_RUN = 1.0e-6
+HELD_GAIN_MATCH = 0.10
+SLOPE_FITS = 2
 INWIN_READ_AFTER = 10e-9
-OFFSET_CHARGE = 0.05e-15
+SLOPE_SPAN = 20e-12
 
 
 def say(text):
     print(text, flush=True)
 
 
-def model_run(folder, measured, ratio, vctrl, held_gain, lead, stop):
-    """Behavioural loop with this corner's fitted blocks, started at lead."""
+def model_run(folder, measured, ratio, vctrl, held_gain, charge_gain, start, stop):
+    """Behavioural loop with this corner's fitted blocks, started start late of its lock point.
+
+    The detector's gains are those at the loop's own charge zero (charge_gain in C/s of
+    offset), where the held difference sits far from zero and the transconductor's gain
+    differs from the detector measurement's.
+
+    The deck's preset counts the ring as leading and includes the sampler's lag, so the
+    first run's start is read back and the run is repeated once with the lead corrected.
+    """
     resistance, c1, c2 = measured.filter
-    gains = measured.detector[ratio]
     curve = measured.curves[measured.chosen[ratio]]
-    gm = gains["charge_gain"] * ratio * blocks.REFERENCE_FREQUENCY / blocks.GATE_CYCLES
+    gm = charge_gain / held_gain * ratio * blocks.REFERENCE_FREQUENCY / blocks.GATE_CYCLES
     overrides = dict(zip(fitting.RING_PARAMETERS, map(float, curve.about(vctrl))))
     overrides.update({
         "n": ratio, "v0": vctrl, "slope": held_gain, "gmscale": gm / (1.6e-6 * ratio / 16),
-        "k": blocks.GATE_CYCLES, "r": resistance, "c1": c1, "c2": c2, "lead": lead,
-        "tstop": stop,
+        "k": blocks.GATE_CYCLES, "r": resistance, "c1": c1, "c2": c2, "tstop": stop,
     })
-    figures = behavioural.run(folder, overrides, log=say)
-    trajectory = np.loadtxt(Path(folder) / "phase_error.csv", delimiter=",", skiprows=1, ndmin=2)
+    parameters = behavioural.deck_parameters(behavioural.DECK.read_text())
+    lead = -start - parameters["ron"] * parameters["chold"]
+    for _ in range(2):
+        overrides["lead"] = lead
+        figures = behavioural.run(folder, overrides, log=say)
+        trajectory = np.loadtxt(Path(folder) / "phase_error.csv", delimiter=",", skiprows=1,
+                                ndmin=2)
+        lead += trajectory[0, 2] * 1e-12 - start
     return figures, trajectory
 
 
@@ -44,6 +64,47 @@ def inwin_high(time, waves, vdd, cycles):
     sampling = edges.crossings(time, waves["samp"], vdd / 2, "fall")
     reads = sampling[-cycles - 1:-1] + INWIN_READ_AFTER
     return int(np.sum(np.interp(reads, time, waves["inwin"]) > vdd / 2))
+
+
+def transistor_presets(measured, ratio, code, capacitors):
+    """Band, vctrl and phase of the transistor loop at its own charge zero."""
+    loop = tl.Loop(ratio=ratio, log=say, gain_code=code, name="transistor")
+    band = measured.chosen[ratio]
+    at_vmid = loop.open_loop(band, tl.VMID)[0]
+    say(f"# band {band} from the model's search, {at_vmid / 1e9:.4f} GHz at vmid in this deck")
+    (vctrl, frequency, time, waves), kvco = loop.equilibrium(band, at_vmid)
+    say(f"# equilibrium vctrl {vctrl:.4f} V at {frequency / 1e9:.6f} GHz, Kvco {kvco / 1e6:.0f} MHz/V")
+    slope = edges.crossing_slope(time, waves["ph_s"], loop.vdd / 2, "fall", SLOPE_SPAN)
+    say(f"# ph_s falls at {slope * 1e-9:.2f} mV/ps with the sampler open")
+    delay, lock_point, held_gain, charge_gain = loop.charge_preset(
+        band, vctrl, time, waves, IN_LOCK_ERROR, capacitors)
+    say(f"# transistor charge zero {lock_point * 1e12:.1f} ps, held gain {held_gain * 1e-9:.2f} mV/ps, "
+        f"charge gain {charge_gain * 1e3:.3f} fC/ps")
+    return loop, band, vctrl, kvco, slope, delay, lock_point, held_gain, charge_gain
+
+
+def settling_presets(measured, ratio, code, capacitors, band, slope, held_gain):
+    """Behavioural oscillator fitted at this corner, its slope fitted to the held gain."""
+    curve = measured.curves[band]
+    vctrl = float(curve.vctrl_for(ratio * blocks.REFERENCE_FREQUENCY))
+    model = tl.RingModel(dict(zip(fitting.RING_PARAMETERS, map(float, curve.about(vctrl)))),
+                         vctrl, slope)
+    guess = None
+    for fit in range(SLOPE_FITS):
+        loop = tl.Loop(ratio=ratio, log=say, gain_code=code, ring_model=model, name=f"settling{fit}")
+        if fit == 0:
+            # the edges of one open-loop run serve every slope, which moves no edge time
+            _, time, waves = loop.open_loop(band, vctrl)
+        delay, lock_point, model_held_gain, charge_gain = loop.charge_preset(
+            band, vctrl, time, waves, START_ERROR, capacitors, guess=guess)
+        mismatch = model_held_gain / held_gain - 1
+        say(f"# settling deck, ph_s slope {model.slope * 1e-9:.2f} mV/ps: charge zero "
+            f"{lock_point * 1e12:.1f} ps, held gain {model_held_gain * 1e-9:.2f} mV/ps, "
+            f"{mismatch * 100:+.1f} % against the transistors'")
+        if abs(mismatch) <= HELD_GAIN_MATCH or fit == SLOPE_FITS - 1:
+            return loop, vctrl, delay, lock_point, model_held_gain, charge_gain, mismatch
+        model = model.scaled(held_gain / model_held_gain)
+        guess = lock_point
 
 
 def main():
@@ -62,76 +123,90 @@ def main():
     code = setting.code if (setting and measured.detector_has_gain) else tl.LoopSetting.gain_code
     say(f"# gain code {code}" + ("" if measured.detector_has_gain else
                                  " (the detector has no gain code, so it has no effect)"))
+    _, c1, c2 = measured.filter
+    capacitors = (c1, c2)
 
-    # The detector's own charge moves the lock point from the held-difference zero. A linear
-    # fit of that charge overshot the first cut's measured shift by about 1.7 times, so the
-    # preset still aims at the held-difference zero, and the predicted shift is only printed.
-    shift = -gains["charge_at_zero"] / gains["charge_gain"] / gains["held_gain"]
-    say(f"# detector: {gains['charge_at_zero'] * 1e15:.3f} fC at zero held difference, a predicted "
-        f"shift of the lock point of {shift * 1e12:.0f} ps by a linear fit")
+    # presets of the transistor loop
+    transistors, band, vctrl, kvco, slope, delay, lock_point, held_gain, charge_gain = transistor_presets(
+        measured, ratio, code, capacitors)
 
-    # band from the fitted model, vctrl from open-loop runs of this deck
-    loop = tl.Loop(ratio=ratio, log=say, gain_code=code)
-    band = measured.chosen[ratio]
-    at_vmid = loop.open_loop(band, tl.VMID)[0]
-    say(f"# band {band} from the model's search, {at_vmid / 1e9:.4f} GHz at vmid in this deck")
-    (vctrl, frequency, time, waves), kvco = loop.equilibrium(band, at_vmid)
-    say(f"# equilibrium vctrl {vctrl:.4f} V at {frequency / 1e9:.6f} GHz, Kvco {kvco / 1e6:.0f} MHz/V")
-
-    # phase preset 30 ps late of the held-difference zero
-    delay, pulse_delay, lock_point, held_gain = loop.phase_preset(
-        band, vctrl, time, waves, START_ERROR)
-    say(f"# held-difference zero {lock_point * 1e12:.1f} ps after the sampling instant, held gain "
-        f"{held_gain * 1e-9:.2f} mV/ps, reference delay {delay * 1e9:.4f} ns")
-
-    # run length from the fitted model's settling
-    model_figures, _ = model_run(loop.env["folder"] / "model", measured, ratio, vctrl, held_gain,
-                                 START_ERROR, LONGEST_RUN)
-    settling = model_figures["settle_2ps_us"] * 1e-6
-    if abs(gains["charge_at_zero"]) > OFFSET_CHARGE:
-        # The model leaves out the detector's own charge, which made the transistor loop
-        # settle far slower than the model in the first cut, so such a detector gets the
-        # longest run.
-        stop = LONGEST_RUN
-        say(f"# the detector's charge at zero held difference is over {OFFSET_CHARGE * 1e15:.2f} fC, "
-            "so the run takes the longest length")
-    else:
-        stop = min(LONGEST_RUN, settling + SETTLING_MARGIN)
-    say(f"# fitted model settles in {settling * 1e6:.3f} us, closed run {stop * 1e6:.2f} us")
-
-    # closed run
+    # settling run, behavioural oscillator and divider, detector and filter on transistors
+    (settling, settling_vctrl, settling_delay, settling_lock, settling_held, settling_charge_gain,
+     mismatch) = settling_presets(
+        measured, ratio, code, capacitors, band, slope, held_gain)
+    model_figures, _ = model_run(settling.env["folder"] / "model", measured, ratio, settling_vctrl,
+                                 settling_held, settling_charge_gain, START_ERROR, LONGEST_RUN)
+    settle = model_figures["settle_2ps_us"] * 1e-6
+    stop = float(np.clip(settle + SETTLING_MARGIN, SHORTEST_RUN, LONGEST_RUN))
+    say(f"# fitted model settles in {settle * 1e6:.3f} us, settling run {stop * 1e6:.2f} us")
     before = tl.child_cpu_minutes()
-    time, waves = loop.closed(band, vctrl, delay, stop)
-    closed_minutes = tl.child_cpu_minutes() - before
-    figures = tl.lock_figures(time, waves, loop.ratio, loop.vdd)
+    time, waves = settling.closed(band, settling_vctrl, settling_delay, stop)
+    settling_minutes = tl.child_cpu_minutes() - before
+    figures = tl.lock_figures(time, waves, ratio, settling.vdd)
     trajectory = figures.pop("trajectory")
-    np.savetxt(loop.env["folder"] / "trajectory.csv", trajectory, delimiter=",", comments="",
-               header="sampling_instant_s,phase_error_ps,from_lock_point_ps")
+    np.savetxt(settling.env["folder"] / "settling_trajectory.csv", trajectory, delimiter=",",
+               comments="", header="sampling_instant_s,phase_error_ps,from_lock_point_ps")
+    settled = figures["locked"]
+    say(f"# settling run: locked {settled}, start {trajectory[0, 2]:.1f} ps from its lock point, "
+        f"{settling_minutes:.1f} CPU minutes")
+    model_figures, model_trajectory = model_run(
+        settling.env["folder"] / "settling_agreement", measured, ratio, settling_vctrl,
+        settling_held, settling_charge_gain, trajectory[0, 2] * 1e-12, stop + SETTLING_MARGIN)
+    settling_agreement = agreement.step_error_pct(trajectory[:, 0], trajectory[:, 2],
+                                                  model_trajectory[:, 0], model_trajectory[:, 2])
+
+    # ten reference cycles on transistors, started in lock
+    period = 1 / blocks.REFERENCE_FREQUENCY
+    before = tl.child_cpu_minutes()
+    short_time, short_waves = transistors.closed(band, vctrl, delay,
+                                                 delay + (TRANSISTOR_CYCLES + 0.6) * period)
+    transistor_minutes = tl.child_cpu_minutes() - before
+    half = transistors.vdd / 2
+    sampling = edges.crossings(short_time, short_waves["samp"], half, "fall")[:TRANSISTOR_CYCLES + 1]
+    output = edges.crossings(short_time, short_waves["clk_out"], half, "rise")
+    if len(sampling) < TRANSISTOR_CYCLES + 1:
+        raise tl.SimulationError(f"transistor run gave {len(sampling)} sampling instants")
+    windows = sampling + lock_point + 0.5 / transistors.target
+    count_errors, counts = lock.cycle_count_errors(windows, output, ratio)
+    errors = (edges.phase_error_at(sampling, output, 1 / transistors.target) - lock_point) * 1e12
+    corrected = lock.correction_right(errors)
+    say(f"# transistor run: counts {counts}, errors from the charge zero " +
+        ", ".join(f"{error:.2f}" for error in errors) + " ps")
 
     # model from the state at the transistors' first sample
-    start = trajectory[0, 2] * 1e-12
-    model_figures, model_trajectory = model_run(
-        loop.env["folder"] / "agreement", measured, ratio, vctrl, held_gain, start,
-        stop + SETTLING_MARGIN)
-    step_error = agreement.step_error_pct(trajectory[:, 0], trajectory[:, 2],
-                                          model_trajectory[:, 0], model_trajectory[:, 2])
-    say(f"# model from the same start: settles to 2 ps in {model_figures['settle_2ps_us']:.3f} us")
+    _, model_trajectory = model_run(transistors.env["folder"] / "agreement", measured, ratio, vctrl,
+                                    held_gain, charge_gain, errors[0] * 1e-12, MODEL_RUN)
+    step_error = agreement.step_error_pct(sampling, errors, model_trajectory[:, 0],
+                                          model_trajectory[:, 2])
 
     # figures
+    figures["locked"] = int(settled and count_errors == 0 and corrected)
+    figures["settling_locked"] = settled
+    figures["transistor_count_errors"] = count_errors
+    figures["transistor_correction_right"] = corrected
     figures["step_error_pct"] = step_error
+    figures["settling_step_error_pct"] = settling_agreement
     figures["start_ps"] = trajectory[0, 2]
-    figures["closed_cpu_minutes"] = closed_minutes
+    figures["transistor_start_ps"] = errors[0]
+    figures["transistor_excursion_ps"] = lock.excursion(errors)
+    figures["settling_cpu_minutes"] = settling_minutes
+    figures["transistor_cpu_minutes"] = transistor_minutes
+    figures["closed_cpu_minutes"] = max(settling_minutes, transistor_minutes)
     figures["cpu_minutes"] = tl.child_cpu_minutes()
-    figures["inwin_high_last20"] = inwin_high(time, waves, loop.vdd, 20)
-    figures["output_frequency_ghz"] = loop.target / (1 + figures["period_error_ppm"] * 1e-6) / 1e9
+    figures["inwin_high_last20"] = inwin_high(time, waves, settling.vdd, 20)
+    figures["output_frequency_ghz"] = settling.target / (1 + figures["period_error_ppm"] * 1e-6) / 1e9
     figures["band"] = band
     figures["gain_code"] = code
     figures["vctrl_preset_v"] = vctrl
     figures["kvco_mhz_per_v"] = kvco / 1e6
     figures["held_gain_mv_per_ps"] = held_gain * 1e-9
     figures["held_gain_against_loop_pct"] = (gains["held_gain"] / held_gain - 1) * 100
+    figures["charge_zero_ps"] = lock_point * 1e12
+    figures["charge_gain_fc_per_ps"] = charge_gain * 1e3
+    figures["settling_charge_zero_ps"] = settling_lock * 1e12
+    figures["settling_held_gain_against_transistors_pct"] = mismatch * 100
     figures["run_us"] = stop * 1e6
-    figures["model_settle_us"] = settling * 1e6
+    figures["model_settle_us"] = settle * 1e6
     for name, value in figures.items():
         say(f"{name} = {value:.6g}")
 

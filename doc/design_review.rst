@@ -51,7 +51,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - A short transistor run from a large error, or a 1 mV preset error, moves the lock and agreement figures on a working loop.
      - serious
      - Preset to the loop's own equilibrium from open-loop runs of the same deck on C1 and C2, 30 ps start, run of at most 2.4 us.
-     - The loop bench presets band and vctrl from open-loop runs of its own deck, finds the lock point by a search on the held difference, starts 30 ps late of it and prints the initial error that the closed run shows. The preset-offset sweep (0, 1 and 2 mV) is not run yet.
+     - The loop bench presets band and vctrl from open-loop runs of its own deck, finds the lock point as the zero of the net charge of a sampling cycle, starts 30 ps late of it and prints the start that the settling run shows (28.0, 38.6 and 27.0 ps, loop bench, sim). The preset-offset sweep (0, 1 and 2 mV) is not run yet.
    * - DR9
      - Kit flip-flops at the taps need the data 22 to 179 ps ahead of the clock, so every tap reads the same.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - The 30-minute rule was checked at tt only, and a run cut by a time-out fails.
      - minor
      - The rule applies at each corner, and the loop bench may run past 30 minutes so a slow run is measured.
-     - The loop bench prints its CPU minutes and the closed run's own CPU minutes at each corner (row loop_closed_cpu).
+     - The loop bench prints its CPU minutes and each closed run's own CPU minutes at each corner (row loop_closed_cpu: 23.5, 28.4 and 18.9 minutes for the settling runs, loop bench, sim).
    * - DR14
      - A ring at -89 dBc/Hz at 1 MHz integrates to 10.7 ps at the lowest gain, and 15.5 ps with a 1 MHz flicker corner.
      - serious
@@ -106,7 +106,7 @@ The first transistor loop was read as netlists and waveforms, and its block benc
      - The transconductor delivers -0.55 fC a cycle at zero held difference, so the loop locks about 45 ps from the zero and gm k/N falls 1.42:1 over N.
      - serious
      - Output units stay on and are steered between vctrl and a dump node held at vctrl.
-     - Not yet covered. The model bench measures the charge at zero held difference in the loop's own band (-0.97, -0.46 and -0.79 fC at tt, ss_hot and ff_cold at N = 18), and the loop bench aims its preset at the lock point that this charge predicts. The steered detector is not in the loop (detector_rework). agreement row, pending.
+     - Not yet covered. The model bench measures the charge at zero held difference in the loop's own band (-0.97, -0.46 and -0.79 fC at tt, ss_hot and ff_cold at N = 18), and the loop bench finds the loop's own lock point as the zero of a cycle's net charge, where the held difference is 0.4 to 0.7 V. A second steered detector cuts that charge to within about 0.06 fC at codes 0 and 8 but misses other targets and is not in the loop (detector_rework). agreement row, pending.
    * - LR3
      - The sampling instant follows the input, and the detector bench fed by an ideal ph_s reads 31 mV/ps where the loop reads 10.
      - serious
@@ -141,7 +141,7 @@ The first transistor loop was read as netlists and waveforms, and its block benc
      - The lock-point search ignores the detector's own charge, so the loop starts 35 to 69 ps from its lock point and the fixed 2.4 us run costs 72 to 77 CPU minutes.
      - serious
      - Preset at the lock point that the detector measurement predicts, 30 ps late, and run until settled.
-     - Loop bench prints its start and the closed run's CPU minutes (rows loop_start and loop_closed_cpu, pending). The run length follows the fitted model only once the detector's charge at zero held difference is within 0.05 fC.
+     - The preset aims at the zero of a cycle's net charge in the loop's own deck, 30 ps late. The loop bench prints its start and the closed runs' CPU minutes (rows loop_start, 28.0 / 38.6 / 27.0 ps, and loop_closed_cpu, 23.5 / 28.4 / 18.9 minutes, loop bench, sim). The settling run lasts the fitted model's settling time plus 0.4 us, within 1 to 1.5 us.
    * - LR10
      - The PFD has a 127 ps static offset, and the wide threshold lies between 300 and 490 ps at tt.
      - minor
@@ -194,7 +194,7 @@ Review of the revised plan
      - A first closed run plus settling breaks the 30-minute rule.
      - serious
      - No first closed run. The preset aims at the predicted lock point.
-     - The loop bench has no first closed run and prints its CPU minutes at every corner (row loop_closed_cpu, pending).
+     - The loop bench has no first closed run. It uses the specification's two-run form at every corner, a settling run with the behavioural ring and divider and ten transistor cycles, and prints both runs' CPU minutes (row loop_closed_cpu).
 
 
 Second review

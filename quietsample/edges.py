@@ -80,6 +80,20 @@ def crossings(time, value, level, direction):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def crossing_slope(time, value, level, direction, span):
+    """Mean magnitude of the slope through each crossing, over +-span around it."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if span <= 0:
+        raise ValueError("span must be positive")
+    found = crossings(time, value, level, direction)
+    found = found[(found - span >= time[0]) & (found + span <= time[-1])]
+    if len(found) == 0:
+        raise ValueError(f"no {direction} crossing of {level:g} away from the ends")
+    rise = np.interp(found + span, time, value) - np.interp(found - span, time, value)
+    return float(np.mean(np.abs(rise)) / (2 * span))
+
+
 def _periods(edges, least=2):
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or len(edges) < least:

@@ -75,3 +75,42 @@ def loop_figures(stamps, vctrl, sampling, falling, ratio, output=None, sampled=N
         "vctrl_final_v": float(np.mean(level)),
         "trajectory": np.column_stack([sampling, error * 1e12, offset * 1e12]),
     }
+
+
+def cycle_count_errors(windows, output, ratio):
+    """Reference cycles whose output edge count differs from ratio.
+
+    The windows must sit away from the output edges (half an output period from
+    the lock point), because an edge that drifts across a window edge is
+    otherwise counted twice or not at all.
+    """
+    if ratio < 1:
+        raise ValueError("ratio must be positive")
+    counts = counting.counts_between(output, windows)
+    if not counts:
+        raise ValueError("needs at least two sampling instants")
+    return sum(1 for count in counts if count != ratio), counts
+
+
+def correction_right(errors):
+    """1 when a short run started off its lock point moves toward it.
+
+    errors are the phase errors from the lock point at each sampling instant,
+    positive when the ring is late. A late ring must end the run earlier than
+    it started and an early ring later, so the correction has the right sign.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < 2 or not np.all(np.isfinite(errors)):
+        raise ValueError("needs two or more finite errors")
+    first, last = errors[0], errors[-1]
+    if first == 0:
+        raise ValueError("the run starts at the lock point, so no correction shows")
+    return int((first - last) * first > 0)
+
+
+def excursion(errors):
+    """Largest error from the lock point over a run, in the errors' unit."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < 1 or not np.all(np.isfinite(errors)):
+        raise ValueError("needs finite errors")
+    return float(np.max(np.abs(errors)))

@@ -1,4 +1,4 @@
-"""Transistor loop deck"""
+"""Whole-loop decks, transistor and settling"""
 
 import os
 import re
@@ -10,16 +10,33 @@ from pathlib import Path
 import numpy as np
 
 from quietsample import edges, lock
+from quietsample.behavioural import OSDI, compile_models
 
 REFERENCE_FREQUENCY = 50e6
 VMID = 0.9
 STARTUP = 10e-9
 APERTURE_GUESS = 100e-12
-HELD_LINEAR = 0.6
-HELD_CLOSE = 0.02
 SEARCH_STEP = 20e-12
-NOMINAL_HELD_GAIN = 30e-3 / 1e-12
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CHARGE_CLOSE = 0.05e-15
+LOCK_CHARGE = 0.2e-15
+EQUILIBRIUM_CLOSE = 50e-6
+NOMINAL_CHARGE_GAIN = 0.02e-15 / 1e-12
+TAP_RESISTANCE = 1e3
+TAP_LOAD = 5e-15
+MODELLED_BLOCKS = ("ring", "divider", "outbuf")
+
+
+@dataclass
+class RingModel:
+    """Behavioural oscillator of the settling run, fitted at this corner."""
+
+    coefficients: dict
+    v0: float
+    slope: float
+
+    def scaled(self, factor):
+        return RingModel(dict(self.coefficients), self.v0, self.slope * factor)
 
 
 @dataclass
@@ -35,6 +52,7 @@ class LoopSetting:
     sampling_enabled: bool = False
     stop: float = 50e-9
     max_step: float = 10e-12
+    ring_model: RingModel = None
     vectors: list = field(default_factory=lambda: [
         "ref_buf", "samp", "ph_s", "clk_out", "vctrl"])
 
@@ -80,13 +98,15 @@ LOOP_BLOCKS = [
 ]
 
 
-def loop_instances(netlist):
+def loop_instances(netlist, leave_out=()):
     """Instance lines of every loop block that the cell netlist holds."""
     from quietsample import blocks  # blocks builds on this module
 
     ports = blocks.subcircuit_ports(Path(netlist).read_text(errors="replace"))
     lines = []
     for cell, name, renamed in LOOP_BLOCKS:
+        if cell in leave_out:
+            continue
         if cell not in ports:
             if cell == "vwin":
                 continue
@@ -126,7 +146,17 @@ def deck_text(setting, env, name):
         + [f"vgain{k} gain{k} 0 {high(gain[k])}" for k in range(4)]
         + [f"vssen ss_en 0 {ss_en}", "vcpen cp_en 0 0", "vvhold vhold 0 0", "vcalsel calsel 0 0",
            f"ven en 0 {vdd:g}"])
-    instances = "\n".join(loop_instances(env["netlist"]))
+    model = setting.ring_model
+    instances = "\n".join(loop_instances(env["netlist"], MODELLED_BLOCKS if model else ()))
+    if model:
+        instances += "\n\n" + behavioural_lines(model, setting.ratio, vdd)
+        load = ""
+        ring_start = ".ic v(ring_phase)=0"
+        osdi = f"pre_osdi {OSDI / 'ring.osdi'}\n"
+    else:
+        load = TRANSMITTER_LOAD
+        ring_start = ".ic v(xring.n1)=0"
+        osdi = ""
 
     return f"""* quietsample-pll whole loop, {name}
 .include {env['header']}
@@ -144,25 +174,54 @@ xrefbuf ref_src 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4
 * loop
 {instances}
 
-* transmitter load, 500 um of met3 as a pi
+{load}* preset state
+.ic v(vctrl)={setting.vctrl:.6f} v({filter_node(env['netlist'])})={setting.vctrl:.6f}
+{ring_start}
+
+.options method=trap
+.control
+{osdi}set num_threads=1
+set wr_singlescale=false
+tran 1p {setting.stop:.6e} 0 {setting.max_step:.3e}
+wrdata {name}.dat {vectors}
+.endc
+.end
+"""
+
+
+TRANSMITTER_LOAD = """* transmitter load, 500 um of met3 as a pi
 croute1 clk_out 0 50f
 rroute clk_out tx_in 100
 croute2 tx_in 0 50f
 xtx1 tx_in 0 0 vdd vdd tx_out1 sky130_fd_sc_hd__clkinv_16
 xtx2 tx_in 0 0 vdd vdd tx_out2 sky130_fd_sc_hd__clkinv_16
 
-* preset state
-.ic v(vctrl)={setting.vctrl:.6f} v({filter_node(env['netlist'])})={setting.vctrl:.6f}
-.ic v(xring.n1)=0
+"""
 
-.options method=trap
-.control
-set num_threads=1
-set wr_singlescale=false
-tran 1p {setting.stop:.6e} 0 {setting.max_step:.3e}
-wrdata {name}.dat {vectors}
-.endc
-.end
+
+def behavioural_lines(model, ratio, vdd):
+    """Fitted oscillator and counting divider in place of ring, divider and outbuf."""
+    law = " ".join(f"{name}={value:.9g}" for name, value in model.coefficients.items())
+    return f"""* behavioural oscillator, fitted at this corner
+* Each tap sees its load through a resistor, so the sampler still kicks ph_s back. The
+* slope is fitted so that the held gain matches the transistor loop's.
+nring vctrl ring_phase ring_core 0 ring_model
+.model ring_model ring {law} v0={model.v0:.9g} vdd={vdd:g} slope={model.slope:.6g}
+rtap_s ring_core ph_s {TAP_RESISTANCE:g}
+rtap_d ring_core ph_d {TAP_RESISTANCE:g}
+
+* clk_out inverted, so that it rises with the sampled ph_s fall as in the ring cell
+bclk clock_inverted 0 v = {vdd:g} - v(ring_core)
+rtap_o clock_inverted clk_out {TAP_RESISTANCE:g}
+ctap_o clk_out 0 {TAP_LOAD:g}
+
+* behavioural divider
+.model adc_mid adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12)
+.model dac dac_bridge(out_low=0 out_high={vdd:g} out_undef=0 t_rise=50e-12 t_fall=50e-12)
+.model divide d_fdiv(div_factor={ratio} high_cycles={ratio // 2} rise_delay=1e-12 fall_delay=1e-12)
+adivider_in [ph_d] [ph_d_digital] adc_mid
+adivider ph_d_digital div_digital divide
+adivider_out [div_digital] [div] dac
 """
 
 
@@ -200,8 +259,12 @@ def open_loop_frequency(setting, env, name, vdd):
 class Loop:
     """Open-loop presets and the closed run of the transistor loop at one corner."""
 
-    def __init__(self, ratio=18, log=print, gain_code=8):
+    def __init__(self, ratio=18, log=print, gain_code=8, ring_model=None, name="loop"):
         self.env = environment()
+        self.ring_model = ring_model
+        self.name = name
+        if ring_model:
+            compile_models(log)
         self.gain_code = gain_code
         self.vdd = self.env["vdd"]
         self.ratio = ratio
@@ -213,10 +276,11 @@ class Loop:
     def open_loop(self, band, vctrl, stop=25e-9):
         self.runs += 1
         setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl, gain_code=self.gain_code,
+                              ring_model=self.ring_model,
                               stop=stop,
                               vectors=["ref_src", "samp", "ph_s", "clk_out"])
         frequency, time, waves = open_loop_frequency(
-            setting, self.env, f"open{self.runs:02d}", self.vdd)
+            setting, self.env, f"{self.name}_open{self.runs:02d}", self.vdd)
         self.log(f"# open loop: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.5f} GHz")
         self.measured[(band, round(vctrl, 6))] = frequency
         return frequency, time, waves
@@ -231,6 +295,8 @@ class Loop:
             frequency, time, waves = self.open_loop(band, guess)
             points.append((guess, frequency))
             result = (guess, frequency, time, waves)
+            if abs(frequency / self.target - 1) < EQUILIBRIUM_CLOSE:
+                break
             (v1, f1), (v2, f2) = points[-2], points[-1]
             if f2 == f1:
                 break
@@ -238,15 +304,61 @@ class Loop:
         slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
         return result, slope
 
-    def phase_preset(self, band, vctrl, time, waves, start_error, earliest=8e-9,
-                     delay_used=5e-9, runs=6):
-        """Reference delay that starts the loop start_error late of its own lock point.
+    def closed(self, band, vctrl, reference_delay, stop, max_step=10e-12):
+        self.runs += 1
+        setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl, gain_code=self.gain_code,
+                              ring_model=self.ring_model,
+                              reference_delay=reference_delay, sampling_enabled=True,
+                              stop=stop, max_step=max_step,
+                              vectors=["samp", "ph_s", "clk_out", "vctrl", "inwin"])
+        self.log(f"# closed loop: band {band}, vctrl {vctrl:.4f} V, {stop * 1e6:.2f} us")
+        return run(setting, self.env, f"{self.name}_closed")
 
-        The lock point is the offset of the ring's phase (a clk_out rise less the
-        sampling instant) at which the held main and dummy samples are equal. It is
-        found by a secant search on short open-loop runs. ph_s itself is not used,
-        because the sampler loads it while tracking and moves its crossing with the
-        sampling instant.
+    def cycle_charge(self, band, vctrl, reference_delay, capacitors):
+        """Net charge into the filter over the second sampling cycle, with its held
+        difference and edge offset.
+
+        The charge is read as C1 dv(nz) + C2 dv(vctrl) from before the second sample to
+        well after its gate, because the filter keeps every charge the detector gives it.
+        The first cycle is left out because its hold starts from the operating point.
+        """
+        self.runs += 1
+        node = filter_node(self.env["netlist"])
+        period = 1 / REFERENCE_FREQUENCY
+        setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl, gain_code=self.gain_code,
+                              ring_model=self.ring_model, reference_delay=reference_delay,
+                              sampling_enabled=True, stop=reference_delay + period + 12e-9,
+                              vectors=["samp", "clk_out", "vctrl", node, "xdetector.vmain",
+                                       "xdetector.vdum"])
+        time, waves = run(setting, self.env, f"{self.name}_charge{self.runs:02d}")
+        half = self.vdd / 2
+        sample = edges.crossings(time, waves["samp"], half, "fall")
+        ring_edges = edges.crossings(time, waves["clk_out"], half, "rise")
+        if len(sample) < 2:
+            raise SimulationError(f"charge run gave {len(sample)} sampling instants")
+        before, after = sample[1] - 2e-9, sample[1] + 10e-9
+        if after > time[-1]:
+            raise SimulationError("charge run ends before its second gate has passed")
+        c1, c2 = capacitors
+
+        def change(vector):
+            return np.interp(after, time, waves[vector]) - np.interp(before, time, waves[vector])
+
+        charge = c1 * change(node) + c2 * change("vctrl")
+        read = sample[1] + 3e-9
+        held = (np.interp(read, time, waves["xdetector.vmain"]) -
+                np.interp(read, time, waves["xdetector.vdum"]))
+        offset = edges.phase_error_at(sample[1:2], ring_edges, 1 / self.target)[0]
+        return float(charge), float(held), float(offset)
+
+    def charge_preset(self, band, vctrl, time, waves, start_error, capacitors, guess=None,
+                      runs=6):
+        """Reference delay that starts the loop start_error late of its charge zero.
+
+        The detector's own charge moves the lock point away from the held-difference
+        zero, so the lock point is searched as the edge offset at which the net charge
+        of a whole sampling cycle is zero. Returns the delay, the lock point, and the
+        held and charge gains there.
         """
         half = self.vdd / 2
         reference = edges.crossings(time, waves["ref_src"], half, "rise")
@@ -255,73 +367,58 @@ class Loop:
         if len(reference) < 1 or len(sample) < 1:
             raise SimulationError("open loop gave no reference or sampling edge")
         pulse_delay = sample[0] - reference[0]
-        if not 0 < pulse_delay < 5e-9:
-            raise SimulationError(f"sampling instant {pulse_delay * 1e9:.3f} ns after the reference")
-        later = ring_edges[ring_edges > earliest]
+        later = ring_edges[ring_edges > 8e-9]
         if len(later) < 1:
             raise SimulationError("no clk_out edge after the start-up")
-        crossing = later[0]
-        edge_offset = reference[0] - delay_used
+        output_period = 1 / self.target
+        edge_offset = reference[0] - 5e-9
 
         def delay_for(offset):
-            return crossing - offset - pulse_delay - edge_offset
+            return later[0] - offset - pulse_delay - edge_offset
 
-        # start from the ph_s fall at the sampler's usual aperture
-        falls = edges.crossings(time, waves["ph_s"], half, "fall")
-        output_period = 1 / self.target
-        spacing = edges.phase_error_at(falls[falls > earliest], ring_edges, output_period)
-        offset = APERTURE_GUESS + float(np.mean(spacing))
+        if guess is None:
+            falls = edges.crossings(time, waves["ph_s"], half, "fall")
+            spacing = edges.phase_error_at(falls[falls > 8e-9], ring_edges, output_period)
+            guess = APERTURE_GUESS + float(np.mean(spacing))
 
-        # held difference against ring offset, from the first sample of short runs
+        # secant search on the net charge of a cycle
+        # The search steps the requested offset, because the first cycle's charge moves the
+        # ring before the second sample, so the measured offset does not follow it one to one.
         points = []
-        for trial in range(runs):
-            held, measured = self.held_difference(band, vctrl, delay_for(offset))
-            self.log(f"# lock point search: offset {measured * 1e12:.1f} ps, held {held * 1e3:.0f} mV")
-            if abs(held) > HELD_LINEAR:
-                offset = measured - np.sign(held) * SEARCH_STEP
-                continue
-            points.append((measured, held))
-            if len(points) == 1:
-                offset = measured - held / NOMINAL_HELD_GAIN
-            else:
-                (e1, h1), (e2, h2) = points[-2], points[-1]
-                if h2 == h1:
-                    break
-                offset = e2 - h2 * (e2 - e1) / (h2 - h1)
-            if abs(held) < HELD_CLOSE and len(points) >= 2:
+        requested = guess
+        for _ in range(runs):
+            charge, held, measured = self.cycle_charge(band, vctrl, delay_for(requested), capacitors)
+            self.log(f"# charge zero search: offset {measured * 1e12:.1f} ps, held "
+                     f"{held * 1e3:.0f} mV, charge {charge * 1e15:.3f} fC")
+            points.append((requested, measured, held, charge))
+            if abs(charge) < CHARGE_CLOSE and len(points) >= 2:
                 break
+            if len(points) == 1 or points[-1][3] == points[-2][3]:
+                step = -charge / NOMINAL_CHARGE_GAIN
+            else:
+                (r1, _, _, q1), (r2, _, _, q2) = points[-2], points[-1]
+                step = -q2 * (r2 - r1) / (q2 - q1)
+            requested += float(np.clip(step, -2 * SEARCH_STEP, 2 * SEARCH_STEP))
         if len(points) < 2:
-            raise SimulationError(f"lock point search found {len(points)} linear samples in {runs} runs")
-        held_gain = np.polyfit([e for e, _ in points], [h for _, h in points], 1)[0]
-        return delay_for(offset + start_error), pulse_delay, offset, held_gain
+            raise SimulationError("charge zero search ran fewer than two runs")
 
-    def held_difference(self, band, vctrl, reference_delay):
-        """Main less dummy hold voltage after the first sample, and its edge offset."""
-        self.runs += 1
-        setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl, gain_code=self.gain_code,
-                              reference_delay=reference_delay, stop=reference_delay + 6e-9,
-                              vectors=["samp", "clk_out", "xdetector.vmain", "xdetector.vdum"])
-        time, waves = run(setting, self.env, f"held{self.runs:02d}")
-        half = self.vdd / 2
-        sample = edges.crossings(time, waves["samp"], half, "fall")
-        ring_edges = edges.crossings(time, waves["clk_out"], half, "rise")
-        if len(sample) < 1:
-            raise SimulationError("no sampling instant in the lock point search")
-        output_period = 1 / self.target
-        offset = edges.phase_error_at(sample[:1], ring_edges, output_period)[0]
-        read = sample[0] + 3e-9
-        held = (np.interp(read, time, waves["xdetector.vmain"]) -
-                np.interp(read, time, waves["xdetector.vdum"]))
-        return float(held), float(offset)
-
-    def closed(self, band, vctrl, reference_delay, stop, max_step=10e-12):
-        self.runs += 1
-        setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl, gain_code=self.gain_code,
-                              reference_delay=reference_delay, sampling_enabled=True,
-                              stop=stop, max_step=max_step,
-                              vectors=["samp", "ph_s", "clk_out", "vctrl", "inwin"])
-        self.log(f"# closed loop: band {band}, vctrl {vctrl:.4f} V, {stop * 1e6:.2f} us")
-        return run(setting, self.env, "closed")
+        # lock point and gains from a line through the points near the zero
+        near = sorted(points, key=lambda point: abs(point[3]))[:3]
+        measured = np.array([point[1] for point in near])
+        if np.ptp(measured) < 3e-12:
+            near = sorted(points, key=lambda point: abs(point[3]))
+            measured = np.array([point[1] for point in near])
+        charges = np.array([point[3] for point in near])
+        held = np.array([point[2] for point in near])
+        if np.ptp(measured) == 0:
+            raise SimulationError("charge zero search gave no spread of offsets")
+        charge_gain, charge_intercept = np.polyfit(measured, charges, 1)
+        held_gain = np.polyfit(measured, held, 1)[0]
+        lock_point = -charge_intercept / charge_gain
+        if min(abs(charges)) > LOCK_CHARGE:
+            self.log(f"# charge zero search ended {min(abs(charges)) * 1e15:.3f} fC from zero, so "
+                     "its lock point is an extrapolation")
+        return delay_for(lock_point + start_error), lock_point, held_gain, charge_gain
 
 
 def lock_figures(time, waves, ratio, vdd):

@@ -17,15 +17,18 @@ from quietsample import edges  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description="Phase error and vctrl of a closed loop run")
-    parser.add_argument("folder", help="run folder of the loop bench (trajectory.csv, closed.dat)")
+    parser.add_argument("folder", help="run folder of the loop bench")
     parser.add_argument("png", help="output image")
     parser.add_argument("--label", required=True, help="run that made the data, for the title")
     args = parser.parse_args()
     folder = Path(args.folder)
 
-    # read the phase error at each sampling instant and the vctrl waveform
-    trajectory = np.loadtxt(folder / "trajectory.csv", delimiter=",", skiprows=1)
-    time, values = edges.read_waveforms(folder / "closed.dat")
+    # read the settling run's phase error at each sampling instant and its vctrl waveform
+    trajectory = np.loadtxt(folder / "settling_trajectory.csv", delimiter=",", skiprows=1)
+    waveforms = sorted(folder.glob("settling*_closed.dat"))
+    if len(waveforms) != 1:
+        sys.exit(f"expected one settling run in {folder}, found {len(waveforms)}")
+    time, values = edges.read_waveforms(waveforms[0])
     vctrl = values[:, 3]
     print(f"plotting {len(trajectory)} sampling instants from {folder}")
 

@@ -228,3 +228,21 @@ def test_spur_ignores_drift_and_harmonic():
 def test_spur_too_few_edges_raise():
     with pytest.raises(ValueError):
         edges.spur_dbc(ideal_edges(RATIO - 1), REFERENCE, RATIO)
+
+
+def test_crossing_slope_of_a_ramp_wave():
+    time = np.linspace(0, 10e-9, 100001)
+    # triangle with 10 V/ns rising and 5 V/ns falling edges between 0 and 1.8 V
+    rise, fall = 1.8 / 10e9, 1.8 / 5e9
+    phase = np.mod(time, rise + fall)
+    value = np.where(phase < rise, phase * 10e9, 1.8 - (phase - rise) * 5e9)
+    assert edges.crossing_slope(time, value, 0.9, "rise", 20e-12) == pytest.approx(10e9, rel=1e-3)
+    assert edges.crossing_slope(time, value, 0.9, "fall", 20e-12) == pytest.approx(5e9, rel=1e-3)
+
+
+def test_crossing_slope_needs_a_crossing():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError):
+        edges.crossing_slope(time, np.zeros_like(time), 0.9, "fall", 10e-12)
+    with pytest.raises(ValueError):
+        edges.crossing_slope(time, time, 0.9, "fall", 0)

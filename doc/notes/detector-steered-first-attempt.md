@@ -8,3 +8,7 @@ Not confirmed. The DC figures show that the mirrors and the steering are balance
 
 ## Fix
 Open. The next attempt must measure the charge a cycle with the pair's tail and mirror nodes probed through one reference cycle, isolate the hold from ph_s before the pair sees it, widen the pair's input range, and give the gain code geometric 9.5% steps instead of the linear 5 + code units.
+
+## Status
+
+The cause was found in the second attempt. Most of the charge came at the gate edges, from the skew between the separately steered sink and source groups, and not from the pair's slewing (see the note on the second attempt).

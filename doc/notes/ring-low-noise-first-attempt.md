@@ -7,4 +7,4 @@ A reworked ring and bias were drawn up as schematics: nbias filtered at the ring
 The Kvco rise was not traced device by device. The likely cause is the twelve-unit V-to-I on a shorter res_high_po, whose current rises with vctrl faster than the added node capacitance slows the ring, and ff_cold's low resistance raises that slope further. The nbias filter's time constant was chosen for noise alone. A switched-capacitor current has no value at the operating point, so every short run starts it from zero.
 
 ## Fix
-Open. The next attempt must set Kvco by the V-to-I's resistor against the band capacitors for ff_cold first, precharge the nbias filter through a switch that opens after the preset, and start islew from a preset node in every bench that runs shorter than its settling.
+Fixed in part by the ring's second low-noise attempt. Kvco is now set by the V-to-I's resistor against a lower floor, the band capacitors are regraded, and the nbias filter is shorted while the logic presets the loop. islew still has no current at the operating point, so short runs preset its nodes from a settle run.
