@@ -51,7 +51,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - A short transistor run from a large error, or a 1 mV preset error, moves the lock and agreement figures on a working loop.
      - serious
      - Preset to the loop's own equilibrium from open-loop runs of the same deck on C1 and C2, 30 ps start, run of at most 2.4 us.
-     - The loop bench presets band and vctrl from open-loop runs of its own deck, finds the lock point as the zero of the net charge of a sampling cycle, starts 30 ps late of it and prints the start that the settling run shows (28.0, 38.6 and 27.0 ps, loop bench, sim). The preset-offset sweep (0, 1 and 2 mV) is not run yet.
+     - The loop bench presets band and vctrl from open-loop runs of its own deck, finds the lock point as the zero of the net charge of a sampling cycle, starts 30 ps late of it and prints the start that the settling run shows (28.3, 39.8 and 27.1 ps, loop bench, CI on 8fa5952). The preset-offset sweep (0, 1 and 2 mV) is not run yet.
    * - DR9
      - Kit flip-flops at the taps need the data 22 to 179 ps ahead of the clock, so every tap reads the same.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - The 30-minute rule was checked at tt only, and a run cut by a time-out fails.
      - minor
      - The rule applies at each corner, and the loop bench may run past 30 minutes so a slow run is measured.
-     - The loop bench prints its CPU minutes and each closed run's own CPU minutes at each corner (row loop_closed_cpu: 23.5, 28.4 and 18.9 minutes for the settling runs, loop bench, sim).
+     - The loop bench prints its CPU minutes and each closed run's own CPU minutes at each corner (row loop_closed_cpu: 20.2, 20.0 and 19.2 minutes for the settling runs, loop bench, CI on 8fa5952).
    * - DR14
      - A ring at -89 dBc/Hz at 1 MHz integrates to 10.7 ps at the lowest gain, and 15.5 ps with a 1 MHz flicker corner.
      - serious
@@ -141,7 +141,7 @@ The first transistor loop was read as netlists and waveforms, and its block benc
      - The lock-point search ignores the detector's own charge, so the loop starts 35 to 69 ps from its lock point and the fixed 2.4 us run costs 72 to 77 CPU minutes.
      - serious
      - Preset at the lock point that the detector measurement predicts, 30 ps late, and run until settled.
-     - The preset aims at the zero of a cycle's net charge in the loop's own deck, 30 ps late. The loop bench prints its start and the closed runs' CPU minutes (rows loop_start, 28.0 / 38.6 / 27.0 ps, and loop_closed_cpu, 23.5 / 28.4 / 18.9 minutes, loop bench, sim). The settling run lasts the fitted model's settling time plus 0.4 us, within 1 to 1.5 us.
+     - The preset aims at the zero of a cycle's net charge in the loop's own deck, 30 ps late. The loop bench prints its start and the closed runs' CPU minutes (rows loop_start, 28.3 / 39.8 / 27.1 ps, and loop_closed_cpu, 20.2 / 20.0 / 19.2 minutes, loop bench, CI on 8fa5952). The settling run lasts the fitted model's settling time plus 0.4 us, within 1 to 1.5 us.
    * - LR10
      - The PFD has a 127 ps static offset, and the wide threshold lies between 300 and 490 ps at tt.
      - minor

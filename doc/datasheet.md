@@ -49,9 +49,9 @@ Before the sampling loop takes over, the band and vctrl must bring the ring with
 | C1 settling from vmid to vcal (us) | 0.148 | 0.187 | 0.115 | cp_settle |
 | vwin low / high threshold (V) | 0.506 / 1.304 | 0.474 / 1.284 | 0.526 / 1.314 | vwin |
 | Loop locked, two-run form | locked | locked | locked | loop |
-| Settling to 2 ps from a 30 ps start, settling run (us) | 0.38 | 0.76 | 0.26 | loop |
-| Reference spur, settling run (dBc) | -80.0 | -78.1 | -74.9 | loop |
-| vctrl ripple at 50 MHz, settling run (mV) | 0.022 | 0.054 | 0.024 | loop |
+| Settling to 2 ps from a 30 ps start, settling run (us) | 0.36 | 0.60 | 0.26 | loop |
+| Reference spur, settling run (dBc) | -80.9 | -77.4 | -75.0 | loop |
+| vctrl ripple at 50 MHz, settling run (mV) | 0.020 | 0.056 | 0.024 | loop |
 | Held gain at the loop's charge zero (mV/ps) | 10.6 | 10.7 | 15.7 | loop |
 | Kvco at the lock point (MHz/V) | 457 | 233 | 646 | loop |
 | Closed-loop bandwidth over N and band (MHz) | 1.32 to 1.43 | 0.54 to 0.61 | 1.74 to 1.94 | model |
@@ -60,7 +60,7 @@ Before the sampling loop takes over, the band and vctrl must bring the ring with
 | Ring phase noise at 1 MHz, estimate (dBc/Hz) | -74.4 | -78.1 | -73.3 | model |
 | Integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | 68.0 | 83.2 | 63.1 | model |
 
-The block benches were run with `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`. The rows of the first-cut blocks (ring, output buffer, divider, bias, pulse generator, detector) are from the CI run on commit 31ae9a7, whose cells are unchanged. The cp_settle and vwin rows are from runs of the present cells at each corner. The loop rows come from sim runs of the present loop bench at each corner (settling runs of 1.34, 1.68 and 1.02 us; the settling run's oscillator and divider are behavioural, the rest schematic). The model rows come from the model bench in the CI run on f53af71.
+The block benches were run with `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`. The rows of the first-cut blocks (ring, output buffer, divider, bias, pulse generator, detector) are from the CI run on commit 31ae9a7, whose cells are unchanged. The cp_settle and vwin rows are from runs of the present cells at each corner. The loop rows come from the loop bench in the clean-clone CI run on commit 8fa5952 (settling runs of 1.08, 1.12 and 1.00 us; the settling run's oscillator and divider are behavioural, the rest schematic). The model rows come from the model bench in the CI run on f53af71.
 
 ## Tuning
 
@@ -74,7 +74,7 @@ The curves were made from the tuning bench at tt (`signoff sim signoff/pll.toml 
 ![Lock transient at ss_hot](plots/lock_ss_hot.png)
 ![Lock transient at ff_cold](plots/lock_ff_cold.png)
 
-The transients are the settling runs of the loop bench at tt, ss_hot and ff_cold (sim runs, plotted by scripts/plot_lock.py). Each starts at its own equilibrium, 30 ps late of the charge zero of its deck, and the runs show 28.0, 38.6 and 27.0 ps from their final lock points. The upper trace is the phase error of clk_out at each sampling instant, less its final value. The band of ±2 ps is the lock criterion's spread over the last 20 reference cycles. The ring and divider of these runs are the behavioural models fitted at the corner. Ten cycles of the whole transistor loop, started 10 ps late of its own charge zero, correct the right way but swing 53 to 94 ps past that zero (doc/notes/loop-charge-zero-drift.md).
+The transients are the settling runs of the loop bench at tt, ss_hot and ff_cold (sim runs of the same bench before its run length was capped at 1.5 us, 1.34, 1.68 and 1.02 us long, plotted by scripts/plot_lock.py). Each starts at its own equilibrium, 30 ps late of the charge zero of its deck, and the runs show 28.0, 38.6 and 27.0 ps from their final lock points. The upper trace is the phase error of clk_out at each sampling instant, less its final value. The band of ±2 ps is the lock criterion's spread over the last 20 reference cycles. The ring and divider of these runs are the behavioural models fitted at the corner. Ten cycles of the whole transistor loop, started 10 ps late of its own charge zero, correct the right way but swing 53 to 94 ps past that zero (doc/notes/loop-charge-zero-drift.md).
 
 ## Phase noise
 
