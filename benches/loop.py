@@ -149,7 +149,7 @@ def main():
     settled = figures["locked"]
     say(f"# settling run: locked {settled}, start {trajectory[0, 2]:.1f} ps from its lock point, "
         f"{settling_minutes:.1f} CPU minutes")
-    model_figures, model_trajectory = model_run(
+    _, model_trajectory = model_run(
         settling.env["folder"] / "settling_agreement", measured, ratio, settling_vctrl,
         settling_held, settling_charge_gain, trajectory[0, 2] * 1e-12, stop + SETTLING_MARGIN)
     settling_agreement = agreement.step_error_pct(trajectory[:, 0], trajectory[:, 2],
