@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -130,6 +131,20 @@ def main():
     transistors, band, vctrl, kvco, slope, delay, lock_point, held_gain, charge_gain = transistor_presets(
         measured, ratio, code, capacitors)
 
+    # ten reference cycles on transistors, started in lock, beside the settling run
+    period = 1 / blocks.REFERENCE_FREQUENCY
+    cycles = {}
+
+    def transistor_cycles():
+        try:
+            cycles["run"] = transistors.closed(band, vctrl, delay,
+                                               delay + (TRANSISTOR_CYCLES + 0.6) * period)
+        except Exception as error:  # reported after the join
+            cycles["error"] = error
+
+    beside = threading.Thread(target=transistor_cycles)
+    beside.start()
+
     # settling run, behavioural oscillator and divider, detector and filter on transistors
     (settling, settling_vctrl, settling_delay, settling_lock, settling_held, settling_charge_gain,
      mismatch) = settling_presets(
@@ -139,9 +154,8 @@ def main():
     settle = model_figures["settle_2ps_us"] * 1e-6
     stop = float(np.clip(settle + SETTLING_MARGIN, SHORTEST_RUN, LONGEST_RUN))
     say(f"# fitted model settles in {settle * 1e6:.3f} us, settling run {stop * 1e6:.2f} us")
-    before = tl.child_cpu_minutes()
     time, waves = settling.closed(band, settling_vctrl, settling_delay, stop)
-    settling_minutes = tl.child_cpu_minutes() - before
+    settling_minutes = tl.CPU_SECONDS[f"{settling.name}_closed"] / 60
     figures = tl.lock_figures(time, waves, ratio, settling.vdd)
     trajectory = figures.pop("trajectory")
     np.savetxt(settling.env["folder"] / "settling_trajectory.csv", trajectory, delimiter=",",
@@ -155,12 +169,12 @@ def main():
     settling_agreement = agreement.step_error_pct(trajectory[:, 0], trajectory[:, 2],
                                                   model_trajectory[:, 0], model_trajectory[:, 2])
 
-    # ten reference cycles on transistors, started in lock
-    period = 1 / blocks.REFERENCE_FREQUENCY
-    before = tl.child_cpu_minutes()
-    short_time, short_waves = transistors.closed(band, vctrl, delay,
-                                                 delay + (TRANSISTOR_CYCLES + 0.6) * period)
-    transistor_minutes = tl.child_cpu_minutes() - before
+    # ten transistor cycles
+    beside.join()
+    if "error" in cycles:
+        raise cycles["error"]
+    short_time, short_waves = cycles["run"]
+    transistor_minutes = tl.CPU_SECONDS[f"{transistors.name}_closed"] / 60
     half = transistors.vdd / 2
     sampling = edges.crossings(short_time, short_waves["samp"], half, "fall")[:TRANSISTOR_CYCLES + 1]
     output = edges.crossings(short_time, short_waves["clk_out"], half, "rise")

@@ -36,7 +36,7 @@ xreceive1 far 0 0 vdd vdd receive1 sky130_fd_sc_hd__clkinv_16
 * Pull one ring node low at the start, because a symmetric ring can rest at its trip point.
 .ic v(xring.n1)=0
 .options method=trap
-.tran 1p 36n 0 2p
+.tran 1p 28n 0 2p
 
 .control
 set num_threads=1
@@ -52,7 +52,7 @@ let high = supply * 0.9
 let failed = 0
 let first_fall = -1
 let start = -1
-meas tran start when v(clk_out)=$&half rise=1 td=20n > /dev/null
+meas tran start when v(clk_out)=$&half rise=1 td=12n > /dev/null
 let rise_at = start
 let high_time = 0
 let cycle = 0

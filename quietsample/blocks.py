@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -104,6 +105,13 @@ class Bench:
         self.ports = subcircuit_ports(Path(corner.netlist).read_text())
         self.runs = 0
         self.seconds = 0.0
+        self.lock = threading.Lock()
+
+    def next_name(self, tag):
+        # measurements run in threads, so each run takes its number under the lock
+        with self.lock:
+            self.runs += 1
+            return f"{tag}_{self.runs:02d}"
 
     @property
     def detector_has_gain(self):
@@ -206,8 +214,7 @@ class Bench:
 
     def run(self, tag, body, stop, vectors):
         """Write and run one transient deck, returning time and named vectors."""
-        self.runs += 1
-        name = f"{tag}_{self.runs:02d}"
+        name = self.next_name(tag)
         folder = self.corner.folder
         data = folder / f"{name}.dat"
         lines = [
@@ -241,7 +248,8 @@ class Bench:
         with open(log, "w") as out:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                     stdout=out, stderr=subprocess.STDOUT)
-        self.seconds += time.monotonic() - wall
+        with self.lock:
+            self.seconds += time.monotonic() - wall
         report = log.read_text(errors="replace")
         if result.returncode != 0 or re.search(r"^\s*error", report, re.I | re.M) or not data.exists():
             raise BenchError(f"ngspice failed on {deck} (see {log})")
@@ -298,8 +306,7 @@ class Bench:
 
     def filter_impedance(self, frequencies=FILTER_FREQUENCIES):
         """Impedance of the lpf cell at vctrl from an AC run at this corner."""
-        self.runs += 1
-        name = f"lpf_{self.runs:02d}"
+        name = self.next_name("lpf")
         data = self.corner.folder / f"{name}.dat"
         points = len(frequencies)
         decades = np.log10(frequencies[-1] / frequencies[0])

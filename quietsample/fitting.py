@@ -2,6 +2,7 @@
 
 import json
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -16,6 +17,8 @@ STEP_LEAD = 30e-12
 # so the step run stays at the deck's own 2.5 us.
 STEP_RUN = 2.5e-6
 OFFSET_CHARGE = 0.05e-15
+# block runs at once, one ngspice thread each
+PARALLEL_RUNS = 3
 RING_PARAMETERS = ("f0", "kvco", "kvco2", "kvco3", "kvco4")
 
 
@@ -45,8 +48,10 @@ def measure_ring(bench, ratios=RATIOS):
 
     # sweep vctrl in each chosen band
     curves = {}
-    for band in sorted(set(chosen.values())):
-        levels, frequencies = bench.vctrl_sweep(band)
+    bands = sorted(set(chosen.values()))
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        sweeps = list(pool.map(bench.vctrl_sweep, bands))
+    for band, (levels, frequencies) in zip(bands, sweeps):
         curves[band] = lm.TuningCurve.fit(band, levels, frequencies)
         say(f"# band {band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f}" for v, f in
                                           zip(levels, frequencies)) +
@@ -136,13 +141,13 @@ def measure(bench, ratios=RATIOS):
         f"{v:.4f} V Kvco {centre.kvco(v) / 1e6:.1f} MHz/V" for v in ends))
     settings = {ratio: calibrate(curves[chosen[ratio]], vmid) for ratio in ratios}
 
-    # filter
-    filter_values = measure_filter(bench)
-
-    # detector
-    detector = {}
-    for ratio in ratios:
-        detector[ratio] = measure_detector(bench, ratio, chosen[ratio], lock[ratio], settings[ratio])
+    # filter and detector
+    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        filter_run = pool.submit(measure_filter, bench)
+        detector_runs = {ratio: pool.submit(measure_detector, bench, ratio, chosen[ratio], lock[ratio],
+                                            settings[ratio]) for ratio in ratios}
+        filter_values = filter_run.result()
+        detector = {ratio: run.result() for ratio, run in detector_runs.items()}
     say(f"# block measurements: {bench.runs} ngspice runs, {cpu_minutes():.2f} CPU minutes so far")
     return Measured(corner, vmid, chosen, curves, lock, ends, settings, filter_values, detector,
                     at_vmid, bench.detector_has_gain)

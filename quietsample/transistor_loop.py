@@ -225,16 +225,32 @@ adivider_out [div_digital] [div] dac
 """
 
 
+CPU_SECONDS = {}
+
+
+def ngspice(deck, log, name):
+    """Run one batch deck in its folder and keep its own CPU seconds under its name.
+
+    The loop bench runs two decks at once, so a difference of the children's total would
+    mix them.
+    """
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", Path(deck).name], cwd=Path(deck).parent,
+                                   stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    return process.returncode
+
+
 def run(setting, env, name):
     folder = env["folder"]
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text(setting, env, name))
     log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                stdout=out, stderr=subprocess.STDOUT)
+    returncode = ngspice(deck, log, name)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)", text, re.M):
+    if returncode != 0 or re.search(r"^\s*(Error|ERROR)", text, re.M):
         raise SimulationError(f"ngspice failed on {deck} (see {log})")
     time, values = edges.read_waveforms(folder / f"{name}.dat")
     return time, dict(zip(setting.vectors, values.T))

@@ -25,7 +25,7 @@ The run starts 30 ps late of the settling deck's charge zero. Its length is the 
 
 ## Ten transistor cycles
 
-The whole transistor deck then runs for ten reference cycles from its own equilibrium, with the first sample 10 ps late of its charge zero. The bench counts the clk_out rises between consecutive sampling instants (transistor_count_errors) and checks that the phase error moves toward the charge zero with vctrl moving the right way (transistor_correction_right).
+The whole transistor deck runs for ten reference cycles from its own equilibrium, with the first sample 10 ps late of its charge zero. It needs only the transistor deck's presets, so it runs in a second ngspice process beside the settling deck's presets and run, and each run's CPU minutes are read from its own process. The bench counts the clk_out rises between consecutive sampling instants (transistor_count_errors) and checks that the phase error moves toward the charge zero with vctrl moving the right way (transistor_correction_right).
 
 ## Agreement
 

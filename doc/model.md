@@ -6,7 +6,7 @@ You run it at one corner with
 
     signoff sim signoff/pll.toml model --corner tt -j 1
 
-It takes about 13 CPU minutes a corner (about 5 for the measurements and the linear and behavioural loops, 6 for the noise budget and 2.5 for the cold start) and reports its progress as comment lines that begin with #.
+It takes about 13 CPU minutes a corner (about 5 for the measurements and the linear and behavioural loops, 6 for the noise budget and 2.5 for the cold start) and reports its progress as comment lines that begin with #. The band sweeps, the filter run and the detector runs at the three ratios are independent, so up to three of them run at once, each as its own single-threaded ngspice.
 
 ## Measurements
 

@@ -16,3 +16,22 @@ In open loop the ring's period drifts by about 300 ppm over 300 ns while vctrl i
 
 ## Fix
 Open. The loop rows still use the two-run form, with the ten transistor cycles judged on their count and the sign of their correction, and their excursion (row loop_transistor_excursion) is listed as missed. Two steps follow. The loop bench can preset xring.nn, xring.nb, xring.pb and xring.ni from a settled open-loop run before its equilibrium and charge runs. The ring itself needs stiffer references, which the reworked ring gives with wider starving mirrors and doubled reference devices, and that cell must be run in this probe before it enters the loop.
+
+## Third attempt: the ring's drift removed
+The open-loop drift came from the band capacitors whose switch is off (note on the ring's band-plate drift). With a bleeder across every band capacitor, the ring alone held its period within 0.03 ps from 20 to 595 ns. The loop bench at tt was then run again on that ring (`signoff sim signoff/pll.toml loop --corner tt -j 1`, run on this machine). The transistor charge zero moved to 0.9 ps, and the ten cycles, started 9.2 ps late of it, still went 9.3, 12.3, 13.2, 7.9, -2.3, -15.5, -31.3, -48.5, -62.7, -71.6 and -75.8 ps, with 18 ring cycles in every reference cycle. The excursion fell from 89.2 to 75.8 ps and the agreement figure from 937.5 to 816.0 %, while the settling run locked as before (start 28.3 ps from its lock point, 2 ps in 0.38 us, spur -81.3 dBc). The ring's drift was therefore a small part of the swing.
+
+The rest comes from the detector's memory. One run of the same transistor deck with vctrl held by a source at the equilibrium and the sample 1 ps early of the charge zero, read over six cycles (charge from the source's current, run on this machine), gives:
+
+| Cycle | Offset (ps) | Held difference (mV) | Charge over the whole cycle (fC) |
+|---|---|---|---|
+| 1 | -0.75 | 67 | +0.93 |
+| 2 | -0.91 | 638 | +0.03 |
+| 3 | -1.42 | 822 | -0.78 |
+| 4 | -1.98 | 855 | -1.29 |
+| 5 | -2.49 | 858 | -1.34 |
+| 6 | -3.01 | 856 | -1.59 |
+
+The hold capacitors share charge with ph_s and keep part of the previous cycle's level, so the held difference needs about four cycles to settle at a fixed offset, and the charge a cycle keeps falling for longer. The second cycle of a two-cycle run, on which the charge zero is found, is therefore about 1.5 fC from the steady state. At the loop's charge gain of 0.019 fC/ps that moves the lock point by about 80 ps, which is where the ten cycles head. The settling deck finds its charge zero the same way, yet its runs in CI started 27 to 40 ps from their final lock point when aimed 30 ps late of that zero. Its ph_s comes from the behavioural oscillator through 1 kOhm, while the ring cell drives ph_s from a slew-limiting current source, so the likely difference is how far the hold can refill ph_s within one cycle. That was not traced further.
+
+## Fix
+The ten transistor cycles must start from the detector's steady state, not from its operating point: either the loop bench presets the hold and transconductor nodes from a run that has settled at the lock point, or the detector leaves no memory from one cycle to the next. The reworked detector does the latter, because its pair starts every cycle from a zero difference (note on the second steered attempt), but it is not in the loop. Until one of the two is built, agreement and loop_transistor_excursion stay open.

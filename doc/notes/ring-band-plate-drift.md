@@ -1,0 +1,26 @@
+# Ring: the period drifts while the off band capacitors' plates settle
+
+## What failed
+With vctrl held by an ideal source, the ring alone (bias, ring and output buffer at tt, band 4, vctrl 0.8714 V) ran at a period of 1111.59 ps at 30 ns, 1111.31 ps at 300 ns and 1111.24 ps at 595 ns. The period was still moving at the end of the run, so after every start or band change the frequency creeps by about 300 ppm over the first 600 ns. In the loop bench this showed up as the ten transistor cycles swinging 53 to 94 ps past the charge zero (note on the loop's charge zero), and the gain calibration would count a moving frequency too.
+
+## Cause
+Every node of the ring's references (nn, nb, pb, ni) and nbias held still within 1 mV over the run. Presetting them from the end of a settled run did not change the drift in the whole-loop deck either. The nodes that moved were the bottom plates of the band capacitors whose switch is off. Such a plate has no DC path, so it follows the ring node through its capacitor, and its mean is set only by the switch's junction and subthreshold leakage. The plate of stage 2, step 1 had a mean of 0.31 V and a low point of -0.49 V at 30 ns, and 0.42 V and -0.37 V at 595 ns. The plate's mean sets how far the switch junction is forward-biased at the low point, and with it the load on the ring node.
+
+The cause was checked in the same deck with an ideal 1 MOhm from every plate to an ideal 0.9 V. The period then settled within 100 ns and stayed at 1105.11 ps within 0.01 ps up to 595 ns.
+
+## Fix
+Each band capacitor has a bleeder resistor across it (res_xhigh_po_0p35, l=20, about 115 kOhm), so that an off plate takes the mean of its own ring node and swings between about 0.03 and 1.6 V. At 1 GHz the capacitor's impedance is about 9 kOhm, so the bleeder takes little of its current. With the capacitor on, the bleeder carries about 7 uA from the ring node to ground.
+
+Two other holds were tried first in the same deck and dropped.
+
+| Hold | Period at 30 ns and 595 ns (ps) | Why it was dropped |
+|---|---|---|
+| none | 1111.59, 1111.24 | the drift itself |
+| long pfet (w=0.42, l=4) from each plate to a local mid-rail divider, gate on the band bit | 1145.09, 1132.63 | the pfet conducts harder when the plate is high, so the plate is pumped down to the junction clamp and the divider node drifts with it |
+| long transmission gate (l=16) to the same divider | 1458.03, 1459.15 | the gate capacitance of the long devices holds the off plate, so the off capacitors load the ring as if on |
+| bleeder across the capacitor, l=50 (about 290 kOhm) | 1175.33, 1175.34 | settled, but the resistor's body capacitance slows the ring by 6 % |
+| bleeder across the capacitor, l=20 (about 115 kOhm) | 1112.18, 1112.18 | kept: settled within 20 ns, within 0.03 ps up to 595 ns |
+
+The runs are ring-alone decks made from the loop bench's tt netlist, 600 ns each, on this machine.
+
+The duty was centred at the same time. The first buffer on ring node n2, which feeds only ph_o, now has equal nfet and pfet widths (3 and 3 um, the same total width as the other nodes' buffers), so its trip point is lower and it sees the node high for longer. The output testbench at tt without mismatch gave a clk_out duty of 46.7 % with the bleeders alone and 49.85 % with the buffer changed (`signoff sim signoff/pll.toml output --corner tt -j 1 --samples 0`).
