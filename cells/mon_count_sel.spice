@@ -4,13 +4,13 @@
 .subckt mon_count_sel_flop vdd vss ck d q
 
 * local clock
-xmp1 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ drives four transmission gates, P/N 3
-xmn2 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives four transmission gates
+xmp1 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ drives four transmission gates, P/N 2
+xmn2 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ drives four transmission gates, opens the slave pfet soon after ck rises
 
 * master latch, open while ck is low
 xmn3 d ckb m vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ latch input, passes a low within the short sampling phase
 xmp4 d ck m vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ latch input, passes the high level that the nfet cannot at ss_hot
-xmp5 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ resolves the sampled window, trip point near mid-supply
+xmp5 mb m vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ resolves the sampled window and charges the slave through its input gate
 xmn6 mb m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ resolves the sampled window, trip point near mid-supply
 xmp7 mfb mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, holds the master while ck is high
 xmn8 mfb mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, holds the master while ck is high
@@ -21,7 +21,7 @@ xmp10 mfb ckb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=
 xmn11 mb ck s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ latch input, twice minimum
 xmp12 mb ckb s vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ latch input, passes a high as fast as the nfet passes a low
 xmp13 q s vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ drives the gate or the next flip-flop
-xmn14 q s vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives the gate or the next flip-flop, falls as fast as it rises
+xmn14 q s vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ drives the gate or the next flip-flop, P/N 1 so that q falls as fast as it rises
 xmp15 sfb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, holds the slave while ck is low
 xmn16 sfb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, holds the slave while ck is low
 xmn17 sfb ckb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel, so the input gate wins at once
@@ -106,26 +106,26 @@ xmp51 c2 c2n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xmn52 c2 c2n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select, minimum
 
 * three-state inverters onto pick_n
-xmp53 t1p sut vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ two in series, P/N 4 to even out the duty of pick
-xmp54 pick_n sel1_n t1p vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ two in series, P/N 4 to even out the duty of pick
-xmn55 pick_n sel1 t1n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, P/N 4 to even out the duty of pick
-xmn56 t1n sut vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ two in series, P/N 4 to even out the duty of pick
-xmp57 t2p ring vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ as for sut
-xmp58 pick_n sel2_n t2p vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ as for sut
-xmn59 pick_n sel2 t2n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as for sut
-xmn60 t2n ring vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as for sut
-xmp61 t3p ring_a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ as for sut
-xmp62 pick_n sel3_n t3p vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ as for sut
-xmn63 pick_n sel3 t3n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as for sut
-xmn64 t3n ring_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as for sut
-xmp65 t4p ring_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ as for sut
-xmp66 pick_n sel4_n t4p vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ as for sut
-xmn67 pick_n sel4 t4n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as for sut
-xmn68 t4n ring_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as for sut
-xmp69 t5p hit vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ as for sut
-xmp70 pick_n sel5_n t5p vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ as for sut
-xmn71 pick_n sel5 t5n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as for sut
-xmn72 t5n hit vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as for sut
+xmp53 t1p sut vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ two in series, P/N 3, pick_n follows the clock at ss_hot
+xmp54 pick_n sel1_n t1p vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ two in series, P/N 3, pick_n follows the clock at ss_hot
+xmn55 pick_n sel1 t1n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ two in series, pulls pick_n down within the clock phase at ss_hot
+xmn56 t1n sut vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ two in series, pulls pick_n down within the clock phase at ss_hot
+xmp57 t2p ring vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ as for sut
+xmp58 pick_n sel2_n t2p vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ as for sut
+xmn59 pick_n sel2 t2n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as for sut
+xmn60 t2n ring vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as for sut
+xmp61 t3p ring_a vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ as for sut
+xmp62 pick_n sel3_n t3p vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ as for sut
+xmn63 pick_n sel3 t3n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as for sut
+xmn64 t3n ring_a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as for sut
+xmp65 t4p ring_b vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ as for sut
+xmp66 pick_n sel4_n t4p vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ as for sut
+xmn67 pick_n sel4 t4n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as for sut
+xmn68 t4n ring_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as for sut
+xmp69 t5p hit vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ as for sut
+xmp70 pick_n sel5_n t5p vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66  $ as for sut
+xmn71 pick_n sel5 t5n vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as for sut
+xmn72 t5n hit vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ as for sut
 
 * hold pick_n high when no input is selected
 xmp73 pick_n sel1 u1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static pull-up, minimum
@@ -137,8 +137,8 @@ xmp77 u4 sel5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * restore the selected clock
 xmp78 pick pick_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ drives the gate and the retiming clock, P/N 2 to load pick_n less
 xmn79 pick pick_n vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ drives the gate and the retiming clock
-xmp80 sync_ck pick vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ clocks two flip-flops, P/N 3
-xmn81 sync_ck pick vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ clocks two flip-flops
+xmp80 sync_ck pick vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.096 as=1.096 pd=8.14 ps=8.14  $ clocks two flip-flops, rises early so that enable settles inside the low phase
+xmn81 sync_ck pick vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ clocks two flip-flops, full swing at ss_hot
 
 * buffer the window so that the short sampling phase at ss_hot can charge the latch
 xmp82 window_n window vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static input, minimum
@@ -150,10 +150,16 @@ xmn85 window_b window_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 
 xsync1 vdd vss sync_ck window_b sync1 mon_count_sel_flop
 xsync2 vdd vss sync_ck sync1 enable mon_count_sel_flop
 
+* delay the clock into the gate so that enable settles inside the low phase
+xmp92 pickd1 pick vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ delay stage, minimum, places enable near the middle of the low phase of pickd
+xmn93 pickd1 pick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ delay stage, minimum
+xmp94 pickd pickd1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ drives the gate
+xmn95 pickd pickd1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ drives the gate
+
 * gate the clock while it is low
-xmp86 gate_n pick vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ NAND, rises as fast as the pair falls to keep the duty
+xmp86 gate_n pickd vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3  $ NAND, rises as fast as the pair falls to keep the duty
 xmp87 gate_n enable vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ enable changes only while pick is low, minimum
-xmn88 gate_n pick gm vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ two in series, 2.5 GHz
+xmn88 gate_n pickd gm vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ two in series, 2.5 GHz
 xmn89 gm enable vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ two in series, 2.5 GHz
 xmp90 clk gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62  $ first counter bit and 15 fF of wire, P/N 1.5 trims the duty
 xmn91 clk gate_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ first counter bit and 15 fF of wire
@@ -183,5 +189,7 @@ cw_window_n window_n vss 5f  $ wire-load estimate, 1 fanout
 cw_window_b window_b vss 5f  $ wire-load estimate, 1 fanout
 cw_enable enable vss 5f  $ wire-load estimate, 1 fanout
 cw_gate_n gate_n vss 5f  $ wire-load estimate, 1 fanout
+cw_pickd1 pickd1 vss 5f  $ wire-load estimate, 1 fanout
+cw_pickd pickd vss 5f  $ wire-load estimate, 1 fanout
 cw_clk clk vss 15f  $ wire-load estimate, clock inverter and 2 latches of the first bit
 .ends mon_count_sel

@@ -10,11 +10,11 @@ xmn3 a q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.
 
 * evaluate on the rising edge
 xmp4 b ck vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ input rate, sized like the divider's first stage
-xmn5 b a b_e vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ input rate, sized like the divider's first stage
-xmn6 b_e ck vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ input rate, sized like the divider's first stage
-xmp7 q b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ input rate, sized like the divider's first stage
-xmn8 q b q_g vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ input rate, sized like the divider's first stage
-xmn9 q_g ck vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ input rate, sized like the divider's first stage
+xmn5 b a b_e vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ two in series, b falls early in the 245 ps high phase at ss_hot
+xmn6 b_e ck vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ two in series, b falls early in the 245 ps high phase at ss_hot
+xmp7 q b vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48  $ raises q to the rail within the high phase at ss_hot
+xmn8 q b q_g vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ two in series, lowers q to the rail within the high phase at ss_hot
+xmn9 q_g ck vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18  $ two in series, lowers q to the rail within the high phase at ss_hot
 
 * clear q
 xmn10 q clear vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ q is not driven while ck is low
