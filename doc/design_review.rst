@@ -66,7 +66,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - No line ring reaches the monitor's counter, and nothing selects ph_d or mon_test.
      - serious
      - mon_in and mon_count_sel with a retimed window.
-     - Partly covered. mon_count_sel selects and retimes the counter's input, and the counter bench checks its counts (row counter_counts, pending: 2 runts at tt, no clock at ss_hot). mon_in and the monitor are not built.
+     - Partly covered. mon_count_sel selects and retimes the counter's input, and the counter bench checks its counts (row counter_counts, met on the schematics at tt, ss_hot and ff_cold). mon_in and the monitor are not built.
    * - DR12
      - 8 mV of ripple meets -35 dBc only at 222 MHz/V.
      - minor

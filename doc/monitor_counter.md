@@ -4,7 +4,7 @@ The monitor counter counts the cycles of one selected clock over a window set by
 
 ## Operation
 
-mon_count_sel merges its five inputs with three-state inverters that the decoded csel code enables. Two flip-flops clocked on the falling edge of the selected clock retime the window, so the gate that forms clk opens and closes only while the selected clock is low. clk therefore carries whole pulses only, and a window of duration D passes floor(D/T) or ceil(D/T) cycles of a clock of period T, depending on the window's phase. The window reaches the counter two cycles of the selected clock after it changes, at both edges. With no input selected, clk is held low.
+mon_count_sel merges its five inputs with three-state inverters that the decoded csel code enables. Two flip-flops clocked on the falling edge of the selected clock retime the window, so the gate that forms clk opens and closes only while the selected clock is low. The clock reaches the gate through two more inverters, which delay it by about 150 ps at tt, so that the flip-flop's output changes near the middle of the gate's low phase rather than at its end. clk therefore carries whole pulses only, and a window of duration D passes floor(D/T) or ceil(D/T) cycles of a clock of period T, depending on the window's phase. The window reaches the counter two cycles of the selected clock after it changes, at both edges. With no input selected, clk is held low.
 
 mon_counter is clocked by clk. Bits 0 and 1 are single-phase clocked toggle stages for the input rate, and bits 2 to 15 are static master-slave toggle flip-flops. Each bit is clocked by the inverse of the bit before it, so the count ripples up the chain after each edge and bit 15 settles a few hundred picoseconds after the last counted edge. The count wraps from 65535 to 0.
 
@@ -51,18 +51,18 @@ The first deck counts on sut at 1.25 times the ring's highest frequency at the c
 
 ## Results
 
-These figures are from schematic simulations (signoff sim, counter testbench). Only tt has given figures with the final cells. At ss_hot the testbench stopped with an error, because the selector's retiming clock (sync_ck) swung only between 1.04 and 1.74 V and no pulse reached clk. The counter's own current is its supply alone, averaged over the first counting window, and the selector's current is that of mon_count_sel over the same window.
+These figures are from schematic simulations (signoff sim, counter testbench) at each corner. The counter's own current is its supply alone, averaged over the first counting window, and the selector's current is that of mon_count_sel over the same window.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Test frequency, sut (GHz) | 1.853 | 1.523, no pulse passed | not run |
-| Wrong windows (count_errors) | 2, both for a runt on clk, every count right | not run | not run |
-| Counts at the top frequency (expected) | 37 (37 or 38), 111 (111 or 112), 111 (111 or 112) | not run | not run |
-| Counts at 0.703 GHz (expected) | 14 (14 or 15), 42 (42 or 43), 42 (42 or 43) | not run | not run |
-| Carry through 0xFFFF and 0x7FFF | right | not run | not run |
-| Bit 15 settles after its clock edge (ns) | 1.31 | not run | not run |
-| Counter current while counting at 1.853 GHz (uA) | 322 | not run | not run |
-| Selector current at 1.853 GHz (uA) | 496 | not run | not run |
-| Counter current with the window closed (nA) | 1075 | not run | not run |
+| Test frequency, sut (GHz) | 1.853 | 1.523 | 2.303 |
+| Wrong windows (count_errors) | 0 | 0 | 0 |
+| Counts at the top frequency (expected) | 37 (37 or 38), 111 (111 or 112), 111 (111 or 112) | 31 (30 or 31), 91 (91 or 92), 91 (91 or 92) | 46 (46 or 47), 139 (138 or 139), 138 (138 or 139) |
+| Counts at 0.703 GHz (expected) | 14 (14 or 15), 42 (42 or 43), 42 (42 or 43) | same as tt | same as tt |
+| Carry through 0xFFFF and 0x7FFF | right | right | right |
+| Carry from bit 0 to bit 15 (ns) | 5.56 | 7.24 | 4.32 |
+| Counter current while counting (uA) | 337.5 | 264.6 | 440.9 |
+| Selector current while counting (uA) | 639.6 | 510.7 | 813.9 |
+| Counter current with the window closed (nA) | 44.62 | 543.5 | 19.06 |
 
-The runt that the testbench finds after each window closes is described in the note on the runt at window close, and is not fixed yet. With an earlier sizing of the retiming flip-flops, a short run of the two blocks at ff_cold (2.30 GHz) counted exactly the pulses that reached clk, and one at ss_hot (1.52 GHz) counted within one of them. The testbench has not been run at ff_cold with the final cells, and it fails at ss_hot as described above. With an earlier sizing of the selector no pulse passed at 2.5 GHz and tt, and 2.5 GHz has not been tried since, so the architecture's 2.5 GHz rating is not shown.
+No runt reached clk in any counted window. The carry time is traced in the testbench's waveforms from the clock edge that wraps the count to the fall of bit 15. The testbench's own ripple_settle_ns (1.222, 2.641 and 0.4138 ns) is taken from the last clock edge before bit 15 moves, which comes after the wrapping edge when pulses follow the carry. The architecture's 2.5 GHz rating has not been tried with these cells, so it is not shown.

@@ -10,8 +10,8 @@ The enable flip-flop's output falls about 300 ps after the falling edge of the s
 
 ## Fix
 
-Not fixed yet. Enable must settle well inside the low phase, for example by delaying the clock into the NAND by two inverters, by a faster output stage on the enable flip-flop, or by a clock duty nearer 50% at the sampling edge. The row stays open until the testbench shows no runt at every corner.
+The clock reaches the NAND through two more inverters (pickd), and the enable flip-flop's falling output was made as fast as its rising one, so enable now changes near the middle of the NAND's low phase. The counter testbench shows no runt at tt, ss_hot or ff_cold (the note on the selector's third attempt).
 
 ## At ss_hot
 
-With the same cells the testbench at ss_hot (1.523 GHz) stopped with an error, because no clock edge reached clk. The retiming clock sync_ck swung only between 1.04 and 1.74 V. The three-state nfets were reduced to w=0.84 to even out the duty at ff_cold, and the retiming flip-flops' clock load grew with their larger input gates, so at ss_hot the merge node can no longer follow the clock. This is not fixed yet. The merge and the retiming clock must be resized together at ss_hot and ff_cold.
+With the same cells the testbench at ss_hot (1.523 GHz) stopped with an error, because no clock edge reached clk. The retiming clock sync_ck swung only between 1.04 and 1.74 V. The three-state nfets were reduced to w=0.84 to even out the duty at ff_cold, and the retiming flip-flops' clock load grew with their larger input gates, so at ss_hot the merge node can no longer follow the clock. This is fixed by a wider merge and sync_ck inverter, described in the note on the selector's third attempt.
