@@ -65,4 +65,4 @@ These figures are from schematic simulations (signoff sim, counter testbench) at
 | Selector current while counting (uA) | 639.6 | 510.7 | 813.9 |
 | Counter current with the window closed (nA) | 44.62 | 543.5 | 19.06 |
 
-No runt reached clk in any counted window. The carry time is traced in the testbench's waveforms from the clock edge that wraps the count to the fall of bit 15. The testbench's own ripple_settle_ns (1.222, 2.641 and 0.4138 ns) is taken from the last clock edge before bit 15 moves, which comes after the wrapping edge when pulses follow the carry. The architecture's 2.5 GHz rating has not been tried with these cells, so it is not shown.
+No runt reached clk in any counted window. The carry time is traced in the testbench's waveforms from the clock edge that wraps the count to the fall of bit 15. The testbench's own ripple_settle_ns (1.222, 2.641 and 0.4138 ns) is taken from the last clock edge before bit 15 moves, which comes after the wrapping edge when pulses follow the carry. The architecture's 2.5 GHz rating is not met. In a short schematic run at tt and 2.5 GHz, the selector's delay into the clock gate could not follow and only one or two pulses per window reached clk.

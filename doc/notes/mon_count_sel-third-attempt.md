@@ -65,6 +65,6 @@ The selector draws 29% more current at tt than in the second attempt (495.6 uA).
 
 ## Still open
 
-- The 2.5 GHz rating of the architecture has not been tried with these cells. The testbench runs to 2.303 GHz at ff_cold.
+- The architecture's 2.5 GHz rating is missed. In the short deck at tt and 2.5 GHz, pickd swung only from 0.68 to 1.85 V, because the minimum first delay stage can't follow, and one or two pulses reached clk in each window. The testbench runs to 2.303 GHz at ff_cold, where every count is right.
 - The margins of enable inside pickd's low phase were measured in the short deck only (73 ps at ff_cold is the smallest). Extracted wiring will slow the flip-flop and the delay stages together, but the margin should be checked again on the layout.
 - The carry ripple at ss_hot takes about 7 ns, and the testbench's ripple_settle_ns does not report it.
