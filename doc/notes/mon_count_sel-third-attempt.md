@@ -11,12 +11,12 @@ The schematic was first rerun in a short deck of the two blocks (three windows o
 Three faults stacked up, and each one was only seen once the one before it was fixed.
 
 1. Merge and retiming clock at ss_hot. The three-state nfets of w=0.84 (two in series) could not pull pick_n down within the clock's phase at ss_hot, so pick stopped short of the rail. The sync_ck inverter had an nfet of w=0.84 against two flip-flop clock inputs and 10 fF of wire, so it could not follow the reduced swing on pick. The short runs behind the duty fix had used a corner header that kept the tt parameter files, which hid this.
-2. Enable against the clock. The NAND gated pick directly, so enable had to settle inside pick's low phase (about 300 ps at tt, 185 ps at ff_cold). The enable flip-flop changed 269 ps (rising) and 388 ps (falling) after pick fell at tt, and 357 and 443 ps at ss_hot. Its falling output was slow because the slave latch passes a high only once the local ckb has fallen, through an nfet of w=0.84 in the local clock inverter, and the output nfet was smaller than the pfet's equivalent. Once sync_ck swung fully at ss_hot, enable rose 12 ps after pick rose and fell 100 ps into the high phase.
+2. Enable against the clock. The NAND gated pick directly, so enable had to settle inside pick's low phase (about 300 ps at tt, 185 ps at ff_cold). The enable flip-flop changed 269 ps (rising) and 388 ps (falling) after pick fell at tt. Its falling output was slow because the slave latch passes a high only once the local ckb has fallen, and ckb fell through an nfet of w=0.84. Once the merge fix let sync_ck swing fully at ss_hot, enable changed 357 and 443 ps after pick fell there, so it rose 12 ps after pick rose and fell 100 ps into the high phase.
 3. First counter bit at ss_hot (see the note on the first counter bit at ss_hot). With clk passing, the counter counted 14 of 16 pulses at ss_hot. The dynamic first bit drives q only while clk is high (about 250 ps at ss_hot). Its evaluating nfets of w=0.65 let b fall about 150 ps after the clock edge, so q rose to only 1.0 V, and the pull-down pair of w=0.65 took q from 1.63 V only to 0.55 V. A half-level q then left the next sample undecided.
 
 ## Fix
 
-Each change was tried alone in the short deck before the next one was made. The reason for each size is next to the device.
+The changes were made a few at a time in the short deck, in the order of the causes above, and checked at the corners after each step. The reason for each size is next to the device.
 
 | Change | Second attempt | Third attempt |
 |---|---|---|
