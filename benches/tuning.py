@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -21,6 +22,8 @@ MAX_STEP = 8e-12
 SLOPE_STEP = 0.5e-12
 FINE_STOP = 25e-9
 PERIODS = 8
+# runs at once, one ngspice thread each
+PARALLEL_RUNS = 3
 
 DECK = """\
 * ring tuning, band {band}, vctrl {vctrl}
@@ -129,17 +132,22 @@ def main():
     started = time.time()
     print(f"# tuning sweep at {corner}, vdd {vdd} V", flush=True)
 
+    # rerun band 4 at mid control with a fine step for slope and power, beside the sweep
+    pool = ThreadPoolExecutor(PARALLEL_RUNS)
+    fine = pool.submit(simulate, 4, 0.9, env, SLOPE_STEP, FINE_STOP)
+
     # sweep bands and control voltage
     freq = {}
+    runs = {(band, vctrl): pool.submit(simulate, band, vctrl, env, MAX_STEP)
+            for band in BANDS for vctrl in VCTRL}
     for band in BANDS:
         for vctrl in VCTRL:
-            t, ph_o, ph_s, i_vdd = simulate(band, vctrl, env, MAX_STEP)
+            t, ph_o, ph_s, i_vdd = runs[band, vctrl].result()
             freq[band, vctrl] = measure(t, ph_o, ph_s, i_vdd, vdd, f"band {band} {vctrl} V")[0]
         cells = "  ".join(f"{v:.2f}V {freq[band, v] / 1e9:.4f}" for v in VCTRL)
         print(f"# band {band}  GHz at  {cells}", flush=True)
-
-    # rerun band 4 at mid control with a fine step for slope and power
-    t, ph_o, ph_s, i_vdd = simulate(4, 0.9, env, SLOPE_STEP, FINE_STOP)
+    t, ph_o, ph_s, i_vdd = fine.result()
+    pool.shutdown()
     f_mid, power, edges = measure(t, ph_o, ph_s, i_vdd, vdd, "band 4 0.9 V fine")
     slope = falling_slope(t, ph_s, vdd, edges[0])
 
