@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -169,12 +170,14 @@ def run_deck(name, f_ghz, windows, selected, carry):
     path = os.path.join(RUN_DIR, name + ".sp")
     with open(path, "w") as deck:
         deck.write(text)
-    started = os.times().children_user
+    # read the run's own CPU time, because the two decks run at once
     with open(os.path.join(RUN_DIR, name + ".log"), "w") as log_file:
-        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=RUN_DIR, stdout=log_file,
-                                stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=RUN_DIR, stdout=log_file,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     data_path = os.path.join(RUN_DIR, name + ".dat")
-    if result.returncode != 0 or not os.path.exists(data_path):
+    if process.returncode != 0 or not os.path.exists(data_path):
         log(f"ngspice failed on {name}, see {name}.log")
         sys.exit(1)
     with open(data_path) as data:
@@ -184,9 +187,8 @@ def run_deck(name, f_ghz, windows, selected, carry):
         log(f"{name}.dat does not match its header")
         sys.exit(1)
     run = {head: table[:, k] for k, head in enumerate(heads)}
-    used = os.times().children_user
     log(f"{name}: {run['time'][-1] * 1e9:.0f} ns simulated")
-    return run, plan, used - started
+    return run, plan, usage.ru_utime
 
 
 def crossing_times(run, node, direction):
@@ -295,9 +297,15 @@ def main():
 
     # move the clock by a third of a cycle from window to window
     shifted_ghz = top_ghz + 1 / 3 / window_time / 1e9
+    low_ghz = LOW_GHZ + 1 / 3 / window_time / 1e9
     log(f"carry from {CARRY_STARTS['top']:#06x}, then {WINDOWS} windows of {WINDOW_CYCLES} "
         f"reference cycles on sut at {shifted_ghz:.4f} GHz")
-    top, plan, cpu_top = run_deck("top", shifted_ghz, WINDOWS, "sut", CARRY_STARTS["top"])
+    log(f"carry from {CARRY_STARTS['low']:#06x}, then {WINDOWS} windows on ring at {low_ghz:.4f} GHz")
+    with ThreadPoolExecutor(2) as pool:
+        top_run = pool.submit(run_deck, "top", shifted_ghz, WINDOWS, "sut", CARRY_STARTS["top"])
+        low_run = pool.submit(run_deck, "low", low_ghz, WINDOWS, "ring", CARRY_STARTS["low"])
+        top, plan, cpu_top = top_run.result()
+        low, low_plan, cpu_low = low_run.result()
     errors_top, largest, settle_top = check_run(top, plan, "top")
 
     # supply current while counting and while idle
@@ -307,10 +315,7 @@ def main():
     select_ua = supply_current(top, "i(vsel)", opens[1] + 2e-9, closes[1]) * 1e6
     idle_na = supply_current(top, "i(vcnt)", closes[1] + 5e-9, closes[1] + 10e-9) * 1e9
 
-    low_ghz = LOW_GHZ + 1 / 3 / window_time / 1e9
-    log(f"carry from {CARRY_STARTS['low']:#06x}, then {WINDOWS} windows on ring at {low_ghz:.4f} GHz")
-    low, plan, cpu_low = run_deck("low", low_ghz, WINDOWS, "ring", CARRY_STARTS["low"])
-    errors_low, _, settle_low = check_run(low, plan, "low")
+    errors_low, _, settle_low = check_run(low, low_plan, "low")
 
     print(f"count_errors = {errors_top + errors_low}")
     print(f"f_test_ghz = {shifted_ghz:.4g}")

@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -85,8 +86,10 @@ def jitter(measured):
     say(f"jitter_rms_ps = {figures['jitter_rms_ps']:.4f}")
 
 
-# Each step takes the corner's measurements.
-MODEL_STEPS = [linear_loop, behavioural_step, jitter, lock_time]
+# Each step takes the corner's measurements. The noise budget and the cold starts share
+# nothing, so they run at once.
+MODEL_STEPS = [linear_loop, behavioural_step]
+SIDE_BY_SIDE_STEPS = [jitter, lock_time]
 
 
 def main():
@@ -100,6 +103,9 @@ def main():
     write_fitted(measured)
     for step in MODEL_STEPS:
         step(measured)
+    with ThreadPoolExecutor(len(SIDE_BY_SIDE_STEPS)) as pool:
+        for running in [pool.submit(step, measured) for step in SIDE_BY_SIDE_STEPS]:
+            running.result()
 
     say(f"cpu_minutes = {cpu_minutes():.3f}")
     return 0

@@ -68,4 +68,6 @@ The charge at zero held difference is now within about 0.06 fC at codes 0 and 8 
 - Rerun the static part at every corner and read gm against N before the window is reworked.
 - Check the unit mirrors at code 15 at ss_hot and ff_cold, where the charge at zero held difference grows with the number of units.
 
-This cell is not in cells/ and not in the loop, which runs on the first-cut detector.
+## Status
+
+The third attempt tested the low-resistance steering switches first. They held the output node within 0.2 mV of vctrl but left gm over N as it was, so the switch resistance was not the cause of the gm miss. The cause was the distributed capacitance of the degeneration resistor (see the note on the third attempt).
