@@ -54,12 +54,10 @@ At ss_hot the filtered node ends 1.66 mV below nbias, so the 1 mV criterion, tak
 The Kvco spread and the band ratio are described in the note on the ring's Kvco spread between ss_hot and ff_cold. The lower floor is limited by the note on frequency falling with current at a low floor. The band steps moved with the corner because the ring's current and node capacitance changed, so the capacitors were regraded from a cubic fit of 1/f against the switched area at each corner, taking at each step the size whose corner steps centre on 10 %.
 
 ## Fix
-Kvco and the steps are fixed, and the nbias settling at tt. These items stay open:
+Kvco and the steps are fixed, and the nbias settling at tt. The noise at tt and the settling at every corner are fixed by the ring's third low-noise attempt. These items stayed open after the second attempt:
 
 - The band ratio at ss_hot can't reach 1.30 in the upper bands while Kvco stays under 700 MHz/V at ff_cold, because the ring's gain spreads 2.3:1 between those corners. Overlap, which is what the band search needs, is 15.8 % or more.
 - The noise estimate misses -94 dBc/Hz at tt by 0.7 dB. Xmoff's thermal noise is the largest share, and a lower share needs more reference current or a degenerated floor source.
 - nbias settles in 1.02 us at ff_cold and is judged at 1.82 us at ss_hot, for the offset described above. The 10 pF is charged by the bias block's own start-up, so a stronger start-up kick would shorten it, and the testbench should judge the preset against nbias itself.
 - The duty cycle is described in the note on the ring's duty after the second attempt.
 - islew still comes from a switched capacitor, which has no current at the operating point. It settles within 0.72 us of enable, well inside the preset, but a simulation that starts from the operating point must still preset xbias.og, xbias.ogz, xbias.sx and xring.isf from a settle run, as the tuning testbench does.
-
-These cells are not in cells/ and not in the loop, which runs on the first-cut ring and bias.
