@@ -35,3 +35,51 @@ The PFD and charge pump testbench with the reworked pump gives the following fla
 At tt the threshold sits within a few ps of 300 ps. The committed testbench with its 10 ps maximum step misses both 300 ps cases at tt, with an offset of -18 ps and no dead zone, so neither wide_300ps row is met at tt.
 
 At the crossings the flag misses 300 ps at hot_low_r (both signs) and at cold_high_r (lagging), and at ss_cold it is already set at 200 ps for both signs, where the pump offset is also -126 ps. ff_hot gives the right flags with an offset of +29 ps.
+
+## Third attempt: a charge time on a local current
+
+A resistor into a MIM capacitor does not help here, because the corners pair high resistance and high capacitance at ss_hot and low with low at ff_cold. A buf_2 driving 20 um of res_high_po_0p35 into a 4 x 4 um cap_mim_m3_1, squared by an inv_1, took 609 ps (tt), 871 ps (ss_hot) and 430 ps (ff_cold), the same 0.71 ratio between ff_cold and tt as the logic. The pulse generator met the same spread with its RC delay (see the note on the pulse generator's pulse width).
+
+The cell now sets the threshold with a charge time. Each output discharges its own node (upchg, dnchg), which a w=1 pfet holds high while the output is low, through six sink units, each a w=1 l=0.15 switch under a w=1 l=0.5 nfet mirrored from a local diode. An inv_1 squares the ramp into the D input of the dfxtp_1, and the other output clocks that flip-flop through a buf_1 as before. The diode carries two currents:
+
+- a 10 uA copy from a beta multiplier inside the cell (the bias block's core and start-up, always enabled), whose current goes as 1/(mobility R^2) and holds within about 10 % over the three corners
+- about 3.3 uA through 310 um of res_high_po_0p35 from vdd, which is smaller at ss_hot (high R, 1.71 V) and larger at ff_cold (low R, 1.89 V)
+
+The beta multiplier alone made the charge time flat, but the setup and logic delays then left ss_hot about 20 to 30 ps below tt (11 sink units gave 245, 225 and 255 ps at tt, ss_hot and ff_cold, reference leading). A resistor alone overshot the other way (255, 305 and 215 ps). With a quarter of the diode current from the resistor, the threshold moved by less than 5 ps between the corners (205 ps with nine units), and six units put it near 250 ps. The reset path, the detector flip-flops and the pump are unchanged.
+
+The cost is 34.7 uA of static current at tt (the cell alone and idle, after a 100 ns supply ramp from which the core started), two 14 x 14 um and one 10 x 10 um MIM capacitors, and a threshold that now depends on a bias that must have started. The charge ramp is slow, so supply noise on upchg and dnchg moves the threshold, which matters little for a flag that qualifies 32 cycles.
+
+### Thresholds
+
+The threshold was found with a single PFD and charge pump lane, one phase error per 4 ns reference cycle in 5 ps steps, on the committed cell.
+
+| Corner | Reference leading (ps) | Reference lagging (ps) |
+|---|---|---|
+| tt | 245 to 250 | 245 to 250 |
+| ss_hot | 245 to 250 | 245 to 250 |
+| ff_cold | 235 to 240 | 240 to 245 |
+
+### Results
+
+The PFD and charge pump testbench on commit 49337b5 (10 ps maximum step) gives the following flags and figures. A 1 means the flag is set.
+
+| Corner | lead 200 ps | lag 200 ps | lead 300 ps | lag 300 ps | offset (ps) | dead zone (ps) | gain (uA/rad) | up current (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 1 | 1 | -15.3 | 0 | 4.98 | 29.31 |
+| ss_hot | 0 | 0 | 1 | 1 | -44.3 | 0 | 4.92 | 29.44 |
+| ff_cold | 0 | 0 | 1 | 1 | +11.4 | 0 | 5.08 | 29.28 |
+
+Every wide row is met at every corner. The offset, dead zone and gain stay where the earlier cell had them (at tt -18.0 ps, 0 ps and 4.83 uA/rad, and at ss_hot -45.4 ps, 0.1 ps and 4.81 uA/rad, on the same testbench).
+
+### Crossings
+
+At the corner crossings the constant-gm current no longer holds, because mobility and resistance move apart there (the bias block gives 15.7 uA at hot_low_r and 6.9 uA at cold_high_r, see the note on bias start-up at the corner crossings). The threshold follows the current.
+
+| Crossing | Testbench flags, lead/lag 200 ps | lead/lag 300 ps | Threshold, single lane (ps) | Offset (ps) |
+|---|---|---|---|---|
+| hot_low_r (tt, 1.8 V, 125 C, low) | 1 / 1 | 1 / 1 | 170 to 180 | -5.5 |
+| cold_high_r (tt, 1.8 V, -40 C, high) | 0 / 0 | 0 / 0 | 330 to 340 | -31.7 |
+| ss_cold (ss, 1.71 V, -40 C) | 0 / 0 | 0 / 0 | 290 to 300 | -68.0 |
+| ff_hot (ff, 1.89 V, 125 C) | 0 / 0 | 1 / 1 | not swept | +35.4 |
+
+The flag is therefore right at ff_hot, set too early at hot_low_r and too late at cold_high_r and ss_cold. If the flag must hold at the crossings too, the sink current needs a reference that does not follow temperature, for example a current that is trimmed once the bias has settled.
