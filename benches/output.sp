@@ -4,13 +4,12 @@ Output clock duty cycle
 vsupply vdd 0 {vdd}
 voutbuf vdd_outbuf 0 {vdd}
 
-* bias and ring controls, band chosen below
+* bias and ring controls, band 6 (0.94 GHz at tt)
 xbias vdd 0 vdd nbias pbias vmid bias
 vcontrol vctrl 0 0.9
-.param band=4
-vband0 band0 0 {vdd*(band-2*floor(band/2))}
-vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
-vband2 band2 0 {vdd*floor(band/4)}
+vband0 band0 0 0
+vband1 band1 0 {vdd}
+vband2 band2 0 {vdd}
 
 * clock path
 xring vdd 0 vctrl band0 band1 band2 nbias ph_s ph_d ph_o ring
@@ -37,34 +36,11 @@ xreceive1 far 0 0 vdd vdd receive1 sky130_fd_sc_hd__clkinv_16
 * Pull one ring node low at the start, because a symmetric ring can rest at its trip point.
 .ic v(xring.n1)=0
 .options method=trap
+.tran 1p 36n 0 2p
 
 .control
 set num_threads=1
-
-* find the band nearest 0.9 GHz at 0.9 V from band 4 and a band step of about 9.4 %
-tran 1p 12n 0 4p
-let supply = mean(v(vdd))
-let half = supply / 2
-let first_rise = -1
-let last_rise = -1
-meas tran first_rise when v(clk_out)=$&half rise=2 > /dev/null
-meas tran last_rise when v(clk_out)=$&half rise=6 > /dev/null
-if (first_rise <= 0) | (last_rise <= first_rise)
-  echo "error: no ring edges in the band search"
-  quit 1
-end
-let band_four_ghz = 4 / (last_rise - first_rise) / 1e9
-let chosen = 4 + floor(ln(0.9 / band_four_ghz) / ln(1.094) + 0.5)
-if chosen < 0
-  let chosen = 0
-end
-if chosen > 7
-  let chosen = 7
-end
-set chosen_band = "$&chosen"
-alterparam band = $chosen_band
-reset
-tran 1p 28n 0 4p
+run
 
 * levels from the supply
 let supply = mean(v(vdd))
@@ -76,7 +52,7 @@ let high = supply * 0.9
 let failed = 0
 let first_fall = -1
 let start = -1
-meas tran start when v(clk_out)=$&half rise=1 td=12n > /dev/null
+meas tran start when v(clk_out)=$&half rise=1 td=20n > /dev/null
 let rise_at = start
 let high_time = 0
 let cycle = 0
@@ -119,8 +95,5 @@ echo "duty_pct = $&duty_pct"
 echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
 echo "outbuf_power_mw = $&outbuf_power_mw"
-let output_frequency_ghz = 10 / (stop - start) / 1e9
-echo "output_band = $chosen_band"
-echo "output_frequency_ghz = $&output_frequency_ghz"
 .endc
 .end

@@ -131,7 +131,7 @@ The first transistor loop was read as netlists and waveforms, and its block benc
      - The output bench judges duty at 1.12 to 1.29 GHz, outside 0.8 to 1.0 GHz, and P/N = 2 lowers the trip point.
      - serious
      - Output bench in each corner's own lock band at 0.9 GHz, P/N near 3.
-     - The output bench first measures band 4 at vctrl 0.9 V and then judges duty in the band nearest 0.9 GHz, which was band 4, 6 and 2 at 0.911, 0.957 and 0.924 GHz at tt, ss_hot and ff_cold (output bench without mismatch, sim). The ring's ph_o path now trips lower instead of moving to P/N 3, so the duty there was 49.4, 50.4 and 49.3 %. The 20-sample duty row runs in CI. The loop bench's output_frequency row judges the locked clock at 0.8 to 1.0 GHz.
+     - Not yet covered. The reworked ring is not in the loop (ring_rework). An output bench that first measures band 4 at vctrl 0.9 V and then judges duty in the band nearest 0.9 GHz gave 49.4, 50.4 and 49.3 % at tt, ss_hot and ff_cold without mismatch (sim), on a ring with a lower-trip ph_o buffer that is kept on branch ring-bleeders (note on the ring's band-plate drift). The loop bench's output_frequency row judges the locked clock at 0.8 to 1.0 GHz.
    * - LR8
      - Band steps are 11.7 to 12.1% at ss_hot and 9.2 to 10.1% at ff_cold.
      - minor

@@ -28,12 +28,12 @@ The loop locks at tt, ss_hot and ff_cold in the loop bench's two-run form: a set
 | Block | File | Content |
 |---|---|---|
 | bias | cells/bias.spice | beta multiplier on res_high_po with start-up, vmid divider |
-| ring | cells/ring.spice | three starved stages, V-to-I on vctrl, seven graded band capacitors with bleeders, ph_s slew-limited buffer, ph_d and ph_o buffers |
+| ring | cells/ring.spice | three starved stages, V-to-I on vctrl, seven graded band capacitors, ph_s slew-limited buffer, ph_d and ph_o buffers |
 | pulsegen | cells/pulsegen.spice | sampling pulse at the reference edge, transconductor gate of k ring periods |
 | detector | cells/detector.spice | main and dummy samplers on 100 fF MIM, replica inverter, gated degenerated transconductor scaled by N/16, window flag |
 | lpf | cells/lpf.spice | 20 kOhm res_high_po, C1 = 30 pF on the nz node, C2 = 0.83 pF (MIM) |
 | divider | cells/divider.spice | four 2/3 cells in TSPC logic, N = 16 + ndiv |
-| pfd | cells/pfd.spice | kit flip-flops with a delayed reset, wide flag near 250 ps |
+| pfd | cells/pfd.spice | kit flip-flops with a delayed reset, wide flag near 250 ps from a charge time on a local constant-gm and resistor current |
 | cp | cells/cp.spice | 30 uA pump with enable, preset switches on vctrl and nz from one follower of vmid or vcal |
 | vwin | cells/vwin.spice | comparators on vctrl at 0.5 and 1.3 V |
 | outbuf | cells/outbuf.spice | four-stage inverter driver for the transmitter load |

@@ -33,19 +33,9 @@ The model must follow the transistor loop's response within 20 % of the initial 
 |---|---|---|---|
 | 1 | one 2.4 us closed transistor run, preset at the held-difference zero | the run did not finish within the bench's time in CI on f53af71, so no figure | loop-preset |
 | 2 | two-run form, ten transistor cycles from the charge zero of two-cycle runs | 937.5 / 1048.8 / 545.8 % (CI on 8fa5952), excursion 89 / 94 / 53 ps | loop-charge-zero-drift |
-| 3 | ring's off band capacitors held by bleeders, so that the open-loop period stops drifting | 816.0 % at tt, excursion 75.8 ps (sim) | ring-band-plate-drift, loop-charge-zero-drift |
+| 3 | ring's off band capacitors held by bleeders, so that the open-loop period stops drifting (ring on a branch, not merged because of the cold-start failure in model-cold-start-watchdog) | 816.0 % at tt, excursion 75.8 ps (sim) | ring-band-plate-drift, loop-charge-zero-drift |
 
 The third attempt removed the ring's drift but showed the larger cause. The detector keeps part of the previous cycle's held level, so the charge of the second cycle of a two-cycle run is about 1.5 fC from the steady state, and the transistor loop heads for a lock point about 80 ps away. Meeting the row needs the ten cycles to start from the detector's steady state, or a detector without that memory.
-
-## wide_300ps_lead and wide_300ps_lag
-
-The wide flag must be set for a 300 ps phase error and clear for 200 ps at every corner.
-
-| Attempt | What was tried | Result | Note |
-|---|---|---|---|
-| 1 | two-stage inverter delay on D, sampled by the other output | trips at 240 / 320 / 180 ps | pfd-wide-threshold |
-| 2 | kit delay cells on D and on the sampling clock | threshold 300 to 325 ps at tt, 200 to 225 ps at ss_hot and ff_cold | pfd-wide-threshold |
-| 3 | see the third attempt in the same note | | pfd-wide-threshold |
 
 ## loop_transistor_excursion and loop_held_gain
 

@@ -18,7 +18,7 @@ In open loop the ring's period drifts by about 300 ppm over 300 ns while vctrl i
 Open. The loop rows still use the two-run form, with the ten transistor cycles judged on their count and the sign of their correction, and their excursion (row loop_transistor_excursion) is listed as missed. Two steps follow. The loop bench can preset xring.nn, xring.nb, xring.pb and xring.ni from a settled open-loop run before its equilibrium and charge runs. The ring itself needs stiffer references, which the reworked ring gives with wider starving mirrors and doubled reference devices, and that cell must be run in this probe before it enters the loop.
 
 ## Third attempt: the ring's drift removed
-The open-loop drift came from the band capacitors whose switch is off (note on the ring's band-plate drift). With a bleeder across every band capacitor, the ring alone held its period within 0.03 ps from 20 to 595 ns. The loop bench at tt was then run again on that ring (`signoff sim signoff/pll.toml loop --corner tt -j 1`, run on this machine). The transistor charge zero moved to 0.9 ps, and the ten cycles, started 9.2 ps late of it, still went 9.3, 12.3, 13.2, 7.9, -2.3, -15.5, -31.3, -48.5, -62.7, -71.6 and -75.8 ps, with 18 ring cycles in every reference cycle. The excursion fell from 89.2 to 75.8 ps and the agreement figure from 937.5 to 816.0 %, while the settling run locked as before (start 28.3 ps from its lock point, 2 ps in 0.38 us, spur -81.3 dBc). The ring's drift was therefore a small part of the swing.
+The open-loop drift came from the band capacitors whose switch is off (note on the ring's band-plate drift). With a bleeder across every band capacitor (a ring kept on a branch, see that note), the ring alone held its period within 0.03 ps from 20 to 595 ns. The loop bench at tt was then run again on that ring (`signoff sim signoff/pll.toml loop --corner tt -j 1`, run on this machine). The transistor charge zero moved to 0.9 ps, and the ten cycles, started 9.2 ps late of it, still went 9.3, 12.3, 13.2, 7.9, -2.3, -15.5, -31.3, -48.5, -62.7, -71.6 and -75.8 ps, with 18 ring cycles in every reference cycle. The excursion fell from 89.2 to 75.8 ps and the agreement figure from 937.5 to 816.0 %, while the settling run locked as before (start 28.3 ps from its lock point, 2 ps in 0.38 us, spur -81.3 dBc). The ring's drift was therefore a small part of the swing.
 
 The rest comes from the detector's memory. One run of the same transistor deck with vctrl held by a source at the equilibrium and the sample 1 ps early of the charge zero, read over six cycles (charge from the source's current, run on this machine), gives:
 
