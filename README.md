@@ -45,7 +45,7 @@ The transmitter load in the loop and output benches is two kit clkinv_16 inputs 
 
 ## Results
 
-Runs named "CI" are the benches of `signoff run signoff/pll.toml` in the clean-clone run of .ci/run on commit f53af71 (started with .ci/run on a clean clone with an empty HOME). Runs named "sim" are `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1` on the same cells. The loop figures are from the clean-clone CI run on commit 8fa5952, whose settling runs were 1.08, 1.12 and 1.00 us long. The three corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). No block is drawn yet, so nothing is extracted. Figures are given as tt / ss_hot / ff_cold.
+Runs named "CI" are the benches of `signoff run signoff/pll.toml` in the clean-clone run of .ci/run on commit c7a066a (started with .ci/run on a clean clone with an empty HOME). Runs named "sim" are `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1` on the same cells. The loop bench's settling runs in that CI run were 1.08, 1.12 and 1.00 us long. The three corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). No block is drawn yet, so nothing is extracted. Figures are given as tt / ss_hot / ff_cold.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
@@ -54,15 +54,15 @@ Runs named "CI" are the benches of `signoff run signoff/pll.toml` in the clean-c
 | band_overlap | at least 5% | 29.5 / 8.4 / 52.9% | tuning, CI | schematic |
 | duty | 45 to 55%, mean and 3 sigma of 20 samples | mean 46.8 / 46.9 / 47.3%, 3 sigma low side about 45.0 / 45.3 / 45.2% | output, CI | schematic |
 | power | at most 20 mW | pending: no power bench, the monitor is not built | none | |
-| lock_tt | locked | locked: the settling run spreads 0.65 ps over its last 20 cycles at 1.7 ppm, and the ten transistor cycles count 18 ring cycles each and correct with the right sign | loop, CI on 8fa5952 | settling run: behavioural ring and divider, other blocks schematic; ten cycles: schematic |
-| lock_corners | locked at every corner | locked / locked / locked (settling run 0.65 / 1.54 / 0.38 ps and 1.7 / 4.3 / 1.0 ppm, ten transistor cycles right in count and sign) | loop, CI on 8fa5952 | as lock_tt |
-| spur | at most -35 dBc | -80.9 / -77.4 / -75.0 dBc | loop, CI on 8fa5952 | settling run, schematic detector, not extracted |
-| spur_stretch | at most -40 dBc (stretch) | as spur | loop, CI on 8fa5952 | as spur |
+| lock_tt | locked | locked: the settling run spreads 0.64 ps over its last 20 cycles at 1.7 ppm, and the ten transistor cycles count 18 ring cycles each and correct with the right sign | loop, CI | settling run: behavioural ring and divider, other blocks schematic; ten cycles: schematic |
+| lock_corners | locked at every corner | locked / locked / locked (settling run 0.64 / 1.54 / 0.38 ps and 1.7 / 4.3 / 1.0 ppm, ten transistor cycles right in count and sign) | loop, CI | as lock_tt |
+| spur | at most -35 dBc | -80.9 / -77.4 / -75.0 dBc | loop, CI | settling run, schematic detector, not extracted |
+| spur_stretch | at most -40 dBc (stretch) | as spur | loop, CI | as spur |
 | lock_time | at most 15 us | 12.81 / 14.15 / 11.81 us, cold start at N = 18 from C1 at 0 V | model, CI | model fitted to the schematic |
-| bandwidth | 1.5 to 4.5 MHz | 1.32 to 1.43 / 0.54 to 0.61 / 1.74 to 1.94 MHz over N = 16, 18, 20 and the middle third of the band, missed at tt and ss_hot | model, CI | model fitted to the schematic |
+| bandwidth | 1.5 to 4.5 MHz | 1.32 to 1.43 / 0.54 to 0.61 / 1.74 to 1.94 MHz over N = 16, 18, 20 and the middle third of the band, missed at tt and ss_hot after three recorded attempts at the detector's gain code | model, CI | model fitted to the schematic |
 | phase_margin | at least 55 deg | 64.8 to 65.4 / 56.3 to 58.8 / 63.7 to 64.3 deg | model, CI | model fitted to the schematic |
-| jitter | at most 12 ps rms | 68.0 / 83.2 / 63.1 ps, missed (estimate) | model, CI | estimate from the schematic |
-| agreement | at most 20% | 937.5 / 1048.8 / 545.8%, missed (ten transistor cycles against the model; 35.7 / 36.3 / 28.5% against the settling run) | loop, CI on 8fa5952 | model against schematic |
+| jitter | at most 12 ps rms | 68.0 / 83.2 / 63.1 ps, missed (estimate) after three recorded attempts at the ring | model, CI | estimate from the schematic |
+| agreement | at most 20% | 938.1 / 1049.3 / 545.8%, missed after three recorded attempts (ten transistor cycles against the model; 35.7 / 36.3 / 28.5% against the settling run; doc/attempts.md) | loop, CI | model against schematic |
 | vernier_step, pp_reading, pp_reading_mismatch | 4 ps, 1 step | pending: the monitor is not built | none | |
 | logic_bench | 0 | 0 failed checks of 37 cases | logic, CI | RTL around its loop model |
 | logic_reset | 0 | 0 unknown outputs | logic, CI | RTL in Icarus |
@@ -80,23 +80,23 @@ The project's own rows:
 | bias_unit | 8 to 12 uA | 10.00 / 10.81 / 9.82 uA | bias, CI | schematic |
 | pump_current | 27 to 33 uA | 29.31 / 29.44 / 29.28 uA | pfdcp, CI | schematic |
 | wide_200ps_lead, wide_200ps_lag | flag clear at 200 ps | clear at every corner | pfdcp, CI | schematic |
-| wide_300ps_lead, wide_300ps_lag | flag set at 300 ps | clear at tt (missed), set at ss_hot and ff_cold | pfdcp, CI | schematic |
-| counter_counts | 0 wrong counts | 2 (runts, every count right) / no count (no clock passes) / 2, missed | counter, CI | schematic |
-| loop_start | 20 to 40 ps from the final lock point | 28.3 / 39.8 / 27.1 ps (settling run) | loop, CI on 8fa5952 | settling run |
-| loop_closed_cpu | at most 30 CPU minutes, longer closed run | 20.2 / 20.0 / 19.2 min (settling runs; the ten transistor cycles took 10.6 / 9.7 / 10.8) | loop, CI on 8fa5952 | |
-| loop_output_frequency | 0.8 to 1.0 GHz | 0.900 / 0.900 / 0.900 GHz (settling run) | loop, CI on 8fa5952 | settling run |
-| loop_held_gain | detector measurement within 10% of the loop's held gain | -17.5 / -38.2 / -48.0%, missed | loop, CI on 8fa5952 | schematic |
-| loop_cycle_counts | no reference cycle of the ten with a count other than N | 0 / 0 / 0 | loop, CI on 8fa5952 | schematic |
-| loop_correction_sign | the ten cycles move toward the charge zero | 1 / 1 / 1 | loop, CI on 8fa5952 | schematic |
-| loop_transistor_excursion | at most 20 ps from the charge zero over the ten cycles | 89.2 / 94.4 / 52.9 ps, missed | loop, CI on 8fa5952 | schematic |
+| wide_300ps_lead, wide_300ps_lag | flag set at 300 ps | set at every corner | pfdcp, CI | schematic |
+| counter_counts | 0 wrong counts | 0 / 0 / 0 at 1.853 / 1.523 / 2.303 GHz, no runt | counter, CI | schematic |
+| loop_start | 20 to 40 ps from the final lock point | 28.3 / 39.8 / 27.1 ps (settling run) | loop, CI | settling run |
+| loop_closed_cpu | at most 30 CPU minutes, longer closed run | 19.4 / 20.0 / 17.3 min (settling runs; the ten transistor cycles took 10.1 / 9.5 / 10.6 beside them) | loop, CI | |
+| loop_output_frequency | 0.8 to 1.0 GHz | 0.900 / 0.900 / 0.900 GHz (settling run) | loop, CI | settling run |
+| loop_held_gain | detector measurement within 10% of the loop's held gain | -17.5 / -38.2 / -48.0%, missed | loop, CI | schematic |
+| loop_cycle_counts | no reference cycle of the ten with a count other than N | 0 / 0 / 0 | loop, CI | schematic |
+| loop_correction_sign | the ten cycles move toward the charge zero | 1 / 1 / 1 | loop, CI | schematic |
+| loop_transistor_excursion | at most 20 ps from the charge zero over the ten cycles | 89.2 / 94.4 / 52.9 ps, missed | loop, CI | schematic |
 
-Further figures of the loop bench (CI on 8fa5952): the transistor deck's equilibrium is vctrl 0.8714 / 0.9554 / 0.9120 V in band 4 / 5 / 2, with Kvco 457 / 233 / 646 MHz/V, and its charge zero lies at 10.4 / 67.4 / -60.4 ps with a held gain of 10.56 / 10.66 / 15.69 mV/ps there. The settling run settles to 2 ps in 0.36 / 0.60 / 0.26 us, and inwin reads high in 20 / 20 / 7 of its last 20 cycles. The ten transistor cycles, started 9.4 / 9.3 / 9.5 ps late of the charge zero, move the right way but swing 89 / 94 / 53 ps past it (doc/notes/loop-charge-zero-drift.md). The whole bench took 44.5 / 42.9 / 53.7 CPU minutes.
+Further figures of the loop bench (CI): the transistor deck's equilibrium is vctrl 0.8714 / 0.9554 / 0.9120 V in band 4 / 5 / 2, with Kvco 457 / 233 / 646 MHz/V, and its charge zero lies at 10.4 / 67.4 / -60.4 ps with a held gain of 10.56 / 10.66 / 15.69 mV/ps there. The settling run settles to 2 ps in 0.36 / 0.60 / 0.26 us, and inwin reads high in 20 / 20 / 7 of its last 20 cycles. The ten transistor cycles, started 9.4 / 9.3 / 9.5 ps late of the charge zero, move the right way but swing 89 / 94 / 53 ps past it (doc/notes/loop-charge-zero-drift.md). The whole bench took 44.3 / 43.6 / 53.0 CPU minutes. A run at tt on a ring with bleeders across its band capacitors (sim, branch ring-bleeders) swung 75.8 ps instead, and its cause is in the same note.
 
 The model bench at N = 18 chose the gain codes 5, 12 and 1 at tt, ss_hot and ff_cold from the counted Kvco, but the detector has no gain input yet, so these codes change no figure. The ring's phase noise at 1 MHz is -74.4, -78.1 and -73.3 dBc/Hz (model bench, CI, estimate), against -94 at tt and -92 at every corner, and the bias block and the ring's starving references give 99% of the jitter. The logic bench locks its own loop model from cold start at every N from 16 to 20 at each corner's first-cut figures in 11.4 to 13.7 us, and passes its 37 cases (logic bench, CI).
 
 ## CI time
 
-The clean-clone run of .ci/run on commit 8fa5952 passed (SIGNOFF OPEN) in 100 minutes on 8 cores and 430 CPU minutes in all, over the 45-minute and 200-CPU-minute aim (listed as ci_time). The benches took 71 minutes, bounded by the loop bench, which took 44.5 / 42.9 / 53.7 CPU minutes a corner in its two-run form, and the three faults took 29 minutes after them, most of it the C1 fault's rerun of the model bench at every corner. Per corner in the CI run on f53af71, the model bench took 12.7 / 12.4 / 13.9 CPU minutes, the logic bench about 1 minute once, the counter bench about 14 minutes, and the tuning bench about 12 minutes. The run before it, on commit 9a1119a with a 2.4 us transistor closed run, took 117 minutes.
+The clean-clone run of .ci/run on commit c7a066a passed (SIGNOFF OPEN) in 88 minutes on 8 cores and about 458 CPU minutes in all, over the 45-minute and 200-CPU-minute aim (listed as ci_time). The benches took 71 minutes and the three faults 16 minutes after them. In that run the loop bench took 44.3 / 43.6 / 53.0 CPU minutes a corner in its two-run form, with its ten transistor cycles running beside the settling run, the model bench 16.7 / 16.2 / 18.5, and the counter bench 17.0 / 13.9 / 20.2. The tuning bench ran three decks at a time and took 6.5 / 6.4 / 6.7 minutes of wall time a corner, and the output bench's 20 mismatch samples a corner took about 75 seconds each. The model, tuning and counter benches run independent decks side by side, each ngspice on one thread, so a bench's wall time is shorter than its CPU time. The run before it, on commit 8fa5952, took 100 minutes and 430 CPU minutes.
 
 ## Getting started
 

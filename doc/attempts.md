@@ -23,7 +23,7 @@ The integrated jitter must be at most 12 ps rms. The estimate is set by the ring
 | 2 | lower floor current, resistor-set slope, regraded bands | -93.3 dBc/Hz at tt (linearised estimate), band ratio 1.262 at ss_hot | ring-low-noise-second-attempt |
 | 3 | degenerated floor from a local replica, start-up boost of the nbias filter during the preset | -95.5 dBc/Hz at tt (linearised estimate) and nbias settled within 0.69 us, but the band ratio at ss_hot is 1.264 and f(vmid) at ff_cold 31.8 %; duty not run; not in the loop (tuning, ring noise and ring_start testbenches, sim, on the branch's cells) | ring-low-noise-third-attempt |
 
-None of the reworked rings is in the loop, so the model bench's estimate is still 68 / 83 / 63 ps (CI on 8fa5952).
+None of the reworked rings is in the loop, so the model bench's estimate is still 68.0 / 83.2 / 63.1 ps (CI on c7a066a).
 
 ## agreement
 
