@@ -4,7 +4,7 @@ quietsample-pll is the forwarded-clock PLL of the transmit die of a chiplet die-
 
 Every analog block is a hand-written SPICE subcircuit on the sky130A kit, simulated in ngspice 45. The control logic is synthesisable SystemVerilog. The model is a behavioural ngspice loop (Verilog-A ring and filter compiled by OpenVAF, XSPICE divider, PFD and pump, and the logic co-simulated through d_cosim with Verilator) whose parameters are fitted at each corner from block simulations, with a noise budget from the ring's impulse sensitivity function and .noise.
 
-The loop locks at tt, ss_hot and ff_cold in the loop bench's two-run form: a settling run with a behavioural ring and divider fitted at the corner and every other loop block as transistors, followed by ten reference cycles of the whole transistor loop (doc/loop_bench.md). The logic, its benches, the model bench and the preset on C1 are built. Still open: the gain code in the detector (so the gain calibration cannot act yet and the bandwidth misses at tt and ss_hot), the ring's noise, the jitter monitor beyond its counter, the logic's OpenROAD flow, the detector's layout and the power bench. A reworked ring and a reworked detector have each been through three recorded attempts, all of which missed some of their targets, so neither is in the loop. doc/attempts.md records the attempts at every row still missed, and signoff/pending lists every part and row still open.
+The loop locks at tt, ss_hot and ff_cold in the loop bench's two-run form: a settling run with a behavioural ring and divider fitted at the corner and every other loop block as transistors, followed by ten reference cycles of the whole transistor loop (doc/loop_bench.md). The logic, its benches, the model bench and the preset on C1 are built. Still open: the gain code in the detector (so the gain calibration cannot act yet and the bandwidth misses at tt and ss_hot), the ring's noise, the jitter monitor beyond its counter, the logic's OpenROAD flow, the detector's layout and the power bench. A reworked ring and a reworked detector have each been through three recorded attempts, all of which missed some of their targets, so neither is in the loop. doc/attempts.md records the attempts at every row still missed, and signoff/pending lists every part and row still open. Two changes wait on branches for a whole CI run: bleeders across the ring's band capacitors with a centred output duty (branch ring-bleeders, doc/notes/ring-band-plate-drift.md), and a reference watchdog that no longer flags a present reference as lost at the start of the FLL (branch watchdog-quiet, doc/notes/model-cold-start-watchdog.md).
 
 ## Block diagram
 

@@ -15,5 +15,8 @@ cp_en falling with vhold low is the divider-clocked watchdog clearing the pump, 
 
 Around the trip the divider's period went 18.0, 18.0, 19.5, 20.5, 20.5, 21.0 and 19.0 ns while the FLL pulled the ring down from vcal, and two divider edges fell on the same time point as a falling reference edge, which launches the fast heartbeat. The watchdog alone (pll_divider_domain with its synchroniser, in Icarus) never tripped for divider periods from 18.0 to 29.0 ns at five phases each, nor at 81 phases of an 18.0 ns divider whose edges coincide with the heartbeat's, and tripped as intended from about 31 ns (run on this machine, testbench not committed). The trip therefore needs something that the co-simulated model gives and the plain RTL run does not. It was not traced further.
 
+## Cause, traced after the CI run
+The divider and reference edges of the failing deck around the FLL's start were replayed in Icarus into pll_divider_domain with the heartbeat logic of pll_logic. Where a divider edge lands on the same instant as a falling reference edge, the synchroniser may take the heartbeat's old or new value. With the old value the watchdog stayed quiet. With the new value, which the co-simulation gives, two such edges 40 ns apart (at 8500.25 and 8540.25 ns) made two divider cycles in a row without a heartbeat change, and the watchdog flagged the reference lost at 8581.75 ns, the same instant as in the cold-start run. A real synchroniser resolves such an edge either way, so the false flag is a fault of the logic, not of the model. It needs a divider running within a few percent of the reference, which is the case at the start of the FLL.
+
 ## Fix
-Open. The ring with the bleeders is kept off the main line (branch ring-bleeders) until the cold start passes with it, because the lock_time row would otherwise fail at tt. The fragility is listed in signoff/pending. The next step is to log the watchdog's inputs and state inside the co-simulated logic in the failing deck.
+The watchdog now needs three quiet divider cycles in a row while the loop is active (branch watchdog-quiet, rtl/pll_divider_domain.sv). With that change the replayed edges no longer trip it, a divider period of 35 ns or more still trips it, and the failing cold-start deck, rebuilt with the changed logic, locks from 12.81 us (sampling loop from 11.09 us). The logic bench passes its 37 cases and the reset test, but the stopped-reference case now clears the pump 123 ns after the stop, where it was 96 ns, and vctrl moves 119.7 mV before the watchdog acts, where it moved 93 mV (logic bench, sim on the branch; dr7_vctrl_droop was already open). The change and the ring with bleeders (branch ring-bleeders) are not on the main line yet, because neither has been through a whole CI run. The testbenches used for the replay were not committed.

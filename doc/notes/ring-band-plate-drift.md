@@ -26,4 +26,4 @@ The runs are ring-alone decks made from the loop bench's tt netlist, 600 ns each
 The duty was centred at the same time. The first buffer on ring node n2, which feeds only ph_o, now has equal nfet and pfet widths (3 and 3 um, the same total width as the other nodes' buffers), so its trip point is lower and it sees the node high for longer. The output testbench at tt without mismatch gave a clk_out duty of 46.7 % with the bleeders alone and 49.85 % with the buffer changed (`signoff sim signoff/pll.toml output --corner tt -j 1 --samples 0`). The output testbench now also picks the band nearest 0.9 GHz at each corner before it judges the duty. Without mismatch it gave 49.4 % at tt (band 4, 0.911 GHz), 50.4 % at ss_hot (band 6, 0.957 GHz) and 49.3 % at ff_cold (band 2, 0.924 GHz).
 
 ## Status
-The bleeders and the lower-trip ph_o buffer are on branch ring-bleeders, not in cells/. With that ring the model bench's cold start at tt failed (note on the cold start's reference watchdog), so the lock_time row would fail, and the ring stays off the main line until that is traced. The loop and output figures above come from that branch.
+The bleeders and the lower-trip ph_o buffer are on branch ring-bleeders, not in cells/. With that ring the model bench's cold start at tt failed (note on the cold start's reference watchdog), so the lock_time row would fail. The cause was found in the logic's watchdog and is fixed on branch watchdog-quiet, and both branches wait for a whole CI run before they join the main line. The loop and output figures above come from that branch.
