@@ -74,7 +74,8 @@ def fail(message):
 
 
 def simulate(band, vctrl, env, step, tstop=T_STOP):
-    tag = f"b{band}_v{vctrl:.2f}"
+    # the fine-step run of a point runs beside its sweep run, so it keeps its own files
+    tag = f"b{band}_v{vctrl:.2f}" + ("" if step == MAX_STEP else "_fine")
     deck = os.path.join(env["dir"], f"tuning_{tag}.sp")
     data = os.path.join(env["dir"], f"tuning_{tag}.txt")
     log = os.path.join(env["dir"], f"tuning_{tag}.log")

@@ -146,7 +146,7 @@ The first transistor loop was read as netlists and waveforms, and its block benc
      - The PFD has a 127 ps static offset, and the wide threshold lies between 300 and 490 ps at tt.
      - minor
      - Matched ref and div paths.
-     - pfdcp rows at every corner. The static offset is now -18 ps at tt after the pump's switch drive was matched, but the threshold lies between 300 and 325 ps at tt (wide_300ps rows, pending).
+     - pfdcp rows at every corner. The static offset is -15.3 ps at tt after the pump's switch drive was matched. The wide threshold is a charge time on a local constant-gm and resistor current, 235 to 250 ps over the three corners, so the flag is set at 300 ps and clear at 200 ps for both signs at every corner (wide rows, CI on c7a066a). At the crossings it moves to 170 to 340 ps (corner_crossings, pending).
    * - LR11
      - Measurement code without tests.
      - serious

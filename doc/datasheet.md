@@ -60,7 +60,7 @@ Before the sampling loop takes over, the band and vctrl must bring the ring with
 | Ring phase noise at 1 MHz, estimate (dBc/Hz) | -74.4 | -78.1 | -73.3 | model |
 | Integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | 68.0 | 83.2 | 63.1 | model |
 
-The block benches were run with `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`. The rows of the first-cut blocks (ring, output buffer, divider, bias, pulse generator, detector) are from the CI run on commit 31ae9a7, whose cells are unchanged. The cp_settle and vwin rows are from runs of the present cells at each corner. The loop rows come from the loop bench in the clean-clone CI run on commit c7a066a (settling runs of 1.08, 1.12 and 1.00 us; the settling run's oscillator and divider are behavioural, the rest schematic). In the same run the PFD's wide flag was set at 300 ps and clear at 200 ps for both signs at every corner, and the monitor counter counted every window right with no runt at 1.853, 1.523 and 2.303 GHz. The model rows come from the model bench in the CI run on f53af71.
+The block benches were run with `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`. The rows of the first-cut blocks (ring, output buffer, divider, bias, pulse generator, detector) are from the CI run on commit 31ae9a7, whose cells are unchanged. The cp_settle and vwin rows are from runs of the present cells at each corner. The loop rows come from the loop bench in the clean-clone CI run on commit c7a066a (settling runs of 1.08, 1.12 and 1.00 us; the settling run's oscillator and divider are behavioural, the rest schematic). The pump row is from the same run, and in it the PFD's wide flag was set at 300 ps and clear at 200 ps for both signs at every corner, and the monitor counter counted every window right with no runt at 1.853, 1.523 and 2.303 GHz. The model rows come from the model bench in the CI run on f53af71.
 
 ## Tuning
 
