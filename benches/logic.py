@@ -43,6 +43,9 @@ CASES = COLD_STARTS + [
         "slow_kvco_8",
         "slow_kvco_11",
         "reference_stop_fll",
+        "divider_19_21",
+        "fll_random_periods",
+        "reference_stop_flag",
     )
 ]
 CASE_SECONDS = 120

@@ -6,7 +6,7 @@ module pll_divider_domain (
 
   // from the reference domain
   input  logic       count_window,
-  input  logic       heartbeat_fast,
+  input  logic [1:0] heartbeat_gray,
   input  logic       heartbeat_slow,
   input  logic       loop_active,
 
@@ -19,20 +19,20 @@ module pll_divider_domain (
 
   logic       window_sync;
   logic       window_last;
-  logic       fast_sync;
-  logic       fast_last;
+  logic [1:0] gray_sync;
+  logic [1:0] gray_last;
   logic       slow_sync;
   logic       slow_last;
   logic       active_sync;
   logic [4:0] slow_quiet;
-  logic [1:0] fast_quiet;
+  logic [1:0] gray_quiet;
   logic [2:0] release_changes;
 
   // synchronise the reference-domain signals
-  pll_sync #(.WIDTH(4)) sync_inputs (
+  pll_sync #(.WIDTH(5)) sync_inputs (
     .clk(div), .rst_n(rst_n),
-    .d({count_window, heartbeat_fast, heartbeat_slow, loop_active}),
-    .q({window_sync, fast_sync, slow_sync, active_sync})
+    .d({count_window, heartbeat_gray, heartbeat_slow, loop_active}),
+    .q({window_sync, gray_sync, slow_sync, active_sync})
   );
 
   // count divider cycles while the window is open
@@ -57,15 +57,15 @@ module pll_divider_domain (
   // watch the reference heartbeats
   always_ff @(posedge div or negedge rst_n) begin
     if (!rst_n) begin
-      fast_last       <= 1'b0;
+      gray_last       <= '0;
       slow_last       <= 1'b0;
       slow_quiet      <= '0;
-      fast_quiet      <= '0;
+      gray_quiet      <= '0;
       release_changes <= '0;
       ref_lost        <= 1'b0;
       lost_toggle     <= 1'b0;
     end else begin
-      fast_last <= fast_sync;
+      gray_last <= gray_sync;
       slow_last <= slow_sync;
 
       if (slow_sync != slow_last) begin
@@ -74,19 +74,20 @@ module pll_divider_domain (
         slow_quiet <= slow_quiet + 5'd1;
       end
 
-      if (fast_sync != fast_last) begin
-        fast_quiet <= '0;
-      end else if (fast_quiet != 2'h3) begin
-        fast_quiet <= fast_quiet + 2'd1;
+      if (gray_sync != gray_last) begin
+        gray_quiet <= '0;
+      end else if (gray_quiet != 2'h3) begin
+        gray_quiet <= gray_quiet + 2'd1;
       end
 
       // flag after 16 quiet divider cycles, or two while the loop is active
       if (!ref_lost) begin
         release_changes <= '0;
-        // The fast heartbeat is judged only while the pump or the transconductor
-        // is enabled, because the divider is then within 50% of the reference.
+        // Judge the edge count only while the pump or the transconductor is
+        // enabled, because the divider is then within 50% of the reference and
+        // every pair of divider cycles holds one to three reference edges.
         if (slow_quiet >= 5'd15
-            || (active_sync && fast_quiet != 2'd0 && fast_sync == fast_last)) begin
+            || (active_sync && gray_quiet != 2'd0 && gray_sync == gray_last)) begin
           ref_lost    <= 1'b1;
           lost_toggle <= !lost_toggle;
         end

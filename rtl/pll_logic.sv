@@ -63,7 +63,7 @@ module pll_logic (
   logic        lost_last;
   logic        lor_set;
   logic [2:0]  heartbeat;
-  logic        heartbeat_fast;
+  logic [1:0]  heartbeat_gray;
   logic        loop_active;
 
   logic        fast_window;
@@ -111,14 +111,15 @@ module pll_logic (
 
   assign lor_set = lost_sync != lost_last;
 
-  // Launch the fast heartbeat on the falling edge, because once the loop has
-  // aligned the divider with the reference, a rising-edge heartbeat would be
-  // sampled inside its own transition and could read as two quiet cycles.
+  // Count reference edges in a 2-bit Gray code, so that a divider sample taken
+  // during a change reads either neighbour and a period holding two edges still
+  // reads as a change. Count on the falling edge, half a period away from the
+  // divider's rising edge once the loop has aligned the two.
   always_ff @(negedge ref_clk or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
-      heartbeat_fast <= 1'b0;
+      heartbeat_gray <= 2'b00;
     end else begin
-      heartbeat_fast <= !heartbeat_fast;
+      heartbeat_gray <= {heartbeat_gray[0], !heartbeat_gray[1]};
     end
   end
 
@@ -126,7 +127,7 @@ module pll_logic (
   pll_divider_domain divider_domain (
     .div(div_clk), .rst_n(div_rst_n),
     .count_window(count_window),
-    .heartbeat_fast(heartbeat_fast),
+    .heartbeat_gray(heartbeat_gray),
     .heartbeat_slow(heartbeat[2]),
     .loop_active(loop_active),
     .divider_count(divider_count),

@@ -91,6 +91,20 @@ module loop_tb;
   logic [63:0] low_pattern = '0;
   integer divider_offset = 0;
 
+  // divider driven by the bench in place of the ring's
+  logic   divider_forced = 1'b0;
+  string  divider_pattern = "steady";
+  real    divider_period = 20.0;
+  real    align_phase = 0.0;
+  logic   align_request = 1'b0;
+  logic   alternate_long = 1'b0;
+  integer period_seed = 4021;
+  integer hold_left = 0;
+  real    last_divider_edge = 0.0;
+  integer forced_cycles = 0;
+  integer judged_cycles = 0;
+  integer lost_flags = 0;
+
   integer failures = 0;
   real    ring_frequency;
 
@@ -156,9 +170,9 @@ module loop_tb;
     div_edge = div_index_new != div_index_old;
     if (div_edge) begin
       td = t0 + (div_index_new * n - phi_old) / f * 1.0e9;
-      div_clk <= #(td - t0) 1'b1;
+      if (!divider_forced) div_clk <= #(td - t0) 1'b1;
     end
-    if ($rtoi($floor(phi_old / n - 0.5)) != $rtoi($floor(phi / n - 0.5))) begin
+    if (!divider_forced && $rtoi($floor(phi_old / n - 0.5)) != $rtoi($floor(phi / n - 0.5))) begin
       tf = t0 + (($rtoi($floor(phi / n - 0.5)) + 0.5) * n - phi_old) / f * 1.0e9;
       div_clk <= #(tf - t0) 1'b0;
     end
@@ -246,6 +260,58 @@ module loop_tb;
     count = count_total[15:0];
   end
 
+  // period of the next forced divider cycle
+  function automatic real forced_period();
+    if (divider_pattern == "alternating") begin
+      alternate_long = !alternate_long;
+      return alternate_long ? 19.0 : 21.0;
+    end
+    if (divider_pattern == "random") begin
+      if (hold_left == 0) begin
+        divider_period = $dist_uniform(period_seed, 18000, 22000) / 1000.0;
+        hold_left = $dist_uniform(period_seed, 1, 4);
+      end
+      hold_left = hold_left - 1;
+    end
+    return divider_period;
+  endfunction
+
+  // Drive div_clk from the bench while divider_forced is set. The ring model
+  // keeps its own divider edges for the PFD, so the FLL runs as before and
+  // only the logic sees the forced periods.
+  always begin : forced_divider
+    real period, now, target;
+    wait (divider_forced);
+    if (align_request) begin
+      #1;
+      div_clk = 1'b0;
+      now = $realtime;
+      target = T_REF * $ceil((now - T_REF / 2.0 - align_phase) / T_REF) + T_REF / 2.0 + align_phase;
+      #(target - now);
+      align_request = 1'b0;
+      alternate_long = 1'b0;
+    end
+    period = forced_period();
+    div_clk = 1'b1;
+    last_divider_edge = $realtime;
+    forced_cycles = forced_cycles + 1;
+    if (cp_en || ss_en) judged_cycles = judged_cycles + 1;
+    #(period / 2.0);
+    div_clk = 1'b0;
+    #(period / 2.0);
+  end
+
+  // hand div_clk to the bench with its first rising edge the given time after a falling reference edge
+  task automatic align_divider(input real phase);
+    align_phase = phase;
+    align_request = 1'b1;
+    divider_forced = 1'b1;
+    wait (!align_request);
+  endtask
+
+  // count every watchdog flag
+  always @(posedge dut.ref_lost) lost_flags = lost_flags + 1;
+
   // tri-state PFD with its wide flag
   task automatic pfd_event(input logic is_ref, input real t);
     if (is_ref) begin
@@ -299,6 +365,15 @@ module loop_tb;
       $display("  check %s: FAIL (%s)", name, detail);
       failures = failures + 1;
     end
+  endtask
+
+  // no watchdog flag, with the pump or transconductor on at every forced divider edge
+  task automatic check_no_flags(input integer least_cycles);
+    logic [7:0] status;
+    bus_read(4'd1, status);
+    check("no_ref_lost", lost_flags == 0 && !status[2], $sformatf("%0d flags, STATUS 0x%02h", lost_flags, status));
+    check("judged", judged_cycles == forced_cycles && forced_cycles >= least_cycles,
+          $sformatf("%0d of %0d cycles with the pump or transconductor on", judged_cycles, forced_cycles));
   endtask
 
   // wait for lock, or give up at the deadline
@@ -644,6 +719,80 @@ module loop_tb;
               $sformatf("%.2f mV", (v_return - v_fire) * 1000.0));
         wait_lock(ref_resume_at + 15000.0, t_lock);
         check("lock_returns", t_lock > 0, $sformatf("%.2f us after the return", (t_lock - ref_resume_at) / 1000.0));
+      end
+
+      // divider periods alternating 19 and 21 ns at ten phases from the fast heartbeat
+      else if (name == "divider_19_21") begin : alternating
+        real phase;
+        integer start_cycles;
+        set_corner("tt");
+        power_up(18);
+        wait (cp_en);
+        divider_pattern = "alternating";
+        for (int i = 0; i < 10; i++) begin
+          phase = i == 0 ? 0.5 : i == 1 ? 0.0 : i == 2 ? 1.0 : i == 3 ? 2.5 : i == 4 ? 5.0
+                : i == 5 ? 9.5 : i == 6 ? 10.0 : i == 7 ? 15.0 : i == 8 ? 19.0 : 19.5;
+          align_divider(phase);
+          start_cycles = forced_cycles;
+          wait (forced_cycles >= start_cycles + 80);
+          $display("  first 19 ns period %.1f ns after the falling reference edge: %0d of %0d cycles judged, %0d flags so far",
+                   phase, judged_cycles, forced_cycles, lost_flags);
+        end
+        check_no_flags(800);
+      end
+
+      // FLL sweep with divider periods drawn from 18 to 22 ns, each held 1 to 4 cycles
+      else if (name == "fll_random_periods") begin
+        set_corner("tt");
+        power_up(18);
+        wait (cp_en);
+        divider_pattern = "random";
+        align_divider(0.5);
+        for (int i = 1; i <= 5; i++) begin
+          wait (forced_cycles >= 300 * i);
+          $display("  %0d of %0d cycles judged, %0d flags so far, state %0d",
+                   judged_cycles, forced_cycles, lost_flags, dut.state);
+        end
+        check_no_flags(1500);
+      end
+
+      // reference stopped during the FLL at eight divider phases and two periods
+      else if (name == "reference_stop_flag") begin : stop_flag
+        real phase, delay, worst, first_edge;
+        integer inactive_stops;
+        set_corner("tt");
+        power_up(18);
+        bus_write(4'd2, {1'b0, 3'd4, 1'b1, 3'b000});
+        bus_write(4'd3, {1'b0, 1'b1, 4'd7, 2'd1});
+        bus_write(4'd0, 8'b0000_1011);
+        worst = 0.0;
+        inactive_stops = 0;
+        for (int i = 0; i < 8; i++) begin
+          divider_period = i < 5 ? 20.0 : 22.0;
+          phase = i == 0 ? 0.5 : i == 1 ? 5.0 : i == 2 ? 10.0 : i == 3 ? 15.0 : i == 4 ? 19.5
+                : i == 5 ? 1.0 : i == 6 ? 8.0 : 15.0;
+          align_divider(phase);
+          wait (cp_en);
+          #300;
+
+          // stop at the next rising edge but one, so the last falling edge comes 10 ns before
+          ref_stop_at = next_ref + T_REF;
+          ref_resume_at = ref_stop_at + 500.0;
+          #(ref_stop_at - T_REF / 2.0 - $realtime);
+          if (!cp_en && !ss_en) inactive_stops = inactive_stops + 1;
+          @(posedge div_clk);
+          first_edge = last_divider_edge;
+          while ((cp_en || ss_en) && $realtime < ref_resume_at) #0.1;
+          delay = $realtime - ref_stop_at;
+          if (delay > worst) worst = delay;
+          $display("  %.0f ns divider, first edge %.1f ns after the last reference edge: cp_en and ss_en low %.1f ns after the stop",
+                   divider_period, first_edge - (ref_stop_at - T_REF / 2.0), delay);
+          #(ref_resume_at - $realtime);
+        end
+        bus_read(4'd1, status);
+        check("flag_150ns", worst <= 150.0 && inactive_stops == 0,
+              $sformatf("worst %.1f ns after the stop, %0d stops with the pump and transconductor off", worst, inactive_stops));
+        check("lor_set", status[2] && lost_flags == 8, $sformatf("%0d flags, STATUS 0x%02h", lost_flags, status));
       end
 
       else begin
