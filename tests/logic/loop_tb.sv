@@ -276,24 +276,30 @@ module loop_tb;
     return divider_period;
   endfunction
 
+  // note the last rising divider edge
+  always @(posedge div_clk) last_divider_edge = $realtime;
+
   // Drive div_clk from the bench while divider_forced is set. The ring model
   // keeps its own divider edges for the PFD, so the FLL runs as before and
   // only the logic sees the forced periods.
   always begin : forced_divider
-    real period, now, target;
+    real period, now, earliest, target;
     wait (divider_forced);
     if (align_request) begin
       #1;
       div_clk = 1'b0;
+
+      // Keep at least one reference period before the first aligned edge, so
+      // that the change of source never makes a cycle without a reference edge.
       now = $realtime;
-      target = T_REF * $ceil((now - T_REF / 2.0 - align_phase) / T_REF) + T_REF / 2.0 + align_phase;
+      earliest = last_divider_edge + T_REF > now ? last_divider_edge + T_REF : now;
+      target = T_REF * $ceil((earliest - T_REF / 2.0 - align_phase) / T_REF) + T_REF / 2.0 + align_phase;
       #(target - now);
       align_request = 1'b0;
       alternate_long = 1'b0;
     end
     period = forced_period();
     div_clk = 1'b1;
-    last_divider_edge = $realtime;
     forced_cycles = forced_cycles + 1;
     if (cp_en || ss_en) judged_cycles = judged_cycles + 1;
     #(period / 2.0);
@@ -781,7 +787,7 @@ module loop_tb;
           #(ref_stop_at - T_REF / 2.0 - $realtime);
           if (!cp_en && !ss_en) inactive_stops = inactive_stops + 1;
           @(posedge div_clk);
-          first_edge = last_divider_edge;
+          first_edge = $realtime;
           while ((cp_en || ss_en) && $realtime < ref_resume_at) #0.1;
           delay = $realtime - ref_stop_at;
           if (delay > worst) worst = delay;

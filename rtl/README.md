@@ -8,7 +8,16 @@ The FLL then runs with vhold low and cp_en high. Once wide has been low for 32 c
 
 After the handover, lock is declared when inwin has been high in at least 60 of the last 64 cycles. Lock is lost when inwin is low in 8 of the last 16 cycles, or when two successive divider counts fall outside 63 to 65. The divider is counted continuously after the handover for this purpose. If lock is not declared within 1024 cycles of the handover, or two successive counts are wrong before it, the sequence restarts from the preset, and a window flag held for 8 cycles steps the band as in the FLL. A loss sets STATUS.lol and restarts the sequence from the preset. A write that changes CTRL.nsel, a write of CTRL.restart, or the watchdog's event restarts it as well.
 
-The watchdog flags ref_lost after 16 divider cycles without a change of the slow reference heartbeat (a toggle every 4 reference cycles), or after two cycles without a change of the fast heartbeat (a toggle on every falling reference edge) while the pump or the transconductor is enabled. ref_lost clears cp_en, ss_en, window and lock at the outputs without a clock, so vctrl stays on the filter while the reference-domain flip-flops are stopped. The flag falls after 16 reference cycles of heartbeat, by which time the sequencer has seen the event, set STATUS.lor and restarted from the preset.
+The watchdog has two heartbeats from the reference domain. The slow heartbeat toggles every 4 reference cycles. The fast heartbeat is a 2-bit Gray count of falling reference edges (00, 01, 11, 10), and both of its bits pass through two flip-flops on the divider clock. A divider cycle is quiet when the synchronised value has not changed since the cycle before. The watchdog flags ref_lost after 16 divider cycles without a change of the slow heartbeat, or after two quiet cycles in a row while the pump or the transconductor is enabled. Only one bit of the count changes at an edge, so a sample taken during a change reads either the old or the new count, and a divider cycle that holds two reference edges still reads as a change. With the loop active, a present reference therefore cannot be flagged unless the divider runs more than twice as fast as the reference or about four times slower. A stopped reference is flagged within four to five divider cycles of its last edge.
+
+ref_lost clears cp_en, ss_en, window and lock at the outputs without a clock, so vctrl stays on the filter while the reference-domain flip-flops are stopped. The flag falls after 16 reference cycles of heartbeat, by which time the sequencer has seen the event, set STATUS.lor and restarted from the preset.
+
+| Watchdog case (logic bench, sim) | Result |
+|---|---|
+| divider periods of 19 and 21 ns in turn, first edge 0 to 19.5 ns after a falling reference edge, 810 cycles | no flag |
+| divider periods drawn from 18 to 22 ns, each held 1 to 4 cycles, fixed seed, 1500 cycles | no flag |
+| reference stopped with a 20 ns divider at five phases and a 22 ns divider at three | cp_en and ss_en low 70.6 to 99.1 ns after the first missing reference edge |
+| reference stopped during the FLL of the loop model at tt | cp_en low 96 ns after the stop, vctrl 93.4 mV lower by then |
 
 ## Files
 
@@ -108,7 +117,7 @@ Write a one to STATUS.lol or STATUS.lor to clear it. With BAND.override set, the
 
 ## Testbenches
 
-Run `build/venv/bin/python benches/logic.py`. It runs the reset test in Icarus and then every case of the loop testbench, printing each case as it finishes, and ends with `unknown_outputs = N` and `failures = N`. Its last case builds the co-simulation library and checks the bit order of both vectors in ngspice. The loop testbench closes the logic's loops around an equation model of the ring, filter, pump, PFD, detector, window comparators and fast counter, with each corner's first-cut tuning figures. You can run one case by hand:
+Run `build/venv/bin/python benches/logic.py`. It runs the reset test in Icarus and then every case of the loop testbench, printing each case as it finishes, and ends with `unknown_outputs = N` and `failures = N`. Its last case builds the co-simulation library and checks the bit order of both vectors in ngspice. The loop testbench closes the logic's loops around an equation model of the ring, filter, pump, PFD, detector, window comparators and fast counter, with each corner's first-cut tuning figures. In the cases divider_19_21, fll_random_periods and reference_stop_flag, the testbench drives div_clk itself with the periods and phases of the case, while the PFD model keeps the ring's own divider edges, so the FLL and the sampling loop run as in a cold start. The first two count every rise of the watchdog flag and check that the pump or the transconductor was enabled at every divider edge they drove, so that the two-cycle rule was in force throughout. The third checks the same at each of its stops. You can run one case by hand:
 
 ```
 iverilog -g2012 -o build/logic/loop.vvp rtl/pll_sync.sv rtl/pll_divider_domain.sv rtl/pll_lock_detect.sv \
