@@ -727,7 +727,7 @@ module loop_tb;
         check("lock_returns", t_lock > 0, $sformatf("%.2f us after the return", (t_lock - ref_resume_at) / 1000.0));
       end
 
-      // divider periods alternating 19 and 21 ns at ten phases from the fast heartbeat
+      // divider periods alternating 19 and 21 ns at twelve phases from the fast heartbeat
       else if (name == "divider_19_21") begin : alternating
         real phase;
         integer start_cycles;
@@ -735,16 +735,19 @@ module loop_tb;
         power_up(18);
         wait (cp_en);
         divider_pattern = "alternating";
-        for (int i = 0; i < 10; i++) begin
-          phase = i == 0 ? 0.5 : i == 1 ? 0.0 : i == 2 ? 1.0 : i == 3 ? 2.5 : i == 4 ? 5.0
-                : i == 5 ? 9.5 : i == 6 ? 10.0 : i == 7 ? 15.0 : i == 8 ? 19.0 : 19.5;
+        // Place two phases 1 ps either side of the falling reference edge, so that
+        // both ways a synchroniser can resolve a coincident edge are run.
+        for (int i = 0; i < 12; i++) begin
+          phase = i == 0 ? 0.5 : i == 1 ? 0.0 : i == 2 ? 0.001 : i == 3 ? 19.999 : i == 4 ? 1.0
+                : i == 5 ? 2.5 : i == 6 ? 5.0 : i == 7 ? 9.5 : i == 8 ? 10.0 : i == 9 ? 15.0
+                : i == 10 ? 19.0 : 19.5;
           align_divider(phase);
           start_cycles = forced_cycles;
           wait (forced_cycles >= start_cycles + 80);
-          $display("  first 19 ns period %.1f ns after the falling reference edge: %0d of %0d cycles judged, %0d flags so far",
+          $display("  first 19 ns period %.3f ns after the falling reference edge: %0d of %0d cycles judged, %0d flags so far",
                    phase, judged_cycles, forced_cycles, lost_flags);
         end
-        check_no_flags(800);
+        check_no_flags(960);
       end
 
       // FLL sweep with divider periods drawn from 18 to 22 ns, each held 1 to 4 cycles

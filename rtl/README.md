@@ -14,7 +14,7 @@ ref_lost clears cp_en, ss_en, window and lock at the outputs without a clock, so
 
 | Watchdog case (logic bench, sim) | Result |
 |---|---|
-| divider periods of 19 and 21 ns in turn, first edge 0 to 19.5 ns after a falling reference edge, 810 cycles | no flag |
+| divider periods of 19 and 21 ns in turn, first edge at twelve phases from 0 to 19.5 ns after a falling reference edge and 1 ps either side of it, 972 cycles | no flag |
 | divider periods drawn from 18 to 22 ns, each held 1 to 4 cycles, fixed seed, 1500 cycles | no flag |
 | reference stopped with a 20 ns divider at five phases and a 22 ns divider at three | cp_en and ss_en low 70.6 to 99.1 ns after the first missing reference edge |
 | reference stopped during the FLL of the loop model at tt | cp_en low 96 ns after the stop, vctrl 93.4 mV lower by then |

@@ -13,7 +13,7 @@ Three cases were added to the logic bench. The table gives each case with this R
 
 | Case | Previous RTL | Gray count |
 |---|---|---|
-| divider_19_21, periods of 19 and 21 ns in turn at ten phases from 0 to 19.5 ns after a falling reference edge | 1 flag, judged on 155 of 810 cycles, fail | no flag, 810 of 810 cycles judged, pass |
+| divider_19_21, periods of 19 and 21 ns in turn at twelve phases of the first edge, from 0 to 19.5 ns after a falling reference edge and 1 ps either side of it | 2 flags, judged on 154 of 972 cycles, fail | no flag, 972 of 972 cycles judged, pass |
 | fll_random_periods, periods drawn from 18 to 22 ns and held 1 to 4 cycles, fixed seed, 1500 cycles | 3 flags, judged on 239 of 1500 cycles, fail | no flag, 1500 of 1500 cycles judged, pass |
 | reference_stop_flag, reference stopped in the FLL with a 20 ns divider at five phases and a 22 ns divider at three | 70.6 to 99.1 ns, pass | 70.6 to 99.1 ns, pass |
 
