@@ -5,7 +5,7 @@ Bias generator start-up and enable testbench
 vsup vdd 0 pwl 0 0 1u {vdd}
 ven en 0 pwl 0 0 1u {vdd} 4u {vdd} 4.01u 0 6u 0 6.01u {vdd}
 
-xdut vdd 0 en nbias pbias vmid bias
+xdut vdd 0 en nbias pbias vmid vcal bias
 
 * measured unit mirror
 vmeas dmeas 0 0.9
@@ -34,6 +34,7 @@ let settled = (time gt 3.5u) and (time lt 3.9u)
 let iu_final = mean(iu * settled) / mean(settled)
 let ip_final = mean(ip * settled) / mean(settled)
 let vmid_final = mean(v(vmid) * settled) / mean(settled)
+let vcal_final = mean(v(vcal) * settled) / mean(settled)
 let supply = -i(vsup) * v(vdd)
 let power_final = mean(supply * settled) / mean(settled)
 
@@ -54,6 +55,7 @@ let restart = vecmax(outside_again * time) - 6u
 let iu_ua = iu_final * 1e6
 let ip_ua = ip_final * 1e6
 let vmid_v = vmid_final
+let vcal_v = vcal_final
 let bias_power_mw = power_final * 1e3
 let startup_us = startup * 1e6
 let iu_off_ua = iu_off * 1e6
@@ -62,6 +64,7 @@ let restart_us = restart * 1e6
 echo "iu_ua = $&iu_ua"
 echo "ip_ua = $&ip_ua"
 echo "vmid_v = $&vmid_v"
+echo "vcal_v = $&vcal_v"
 echo "bias_power_mw = $&bias_power_mw"
 echo "startup_us = $&startup_us"
 echo "iu_off_ua = $&iu_off_ua"

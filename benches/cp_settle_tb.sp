@@ -1,14 +1,9 @@
 Filter preset settling testbench
 .param vdd=1.8
 
-* supplies and bias
+* supplies and bias block, enabled
 vdd vdd 0 {vdd}
-ibias vdd nbias 10u
-xnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrm1 vdd vmid 0 sky130_fd_pr__res_high_po_0p35 l=400
-xrm2 vmid 0 0 sky130_fd_pr__res_high_po_0p35 l=400
-xrc1 vdd vcal 0 sky130_fd_pr__res_high_po_0p35 l=311.1
-xrc2 vcal 0 0 sky130_fd_pr__res_high_po_0p35 l=488.9
+xbias vdd 0 vdd nbias pbias vmid vcal bias
 
 * preset from 0.2 to 2.2 us, vcal selected from 1.2 us
 vhold hold0 0 pwl(0 0 0.2u 0 0.2001u {vdd} 2.2u {vdd} 2.2001u 0)

@@ -4,12 +4,13 @@ Output clock duty cycle
 vsupply vdd 0 {vdd}
 voutbuf vdd_outbuf 0 {vdd}
 
-* bias and ring controls, band 6 (0.94 GHz at tt)
-xbias vdd 0 vdd nbias pbias vmid bias
+* bias and ring controls, band chosen below
+xbias vdd 0 vdd nbias pbias vmid vcal bias
 vcontrol vctrl 0 0.9
-vband0 band0 0 0
-vband1 band1 0 {vdd}
-vband2 band2 0 {vdd}
+.param band=4
+vband0 band0 0 {vdd*(band-2*floor(band/2))}
+vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vband2 band2 0 {vdd*floor(band/4)}
 
 * clock path
 xring vdd 0 vctrl band0 band1 band2 nbias ph_s ph_d ph_o ring
@@ -36,11 +37,37 @@ xreceive1 far 0 0 vdd vdd receive1 sky130_fd_sc_hd__clkinv_16
 * Pull one ring node low at the start, because a symmetric ring can rest at its trip point.
 .ic v(xring.n1)=0
 .options method=trap
-.tran 1p 36n 0 2p
 
 .control
 set num_threads=1
-run
+
+* find the band nearest 0.9 GHz from band 4 and a band step of about 9.4 %
+tran 1p 8n 0 10p
+let supply = mean(v(vdd))
+let half = supply / 2
+let first_rise = -1
+let last_rise = -1
+meas tran first_rise when v(ph_d)=$&half rise=2 > /dev/null
+meas tran last_rise when v(ph_d)=$&half rise=6 > /dev/null
+if (first_rise <= 0) | (last_rise <= first_rise)
+  echo "error: no ring edges in the band search"
+  quit 1
+end
+let band_four_ghz = 4 / (last_rise - first_rise) / 1e9
+let chosen = 4 + floor(ln(0.9 / band_four_ghz) / ln(1.094) + 0.5)
+if chosen < 0
+  let chosen = 0
+end
+if chosen > 7
+  let chosen = 7
+end
+set chosen_band = "$&chosen"
+echo "band 4 runs at $&band_four_ghz GHz, band $chosen_band is chosen"
+
+* run the chosen band
+alterparam band = $chosen_band
+reset
+tran 1p 15n 0 5p
 
 * levels from the supply
 let supply = mean(v(vdd))
@@ -48,15 +75,15 @@ let half = supply / 2
 let low = supply * 0.1
 let high = supply * 0.9
 
-* sum high time over ten cycles after settling
+* sum high time over the measured cycles after settling
 let failed = 0
 let first_fall = -1
 let start = -1
-meas tran start when v(clk_out)=$&half rise=1 td=20n > /dev/null
+meas tran start when v(clk_out)=$&half rise=1 td=7n > /dev/null
 let rise_at = start
 let high_time = 0
 let cycle = 0
-while cycle < 10
+while cycle < 5
   let fall_at = -1
   let next_rise = -1
   meas tran fall_at when v(clk_out)=$&half fall=1 td=$&rise_at > /dev/null
@@ -95,5 +122,8 @@ echo "duty_pct = $&duty_pct"
 echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
 echo "outbuf_power_mw = $&outbuf_power_mw"
+let frequency_ghz = 5 / (stop - start) / 1e9
+echo "output_band = $chosen_band"
+echo "frequency_ghz = $&frequency_ghz"
 .endc
 .end

@@ -23,7 +23,7 @@ SLOPE_STEP = 0.5e-12
 FINE_STOP = 25e-9
 PERIODS = 8
 # runs at once, one ngspice thread each
-PARALLEL_RUNS = 3
+PARALLEL_RUNS = int(os.environ.get("TUNING_PARALLEL_RUNS", "3"))
 
 DECK = """\
 * ring tuning, band {band}, vctrl {vctrl}
@@ -40,7 +40,7 @@ vb1 band1 0 {b1}
 vb2 band2 0 {b2}
 
 * bias block, enabled
-xbias vdd 0 vdd nbias pbias vmid bias
+xbias vdd 0 vdd nbias pbias vmid vcal bias
 
 xring vdd 0 vctrl band0 band1 band2 nbias ph_s ph_d ph_o ring
 

@@ -1,5 +1,5 @@
 * Constant-gm bias
-.subckt bias vdd vss en nbias pbias vmid
+.subckt bias vdd vss en nbias pbias vmid vcal
 
 * invert the enable
 xmeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ logic only
@@ -23,15 +23,17 @@ xmssense kickb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=2 ad=2.32 as=2.32
 xmsoff kickb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ switch only
 xmsinj nbias kickb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tens of uA into nbias, fast start
 
-* divide the supply for vmid
+* divide the supply for vmid and vcal
 xmvsw vtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few kOhm against the 800 kOhm string
-xrvtop vtop vmid vss sky130_fd_pr__res_high_po_0p35 l=358.6  $ 400 kOhm, about 2 uA
+xrvtop vtop vcal vss sky130_fd_pr__res_high_po_0p35 l=278.9  $ about 311 kOhm
+xrvcal vcal vmid vss sky130_fd_pr__res_high_po_0p35 l=79.7  $ about 89 kOhm, vcal 0.2 V above vmid
 xrvbot vmid vss vss sky130_fd_pr__res_high_po_0p35 l=358.6  $ 400 kOhm
 
 * decouple the outputs
 xcnb nbias vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ about 0.4 pF against the mirror gates' kickback
 xcpb pbias vdd sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ about 0.4 pF to vdd
 xcvm vmid vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ about 0.4 pF, 0.1 us with the string
+xcvc vcal vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ same as vmid, so both taps settle alike
 
 * add the wire-load estimate
 cwenb enb vss 20f  $ wire-load estimate, four fanouts

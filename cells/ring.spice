@@ -31,50 +31,74 @@ Xsn3 sn3 nn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 Cw3 n1 vss 15f  $ wire-load estimate
 
 * band capacitors, on when band < k
+* A bleeder across each capacitor sets the plate of an off capacitor to the node's mean.
+* Left floating, the plate settles over microseconds as the ring runs and moves the
+* period by a few hundred ppm.
 Xc11 n1 x11 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ step 1, graded for 10% steps
 Xsw11 x11 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl11 n1 x11 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc12 n1 x12 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85  $ step 2, graded for 10% steps
 Xsw12 x12 on2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl12 n1 x12 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc13 n1 x13 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7  $ step 3, graded for 10% steps
 Xsw13 x13 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl13 n1 x13 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc14 n1 x14 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ step 4, graded for 10% steps
 Xsw14 x14 on4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl14 n1 x14 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc15 n1 x15 sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44  $ step 5, graded for 10% steps
 Xsw15 x15 on5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl15 n1 x15 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc16 n1 x16 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32  $ step 6, graded for 10% steps
 Xsw16 x16 on6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl16 n1 x16 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc17 n1 x17 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  $ step 7, graded for 10% steps
 Xsw17 x17 on7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl17 n1 x17 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 
 Xc21 n2 x21 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ step 1, graded for 10% steps
 Xsw21 x21 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl21 n2 x21 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc22 n2 x22 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85  $ step 2, graded for 10% steps
 Xsw22 x22 on2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl22 n2 x22 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc23 n2 x23 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7  $ step 3, graded for 10% steps
 Xsw23 x23 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl23 n2 x23 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc24 n2 x24 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ step 4, graded for 10% steps
 Xsw24 x24 on4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl24 n2 x24 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc25 n2 x25 sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44  $ step 5, graded for 10% steps
 Xsw25 x25 on5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl25 n2 x25 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc26 n2 x26 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32  $ step 6, graded for 10% steps
 Xsw26 x26 on6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl26 n2 x26 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc27 n2 x27 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  $ step 7, graded for 10% steps
 Xsw27 x27 on7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl27 n2 x27 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 
 Xc31 n3 x31 sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01  $ step 1, graded for 10% steps
 Xsw31 x31 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl31 n3 x31 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc32 n3 x32 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85  $ step 2, graded for 10% steps
 Xsw32 x32 on2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl32 n3 x32 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc33 n3 x33 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7  $ step 3, graded for 10% steps
 Xsw33 x33 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl33 n3 x33 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc34 n3 x34 sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57  $ step 4, graded for 10% steps
 Xsw34 x34 on4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl34 n3 x34 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc35 n3 x35 sky130_fd_pr__cap_mim_m3_1 w=2.44 l=2.44  $ step 5, graded for 10% steps
 Xsw35 x35 on5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl35 n3 x35 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc36 n3 x36 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32  $ step 6, graded for 10% steps
 Xsw36 x36 on6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl36 n3 x36 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 Xc37 n3 x37 sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2  $ step 7, graded for 10% steps
 Xsw37 x37 on7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ R*C under 10 ps, small off capacitance
+Xbl37 n3 x37 vss sky130_fd_pr__res_xhigh_po_0p35 l=20  $ bleeder, about 115 kOhm, 13 times the cap's impedance at 1 GHz, short for little body capacitance
 
 * band decoder
 Xd1a d1x band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static logic, minimum size
@@ -115,8 +139,8 @@ Xd7f d7y band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * equal first buffer stage on every ring node
 Xbp1 b1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the ph_s switches before mid-swing
 Xbn1 b1 n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same input load on each node
-Xbp2 b2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the ph_s switches before mid-swing
-Xbn2 b2 n2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same input load on each node
+Xbp2 b2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ lower trip point than the other nodes, centres the duty at clk_out
+Xbn2 b2 n2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ same total width as the other nodes, so about the same load
 Xbp3 b3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ drives the ph_s switches before mid-swing
 Xbn3 b3 n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same input load on each node
 

@@ -50,7 +50,7 @@ vband2 band2 0 {bits[2]:g}
 
 * bias and ring
 * Change the bias and ring port lists here only, every deck of the budget takes them from here.
-xbias vdd 0 en nbias pbias vmid bias
+xbias vdd 0 en nbias pbias vmid vcal bias
 xring vdd 0 vctrl band0 band1 band2 nbias ph_s ph_d ph_o ring
 
 * sampler copy on ph_s, tracking
