@@ -1,6 +1,7 @@
 """Whole loop at one corner, in the two-run form"""
 
 import argparse
+import os
 import sys
 import threading
 from pathlib import Path
@@ -15,16 +16,21 @@ from quietsample import transistor_loop as tl  # noqa: E402
 START_ERROR = 30e-12
 IN_LOCK_ERROR = 10e-12
 TRANSISTOR_CYCLES = 10
+# The ten cycles end a quarter of a reference period after their last sample, which leaves
+# the clk_out edges around it.
+TRANSISTOR_TAIL = 0.25
 # The settling run's length stays within the 30-minute rule at about 1.1 CPU seconds per
 # simulated nanosecond, so it is capped at 1.5 us.
 LONGEST_RUN = 1.5e-6
-SHORTEST_RUN = 1.0e-6
+FIRST_CHECK = 0.5e-6
+CHECK_STEP = 0.05e-6
 SETTLING_MARGIN = 0.4e-6
 MODEL_RUN = 1.0e-6
 HELD_GAIN_MATCH = 0.10
 SLOPE_FITS = 2
 INWIN_READ_AFTER = 10e-9
 SLOPE_SPAN = 20e-12
+JOBS = max(1, int(os.environ.get("JOBS", "1")))
 
 
 def say(text):
@@ -84,13 +90,15 @@ def transistor_presets(measured, ratio, code, capacitors):
     return loop, band, vctrl, kvco, slope, delay, lock_point, held_gain, charge_gain
 
 
-def settling_presets(measured, ratio, code, capacitors, band, slope, held_gain):
-    """Behavioural oscillator fitted at this corner, its slope fitted to the held gain."""
+def settling_presets(measured, ratio, code, capacitors, band, slope, held_gain, guess):
+    """Behavioural oscillator fitted at this corner, its slope fitted to the held gain.
+
+    The charge zero search starts from guess, the transistor deck's own charge zero.
+    """
     curve = measured.curves[band]
     vctrl = float(curve.vctrl_for(ratio * blocks.REFERENCE_FREQUENCY))
     model = tl.RingModel(dict(zip(fitting.RING_PARAMETERS, map(float, curve.about(vctrl)))),
                          vctrl, slope)
-    guess = None
     for fit in range(SLOPE_FITS):
         loop = tl.Loop(ratio=ratio, log=say, gain_code=code, ring_model=model, name=f"settling{fit}")
         if fit == 0:
@@ -115,6 +123,8 @@ def main():
     ratio = arguments.ratio
 
     # block measurements and fits of the model at this corner, at this ratio and the centre
+    # The block measurements start as many ngspice runs at once as the bench's job count.
+    fitting.PARALLEL_RUNS = JOBS
     corner = blocks.Corner.from_environment()
     ratios = tuple(sorted({ratio, fitting.CENTRE_RATIO}))
     measured = fitting.measure(blocks.Bench(corner, log=say), ratios=ratios)
@@ -131,30 +141,47 @@ def main():
     transistors, band, vctrl, kvco, slope, delay, lock_point, held_gain, charge_gain = transistor_presets(
         measured, ratio, code, capacitors)
 
-    # ten reference cycles on transistors, started in lock, beside the settling run
+    # ten reference cycles on transistors, started in lock, beside the settling run where
+    # the job count allows
     period = 1 / blocks.REFERENCE_FREQUENCY
     cycles = {}
 
     def transistor_cycles():
         try:
             cycles["run"] = transistors.closed(band, vctrl, delay,
-                                               delay + (TRANSISTOR_CYCLES + 0.6) * period)
+                                               delay + (TRANSISTOR_CYCLES + TRANSISTOR_TAIL) * period)
         except Exception as error:  # reported after the join
             cycles["error"] = error
 
     beside = threading.Thread(target=transistor_cycles)
-    beside.start()
+    if JOBS > 1:
+        beside.start()
+    else:
+        transistor_cycles()
 
     # settling run, behavioural oscillator and divider, detector and filter on transistors
     (settling, settling_vctrl, settling_delay, settling_lock, settling_held, settling_charge_gain,
      mismatch) = settling_presets(
-        measured, ratio, code, capacitors, band, slope, held_gain)
+        measured, ratio, code, capacitors, band, slope, held_gain, lock_point)
     model_figures, _ = model_run(settling.env["folder"] / "model", measured, ratio, settling_vctrl,
                                  settling_held, settling_charge_gain, START_ERROR, LONGEST_RUN)
     settle = model_figures["settle_2ps_us"] * 1e-6
-    stop = float(np.clip(settle + SETTLING_MARGIN, SHORTEST_RUN, LONGEST_RUN))
-    say(f"# fitted model settles in {settle * 1e6:.3f} us, settling run {stop * 1e6:.2f} us")
-    time, waves = settling.closed(band, settling_vctrl, settling_delay, stop)
+    say(f"# fitted model settles in {settle * 1e6:.3f} us")
+
+    def settled(time, waves):
+        try:
+            figures = tl.lock_figures(time, waves, ratio, settling.vdd)
+        except ValueError:
+            return False
+        say(f"# settling run at {time[-1] * 1e6:.2f} us: {figures['phase_variation_ps']:.2f} ps and "
+            f"{figures['period_error_ppm']:.1f} ppm over the last {lock.LOCK_CYCLES} cycles")
+        return bool(figures["locked"])
+
+    # The settling run stops at the first check at which it is locked, because the fitted
+    # model settles up to twice as slowly as this deck.
+    time, waves = settling.closed(band, settling_vctrl, settling_delay, LONGEST_RUN, settled=settled,
+                                  first_check=FIRST_CHECK, check_step=CHECK_STEP)
+    stop = float(time[-1])
     settling_minutes = tl.CPU_SECONDS[f"{settling.name}_closed"] / 60
     figures = tl.lock_figures(time, waves, ratio, settling.vdd)
     trajectory = figures.pop("trajectory")
@@ -170,7 +197,8 @@ def main():
                                                   model_trajectory[:, 0], model_trajectory[:, 2])
 
     # ten transistor cycles
-    beside.join()
+    if beside.is_alive():
+        beside.join()
     if "error" in cycles:
         raise cycles["error"]
     short_time, short_waves = cycles["run"]

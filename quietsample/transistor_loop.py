@@ -1,5 +1,6 @@
 """Whole-loop decks, transistor and settling"""
 
+import dataclasses
 import os
 import re
 import resource
@@ -53,6 +54,7 @@ class LoopSetting:
     stop: float = 50e-9
     max_step: float = 10e-12
     ring_model: RingModel = None
+    paused: bool = False
     vectors: list = field(default_factory=lambda: [
         "ref_buf", "samp", "ph_s", "clk_out", "vctrl"])
 
@@ -138,6 +140,8 @@ def deck_text(setting, env, name):
     period = 1 / REFERENCE_FREQUENCY
     vectors = " ".join(f"v({vector})" for vector in setting.vectors)
     ss_en = high(1 if setting.sampling_enabled else 0)
+    analysis = "" if setting.paused else (f"tran 1p {setting.stop:.6e} 0 {setting.max_step:.3e}\n"
+                                          f"wrdata {name}.dat {vectors}\n")
 
     codes = "\n".join(
         [f"vband{k} band{k} 0 {high(band[k])}" for k in range(3)]
@@ -182,9 +186,7 @@ xrefbuf ref_src 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4
 .control
 {osdi}set num_threads=1
 set wr_singlescale=false
-tran 1p {setting.stop:.6e} 0 {setting.max_step:.3e}
-wrdata {name}.dat {vectors}
-.endc
+{analysis}.endc
 .end
 """
 
@@ -256,6 +258,70 @@ def run(setting, env, name):
     return time, dict(zip(setting.vectors, values.T))
 
 
+PAUSED = "@@paused"
+
+
+def run_until(text, folder, name, vectors, stop, max_step, first_check, check_step, settled):
+    """Transient of a deck with no analysis of its own, in ngspice's pipe mode, paused every
+    check_step from first_check until settled(time, waves) holds or the run reaches stop.
+
+    A pause leaves the solver's steps alone, so the edges match an uninterrupted run's
+    within a few fs.
+    """
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    data = folder / f"{name}.dat"
+    write = f"wrdata {data.name} " + " ".join(f"v({vector})" for vector in vectors)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+        def command(*lines):
+            process.stdin.write("".join(line + "\n" for line in lines))
+            process.stdin.flush()
+
+        def reading():
+            for line in process.stdout:
+                out.write(line)
+                if line.strip() == PAUSED:
+                    try:
+                        return edges.read_waveforms(data)
+                    except ValueError as error:
+                        raise SimulationError(f"{name}: {error} (see {log})") from None
+            raise SimulationError(f"ngspice ended before its pause on {deck} (see {log})")
+
+        # run to the first check, then on by check_step
+        pause = first_check
+        try:
+            command(f"stop when time > {pause:.6e}", f"tran 1p {stop:.6e} 0 {max_step:.3e}", write,
+                    f"echo {PAUSED}")
+            while True:
+                time, values = reading()
+                if time[-1] < min(pause, stop) * (1 - 1e-9):
+                    raise SimulationError(f"{name} stopped at {time[-1] * 1e9:.1f} ns (see {log})")
+                waves = dict(zip(vectors, values.T))
+                if time[-1] >= stop * (1 - 1e-9) or settled(time, waves):
+                    break
+                pause += check_step
+                stop_line = [f"stop when time > {pause:.6e}"] if pause < stop else []
+                command("delete all", *stop_line, "resume", write, f"echo {PAUSED}")
+            command("quit")
+        except BaseException:
+            process.kill()
+            raise
+        finally:
+            # end ngspice and keep its own CPU seconds
+            process.stdin.close()
+            out.writelines(process.stdout)
+            _, _, usage = os.wait4(process.pid, 0)
+            CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    if re.search(r"^\s*(Error|ERROR)", log.read_text(errors="replace"), re.M):
+        raise SimulationError(f"ngspice failed on {deck} (see {log})")
+    return time, waves
+
+
 def child_cpu_minutes():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (usage.ru_utime + usage.ru_stime) / 60
@@ -320,15 +386,24 @@ class Loop:
         slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
         return result, slope
 
-    def closed(self, band, vctrl, reference_delay, stop, max_step=10e-12):
+    def closed(self, band, vctrl, reference_delay, stop, max_step=10e-12, settled=None,
+               first_check=None, check_step=None):
+        """Closed run to stop, or until settled(time, waves) holds at one of its checks."""
         self.runs += 1
         setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl, gain_code=self.gain_code,
                               ring_model=self.ring_model,
                               reference_delay=reference_delay, sampling_enabled=True,
                               stop=stop, max_step=max_step,
                               vectors=["samp", "ph_s", "clk_out", "vctrl", "inwin"])
-        self.log(f"# closed loop: band {band}, vctrl {vctrl:.4f} V, {stop * 1e6:.2f} us")
-        return run(setting, self.env, f"{self.name}_closed")
+        name = f"{self.name}_closed"
+        if settled is None:
+            self.log(f"# closed loop: band {band}, vctrl {vctrl:.4f} V, {stop * 1e6:.2f} us")
+            return run(setting, self.env, name)
+        self.log(f"# closed loop: band {band}, vctrl {vctrl:.4f} V, until settled, at most "
+                 f"{stop * 1e6:.2f} us")
+        text = deck_text(dataclasses.replace(setting, paused=True), self.env, name)
+        return run_until(text, self.env["folder"], name, setting.vectors, stop, max_step, first_check,
+                         check_step, settled)
 
     def cycle_charge(self, band, vctrl, reference_delay, capacitors):
         """Net charge into the filter over the second sampling cycle, with its held

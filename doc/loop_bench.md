@@ -21,11 +21,11 @@ In the transistor deck, vctrl for N × 50 MHz comes from open-loop runs (a secan
 
 The behavioural oscillator is the model's Verilog-A ring with the tuning law fitted about the lock point of the chosen band. One core output drives ph_s, ph_d and clk_out, each through 1 kOhm, so that the sampler still kicks ph_s back, and clk_out is inverted so that it rises with the sampled ph_s fall as in the ring cell. The divider is an XSPICE counter of N behind bridges. The output buffer and the transmitter load are left out, because they are outside the loop. The oscillator's slope is scaled once so that the held gain at the settling deck's own charge zero comes within 10% of the transistor deck's, and the bench prints the remaining difference.
 
-The run starts 30 ps late of the settling deck's charge zero. Its length is the fitted model's settling time to 2 ps plus the 0.4 us of the lock criterion's last 20 cycles, at least 1 us, and at most 1.5 us so that it stays within the 30-minute rule at about 1.1 CPU seconds per simulated nanosecond. The lock figures (locked over the last 20 reference cycles, period error, phase variation, spur, vctrl ripple) come from this run.
+The run starts 30 ps late of the settling deck's charge zero and lasts until it is locked. ngspice runs it in pipe mode and pauses every 0.05 us from 0.5 us on, and at each pause the bench applies the lock criterion to the run so far. The run ends at the first pause at which its last 20 cycles are locked, or at 1.5 us, which keeps it within the 30-minute rule at about 1.1 CPU seconds per simulated nanosecond. A pause leaves the solver's time steps alone, so the edges match those of an uninterrupted run within a few femtoseconds. The fitted model's settling time to 2 ps is still printed (model_settle_us), but it no longer sets the length, because the model settles up to twice as slowly as the settling deck. The lock figures (locked over the last 20 reference cycles, period error, phase variation, spur, vctrl ripple) come from this run.
 
 ## Ten transistor cycles
 
-The whole transistor deck runs for ten reference cycles from its own equilibrium, with the first sample 10 ps late of its charge zero. It needs only the transistor deck's presets, so it runs in a second ngspice process beside the settling deck's presets and run, and each run's CPU minutes are read from its own process. The bench counts the clk_out rises between consecutive sampling instants (transistor_count_errors) and checks that the phase error moves toward the charge zero with vctrl moving the right way (transistor_correction_right).
+The whole transistor deck runs for ten reference cycles from its own equilibrium, with the first sample 10 ps late of its charge zero. It needs only the transistor deck's presets. With JOBS set to 2 or more it runs in a second ngspice process beside the settling deck's presets and run, and with the default of one job it runs before them. Each run's CPU minutes are read from its own process. The bench counts the clk_out rises between consecutive sampling instants (transistor_count_errors) and checks that the phase error moves toward the charge zero with vctrl moving the right way (transistor_correction_right).
 
 ## Agreement
 
