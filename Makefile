@@ -29,6 +29,8 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, e.g. make loop CORNER=ss_hot
+# Command benches read JOBS for the ngspice runs they start at once.
+export JOBS
 loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model counter vwin: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS)
 

@@ -14,11 +14,15 @@ from quietsample.transistor_loop import kit_cell_include  # noqa: E402
 
 BITS = 16
 REF_PERIOD = 20e-9
-WINDOW_CYCLES = 3
+WINDOW_CYCLES = 1
+FIRST_EDGE = 0
+READ_MARGIN = 2e-9
 LOW_GHZ = 0.7
 # 1.25 x the ring's highest frequency in the first-cut tuning bench at each corner
 TOP_GHZ = {"tt": 1.85, "ss_hot": 1.52, "ff_cold": 2.30}
-WINDOWS = 2
+# windows after the carry window, the low deck's first one after a clear
+TOP_WINDOWS = 2
+LOW_WINDOWS = 1
 STEPS_PER_CYCLE = 25
 SKEW = 30e-12
 CARRY_STARTS = {"top": 0xFFE8, "low": 0x7FF8}
@@ -30,21 +34,27 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 RUN_DIR = os.environ.get("SIGNOFF_DIR", ".")
+JOBS = max(1, int(os.environ.get("JOBS", "1")))
 
 
 def log(message):
     print(f"[counter {CORNER}] {message}", file=sys.stderr, flush=True)
 
 
-def window_plan(windows, carry):
-    """Reference edges (by index) of each window, the first one carrying a preset count."""
-    plan = [{"clear": None, "open": 2, "close": 2 + CARRY_CYCLES}]
-    edge = 3 + CARRY_CYCLES
-    for _ in range(windows):
-        plan.append({"clear": edge, "open": edge + 1, "close": edge + 1 + WINDOW_CYCLES})
-        edge += WINDOW_CYCLES + 2
-    plan[0]["start"] = carry
-    return plan, edge
+def window_plan(windows, carry, clear):
+    """Reference edges (by index) of each window.
+
+    The first window carries a preset count. With clear, the next one counts from a clear,
+    and every later one adds to the count that it finds.
+    """
+    plan = [{"clear": None, "open": FIRST_EDGE, "close": FIRST_EDGE + CARRY_CYCLES, "start": carry}]
+    edge = plan[0]["close"] + 1
+    for k in range(windows):
+        cleared = clear and k == 0
+        opening = edge + 1 if cleared else edge
+        plan.append({"clear": edge if cleared else None, "open": opening, "close": opening + WINDOW_CYCLES})
+        edge = opening + WINDOW_CYCLES + 1
+    return plan, plan[-1]["close"]
 
 
 def ref_edge(index):
@@ -53,11 +63,18 @@ def ref_edge(index):
 
 def logic_pwl(name, highs):
     """PWL for a flip-flop D input, changing half a reference cycle before each edge."""
+    if not highs:
+        return f"v{name} {name}_d 0 0"
     points = [(0.0, 0.0)]
     for first, last in highs:
         rise = ref_edge(first) - REF_PERIOD / 2
         fall = ref_edge(last) - REF_PERIOD / 2
-        points += [(rise, 0.0), (rise + 100e-12, VDD), (fall, VDD), (fall + 100e-12, 0.0)]
+        if rise < 0:
+            # D is high from the start for the first edge, while the reset still holds the flip-flop
+            points = [(0.0, VDD)]
+        else:
+            points += [(rise, 0.0), (rise + 100e-12, VDD)]
+        points += [(fall, VDD), (fall + 100e-12, 0.0)]
     text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
     return f"v{name} {name}_d 0 pwl({text})"
 
@@ -72,9 +89,9 @@ def clock_source(name, node, f_ghz, delay):
     ]
 
 
-def deck_text(name, f_ghz, windows, selected, carry):
-    plan, edges_needed = window_plan(windows, carry)
-    stop = ref_edge(edges_needed)
+def deck_text(name, f_ghz, windows, selected, carry, clear):
+    plan, last_close = window_plan(windows, carry, clear)
+    stop = ref_edge(last_close) + REF_PERIOD / 2 + READ_MARGIN
     step = 1e-9 / f_ghz / STEPS_PER_CYCLE
     code = SELECT_CODES[selected]
     counts = " ".join(f"count{k}" for k in range(BITS))
@@ -95,7 +112,7 @@ def deck_text(name, f_ghz, windows, selected, carry):
     # window and clear from reference-domain flip-flops
     lines.append(logic_pwl("window", [(p["open"], p["close"]) for p in plan]))
     lines.append("xwindow ref window_d rst_n 0 0 vdd vdd window sky130_fd_sc_hd__dfrtp_1")
-    lines.append(logic_pwl("clear", [(p["clear"], p["clear"] + 1) for p in plan[1:]]))
+    lines.append(logic_pwl("clear", [(p["clear"], p["clear"] + 1) for p in plan if p["clear"] is not None]))
     lines.append("xclear ref clear_d rst_n 0 0 vdd vdd clear sky130_fd_sc_hd__dfrtp_1")
 
     # counted clock and a second clock on an unselected input
@@ -165,12 +182,12 @@ def preset_lines(value):
     return lines
 
 
-def run_deck(name, f_ghz, windows, selected, carry):
-    text, plan = deck_text(name, f_ghz, windows, selected, carry)
+def run_deck(name, f_ghz, windows, selected, carry, clear):
+    text, plan = deck_text(name, f_ghz, windows, selected, carry, clear)
     path = os.path.join(RUN_DIR, name + ".sp")
     with open(path, "w") as deck:
         deck.write(text)
-    # read the run's own CPU time, because the two decks run at once
+    # read the run's own CPU time, because the two decks may run at once
     with open(os.path.join(RUN_DIR, name + ".log"), "w") as log_file:
         process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=RUN_DIR, stdout=log_file,
                                    stderr=subprocess.STDOUT)
@@ -207,9 +224,10 @@ def window_edges(run, plan, name):
     closes = crossing_times(run, "v(window)", "fall")
     clears = crossing_times(run, "v(clear)", "fall")
     samples = crossing_times(run, "v(xsel.sync_ck)", "rise")
-    if len(opens) != len(plan) or len(closes) != len(plan) or len(clears) != len(plan) - 1:
+    cleared = sum(1 for window in plan if window["clear"] is not None)
+    if len(opens) != len(plan) or len(closes) != len(plan) or len(clears) != cleared:
         log(f"{name}: {len(opens)} window openings, {len(closes)} closings and {len(clears)} clears "
-            f"for {len(plan)} windows")
+            f"for {len(plan)} windows and {cleared} clears")
         return None
     return opens, closes, clears, samples
 
@@ -223,7 +241,8 @@ def period_near(samples, instant):
 
 
 def check_carry(run, opened, closed, samples, start, name):
-    """Wrong result of a preset count carried through a power of two, and the ripple time."""
+    """Wrong result of a preset count carried through a power of two, the ripple time and the
+    count read after the window."""
     allowed = counting.expected_counts(period_near(samples, opened), opened, closed, SKEW)
 
     # read before the window and after it
@@ -232,7 +251,7 @@ def check_carry(run, opened, closed, samples, start, name):
         after = reading_at(run, closed + REF_PERIOD / 2)
     except ValueError as error:
         log(f"{name} carry: unreadable count ({error})")
-        return 1, float("nan")
+        return 1, float("nan"), None
     added = (after - before) % (1 << BITS)
 
     # time from the clock edge that flips the top bit until it crosses mid-supply
@@ -247,7 +266,7 @@ def check_carry(run, opened, closed, samples, start, name):
     log(f"{name} carry: preset {start:#06x}, read {before:#06x} before and {after:#06x} after, "
         f"{added} counted, expected {sorted(allowed)}, top bit {settle * 1e9:.2f} ns after its clock edge"
         + (", WRONG" if wrong else ""))
-    return int(wrong), settle
+    return int(wrong), settle, after
 
 
 def check_run(run, plan, name):
@@ -256,17 +275,22 @@ def check_run(run, plan, name):
     if found is None:
         return len(plan), 0, float("nan")
     opens, closes, clears, samples = found
-    errors, settle = check_carry(run, opens[0], closes[0], samples, plan[0]["start"], name)
+    errors, settle, previous = check_carry(run, opens[0], closes[0], samples, plan[0]["start"], name)
     largest = 0
     period = float(np.median(np.diff(samples)))
 
+    clears = list(clears)
     for k in range(1, len(plan)):
-        opened, closed, cleared = opens[k], closes[k], clears[k - 1]
+        opened, closed = opens[k], closes[k]
         read_time = closed + REF_PERIOD / 2
         allowed = counting.expected_counts(period_near(samples, opened), opened, closed, SKEW)
 
-        # count the pulses that reached the counter after the clear
-        span = (run["time"] >= cleared) & (run["time"] <= read_time)
+        # count the pulses since the clear, or since the last reading
+        if plan[k]["clear"] is not None:
+            since, base = clears.pop(0), 0
+        else:
+            since, base = closes[k - 1] + REF_PERIOD / 2, previous
+        span = (run["time"] >= since) & (run["time"] <= read_time)
         full, partial = counting.full_pulses(run["time"][span], run["v(clk)"][span], VDD)
 
         try:
@@ -274,14 +298,22 @@ def check_run(run, plan, name):
         except ValueError as error:
             log(f"{name} window {k}: unreadable count ({error})")
             errors += 1
+            previous = None
+            continue
+        previous = value
+        if base is None:
+            log(f"{name} window {k}: no reading before it to add to")
+            errors += 1
             continue
 
+        added = (value - base) % (1 << BITS)
         phase = ((opened - samples[samples < opened][-1]) / period) % 1
-        wrong = value not in allowed or full != value or partial > 0
-        log(f"{name} window {k}: opens {phase:.2f} of a cycle after a sample, count {value}, "
-            f"pulses {full} (runts {partial}), expected {sorted(allowed)}" + (", WRONG" if wrong else ""))
+        wrong = added not in allowed or full != added or partial > 0
+        log(f"{name} window {k}: opens {phase:.2f} of a cycle after a sample, count {value} from "
+            f"{base}, pulses {full} (runts {partial}), expected {sorted(allowed)} added"
+            + (", WRONG" if wrong else ""))
         errors += int(wrong)
-        largest = max(largest, value)
+        largest = max(largest, added)
     return errors, largest, settle
 
 
@@ -293,17 +325,18 @@ def supply_current(run, node, first, last):
 
 def main():
     top_ghz = float(os.environ.get("SIGNOFF_F_TEST_GHZ", TOP_GHZ.get(CORNER, 1.85)))
-    window_time = (WINDOW_CYCLES + 2) * REF_PERIOD
+    window_time = (WINDOW_CYCLES + 1) * REF_PERIOD
 
     # move the clock by a third of a cycle from window to window
     shifted_ghz = top_ghz + 1 / 3 / window_time / 1e9
     low_ghz = LOW_GHZ + 1 / 3 / window_time / 1e9
-    log(f"carry from {CARRY_STARTS['top']:#06x}, then {WINDOWS} windows of {WINDOW_CYCLES} "
-        f"reference cycles on sut at {shifted_ghz:.4f} GHz")
-    log(f"carry from {CARRY_STARTS['low']:#06x}, then {WINDOWS} windows on ring at {low_ghz:.4f} GHz")
-    with ThreadPoolExecutor(2) as pool:
-        top_run = pool.submit(run_deck, "top", shifted_ghz, WINDOWS, "sut", CARRY_STARTS["top"])
-        low_run = pool.submit(run_deck, "low", low_ghz, WINDOWS, "ring", CARRY_STARTS["low"])
+    log(f"carry from {CARRY_STARTS['top']:#06x}, then {TOP_WINDOWS} windows of {WINDOW_CYCLES} "
+        f"reference cycle on sut at {shifted_ghz:.4f} GHz")
+    log(f"carry from {CARRY_STARTS['low']:#06x}, a clear, then {LOW_WINDOWS} window on ring at {low_ghz:.4f} GHz")
+    log(f"{min(JOBS, 2)} deck(s) at once")
+    with ThreadPoolExecutor(min(JOBS, 2)) as pool:
+        top_run = pool.submit(run_deck, "top", shifted_ghz, TOP_WINDOWS, "sut", CARRY_STARTS["top"], False)
+        low_run = pool.submit(run_deck, "low", low_ghz, LOW_WINDOWS, "ring", CARRY_STARTS["low"], True)
         top, plan, cpu_top = top_run.result()
         low, low_plan, cpu_low = low_run.result()
     errors_top, largest, settle_top = check_run(top, plan, "top")

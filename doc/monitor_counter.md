@@ -47,7 +47,7 @@ Clear only while the window is low, so that clk is low. Bits 0 and 1 are dynamic
 
 benches/counter.py runs two decks at each corner. A clock from a pulse source with 100 ps edges reaches sut or ring through a kit clkbuf_4, and a 0.7 GHz clock drives another, unselected input. The window and clear come from kit flip-flops clocked by a 50 MHz reference through a clkbuf_4, as the logic drives them. Each count pin is loaded with 6.7 fF, the 5 fF wire estimate and a kit flip-flop's D input (1.68 fF in the tt Liberty).
 
-The first deck counts on sut at 1.25 times the ring's highest frequency at the corner (1.85, 1.52 and 2.30 GHz at tt, ss_hot and ff_cold, raised by a third of a cycle per window so that its windows open at different phases). The second deck counts on ring at 0.7 GHz, raised in the same way. After the carry window, each deck has two windows of three reference cycles. In each deck the first window starts from a count preset through the bits' initial state, 0xFFE8 in the first deck and 0x7FF8 in the second, so that the carry ripples through all 16 bits and bit 15 toggles both ways. A window counts as wrong if the count is not floor(D/T) or ceil(D/T) within 30 ps of edge skew, if it differs from the number of full pulses that reached clk, if any runt reached clk, or if a pin is not at a logic level when it is read. The bench prints count_errors, the counter's supply current while counting and idle, the selector's current, and the time the top bit takes to settle after its clock edge.
+The first deck counts on sut at 1.25 times the ring's highest frequency at the corner (1.85, 1.52 and 2.30 GHz at tt, ss_hot and ff_cold, raised by a third of a cycle per window so that its windows open at different phases). The second deck counts on ring at 0.7 GHz, raised in the same way. Every window lasts one reference cycle. In each deck the first window opens at the first reference edge and starts from a count preset through the bits' initial state, 0xFFE8 in the first deck and 0x7FF8 in the second, so that the carry ripples through all 16 bits and bit 15 toggles both ways. The first deck then counts two more windows on top of the count that it holds, and the second deck asserts clear and counts one window from zero. The decks run one after the other, or side by side with JOBS set to 2. A window counts as wrong if the count that it adds is not floor(D/T) or ceil(D/T) within 30 ps of edge skew, if that count differs from the number of full pulses that reached clk since the clear or the last reading, if any runt reached clk, or if a pin is not at a logic level when it is read. The bench prints count_errors, the counter's supply current while counting and idle, the selector's current, and the time the top bit takes to settle after its clock edge.
 
 ## Results
 
