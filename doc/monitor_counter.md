@@ -51,18 +51,18 @@ The first deck counts on sut at 1.25 times the ring's highest frequency at the c
 
 ## Results
 
-These figures are from schematic simulations (signoff sim, counter testbench) at each corner. The counter's own current is its supply alone, averaged over the first counting window, and the selector's current is that of mon_count_sel over the same window.
+These figures are from schematic simulations (signoff sim, counter testbench) at each corner. The counts are listed in the order of the windows, the carry window first. The counter's own current is its supply alone, averaged over the first window after the carry window at the top frequency, and the selector's current is that of mon_count_sel over the same window. The carry time from bit 0 to bit 15 was traced in the waveforms of the testbench's earlier three-cycle windows, on the same cells.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Test frequency, sut (GHz) | 1.853 | 1.523 | 2.303 |
+| Test frequency, sut (GHz) | 1.858 | 1.528 | 2.308 |
 | Wrong windows (count_errors) | 0 | 0 | 0 |
-| Counts at the top frequency (expected) | 37 (37 or 38), 111 (111 or 112), 111 (111 or 112) | 31 (30 or 31), 91 (91 or 92), 91 (91 or 92) | 46 (46 or 47), 139 (138 or 139), 138 (138 or 139) |
-| Counts at 0.703 GHz (expected) | 14 (14 or 15), 42 (42 or 43), 42 (42 or 43) | same as tt | same as tt |
+| Counts at the top frequency (expected) | 38 (37 or 38), 37 (37 or 38), 37 (37 or 38) | 31 (30 or 31), 30 (30 or 31), 30 (30 or 31) | 46 (46 or 47), 46 (46 or 47), 46 (46 or 47) |
+| Counts at 0.708 GHz (expected) | 15 (14 or 15), 14 (14 or 15) | 14 (14 or 15), 14 (14 or 15) | 15 (14 or 15), 14 (14 or 15) |
 | Carry through 0xFFFF and 0x7FFF | right | right | right |
 | Carry from bit 0 to bit 15 (ns) | 5.56 | 7.24 | 4.32 |
-| Counter current while counting (uA) | 337.5 | 264.6 | 440.9 |
-| Selector current while counting (uA) | 639.6 | 510.7 | 813.9 |
-| Counter current with the window closed (nA) | 44.62 | 543.5 | 19.06 |
+| Counter current while counting (uA) | 334.3 | 266.3 | 442.3 |
+| Selector current while counting (uA) | 640.4 | 512.8 | 814.5 |
+| Counter current with the window closed (nA) | 44.92 | 541.9 | 9.756 |
 
-No runt reached clk in any counted window. The carry time is traced in the testbench's waveforms from the clock edge that wraps the count to the fall of bit 15. The testbench's own ripple_settle_ns (1.222, 2.641 and 0.4138 ns) is taken from the last clock edge before bit 15 moves, which comes after the wrapping edge when pulses follow the carry. The architecture's 2.5 GHz rating is not met. In a short schematic run at tt and 2.5 GHz, the selector's delay into the clock gate could not follow and only one or two pulses per window reached clk.
+No runt reached clk in any counted window. The carry time is traced in the testbench's waveforms from the clock edge that wraps the count to the fall of bit 15. The testbench's own ripple_settle_ns (1.249, 2.654 and 0.4238 ns) is taken from the last clock edge before bit 15 moves, which comes after the wrapping edge when pulses follow the carry. The architecture's 2.5 GHz rating is not met. In a short schematic run at tt and 2.5 GHz, the selector's delay into the clock gate could not follow and only one or two pulses per window reached clk.
