@@ -17,6 +17,8 @@ Sub-sampling loop, behavioural
 .param c1 = 30e-12
 .param c2 = 0.83e-12
 .param chold = 100e-15
+.param alpha = 0
+.param qoffset = 0
 .param ron = 100
 .param track = 0.4e-9
 .param lead = 30e-12
@@ -47,14 +49,19 @@ vsamp samp 0 pulse(0 {vdd} {tfirst - track - tedge/2} {tedge} {tedge} {track - t
 vgate gate 0 pulse(0 {vdd} {tfirst + tgap - tedge/2} {tedge} {tedge} {twidth - tedge} {tref})
 
 * main and dummy samplers
-bmain out hold i = {1/ron} * v(samp) / {vdd} * (v(out) - v(hold))
+* Each hold keeps alpha of the level that its previous node stored before the aperture, as the
+* transistor hold keeps part of its last sample.
+bmain 0 hold i = {1/ron} * v(samp) / {vdd} * (v(out) + {alpha}*(v(previous) - v(out)) - v(hold))
 chmain hold 0 {chold}
+bprevious 0 previous i = {1/ron} * (1 - v(samp) / {vdd}) * (v(hold) - v(previous))
+chprevious previous 0 {chold}
 bdummy mid hdummy i = {1/ron} * v(samp) / {vdd} * (v(mid) - v(hdummy))
 chdummy hdummy 0 {chold}
 
 * gated transconductor, sourcing into vctrl when the held sample is above mid
 * The gate is a fixed pulse of k periods at the locked frequency rather than counted ring edges.
-bgm 0 vctrl i = {isat} * tanh({gm/isat} * (v(hold) - v(hdummy))) * v(gate) / {vdd}
+* The offset charge of each cycle is spread evenly over the gate.
+bgm 0 vctrl i = ({isat} * tanh({gm/isat} * (v(hold) - v(hdummy))) + {qoffset/twidth}) * v(gate) / {vdd}
 
 * loop filter
 nlpf vctrl vz 0 lpf_model
@@ -67,7 +74,7 @@ nring vctrl ph out 0 ring_model
 * preset to equilibrium with the ring leading by lead
 * The sampler tracks ron*chold behind the ring, so the lock point sits that far ahead of the
 * reference edge and the preset phase includes it.
-.ic v(vctrl)={vlock} v(vz)={vlock} v(ph)={phase0} v(hold)={vdd/2} v(hdummy)={vdd/2}
+.ic v(vctrl)={vlock} v(vz)={vlock} v(ph)={phase0} v(hold)={vdd/2} v(previous)={vdd/2} v(hdummy)={vdd/2}
 
 .options method=trap
 .tran {tmax} {tstop} 0 {tmax}

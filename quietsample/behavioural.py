@@ -124,8 +124,9 @@ def loop_figures(stamps, waves, parameters, cycles=LOCK_CYCLES):
 def linear_model(parameters):
     """Open-loop gain, crossover, phase margin and closed-loop bandwidth.
 
-    T(s) = Kd Z(s) Kvco / s exp(-s Tref/2), with Kd in A/rad from the
-    detector slope, the gated transconductance and the gate duty k/N.
+    T(s) = Kd H(s) Z(s) Kvco / s exp(-s Tref/2), with Kd in A/rad from the
+    detector slope, the gated transconductance and the gate duty k/N, and H the
+    hold's memory alpha as a first-order lag of the samples.
     """
     from scipy.optimize import brentq
 
@@ -138,11 +139,13 @@ def linear_model(parameters):
     zero = r * c1
     pole = r * c1 * c2 / (c1 + c2)
     delay = 0.5 / parameters["fref"]
+    memory = parameters.get("alpha", 0.0)
 
     def gain(omega):
         s = 1j * omega
         impedance = (1 + s * zero) / (s * (c1 + c2) * (1 + s * pole))
-        return kd * impedance * kv / s * np.exp(-s * delay)
+        hold = (1 - memory) / (1 - memory * np.exp(-s / parameters["fref"]))
+        return kd * hold * impedance * kv / s * np.exp(-s * delay)
 
     def closed(omega):
         loop = gain(omega)

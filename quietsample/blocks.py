@@ -22,27 +22,31 @@ GATE_CYCLES = 2
 FIRST_DWELL = 18e-9
 DWELL = 14e-9
 MEASURED_TAIL = 7e-9
-SWEEP_VCTRL = [0.4, 0.525, 0.65, 0.775, 0.9, 1.025, 1.15, 1.275, 1.4]
+SWEEP_VCTRL = [0.4, 0.5667, 0.7333, 0.9, 1.0667, 1.2333, 1.4]
+RING_STEP = 16e-12
 
 # detector sampling runs
-SAMPLE_AFTER = 10e-9
-FIRST_EDGES_AFTER = 5e-9
+SAMPLE_AFTER = 30e-9
+PERIOD_AFTER = 20e-9
+DUMMY_SETTLED = 1e-3
 HOLD_READ = 3e-9
 CHARGE_WINDOW = 6e-9
 RUN_MARGIN = 1e-9
 PULSE_DELAY_GUESS = 0.6e-9
-APERTURE_GUESS = 100e-12
-NOMINAL_HELD_GAIN = 10e-3 / 1e-12
-HELD_LINEAR = 0.35
-HELD_FIT = 0.25
-SIDE_OFFSETS = (-15e-12, 0.0, 15e-12)
-SEARCH_RUNS = 5
+
+# steady detector runs
+DETECTOR_STEP = 20e-12
+LEVEL_CYCLES = 8
+LEVEL_BLOCK = 4
+SETTLING_CYCLES = 2
+LEVEL_SPAN = 15e-12
+HELD_REACH = 0.3
 
 # filter impedance
 FILTER_FREQUENCIES = np.logspace(3, 9, 25)
 
 # Ports that the present cells may lack. Every other port of a cell must be wired.
-OPTIONAL_PORTS = {"ref", "islew", "vcal", "nz", "gain0", "gain1", "gain2", "gain3"}
+OPTIONAL_PORTS = {"ref", "islew", "vcal", "nz", "vhold", "gain0", "gain1", "gain2", "gain3"}
 
 
 class BenchError(RuntimeError):
@@ -157,7 +161,7 @@ class Bench:
             instance(self.ports, "ring", "ring", {
                 "vdd": "vdd", "vss": "0", "vctrl": ring_control, "band0": "band0",
                 "band1": "band1", "band2": "band2", "nbias": "nbias", "islew": "islew",
-                "ph_s": "ph_s", "ph_d": "ph_d", "ph_o": "ph_o"}),
+                "vhold": "0", "ph_s": "ph_s", "ph_d": "ph_d", "ph_o": "ph_o"}),
             "",
         ]
         if sampling:
@@ -212,7 +216,7 @@ class Bench:
             "xrefbuf ref_src 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4",
         ]
 
-    def run(self, tag, body, stop, vectors):
+    def run(self, tag, body, stop, vectors, max_step=MAX_STEP):
         """Write and run one transient deck, returning time and named vectors."""
         name = self.next_name(tag)
         folder = self.corner.folder
@@ -226,10 +230,10 @@ class Bench:
             *body,
             "",
             ".ic v(xring.n1)=0",
-            ".options method=trap",
+            ".options method=trap klu",
             ".control",
             "set num_threads=1",
-            f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
+            f"tran 1p {stop:.6e} 0 {max_step:.3e}",
             f"wrdata {data.name} " + " ".join(f"v({vector})" if not vector.startswith("i(")
                                                else vector for vector in vectors),
             ".endc",
@@ -283,7 +287,7 @@ class Bench:
         stop = starts[-1] + DWELL
         body = self.blocks(list(zip(starts, codes)), ratio, None, False, ring_control="vmid")
         body += ["", *self.reference_off()]
-        stamps, waves = self.run("bands", body, stop, ["ph_d", "vmid"])
+        stamps, waves = self.run("bands", body, stop, ["ph_d", "vmid"], RING_STEP)
         frequencies = self.frequency_steps(stamps, waves["ph_d"], starts)
         vmid = float(np.mean(waves["vmid"][stamps > stop - MEASURED_TAIL]))
         return dict(zip(codes, frequencies)), vmid
@@ -295,7 +299,7 @@ class Bench:
         body = self.blocks(band, ratio, None, False)
         body += ["", *self.reference_off()]
         body += [f"vvctrl vctrl 0 {self.steps_pwl(list(zip(starts, levels)))}"]
-        stamps, waves = self.run(f"sweep_band{band}", body, stop, ["ph_d"])
+        stamps, waves = self.run(f"sweep_band{band}", body, stop, ["ph_d"], RING_STEP)
         return np.array(levels), self.frequency_steps(stamps, waves["ph_d"], starts)
 
     def reference_off(self):
@@ -333,91 +337,246 @@ class Bench:
 
     # detector
 
-    def detector_run(self, band, ratio, vctrl, gain_code, delay):
-        """One sample of the ring's own ph_s, its held difference and the charge that follows."""
-        stop = delay + PULSE_DELAY_GUESS + CHARGE_WINDOW + RUN_MARGIN
+    def reference_pwl(self, rises):
+        """Reference through a kit buffer, rising at each of the given times."""
+        vdd = self.corner.vdd
+        high = 0.5 / REFERENCE_FREQUENCY - CLOCK_EDGE
+        points = [(0.0, 0.0)]
+        for rise in rises:
+            points += [(rise, 0.0), (rise + CLOCK_EDGE, vdd), (rise + CLOCK_EDGE + high, vdd),
+                       (rise + 2 * CLOCK_EDGE + high, 0.0)]
+        text = " ".join(f"{t:.9e} {v:g}" for t, v in points)
+        return ["* reference through a kit buffer",
+                f"vref ref_src 0 pwl({text})",
+                "xrefbuf ref_src 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4"]
+
+    def detector_run(self, band, ratio, vctrl, gain_code, rises, tail=CHARGE_WINDOW):
+        """Samples of the ring's own ph_s at each reference rise, with the charge that follows.
+
+        Each sample's charge runs to the next sample, and the last one's for tail.
+        Returns per-sample arrays and the ring's edges.
+        """
+        stop = rises[-1] + PULSE_DELAY_GUESS + tail + RUN_MARGIN
         body = self.blocks(band, ratio, gain_code, True)
-        body += ["", *self.reference(delay)]
+        body += ["", *self.reference_pwl(rises)]
         body += [f"vvctrl vctrl 0 {vctrl:.6f}", f"vvout vout 0 {vctrl:.6f}"]
         vectors = ["samp", "ph_d", "ph_s", *self.HELD_NODES, "i(vvout)"]
-        stamps, waves = self.run(f"detector_n{ratio}", body, stop, vectors)
+        stamps, waves = self.run(f"detector_n{ratio}", body, stop, vectors, DETECTOR_STEP)
         half = self.corner.vdd / 2
         sampling = edges.crossings(stamps, waves["samp"], half, "fall")
-        sampling = sampling[sampling > delay]
-        if len(sampling) < 1:
-            raise BenchError("no sampling instant in the detector run")
-        sample = sampling[0]
-        if sample + CHARGE_WINDOW > stamps[-1]:
-            raise BenchError("detector run ends inside the charge window")
-        read = sample + HOLD_READ
-        held = (np.interp(read, stamps, waves[self.HELD_NODES[0]]) -
-                np.interp(read, stamps, waves[self.HELD_NODES[1]]))
-        window = (stamps >= sample) & (stamps <= sample + CHARGE_WINDOW)
-        charge = float(np.trapezoid(waves["i(vvout)"][window], stamps[window]))
-        rises = edges.crossings(stamps, waves["ph_d"], half, "rise")
-        falls = edges.crossings(stamps, waves["ph_s"], half, "fall")
-        return {"sample": sample, "held": float(held), "charge": charge, "rises": rises,
-                "falls": falls, "delay": delay}
+        sampling = sampling[sampling > rises[0]]
+        if len(sampling) != len(rises):
+            raise BenchError(f"{len(sampling)} sampling instants for {len(rises)} reference edges")
+        ends = np.append(sampling[1:], sampling[-1] + tail)
+        if ends[-1] > stamps[-1]:
+            raise BenchError("detector run ends inside the last charge window")
+        difference = waves[self.HELD_NODES[0]] - waves[self.HELD_NODES[1]]
+        held = np.interp(sampling + HOLD_READ, stamps, difference)
+        current = waves["i(vvout)"]
+        charge = [float(np.trapezoid(current[(stamps >= start) & (stamps <= end)],
+                                     stamps[(stamps >= start) & (stamps <= end)]))
+                  for start, end in zip(sampling, ends)]
+        dummy = np.interp(np.append(sampling[0] - HOLD_READ, sampling + HOLD_READ), stamps,
+                          waves[self.HELD_NODES[1]])
+        return {"sampling": sampling, "held": held, "charge": np.array(charge), "dummy": dummy,
+                "rises": edges.crossings(stamps, waves["ph_d"], half, "rise"),
+                "stamps": stamps, "ph_s": waves["ph_s"]}
+
+    def detector_probe(self, band, ratio, vctrl, gain_code):
+        """Ring period, pulse delay and the predicted offset of zero held difference.
+
+        Two samples are taken at one offset. The dummy hold's approach over them
+        gives its steady level, and the offset where the ring's own ph_s waveform
+        crosses that level predicts where the main hold settles to zero held
+        difference. A single sample from the hold's DC state can't, because the
+        hold keeps part of its previous level.
+        """
+        half = self.corner.vdd / 2
+        first_rise = SAMPLE_AFTER - PULSE_DELAY_GUESS
+        run = self.detector_run(band, ratio, vctrl, gain_code,
+                                [first_rise, first_rise + 1 / REFERENCE_FREQUENCY])
+        pulse_delay = float(run["sampling"][0] - first_rise)
+
+        # measure the settled ring before the first sample
+        before = run["rises"][(run["rises"] > PERIOD_AFTER) & (run["rises"] < run["sampling"][0])]
+        if len(before) < 4:
+            raise BenchError(f"N = {ratio}: ring gave {len(before)} edges before the sample")
+        settled = run["rises"][run["rises"] > PERIOD_AFTER]
+        ring_period = float(np.mean(np.diff(settled)))
+        target = float(run["rises"][run["rises"] > SAMPLE_AFTER][0])
+
+        # settle the dummy level from its approach over the two samples
+        dummy = run["dummy"]
+        if abs(dummy[1] - dummy[0]) < DUMMY_SETTLED:
+            level = float(dummy[2])
+        else:
+            alpha = (dummy[2] - dummy[1]) / (dummy[1] - dummy[0])
+            if not 0 <= alpha < 1:
+                raise BenchError(f"N = {ratio}: dummy hold does not settle ({alpha:.2f} a sample)")
+            level = float((dummy[2] - alpha * dummy[1]) / (1 - alpha))
+
+        # find where ph_s falls through that level, as an offset before a ph_d rise
+        rise = before[-2]
+        grid = np.arange(0, ring_period, 0.25e-12)
+        waveform = np.interp(rise - grid, run["stamps"], run["ph_s"])
+        crossing = edges.crossings(grid, waveform, level, "rise")
+        if len(crossing) != 1:
+            raise BenchError(f"N = {ratio}: ph_s crosses {level:.3f} V {len(crossing)} times a cycle "
+                             "on its falling edge")
+        slope = (np.interp(crossing[0] + 1e-12, grid, waveform) -
+                 np.interp(crossing[0] - 1e-12, grid, waveform)) / 2e-12
+        self.log(f"#   N = {ratio}: ring period {ring_period * 1e12:.3f} ps, dummy settles at "
+                 f"{level:.4f} V, ph_s falls through it {crossing[0] * 1e12:.1f} ps before the ph_d "
+                 f"rise at {slope * 1e-9:.2f} mV/ps")
+        return {"ring_period": ring_period, "pulse_delay": pulse_delay, "target": target,
+                "zero": float(crossing[0]), "slope": float(slope), "dummy_level": level}
+
+    def detector_levels(self, band, ratio, vctrl, gain_code, probe, offsets, ring_edges=None,
+                        cycles=LEVEL_CYCLES):
+        """Steady run holding each offset for a number of reference cycles.
+
+        The levels take turns in blocks, so that a slow drift of the ring moves
+        them alike. Offsets are the nearest ph_d rise less the sampling instant. Without
+        ring_edges the reference period is N ring periods as the probe measured
+        them. With the ph_d rises of an earlier run of the same deck, each sample
+        is placed on the rise that it will meet, which takes out the ring's own
+        slow drift.
+        """
+        schedule = [(index, offset) for _ in range(cycles // LEVEL_BLOCK)
+                    for index, offset in enumerate(offsets) for _ in range(LEVEL_BLOCK)]
+        if ring_edges is None:
+            step = ratio * probe["ring_period"]
+            meets = [probe["target"] + k * step for k in range(len(schedule) + 1)]
+        else:
+            first = int(np.nonzero(ring_edges > SAMPLE_AFTER)[0][0])
+            chosen = first + ratio * np.arange(len(schedule) + 1)
+            if chosen[-1] >= len(ring_edges):
+                raise BenchError(f"N = {ratio}: the earlier run is too short to place the samples")
+            meets = list(ring_edges[chosen])
+        offsets_of = [offset for _, offset in schedule] + [schedule[-1][1]]
+        rises = [meet - offset - probe["pulse_delay"] for meet, offset in zip(meets, offsets_of)]
+        run = self.detector_run(band, ratio, vctrl, gain_code, rises)
+        count = len(schedule)
+        measured = edges.phase_error_at(run["sampling"][:count], run["rises"], probe["ring_period"])
+        drift = np.polyfit(np.arange(count), measured - np.array(offsets_of[:count]), 1)[0]
+        self.log(f"#   N = {ratio}: sampling phase drifts {drift * 1e12:+.2f} ps a cycle")
+        return {"level": np.array([index for index, _ in schedule]), "offset": measured,
+                "held": run["held"][:count], "charge": run["charge"][:count]}, run["rises"]
 
     def detector_gains(self, band, ratio, vctrl, gain_code=None):
-        """Held gain in V/s and charge per held volt in C/V at one ratio and gain code.
+        """Held gain (V/s), charge gain (C/V), offset charge and memory in steady state.
 
-        The ring runs at the given band and vctrl. Every run starts the ring from
-        the same state, so its edges repeat and the reference delay alone places
-        the sample. Offsets are the nearest ph_d rise less the sampling instant.
+        A first steady run holds two offsets about the zero of the held difference
+        that the probe predicts. Where its levels came out closer than the level
+        span, or the charge zero lies outside them, a second run places its samples
+        on the first run's own ring edges, about the charge zero.
         """
-        period = 1 / (ratio * REFERENCE_FREQUENCY)
+        probe = self.detector_probe(band, ratio, vctrl, gain_code)
 
-        # find the ring edges and the pulse delay
-        first = self.detector_run(band, ratio, vctrl, gain_code, SAMPLE_AFTER - PULSE_DELAY_GUESS)
-        pulse_delay = first["sample"] - first["delay"]
-        rises = first["rises"][first["rises"] > FIRST_EDGES_AFTER]
-        falls = first["falls"][(first["falls"] > FIRST_EDGES_AFTER) &
-                               (first["falls"] < first["sample"] - 1e-9)]
-        if len(falls) < 3 or len(rises) < 3:
-            raise BenchError(f"N = {ratio}: ring gave too few edges before the sample")
-        spacing = float(np.mean(edges.phase_error_at(falls, rises, period)))
-        target = rises[rises > SAMPLE_AFTER][0]
+        def levels_about(centre, ring_edges=None):
+            data, rises = self.detector_levels(band, ratio, vctrl, gain_code, probe,
+                                               [centre - LEVEL_SPAN, centre + LEVEL_SPAN], ring_edges)
+            figures = steady_gains(**data)
+            for offset, held, charge, spread in figures["means"]:
+                self.log(f"#   N = {ratio}: level at {offset * 1e12:7.1f} ps, held {held * 1e3:7.1f} mV "
+                         f"(spread {spread * 1e3:.2f} mV), charge {charge * 1e15:7.3f} fC a cycle")
+            return figures, rises
 
-        def offset_of(run):
-            return float(edges.phase_error_at([run["sample"]], run["rises"], period)[0])
-
-        def run_at(offset):
-            run = self.detector_run(band, ratio, vctrl, gain_code, target - offset - pulse_delay)
-            run["offset"] = offset_of(run)
-            self.log(f"#   N = {ratio}: offset {run['offset'] * 1e12:7.1f} ps, held "
-                     f"{run['held'] * 1e3:7.1f} mV, charge {run['charge'] * 1e15:7.2f} fC")
-            return run
-
-        # step into the linear range, then sample both sides of the predicted zero
-        runs = []
-        offset = spacing + APERTURE_GUESS
-        for _ in range(SEARCH_RUNS):
-            run = run_at(offset)
-            runs.append(run)
-            if abs(run["held"]) < HELD_LINEAR:
-                break
-            offset = run["offset"] - run["held"] / NOMINAL_HELD_GAIN / 2
-        else:
-            raise BenchError(f"N = {ratio}: no sample inside the linear range in {SEARCH_RUNS} runs")
-        zero = run["offset"] - run["held"] / NOMINAL_HELD_GAIN
-        for side in SIDE_OFFSETS:
-            runs.append(run_at(zero + side))
-        linear = [r for r in runs if abs(r["held"]) < HELD_FIT]
-        if len(linear) < 3:
-            raise BenchError(f"N = {ratio}: {len(linear)} samples within {HELD_FIT} V of the zero")
-
-        # fit both gains
-        offsets = np.array([r["offset"] for r in linear])
-        held = np.array([r["held"] for r in linear])
-        charge = np.array([r["charge"] for r in linear])
-        held_gain, held_zero = np.polyfit(offsets, held, 1)
-        charge_gain, charge_zero = np.polyfit(held, charge, 1)
+        # bracket the predicted zero, then the charge zero where needed
+        figures, rises = levels_about(probe["zero"])
+        (low, *_), (high, *_) = sorted(figures["means"])
+        outside = not low - LEVEL_SPAN <= figures["charge_zero_offset"] <= high + LEVEL_SPAN
+        if high - low < LEVEL_SPAN or outside:
+            target = self.lock_target(figures)
+            self.log(f"#   N = {ratio}: levels {(high - low) * 1e12:.1f} ps apart, charge zero at "
+                     f"{figures['charge_zero_offset'] * 1e12:.1f} ps; second run about "
+                     f"{target * 1e12:.1f} ps on the first run's ring edges")
+            figures, _ = levels_about(target, rises)
+            (low, *_), (high, *_) = sorted(figures["means"])
+            if high - low < LEVEL_SPAN:
+                raise BenchError(f"N = {ratio}: steady levels only {(high - low) * 1e12:.1f} ps apart")
+        if not low - LEVEL_SPAN <= figures["charge_zero_offset"] <= high + LEVEL_SPAN:
+            self.log(f"#   N = {ratio}: the charge zero at {figures['charge_zero_offset'] * 1e12:.1f} ps "
+                     f"lies outside the levels ({low * 1e12:.1f} to {high * 1e12:.1f} ps), so its gains "
+                     "are extrapolated")
         return {
-            "held_gain": float(held_gain),
-            "charge_gain": float(charge_gain),
-            "charge_at_zero": float(charge_zero),
-            "lock_offset": float(-held_zero / held_gain),
-            "pulse_delay": pulse_delay,
-            "samples": len(linear),
+            "held_gain": figures["held_gain"],
+            "charge_gain": figures["charge_gain"],
+            "charge_at_zero": figures["charge_at_zero"],
+            "lock_offset": figures["held_zero_offset"],
+            "charge_zero_offset": figures["charge_zero_offset"],
+            "alpha": figures["alpha"],
+            "fit_residual": figures["residual"],
+            "pulse_delay": probe["pulse_delay"],
+            "ph_s_slope": probe["slope"],
+            "sampling_level": probe["dummy_level"],
+            "samples": figures["kept"],
         }
+
+    @staticmethod
+    def lock_target(figures):
+        """The charge zero, or the edge of the held difference's linear range towards it."""
+        reach = HELD_REACH / abs(figures["held_gain"])
+        zero = figures["held_zero_offset"]
+        return float(np.clip(figures["charge_zero_offset"], zero - reach, zero + reach))
+
+
+def steady_gains(level, offset, held, charge, settling=SETTLING_CYCLES):
+    """Detector gains and memory from runs of cycles held at fixed offsets.
+
+    The held difference of each kept cycle is fitted to the hold's memory,
+    v[n] = alpha v[n-1] + (1 - alpha) g (x[n] - x0), so the held gain g, the offset
+    x0 of zero held difference and alpha come out even where a level has not
+    fully settled or the sampling phase drifts a little. The charge a cycle is
+    fitted against the held difference, and its intercept is the charge at zero
+    held difference. Each level drops its first settling cycles.
+    """
+    level = np.asarray(level)
+    arrays = [np.asarray(values, dtype=float) for values in (offset, held, charge)]
+    if any(values.shape != level.shape for values in arrays) or level.ndim != 1:
+        raise ValueError("level, offset, held and charge must be 1-D arrays of one length")
+    if not all(np.all(np.isfinite(values)) for values in arrays):
+        raise ValueError("non-finite sample")
+    offset, held, charge = arrays
+    names = list(dict.fromkeys(level.tolist()))
+    if len(names) < 2:
+        raise ValueError("need at least two levels")
+
+    # keep the settled cycles of each run of one level
+    starts = np.concatenate([[0], np.nonzero(np.diff(level) != 0)[0] + 1, [len(level)]])
+    settled = np.zeros(len(level), dtype=bool)
+    for start, stop in zip(starts[:-1], starts[1:]):
+        settled[max(start + settling, 1):stop] = True
+    kept = []
+    means = []
+    for name in names:
+        index = np.nonzero((level == name) & settled)[0]
+        if len(index) < 2:
+            raise ValueError(f"level {name} keeps {len(index)} cycles, need two")
+        kept += index.tolist()
+        means.append((float(np.mean(offset[index])), float(np.mean(held[index])),
+                      float(np.mean(charge[index])), float(np.std(held[index]))))
+    kept = np.array(kept)
+
+    # fit the memory and the held gain, offsets in ps to keep the columns alike
+    matrix = np.column_stack([held[kept - 1], offset[kept] * 1e12, np.ones(len(kept))])
+    (alpha, slope, intercept), *_ = np.linalg.lstsq(matrix, held[kept], rcond=None)
+    residual = held[kept] - matrix @ np.array([alpha, slope, intercept])
+    slope *= 1e12
+    if not 0 <= alpha < 1:
+        raise ValueError(f"memory {alpha:.3f} outside 0 to 1")
+    if slope == 0:
+        raise ValueError("held difference does not follow the offset")
+    held_gain = slope / (1 - alpha)
+    held_zero_offset = -intercept / slope
+
+    # fit the charge against the held difference
+    charge_gain, charge_at_zero = np.polyfit(held[kept], charge[kept], 1)
+    if charge_gain == 0:
+        raise ValueError("charge does not follow the held difference")
+    charge_zero_offset = held_zero_offset - charge_at_zero / charge_gain / held_gain
+    return {"held_gain": float(held_gain), "charge_gain": float(charge_gain),
+            "charge_at_zero": float(charge_at_zero), "alpha": float(alpha),
+            "held_zero_offset": float(held_zero_offset),
+            "charge_zero_offset": float(charge_zero_offset), "kept": len(kept),
+            "residual": float(np.sqrt(np.mean(residual ** 2))), "means": means}

@@ -55,16 +55,21 @@ TT_PARAMETERS = {
     "filter_r": 20e3,
     "filter_c1": 30e-12,
     "filter_c2": 0.83e-12,
+    "alpha": 0.0,
+    "offset_charge": 0.0,
     "pump_current": 30e-6,
     "follower_vctrl": 1.0e-3,
     "follower_nz": 0.52e-3,
+    "follower_limit_vctrl": 1.0,
+    "follower_limit_nz": 1.0,
+    "preset_level": 0.9,
     "vcal_offset": 0.2,
     "vlow": 0.5,
     "vhigh": 1.3,
     "wide_threshold": 250e-12,
     "reset_delay": 50e-12,
     "reset_release": 0.5e-6,
-    "stop_time": 20e-6,
+    "stop_time": 16.5e-6,
     "max_step": 50e-12,
     "output_step": 0.5e-9,
 }
@@ -140,6 +145,16 @@ def write_deck(folder, parameters, ratio, library):
     gm = parameters["transconductance"] * ratio / 18
     code = "+".join(f"{1 << bit}*v(gain{bit})/{vdd:g}" for bit in range(4))
     cycles = f"(1+v(gk0)/{vdd:g}+2*v(gk1)/{vdd:g})"
+    alpha = parameters["alpha"]
+    if not 0 <= alpha < 1:
+        raise ValueError(f"detector memory {alpha} outside 0 to 1")
+    target = f"({parameters['preset_level']:.6g}+{parameters['vcal_offset']:.6g}*v(calsel)/{vdd:g})"
+
+    def follower(node):
+        conductance = parameters[f"follower_{node}"]
+        limit = parameters[f"follower_limit_{node}"]
+        return (f"bfollow_{node} 0 {node} i = {limit:.6g}*tanh({conductance / limit:.6g}*({target}-v({node})))"
+                f"*v(vhold)/{vdd:g}")
 
     lines = [
         f"Cold start, behavioural loop with co-simulated logic, N = {ratio}",
@@ -204,10 +219,8 @@ def write_deck(folder, parameters, ratio, library):
         "",
         "* pump and preset follower",
         f"bpump 0 vctrl i = {parameters['pump_current']:.6g}*(v(up)-v(dn))/{vdd:g}*v(cp_en)/{vdd:g}",
-        f"bfollow_vctrl 0 vctrl i = {parameters['follower_vctrl']:.6g}*({parameters['ring']['vmid']:.6g}"
-        f"+{parameters['vcal_offset']:.6g}*v(calsel)/{vdd:g}-v(vctrl))*v(vhold)/{vdd:g}",
-        f"bfollow_nz 0 nz i = {parameters['follower_nz']:.6g}*({parameters['ring']['vmid']:.6g}"
-        f"+{parameters['vcal_offset']:.6g}*v(calsel)/{vdd:g}-v(nz))*v(vhold)/{vdd:g}",
+        follower("vctrl"),
+        follower("nz"),
         "",
         "* loop filter",
         "nlpf vctrl nz 0 lpf_model",
@@ -215,16 +228,21 @@ def write_deck(folder, parameters, ratio, library):
         "",
         "* sampler, held difference and ring cycles since the sample",
         "* Both holds track through a 0.2 ps time constant during a 20 ps aperture before the",
-        "* reference edge. Gear integration keeps these stiff nodes from ringing.",
+        "* reference edge. Gear integration keeps these stiff nodes from ringing. The held node",
+        "* keeps alpha of the level that previous stored before the aperture.",
         f"btarget target 0 v = {parameters['held_gain']:.6g}*sin(2*pi*v(ph))/(2*pi*1e9*v(tune))",
-        f"bsample 0 held i = {1e-12 / track:.6g}*(v(target)-v(held))*v(samp)/{vdd:g}",
+        f"bsample 0 held i = {1e-12 / track:.6g}*({1 - alpha:.6g}*v(target)+{alpha:.6g}*v(previous)-v(held))"
+        f"*v(samp)/{vdd:g}",
         "chold held 0 1p",
+        f"bprevious 0 previous i = {1e-12 / track:.6g}*(v(held)-v(previous))*(1-v(samp)/{vdd:g})",
+        "cprevious previous 0 1p",
         f"bcycles 0 cycles i = 1e-3*v(tune)-{1e-12 / track:.6g}*v(cycles)*v(samp)/{vdd:g}",
         "ccycles cycles 0 1p",
         "",
-        "* gated transconductor",
-        f"bgm 0 vctrl i = -{gm:.6g}*pow({parameters['gain_step']:.6g}, {code}-7.5)"
+        "* gated transconductor with its offset charge spread over the gate",
+        f"bgm 0 vctrl i = (-{gm:.6g}*pow({parameters['gain_step']:.6g}, {code}-7.5)"
         f"*max(-{parameters['held_limit']:g}, min({parameters['held_limit']:g}, v(held)))"
+        f"+{parameters['offset_charge']:.6g}*1e9*v(tune)/{cycles})"
         f"*0.5*(1-tanh((v(cycles)-{cycles})/0.01))*(1-v(samp)/{vdd:g})*v(ss_en)/{vdd:g}",
         "",
         "* window flags",
@@ -248,7 +266,7 @@ def write_deck(folder, parameters, ratio, library):
         f"bgain_code gain_code 0 v = {code}",
         "",
         "* cold start with C1 and vctrl at 0 V",
-        ".ic v(vctrl)=0 v(nz)=0 v(ph)=0.25 v(held)=0 v(cycles)=10 v(count)=0",
+        ".ic v(vctrl)=0 v(nz)=0 v(ph)=0.25 v(held)=0 v(previous)=0 v(cycles)=10 v(count)=0",
         ".options method=gear maxord=2",
         f".tran {parameters['output_step']:.6g} {parameters['stop_time']:.6g} 0 {parameters['max_step']:.6g}",
         "",
@@ -269,11 +287,11 @@ def write_deck(folder, parameters, ratio, library):
 
 
 def lock_details(stamps, waves, ratio, reference_frequency, first_edge, vdd,
-                 band=SETTLE_BAND, cycles=CHECK_CYCLES):
+                 band=SETTLE_BAND, cycles=CHECK_CYCLES, lock_point=0.0):
     """Lock time and its details from the waveforms of a cold start.
 
     The lock time is the later of the last rise of the lock flag and the last
-    entry of the phase error into +-band, both counted from power-up.
+    entry of the phase error into lock_point +-band, both counted from power-up.
     """
     stamps = np.asarray(stamps, dtype=float)
     for name in ("ph", "tune", "lock"):
@@ -294,7 +312,7 @@ def lock_details(stamps, waves, ratio, reference_frequency, first_edge, vdd,
     error = (phase - np.round(phase)) / frequency
 
     # last entry into the band
-    outside = np.nonzero(np.abs(error) > band)[0]
+    outside = np.nonzero(np.abs(error - lock_point) > band)[0]
     if len(outside) == 0:
         settled = reference[0]
     elif outside[-1] + 1 >= len(reference):
@@ -314,7 +332,7 @@ def lock_details(stamps, waves, ratio, reference_frequency, first_edge, vdd,
     period_ppm = (span / (cycles * period) / (ratio * reference_frequency) - 1) * 1e6
     final_error = error[-cycles:]
     locked = int(math.isfinite(flag) and abs(period_ppm) <= PERIOD_LIMIT_PPM
-                 and np.all(np.abs(final_error) <= band))
+                 and np.all(np.abs(final_error - lock_point) <= band))
 
     return {
         "lock_time_us": max(flag, settled) * 1e6 if locked else math.inf,
@@ -338,6 +356,13 @@ def final_codes(stamps, waves, vdd):
         "fll_start_us": float(pump[-1]) * 1e6 if len(pump) else math.inf,
         "handover_us": float(handover[-1]) * 1e6 if len(handover) else math.inf,
     }
+
+
+def predicted_lock_point(parameters, ratio, gain_code, gate_cycles=2):
+    """Phase error in seconds at which the detector's offset charge is cancelled."""
+    frequency = ratio * parameters["reference_frequency"]
+    gm = parameters["transconductance"] * ratio / 18 * parameters["gain_step"] ** (gain_code - 7.5)
+    return parameters["offset_charge"] * frequency / (gm * gate_cycles * parameters["held_gain"])
 
 
 def simulate(deck, folder, log=print):
@@ -421,10 +446,13 @@ def cold_start(folder, parameters, ratio, log=print, library=None):
     deck = write_deck(folder, parameters, ratio, library)
     stamps, waves, cpu = simulate(deck, folder, log)
 
-    # lock time and codes
+    # lock time about the point where the offset charge is cancelled
+    codes = final_codes(stamps, waves, parameters["vdd"])
+    lock_point = predicted_lock_point(parameters, ratio, codes["gain_code"])
     details = lock_details(stamps, waves, ratio, parameters["reference_frequency"], 10e-9,
-                           parameters["vdd"])
-    details.update(final_codes(stamps, waves, parameters["vdd"]))
+                           parameters["vdd"], lock_point=lock_point)
+    details.update(codes)
+    details["lock_point_ps"] = lock_point * 1e12
     details["cpu_seconds"] = cpu
     np.savetxt(folder / "phase_error.csv", details["trajectory"], delimiter=",", comments="",
                fmt=("%.6e", "%.4f"), header="reference_edge_s,phase_error_ps")

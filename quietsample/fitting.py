@@ -1,13 +1,14 @@
 """Block measurements and fits of the loop model at one corner"""
 
 import json
+import os
 import resource
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from quietsample import agreement, behavioural, blocks, calibration
+from quietsample import agreement, behavioural, blocks, calibration, helpers
 from quietsample import loop_model as lm
 
 RATIOS = (16, 18, 20)
@@ -17,8 +18,8 @@ STEP_LEAD = 30e-12
 # so the step run stays at the deck's own 2.5 us.
 STEP_RUN = 2.5e-6
 OFFSET_CHARGE = 0.05e-15
-# block runs at once, one ngspice thread each
-PARALLEL_RUNS = 3
+# runs at once, one ngspice thread each (JOBS in the environment)
+PARALLEL_RUNS = max(1, int(os.environ.get("JOBS", "2")))
 RING_PARAMETERS = ("f0", "kvco", "kvco2", "kvco3", "kvco4")
 
 
@@ -82,21 +83,65 @@ def measure_filter(bench):
 
 
 def measure_detector(bench, ratio, band, vctrl, setting):
-    """Detector gains at one ratio, at the calibrated code where the detector has one."""
+    """Detector gains, memory and offset charge in steady state at one ratio."""
     code = setting.code if (setting and bench.detector_has_gain) else None
     gains = bench.detector_gains(band, ratio, vctrl, code)
-    gm = gains["charge_gain"] * ratio * blocks.REFERENCE_FREQUENCY / blocks.GATE_CYCLES
-    gains["gm"] = gm
+    gains["gm"] = gains["charge_gain"] * ratio * blocks.REFERENCE_FREQUENCY / blocks.GATE_CYCLES
+    gains["source"] = "steady"
     say(f"# N = {ratio}: held gain {gains['held_gain'] * 1e-9:.2f} mV/ps, charge "
-        f"{gains['charge_gain'] * 1e15:.2f} fC/V, gm {gm * 1e6:.3f} uA/V, charge at zero held "
-        f"{gains['charge_at_zero'] * 1e15:.3f} fC, held zero {gains['lock_offset'] * 1e12:.1f} ps "
-        f"before the ph_d rise, {gains['samples']} samples")
-    shift = -gains["charge_at_zero"] / gains["charge_gain"] / gains["held_gain"]
+        f"{gains['charge_gain'] * 1e15:.3f} fC/V, gm {gains['gm'] * 1e6:.3f} uA/V, memory alpha "
+        f"{gains['alpha']:.3f}, charge at zero held {gains['charge_at_zero'] * 1e15:.3f} fC, held zero "
+        f"{gains['lock_offset'] * 1e12:.1f} ps and charge zero {gains['charge_zero_offset'] * 1e12:.1f} ps "
+        f"before the ph_d rise, {gains['samples']} kept cycles, fit within "
+        f"{gains['fit_residual'] * 1e3:.1f} mV rms")
     if abs(gains["charge_at_zero"]) > OFFSET_CHARGE:
-        say(f"# N = {ratio}: the charge at zero held difference is over {OFFSET_CHARGE * 1e15:.2f} fC, so the "
-            f"loop locks about {shift * 1e12:.0f} ps from the zero by the linear fit, and the gains "
-            f"there may differ from these")
+        shift = gains["charge_zero_offset"] - gains["lock_offset"]
+        say(f"# N = {ratio}: the charge at zero held difference is over {OFFSET_CHARGE * 1e15:.2f} fC, so "
+            f"the loop locks {shift * 1e12:.1f} ps from the held zero")
     return gains
+
+
+def probe_detector(bench, ratio, band, vctrl, setting):
+    """ph_s slope at the predicted zero of another ratio, from its two-sample probe."""
+    code = setting.code if (setting and bench.detector_has_gain) else None
+    return bench.detector_probe(band, ratio, vctrl, code)
+
+
+def scaled_gains(steady, probe, ratio):
+    """Gains of a probed ratio from the steady ratio's, scaled by the ph_s slope.
+
+    The steady held gain follows the ph_s slope at the crossing, because the hold
+    samples at its bottom plate. The charge gain is kept, because the
+    transconductor's current follows N/16 while its gate lasts k ring periods.
+    """
+    if steady["ph_s_slope"] <= 0 or probe["slope"] <= 0:
+        raise ValueError("ph_s slope must be positive")
+    gains = dict(steady)
+    gains["held_gain"] = steady["held_gain"] * probe["slope"] / steady["ph_s_slope"]
+    gains["ph_s_slope"] = probe["slope"]
+    gains["pulse_delay"] = probe["pulse_delay"]
+    gains["gm"] = steady["charge_gain"] * ratio * blocks.REFERENCE_FREQUENCY / blocks.GATE_CYCLES
+    gains["source"] = f"scaled from N = {CENTRE_RATIO}"
+    return gains
+
+
+def measure_helpers(bench):
+    """Pump, preset follower, window and wide-flag figures that the cold start takes."""
+    figures = helpers.measure_static(bench)
+    figures.update(helpers.measure_wide(bench))
+    say(f"# pump {figures['pump_up'] * 1e6:.2f} uA up, {figures['pump_down'] * 1e6:.2f} uA down; "
+        f"vwin trips {figures['vlow']:.4f} and {figures['vhigh']:.4f} V; wide threshold "
+        f"{figures['wide_lead'] * 1e12:.0f} ps leading, {figures['wide_lag'] * 1e12:.0f} ps lagging")
+    for target in ("mid", "cal"):
+        for node in ("vctrl", "nz"):
+            follower = figures[f"follower_{target}_{node}"]
+            limit = (f"limit {follower['limit'] * 1e6:.1f} uA" if follower["limit"] < helpers.LARGE_CURRENT
+                     else "no limit seen from 0 V")
+            say(f"# preset follower towards v{target} on {node}: target {follower['target']:.4f} V, "
+                f"{follower['conductance'] * 1e3:.3f} mS, {limit}")
+    say(f"# vcal offset {figures['vcal_offset'] * 1e3:.1f} mV above the preset level "
+        f"{figures['preset_level']:.4f} V")
+    return figures
 
 
 def overshoot_pct(errors):
@@ -119,10 +164,11 @@ class Measured:
     detector: dict
     at_vmid: dict
     detector_has_gain: bool
+    helpers: dict = field(default_factory=dict)
     cases: list = field(default_factory=list)
 
 
-def measure(bench, ratios=RATIOS):
+def measure(bench, ratios=RATIOS, helper_blocks=True):
     """Ring, filter and detector at the corner, for ratios that hold the centre ratio."""
     if CENTRE_RATIO not in ratios:
         raise ValueError(f"the measured ratios {ratios} leave out N = {CENTRE_RATIO}")
@@ -141,16 +187,26 @@ def measure(bench, ratios=RATIOS):
         f"{v:.4f} V Kvco {centre.kvco(v) / 1e6:.1f} MHz/V" for v in ends))
     settings = {ratio: calibrate(curves[chosen[ratio]], vmid) for ratio in ratios}
 
-    # filter and detector
+    # filter and detector, steady at the centre ratio and probed at the others
+    # A steady run costs about two CPU minutes, so the other ratios scale the centre
+    # ratio's gains by their own ph_s slope.
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+        steady_run = pool.submit(measure_detector, bench, CENTRE_RATIO, chosen[CENTRE_RATIO],
+                                 lock[CENTRE_RATIO], settings[CENTRE_RATIO])
+        probe_runs = {ratio: pool.submit(probe_detector, bench, ratio, chosen[ratio], lock[ratio],
+                                         settings[ratio]) for ratio in ratios if ratio != CENTRE_RATIO}
         filter_run = pool.submit(measure_filter, bench)
-        detector_runs = {ratio: pool.submit(measure_detector, bench, ratio, chosen[ratio], lock[ratio],
-                                            settings[ratio]) for ratio in ratios}
+        helper_run = pool.submit(measure_helpers, bench) if helper_blocks else None
+        detector = {CENTRE_RATIO: steady_run.result()}
+        for ratio, run in probe_runs.items():
+            detector[ratio] = scaled_gains(detector[CENTRE_RATIO], run.result(), ratio)
+            say(f"# N = {ratio}: held gain {detector[ratio]['held_gain'] * 1e-9:.2f} mV/ps from the ph_s "
+                f"slope, gm {detector[ratio]['gm'] * 1e6:.3f} uA/V, {detector[ratio]['source']}")
         filter_values = filter_run.result()
-        detector = {ratio: run.result() for ratio, run in detector_runs.items()}
+        helper_values = helper_run.result() if helper_blocks else {}
     say(f"# block measurements: {bench.runs} ngspice runs, {cpu_minutes():.2f} CPU minutes so far")
     return Measured(corner, vmid, chosen, curves, lock, ends, settings, filter_values, detector,
-                    at_vmid, bench.detector_has_gain)
+                    at_vmid, bench.detector_has_gain, helper_values)
 
 
 def write_fitted(measured):
@@ -184,12 +240,13 @@ def linear_loop(measured):
         curve = measured.curves[measured.chosen[ratio]]
         gains = measured.detector[ratio]
         measured.cases.append(lm.LoopCase(f"N = {ratio}", ratio, float(curve.kvco(measured.lock[ratio])),
-                                          gains["held_gain"], gains["charge_gain"], resistance, c1, c2))
+                                          gains["held_gain"], gains["charge_gain"], resistance, c1, c2,
+                                          gains["alpha"]))
     gains = measured.detector[CENTRE_RATIO]
     for label, vctrl in zip(("low", "high"), measured.ends):
         measured.cases.append(lm.LoopCase(f"N = {CENTRE_RATIO}, {label} end of the middle third",
                                           CENTRE_RATIO, float(centre.kvco(vctrl)), gains["held_gain"],
-                                          gains["charge_gain"], resistance, c1, c2))
+                                          gains["charge_gain"], resistance, c1, c2, gains["alpha"]))
 
     # print each case
     for case in measured.cases:
@@ -217,6 +274,7 @@ def behavioural_step(measured):
         "n": case.ratio, "v0": vlock, "slope": gains["held_gain"],
         "gmscale": gm / (1.6e-6 * case.ratio / 16), "k": blocks.GATE_CYCLES,
         "r": case.resistance, "c1": case.c1, "c2": case.c2, "lead": STEP_LEAD, "tstop": STEP_RUN,
+        "alpha": gains["alpha"], "qoffset": gains["charge_at_zero"],
     })
 
     # run the behavioural loop, then the linear loop from its first sample

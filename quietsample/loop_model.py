@@ -25,6 +25,7 @@ class LoopCase:
     resistance: float
     c1: float
     c2: float
+    memory: float = 0.0
     reference_frequency: float = REFERENCE_FREQUENCY
 
     @property
@@ -167,12 +168,24 @@ def fit_filter(frequency, impedance):
 
 # linear loop
 
+def hold_memory(frequency, memory, reference_frequency=REFERENCE_FREQUENCY):
+    """Transfer of the held level when each sample keeps memory of the previous one.
+
+    v[n] = memory v[n-1] + (1 - memory) x[n], so H(z) = (1 - memory) / (1 - memory / z).
+    """
+    if not 0 <= memory < 1:
+        raise ValueError(f"memory {memory} outside 0 to 1")
+    z_inverse = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / reference_frequency)
+    return (1 - memory) / (1 - memory * z_inverse)
+
+
 def open_loop(case, frequency):
     """T(jw) with the sampling delay of half a reference period and no division by N."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     delay = 0.5 / case.reference_frequency
     impedance = filter_impedance(frequency, case.resistance, case.c1, case.c2)
-    return case.detector_gain * impedance * 2 * np.pi * case.kvco / s * np.exp(-s * delay)
+    memory = hold_memory(frequency, case.memory, case.reference_frequency)
+    return case.detector_gain * memory * impedance * 2 * np.pi * case.kvco / s * np.exp(-s * delay)
 
 
 def loop_figures(case):
@@ -223,8 +236,10 @@ def step_trajectory(case, initial_error, duration, steps_per_period=400):
     """Phase error at each reference edge of the linear loop after a phase step.
 
     The linear loop is integrated in time with the detector's current taken
-    half a reference period late, which is the delay that the margin uses.
-    Returns reference-edge times and the error in the unit of initial_error.
+    half a reference period late, which is the delay that the margin uses, and
+    passed through a lag of memory T / (1 - memory), the hold memory's delay at
+    low frequency. Returns reference-edge times and the error in the unit of
+    initial_error.
     """
     period = 1 / case.reference_frequency
     step = period / steps_per_period
@@ -234,14 +249,16 @@ def step_trajectory(case, initial_error, duration, steps_per_period=400):
     kd = case.detector_gain
     kv = 2 * math.pi * case.kvco
 
-    # integrate phase, vctrl and the C1 node from rest
+    # integrate phase, vctrl and the C1 node from rest, the hold settled on the step
     phase = np.zeros(count + 1)
     phase[0] = initial_error * omega_out
     vctrl = 0.0
     node = 0.0
+    held = phase[0]
+    follow = 1 - math.exp(-step * (1 - case.memory) / (case.memory * period)) if case.memory else 1.0
     for n in range(count):
-        sensed = phase[max(n - lag, 0)]
-        current = -kd * sensed
+        held += (phase[max(n - lag, 0)] - held) * follow
+        current = -kd * held
         through = (vctrl - node) / case.resistance
         vctrl += step * (current - through) / case.c2
         node += step * through / case.c1

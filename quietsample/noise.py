@@ -124,7 +124,7 @@ def loop_gain(frequency, parameters):
     """Open-loop gain G(j 2 pi f) of the sampling loop.
 
     parameters: held_gain (V/s of ring timing), gm (A/V), k, n, r, c1, c2,
-    kvco (Hz/V) and fref (Hz).
+    kvco (Hz/V), fref (Hz) and optionally alpha, the hold's memory.
     """
     p = parameters
     f0 = p["n"] * p["fref"]
@@ -133,7 +133,11 @@ def loop_gain(frequency, parameters):
     zero = p["r"] * p["c1"]
     pole = p["r"] * p["c1"] * p["c2"] / (p["c1"] + p["c2"])
     impedance = (1 + s * zero) / (s * (p["c1"] + p["c2"]) * (1 + s * pole))
-    return detector * impedance * 2 * math.pi * p["kvco"] / s * np.exp(-s / (2 * p["fref"]))
+    memory = p.get("alpha", 0.0)
+    if not 0 <= memory < 1:
+        raise ValueError(f"detector memory {memory} outside 0 to 1")
+    hold = (1 - memory) / (1 - memory * np.exp(-s / p["fref"]))
+    return detector * hold * impedance * 2 * math.pi * p["kvco"] / s * np.exp(-s / (2 * p["fref"]))
 
 
 def closed_loop_bandwidth(parameters, low=1e3, high=1e9):
@@ -155,7 +159,9 @@ def loop_sources(frequency, ring_l, parameters):
     ring_l is the free-running ring's L(f) on the same grid. The detector's
     samplers, the transconductor, the filter resistor and the reference come
     from parameters: temperature (K), c_hold (F), gm_noise (V^2/Hz at the
-    transconductor's input) and reference_l (1/Hz at fref).
+    transconductor's input) and reference_l (1/Hz at fref). Where parameters
+    hold phs_timing and output_timing (timing variance of one edge, s^2), the
+    ph_s buffer enters at the detector and the output path outside the loop.
     """
     p = parameters
     frequency = _finite_array(frequency, "frequency")
@@ -172,7 +178,9 @@ def loop_sources(frequency, ring_l, parameters):
     sampler = sampler_voltage / volts_per_radian ** 2 / 2 * low_pass
 
     # transconductor, on for k of n ring periods
-    transconductor = p["gm_noise"] * p["k"] / p["n"] / volts_per_radian ** 2 / 2 * low_pass
+    # Its gated noise current has D = k/n of its power while the mean transconductance is
+    # D gm, so referred to the held voltage the noise grows as 1/D.
+    transconductor = p["gm_noise"] / (p["k"] / p["n"]) / volts_per_radian ** 2 / 2 * low_pass
 
     # filter resistor in series with C1
     s = 2j * math.pi * frequency
@@ -183,13 +191,34 @@ def loop_sources(frequency, ring_l, parameters):
     # reference, multiplied by n in phase
     reference = p["reference_l"] * p["n"] ** 2 * low_pass
 
-    return {
+    sources = {
         "ring": ring_l * high_pass,
         "filter resistor": resistor,
         "detector samplers": sampler,
         "transconductor": transconductor,
         "reference": reference,
     }
+
+    # edge timing noise of the ph_s buffer at the detector input and of the output path
+    if "phs_timing" in p:
+        sources["ph_s buffer"] = edge_timing_phase_noise(frequency, p["phs_timing"], f0, p["fref"]) * low_pass
+    if "output_timing" in p:
+        sources["ph_o and output buffer"] = edge_timing_phase_noise(frequency, p["output_timing"], f0, f0)
+    return sources
+
+
+def edge_timing_phase_noise(frequency, variance, f0, edge_rate):
+    """L(f) of white timing noise of the given variance (s^2) on edges at edge_rate.
+
+    The sampled timing error spreads its variance evenly from 0 to edge_rate / 2,
+    so its one-sided density is 2 variance / edge_rate, and in phase of f0 it is
+    (2 pi f0)^2 times that. L(f) is half the phase density.
+    """
+    frequency = _finite_array(frequency, "frequency")
+    if variance < 0 or edge_rate <= 0 or f0 <= 0:
+        raise ValueError("timing variance must not be negative and rates must be positive")
+    density = 2 * variance / edge_rate * (2 * math.pi * f0) ** 2
+    return np.full_like(frequency, density / 2)
 
 
 # integrated jitter

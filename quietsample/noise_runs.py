@@ -9,13 +9,13 @@ from pathlib import Path
 import numpy as np
 
 from quietsample import edges, noise
-from quietsample.transistor_loop import kit_cell_include
+from quietsample.transistor_loop import TRANSMITTER_LOAD, kit_cell_include
 
-SETTLE = 30e-9
-STEP = 2e-12
-KICK_CYCLES = 7
+SETTLE = 24e-9
+STEP = 5e-12
+KICK_CYCLES = 5
 FULL_KICKS = 24
-HALF_PAIRS = (23, 0, 1, 11, 12, 13)
+HALF_PAIRS = (23, 0, 11, 12)
 KICK_CHARGE = 2e-15
 KICK_RISE = 2e-12
 KICK_FLAT = 6e-12
@@ -25,6 +25,10 @@ NOISE_SWEEP = "dec 5 1k 1g 1"
 BAND_LOW = 0.8e9
 BAND_HIGH = 1.0e9
 CARRIER_OFFSET = 1e6
+
+EDGE_PHASES = 72
+EDGE_NUDGE = 2 * math.pi / 720
+EDGE_SWEEP = "dec 5 1k 10g 1"
 
 # ring instance and the nodes the kicks and the frozen points reach
 RING_NODES = ("xring.n1", "xring.n2", "xring.n3")
@@ -304,6 +308,7 @@ def measure_isf(env, folder, setting, log):
 
     # find the free-running period and the frozen points
     t, values, rises, period = free_run(env, folder, setting, log)
+    t_free, values_free, rises_free = t, values, rises
     frequency = 1 / period
     log(f"# free-running ring at band {setting['band']}, vctrl {setting['vctrl']:.4f} V: "
         f"{frequency / 1e9:.4f} GHz")
@@ -351,7 +356,7 @@ def measure_isf(env, folder, setting, log):
 
     return {"frequency": frequency, "period": period, "delays": delays, "points": points,
             "phases": phases, "theta": np.array(full_theta), "shift": np.array(full_shift),
-            "pairs": pairs}
+            "pairs": pairs, "transient": (t_free, values_free), "cycle_start": float(rises_free[-2])}
 
 
 def halving_ratio(pairs):
@@ -422,6 +427,111 @@ def frozen_noise(env, folder, setting, isf, theta_table, gamma_table, log):
         groups[group] = (sum(white[group].values()),
                          sum(amplitude ** 2 for amplitude in flicker[group].values()))
     return frequency, groups, capacitance, nudge
+
+
+def edge_deck(env, setting, nodes_at, phases, folder, noise_points=()):
+    """Ring nodes held at each phase, reporting ph_s and clk_out at DC.
+
+    The output buffer drives the transmitter load from ph_o. At each phase of
+    noise_points, a .noise run writes the density at ph_s and at clk_out.
+    """
+    first = nodes_at(phases[0])
+    lines = [deck_head("buffer edges at frozen phases", env),
+             ring_lines(setting["band"], setting["vctrl"], env["vdd"]),
+             "* output buffer and the transmitter load on ph_o",
+             "xout vload 0 ph_o clk_out outbuf",
+             TRANSMITTER_LOAD,
+             "* hold the ring nodes"]
+    for k, node in enumerate(RING_NODES):
+        lines.append(f"vhold{k + 1} {node} 0 dc {first[k]:.6f}")
+    lines += [".options sparse", "", ".control", "set num_threads=1", "set filetype=ascii"]
+
+    # report both outputs at every phase
+    for j, theta in enumerate(phases):
+        for k, voltage in enumerate(nodes_at(theta)):
+            lines.append(f"alter vhold{k + 1} dc = {voltage:.6f}")
+        lines += ["op", "let phs_level = v(ph_s)", "let out_level = v(clk_out)",
+                  f'echo "frozen {j} $&phs_level $&out_level"']
+
+    # run the noise analyses asked for
+    for j, (name, theta) in enumerate(noise_points):
+        for k, voltage in enumerate(nodes_at(theta)):
+            lines.append(f"alter vhold{k + 1} dc = {voltage:.6f}")
+        node = "ph_s" if name == "phs" else "clk_out"
+        lines += [f"noise v({node}) vctrl {EDGE_SWEEP}", "setplot previous",
+                  f"wrdata {folder / f'edge_{name}.txt'} onoise_spectrum"]
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def frozen_levels(output):
+    """Frozen ph_s and clk_out levels by phase index from an edge deck's log."""
+    levels = {}
+    for index, phs, out in re.findall(r"^frozen (\d+) (\S+) (\S+)\s*$", output, re.M):
+        levels[int(index)] = (float(phs), float(out))
+    return levels
+
+
+def edge_crossing(phases, levels, level, direction):
+    """Phase where a frozen level crosses the given level once a cycle."""
+    phases = np.asarray(phases, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    closed_phases = np.append(phases, phases[0] + 2 * math.pi)
+    closed_levels = np.append(levels, levels[0])
+    found = edges.crossings(closed_phases, closed_levels, level, direction)
+    if len(found) != 1:
+        raise NoiseRunError(f"frozen level crosses {level:.3f} V {len(found)} times a cycle going {direction}")
+    return float(found[0] % (2 * math.pi))
+
+
+def edge_timing(env, folder, setting, isf, sampling_level, log):
+    """Timing variance of one ph_s edge at the sampling level and one clk_out edge.
+
+    The ring nodes are held along the free-running cycle, so each buffer sits at
+    the bias its input gives it. At the phase where a buffer's frozen output
+    crosses its level, the output noise over the slope of the frozen output
+    gives the edge's timing noise, which is the noise referred to the buffer's
+    input over the input's own slope.
+    """
+    transient, values = isf["transient"]
+    start = isf["cycle_start"]
+
+    def nodes_at(theta):
+        moment = start + theta / (2 * math.pi) * isf["period"]
+        return [float(np.interp(moment, transient, values[:, k])) for k in range(3)]
+
+    # find both crossings on a grid of phases
+    phases = 2 * math.pi * np.arange(EDGE_PHASES) / EDGE_PHASES
+    output = run_deck(edge_deck(env, setting, nodes_at, phases, folder), folder / "edges_grid.sp", log)
+    levels = frozen_levels(output)
+    if sorted(levels) != list(range(EDGE_PHASES)):
+        raise NoiseRunError(f"edge deck reported {len(levels)} of {EDGE_PHASES} frozen phases")
+    phs = [levels[j][0] for j in range(EDGE_PHASES)]
+    out = [levels[j][1] for j in range(EDGE_PHASES)]
+    crossings = {"phs": edge_crossing(phases, phs, sampling_level, "fall"),
+                 "out": edge_crossing(phases, out, env["vdd"] / 2, "rise")}
+
+    # take the noise at each crossing and the slope on either side
+    points = [(name, theta) for name, theta in crossings.items()]
+    nudged = [crossing + sign * EDGE_NUDGE for crossing in crossings.values() for sign in (-1, 1)]
+    output = run_deck(edge_deck(env, setting, nodes_at, nudged, folder, points),
+                      folder / "edges_noise.sp", log)
+    levels = frozen_levels(output)
+    if sorted(levels) != list(range(len(nudged))):
+        raise NoiseRunError("edge deck lost a nudged phase")
+    variances = {}
+    for k, (name, _) in enumerate(points):
+        column = 0 if name == "phs" else 1
+        rise = levels[2 * k + 1][column] - levels[2 * k][column]
+        slope = rise / (2 * EDGE_NUDGE) * 2 * math.pi / isf["period"]
+        data = np.loadtxt(folder / f"edge_{name}.txt", ndmin=2)
+        if data.shape[1] < 2 or not np.all(np.isfinite(data[:, :2])):
+            raise NoiseRunError(f"edge_{name}.txt holds no finite noise density")
+        frequency, density = data[:, 0], data[:, 1]
+        variances[name] = float(np.trapezoid(density ** 2, frequency)) / slope ** 2
+        log(f"# {name} edge frozen at {math.degrees(crossings[name]):.1f} deg of the ring cycle, slope "
+            f"{abs(slope) * 1e-9:.2f} mV/ps, {math.sqrt(variances[name]) * 1e15:.1f} fs rms an edge")
+    return variances["phs"], variances["out"]
 
 
 def noise_raw(path):
@@ -511,6 +621,11 @@ def jitter_budget(env, folder, loop_parameters, log=print):
     log(f"# free-running ring: {noise.dbc(at_offset):.1f} dBc/Hz at 1 MHz, "
         f"1/f^3 corner {corner / 1e3:.0f} kHz")
 
+    # buffer edges at their crossings
+    loop_parameters = dict(loop_parameters)
+    loop_parameters["phs_timing"], loop_parameters["output_timing"] = edge_timing(
+        env, folder, setting, isf, loop_parameters["sampling_level"], log)
+
     # closed loop, each source on its own transfer
     bandwidth = noise.closed_loop_bandwidth(loop_parameters)
     log(f"# linear loop: closed-loop bandwidth {bandwidth / 1e6:.2f} MHz")
@@ -549,5 +664,7 @@ def jitter_budget(env, folder, loop_parameters, log=print):
         "isf_dc_check_ratio": dc_check,
         "loop_bandwidth_mhz": bandwidth / 1e6,
         "jitter_rms_ps": total * 1e12,
+        "phs_edge_fs": math.sqrt(loop_parameters["phs_timing"]) * 1e15,
+        "output_edge_fs": math.sqrt(loop_parameters["output_timing"]) * 1e15,
         "shares": {name: (jitter[name] * 1e12, share[name]) for name in names},
     }

@@ -80,3 +80,65 @@ def test_staircase_without_edges_fails(tmp_path):
     stamps = np.linspace(0, starts[-1] + blocks.DWELL, 1000)
     with pytest.raises(blocks.BenchError):
         bench.frequency_steps(stamps, np.full_like(stamps, 0.2), starts)
+
+
+# steady detector levels
+
+def memory_run(alpha, gain, zero, charge_gain, charge_zero, offsets, cycles=8, start=0.0):
+    """Held difference and charge of a hold that keeps alpha of its previous level."""
+    level, offset, held, charge = [], [], [], []
+    value = start
+    for index, x in enumerate(offsets):
+        for k in range(cycles):
+            drift = 0.1e-12 * (index * cycles + k)
+            value = alpha * value + (1 - alpha) * gain * (x + drift - zero)
+            level.append(index)
+            offset.append(x + drift)
+            held.append(value)
+            charge.append(charge_gain * value + charge_zero)
+    return dict(level=level, offset=offset, held=held, charge=charge)
+
+
+@pytest.mark.parametrize("alpha", [0.1, 0.55])
+def test_steady_gains_known_answer(alpha):
+    run = memory_run(alpha, 12e9, 100e-12, 2.5e-15, -0.4e-15, [85e-12, 115e-12], start=-0.5)
+    figures = blocks.steady_gains(**run)
+    print({key: value for key, value in figures.items() if key != "means"})
+    assert figures["alpha"] == pytest.approx(alpha, abs=1e-6)
+    assert figures["held_gain"] == pytest.approx(12e9, rel=1e-6)
+    assert figures["held_zero_offset"] == pytest.approx(100e-12, abs=1e-15)
+    assert figures["charge_gain"] == pytest.approx(2.5e-15, rel=1e-6)
+    assert figures["charge_at_zero"] == pytest.approx(-0.4e-15, abs=1e-21)
+    assert figures["charge_zero_offset"] == pytest.approx(100e-12 + 0.4 / 2.5 / 12e9, abs=1e-15)
+
+
+def test_steady_gains_sign_of_a_falling_hold():
+    run = memory_run(0.2, -12e9, 100e-12, 2.5e-15, 0.0, [115e-12, 85e-12])
+    figures = blocks.steady_gains(**run)
+    assert figures["held_gain"] == pytest.approx(-12e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["one level", "short level", "nan", "unequal", "no settled cycle"])
+def test_steady_gains_garbled_fails(damage):
+    run = memory_run(0.2, 12e9, 100e-12, 2.5e-15, 0.0, [85e-12, 115e-12])
+    if damage == "one level":
+        run["level"] = [0] * len(run["level"])
+    elif damage == "short level":
+        run = {key: values[5:11] for key, values in run.items()}
+    elif damage == "nan":
+        run["held"][9] = float("nan")
+    elif damage == "unequal":
+        run["charge"] = run["charge"][:-1]
+    else:
+        run["level"] = [k % 2 for k in range(len(run["level"]))]
+    with pytest.raises(ValueError):
+        blocks.steady_gains(**run)
+
+
+def test_steady_gains_levels_in_turns():
+    run = memory_run(0.5, 12e9, 100e-12, 2.5e-15, -0.4e-15, [85e-12, 115e-12, 85e-12, 115e-12], cycles=4)
+    run["level"] = [level % 2 for level in run["level"]]
+    figures = blocks.steady_gains(**run)
+    assert figures["alpha"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["held_gain"] == pytest.approx(12e9, rel=1e-6)
+    assert figures["kept"] == 4 * 2

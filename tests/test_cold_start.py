@@ -188,3 +188,42 @@ def test_short_band_table_fails(tmp_path):
 def test_ratio_out_of_range_fails(tmp_path):
     with pytest.raises(ValueError):
         deck_for(tmp_path, ratio=21)
+
+
+# lock point of the detector's offset charge
+
+def test_offset_inside_band_about_the_lock_point():
+    run = synthetic_run(error_ps=lambda t: np.full_like(t, 20.0), lock_rise=1e-6)
+    details = cold_start.lock_details(*run, 18, FREF, FIRST, VDD, lock_point=18e-12)
+    assert details["locked"] == 1
+    details = cold_start.lock_details(*run, 18, FREF, FIRST, VDD, lock_point=-18e-12)
+    assert details["locked"] == 0
+
+
+def test_predicted_lock_point_known_answer():
+    parameters = copy.deepcopy(cold_start.TT_PARAMETERS)
+    parameters["offset_charge"] = -0.5e-15
+    parameters["gain_step"] = 1.0
+    # -0.5 fC x 0.9 GHz over (0.88 uA/V x 2 cycles x 10 mV/ps) = -25.6 ps
+    point = cold_start.predicted_lock_point(parameters, 18, 5)
+    assert point == pytest.approx(-0.5e-15 * 0.9e9 / (0.88e-6 * 2 * 10e9), rel=1e-12)
+    parameters["offset_charge"] = 0.5e-15
+    assert cold_start.predicted_lock_point(parameters, 18, 5) == pytest.approx(-point, rel=1e-12)
+
+
+def test_deck_carries_memory_and_offset_charge(tmp_path):
+    parameters = copy.deepcopy(cold_start.TT_PARAMETERS)
+    parameters.update({"alpha": 0.25, "offset_charge": -0.4e-15, "preset_level": 0.92,
+                       "follower_limit_nz": 0.7e-3})
+    text = cold_start.write_deck(tmp_path, parameters, 18, LIBRARY).read_text()
+    assert re.search(r"^bsample .*0\.75\*v\(target\)\+0\.25\*v\(previous\)", text, re.M)
+    assert re.search(r"^bgm .*\+-4e-16\*1e9\*v\(tune\)", text, re.M)
+    assert re.search(r"^bfollow_nz .*0\.0007\*tanh\(.*\(0\.92\+0\.2\*v\(calsel\)", text, re.M)
+
+
+@pytest.mark.parametrize("alpha", [-0.1, 1.0])
+def test_memory_outside_range_fails(tmp_path, alpha):
+    parameters = copy.deepcopy(cold_start.TT_PARAMETERS)
+    parameters["alpha"] = alpha
+    with pytest.raises(ValueError):
+        cold_start.write_deck(tmp_path, parameters, 18, LIBRARY)

@@ -8,8 +8,9 @@ import pytest
 from quietsample import loop_model as lm
 
 
-def nominal(name="nominal", kvco=300e6, held_gain=10e-3 / 1e-12, charge_gain=1.4e-15, ratio=18):
-    return lm.LoopCase(name, ratio, kvco, held_gain, charge_gain, 20e3, 30e-12, 0.83e-12)
+def nominal(name="nominal", kvco=300e6, held_gain=10e-3 / 1e-12, charge_gain=1.4e-15, ratio=18,
+            memory=0.0):
+    return lm.LoopCase(name, ratio, kvco, held_gain, charge_gain, 20e3, 30e-12, 0.83e-12, memory)
 
 
 # band search
@@ -150,3 +151,41 @@ def test_step_trajectory_settles_with_the_right_sign():
     assert abs(errors[-1]) < 0.5e-12
     assert errors[5] < errors[0]
     assert times[1] == pytest.approx(20e-9)
+
+
+# hold memory
+
+def test_hold_memory_known_answer():
+    # H = (1 - a) / (1 - a e^-jwT) is one at DC and (1 - a) / (1 + a) at half the reference
+    assert abs(lm.hold_memory(0.0, 0.4)) == pytest.approx(1.0, rel=1e-12)
+    assert lm.hold_memory(25e6, 0.4) == pytest.approx(0.6 / 1.4, rel=1e-12)
+    low = lm.hold_memory(1e3, 0.4)
+    delay = -np.angle(low) / (2 * math.pi * 1e3)
+    assert delay == pytest.approx(0.4 / 0.6 * 20e-9, rel=1e-3)
+
+
+def test_memory_costs_margin_and_bandwidth():
+    plain = lm.loop_figures(nominal())
+    lagged = lm.loop_figures(nominal(memory=0.5))
+    print(f"margin {plain['phase_margin_deg']:.2f} to {lagged['phase_margin_deg']:.2f} deg")
+    lag = math.degrees(np.angle(lm.hold_memory(lagged["crossover_mhz"] * 1e6, 0.5)))
+    assert lagged["phase_margin_deg"] < plain["phase_margin_deg"] - 1
+    assert lagged["phase_margin_deg"] == pytest.approx(
+        180 + math.degrees(np.angle(lm.open_loop(nominal(memory=0.5), lagged["crossover_mhz"] * 1e6))),
+        abs=1e-6)
+    assert lag < 0
+
+
+@pytest.mark.parametrize("memory", [-0.1, 1.0])
+def test_memory_outside_range_fails(memory):
+    with pytest.raises(ValueError):
+        lm.loop_figures(nominal(memory=memory))
+
+
+def test_step_trajectory_with_memory_overshoots_more():
+    _, plain = lm.step_trajectory(nominal(), 30e-12, 1e-6)
+    _, lagged = lm.step_trajectory(nominal(memory=0.5), 30e-12, 1e-6)
+    print(f"deepest swing {plain.min() * 1e12:.2f} ps, with memory {lagged.min() * 1e12:.2f} ps")
+    assert lagged[0] == pytest.approx(30e-12)
+    assert lagged.min() < plain.min() - 0.3e-12
+    assert abs(lagged[-1]) < 6e-12

@@ -269,3 +269,42 @@ def test_kick_source_charge():
     print(f"packet charges {charges[0] * 1e15:.3f} and {charges[1] * 1e15:.3f} fC")
     assert charges == pytest.approx([2e-15, 1e-15], rel=1e-6)
     assert text.startswith("ikick 0 xring.n1 ")
+
+
+# transconductor duty and edge timing terms
+
+def test_transconductor_divides_by_the_duty():
+    grid = noise.offset_grid()
+    ring = 1e-9 * (1e6 / grid) ** 2
+    short = noise.loop_sources(grid, ring, dict(TT_LOOP, **SOURCES))["transconductor"]
+    long = noise.loop_sources(grid, ring, dict(TT_LOOP, **SOURCES, k=4))["transconductor"]
+    # twice the gate halves the noise referred to the held voltage
+    assert long[0] == pytest.approx(short[0] / 2, rel=1e-12)
+    low_pass = np.abs(noise.loop_gain(grid[:1], TT_LOOP) / (1 + noise.loop_gain(grid[:1], TT_LOOP))) ** 2
+    volts_per_radian = TT_LOOP["held_gain"] / (2 * math.pi * 18 * 50e6)
+    expected = SOURCES["gm_noise"] * 18 / 2 / volts_per_radian ** 2 / 2 * low_pass[0]
+    assert short[0] == pytest.approx(expected, rel=1e-12)
+
+
+def test_edge_timing_known_answer():
+    # 1 ps rms on every edge of a 0.9 GHz clock: 2 (1 ps)^2 / 0.9 GHz x (2 pi 0.9 GHz)^2 / 2
+    grid = noise.offset_grid()
+    level = noise.edge_timing_phase_noise(grid, 1e-24, 0.9e9, 0.9e9)
+    assert level[0] == pytest.approx(1e-24 / 0.9e9 * (2 * math.pi * 0.9e9) ** 2, rel=1e-12)
+    # the same edges sampled at 50 MHz put their variance into a narrower band
+    sampled = noise.edge_timing_phase_noise(grid, 1e-24, 0.9e9, 50e6)
+    assert sampled[0] == pytest.approx(level[0] * 18, rel=1e-12)
+    with pytest.raises(ValueError):
+        noise.edge_timing_phase_noise(grid, -1e-24, 0.9e9, 50e6)
+
+
+def test_edge_terms_take_their_own_transfers():
+    grid = noise.offset_grid()
+    ring = 1e-9 * (1e6 / grid) ** 2
+    parameters = dict(TT_LOOP, **SOURCES, phs_timing=1e-24, output_timing=1e-24)
+    sources = noise.loop_sources(grid, ring, parameters)
+    flat = noise.edge_timing_phase_noise(grid, 1e-24, 0.9e9, 0.9e9)
+    # the output path is outside the loop, the ph_s buffer is low-passed by it
+    assert np.allclose(sources["ph_o and output buffer"], flat, rtol=1e-12)
+    assert sources["ph_s buffer"][0] == pytest.approx(18 * flat[0], rel=0.02)
+    assert sources["ph_s buffer"][-1] < 0.01 * 18 * flat[-1]
