@@ -1,488 +1,491 @@
-"""Sampling detector testbench"""
+"""Detector testbench"""
 
 import os
+import resource
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from quietsample import edges  # noqa: E402
+from quietsample.blocks import instance, subcircuit_ports  # noqa: E402
+from quietsample.transistor_loop import kit_cell_include  # noqa: E402
 
-CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
-VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-RUN_DIR = os.environ.get("SIGNOFF_DIR", ".")
-CELL_LIBRARY = os.path.join(
-    os.environ.get("PDK_ROOT", "/opt/pdk"),
-    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-)
-
-T_REF = 20e-9
-T_RING = 1 / 0.9e9
-TRACK = 0.39e-9
-GATE_DELAY = 2 * T_RING
-GATE_WIDTH = 2 * T_RING
+REFERENCE_PERIOD = 20e-9
+RATIO = 18
+TARGET_FREQUENCY = 0.9e9
+RING_CONTROL = 0.9
+MAX_STEP = 20e-12
 CLOCK_EDGE = 100e-12
-SAMP_BUFFERS = 3
-FIRST_SAMPLE = 3e-9
-PHS_SLOPE = 1e10
-PHS_RESISTANCE = 200
-VCTRL = 0.9
-MAX_STEP = 10e-12
+GATE_CYCLES = 2
 
-COARSE_OFFSETS = [k * 20e-12 for k in range(2, 14)]
-FINE_STEPS = [-8e-12, -4e-12, 0.0, 4e-12, 8e-12]
-RC_LEAD = 150e-12
-GM_STEP = 0.1
-WINDOW_LEVELS = [0.2, 0.3]
-LPF_CYCLES = 4
-CALIBRATION_LEVELS = [0.42 * VDD - 0.4, 0.42 * VDD, 0.42 * VDD + 0.4]
-DWELL = 2
+# ring runs
+BAND_DWELL = 12e-9
+BAND_TAIL = 6e-9
+PHASE_EDGE = 52e-9
+PHASE_TAIL = 30e-9
 
-SAVED = ["v(samp)", "v(gate)", "v(ph_s)", "v(xdet.vmain)", "v(xdet.vdum)", "v(inwin)", "i(vvc)", "v(vctrl)", "v(xdet.vrep)", "v(xdet.pq)", "v(xdet.na)"]
+# reference cycles
+FIRST_EDGE = 20e-9
+OFFSET_GUESS = 240e-12
+SWEEP_OFFSETS = [0.0, -150e-12, -75e-12, 0.0, 75e-12, 150e-12]
+PERIOD_CYCLES = 3
+LEVEL_CYCLES = 8
+LINEAR_HELD = 0.35
+KEPT_CYCLES = 5
+GAIN_STEP = 0.08
+CENTRE_CODE = 8
+CODE_CASES = [(0, RATIO), (15, RATIO), (CENTRE_CODE, 16), (CENTRE_CODE, 20)]
+WINDOW_TARGETS = [0.35, -0.35, 0.45, -0.45, 0.55, -0.55, 0.65, -0.65]
+MEMORY_STEP = 0.05
+
+# cycle timing against the sampling instant
+CHARGE_START = -1e-9
+INWIN_READ = -0.6e-9
+EDGE_SEARCH = 0.6e-9
+
+VECTORS = ["samp", "gate", "ph_s", "xdetector.vmain", "xdetector.vdum", "inwin", "i(vvctrl)",
+           "i(vdetector)"]
 
 
 def log(message):
-    print(f"[detector {CORNER}] {message}", file=sys.stderr, flush=True)
+    print(f"[detector {os.environ.get('SIGNOFF_CORNER', 'unnamed')}] {message}", file=sys.stderr, flush=True)
 
 
 class BenchError(Exception):
     pass
 
 
-def needs_cell_library():
-    with open(NETLIST) as netlist:
-        text = netlist.read().lower()
-    return ".subckt sky130_fd_sc_hd__clkbuf_4 " not in text
-
-
-def sample_time(cycle):
-    return FIRST_SAMPLE + cycle * T_REF
-
-
-def phs_points(program):
-    """PWL corners of the ring node for a list of (kind, value, n) cycles.
-
-    Each cycle moves to its starting level 10 ns before its sampling
-    instant and keeps its final level until 10 ns after it.
-    """
-    def start_level(kind, value):
-        return {"fall": VDD, "rise": 0.0, "flat": value}[kind]
-
-    def end_level(kind, value):
-        return {"fall": 0.0, "rise": VDD, "flat": value}[kind]
-
-    half = VDD / 2 / PHS_SLOPE
-    points = [(0.0, start_level(*program[0][:2]))]
-    for cycle, (kind, value, _) in enumerate(program):
-        ts = sample_time(cycle)
-        if cycle:
-            points.append((ts - 10e-9, end_level(*program[cycle - 1][:2])))
-            points.append((ts - 9e-9, start_level(kind, value)))
-        if kind in ("fall", "rise"):
-            points.append((ts + value - half, start_level(kind, value)))
-            points.append((ts + value + half, end_level(kind, value)))
-    points.append((sample_time(len(program)) - 10e-9, end_level(*program[-1][:2])))
-    return points
-
-
-def nsel_points(program, bit):
-    levels = [VDD * (((n - 16) >> bit) & 1) for _, _, n in program]
-    points = [(0.0, levels[0])]
-    for cycle in range(1, len(program)):
-        if levels[cycle] != levels[cycle - 1]:
-            change = sample_time(cycle) - 9.5e-9
-            points += [(change, levels[cycle - 1]), (change + CLOCK_EDGE, levels[cycle])]
-    return points
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
 
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
 
 
-def deck_text(name, program, load):
-    stop = sample_time(len(program)) - 0.5e-9
-    samp_start = FIRST_SAMPLE - TRACK - CLOCK_EDGE / 2
-    gate_start = FIRST_SAMPLE + GATE_DELAY - CLOCK_EDGE / 2
-    lines = [
-        f"Detector run {name}",
-        f".include {HEADER}",
-        f".include {NETLIST}",
-    ]
-    if needs_cell_library():
-        lines.append(f".include {CELL_LIBRARY}")
-    lines += [
-        ".options method=trap",
-        f"vsup vdd 0 {VDD}",
-        "",
-        "* bias unit",
-        "ibias vdd nbias 10u",
-        "xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "",
-        "* sampling pulse and gate through kit buffers",
-        "* Three clkbuf_4 in parallel drive samp because one cannot swing the sampler's clock input",
-        "* within the 0.4 ns track time. Together they match the pulse generator's falling edge.",
-        f"vsampsrc sampsrc 0 pulse(0 {VDD} {samp_start:.6e} {CLOCK_EDGE:.6e} {CLOCK_EDGE:.6e} "
-        f"{TRACK - CLOCK_EDGE:.6e} {T_REF:.6e})",
-    ]
-    lines += [f"xsampbuf{k} sampsrc 0 0 vdd vdd samp sky130_fd_sc_hd__clkbuf_4" for k in range(SAMP_BUFFERS)]
-    lines += [
-        "csamp samp 0 5f",
-        f"vgatesrc gatesrc 0 pulse(0 {VDD} {gate_start:.6e} {CLOCK_EDGE:.6e} {CLOCK_EDGE:.6e} "
-        f"{GATE_WIDTH - CLOCK_EDGE:.6e} {T_REF:.6e})",
-        "xgatebuf gatesrc 0 0 vdd vdd gate sky130_fd_sc_hd__clkbuf_4",
-        "cgate gate 0 5f",
-        "",
-        "* ring node with slew-limited edges",
-        f"vphs phsrc 0 {pwl(phs_points(program))}",
-        f"rphs phsrc ph_s {PHS_RESISTANCE}",
-        "",
-        "* ratio select",
-    ]
-    lines += [f"vnsel{bit} nsel{bit} 0 {pwl(nsel_points(program, bit))}" for bit in range(3)]
-    lines += [
-        "",
-        "* detector with the logic's input on inwin",
-        "xdet vdd 0 ph_s samp gate nbias nsel0 nsel1 nsel2 vctrl inwin detector",
-        "xwinload inwin 0 0 vdd vdd inwinb sky130_fd_sc_hd__inv_1",
-        "cinwin inwin 0 5f",
-        "",
-    ]
-    if load == "source":
-        lines += ["* control voltage held by the bench", f"vvc vctrl 0 {VCTRL}"]
-    else:
-        lines += [
-            "* control voltage on the loop filter",
-            "vvc vctrl filter 0",
-            "xlpf filter filter_zero 0 lpf",
-            f".ic v(vctrl)={VCTRL} v(filter)={VCTRL} v(filter_zero)={VCTRL}",
+def steps(changes, vdd):
+    """PWL of a logic level from (time, bit) changes, starting at the first bit."""
+    points = [(0.0, vdd * changes[0][1])]
+    for (_, before), (start, after) in zip(changes, changes[1:]):
+        if after != before:
+            points += [(start, vdd * before), (start + CLOCK_EDGE, vdd * after)]
+    return pwl(points)
+
+
+def reference_points(edge_times, vdd):
+    points = [(0.0, 0.0)]
+    for start in edge_times:
+        points += [(start, 0.0), (start + CLOCK_EDGE, vdd),
+                   (start + REFERENCE_PERIOD / 2, vdd), (start + REFERENCE_PERIOD / 2 + CLOCK_EDGE, 0.0)]
+    return pwl(points)
+
+
+class Corner:
+    def __init__(self):
+        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError("not set: " + ", ".join(missing))
+        self.header = os.environ["SIGNOFF_HEADER"]
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.ports = subcircuit_ports(Path(self.netlist).read_text(errors="replace"))
+        if "gain0" not in self.ports.get("detector", []):
+            raise BenchError("the detector has no gain code")
+
+    def deck(self, name, band, body, stop, vectors):
+        vdd = self.vdd
+        lines = [
+            f"* quietsample-pll detector bench, {name}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            kit_cell_include(),
+            "",
+            "* supply, ring band and control",
+            f"vsupply vdd 0 {vdd:g}",
+            f"ven en 0 {vdd:g}",
+            f"vring vring 0 {RING_CONTROL:g}",
         ]
-    saved = " ".join(SAVED)
-    lines += [
-        ".control",
-        "set num_threads=1",
-        f"save {saved}",
-        f"tran 1p {stop:.6e} 0 {MAX_STEP:.6e}",
-        f"wrdata {name}.dat {saved}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", stop
+        lines += [f"vband{k} band{k} 0 {band[k]}" for k in range(3)]
+        lines += [
+            "",
+            "* bias and ring",
+            instance(self.ports, "bias", "bias", {
+                "vdd": "vdd", "vss": "0", "en": "en", "ref": "ref_buf", "nbias": "nbias",
+                "pbias": "pbias", "islew": "islew", "vmid": "vmid", "vcal": "vcal"}),
+            instance(self.ports, "ring", "ring", {
+                "vdd": "vdd", "vss": "0", "vctrl": "vring", "band0": "band0", "band1": "band1",
+                "band2": "band2", "nbias": "nbias", "islew": "islew", "ph_s": "ph_s", "ph_d": "ph_d",
+                "ph_o": "ph_o"}),
+            "xdivload ph_d 0 0 vdd vdd div_in sky130_fd_sc_hd__inv_1",
+            "xoutload ph_o 0 0 vdd vdd out_in sky130_fd_sc_hd__inv_4",
+            "",
+            *body,
+            "",
+            ".ic v(xring.n1)=0",
+            ".options method=trap",
+            ".control",
+            "set num_threads=1",
+            f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
+            f"wrdata {name}.dat " + " ".join(v if v.startswith("i(") else f"v({v})" for v in vectors),
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def simulate(self, name, text, vectors, stop):
+        deck = self.folder / f"{name}.sp"
+        data = self.folder / f"{name}.dat"
+        report = self.folder / f"{name}.log"
+        deck.write_text(text)
+        if data.exists():
+            data.unlink()
+        with open(report, "w") as out:
+            code = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                  stdout=out, stderr=subprocess.STDOUT).returncode
+        if code != 0 or not data.exists():
+            raise BenchError(f"ngspice failed on {deck} (see {report})")
+        time, values = edges.read_waveforms(data)
+        if values.shape[1] != len(vectors):
+            raise BenchError(f"{data}: {values.shape[1]} vectors, expected {len(vectors)}")
+        if time[-1] < stop * (1 - 1e-6):
+            raise BenchError(f"{name} stopped at {time[-1] * 1e9:.2f} ns of {stop * 1e9:.2f} ns")
+        return time, dict(zip(vectors, values.T))
+
+    # ring alone
+
+    def band_frequencies(self):
+        starts = [k * BAND_DWELL for k in range(8)]
+        stop = 8 * BAND_DWELL
+        band = [steps([(start, bits(code, 3)[k]) for code, start in enumerate(starts)], self.vdd)
+                for k in range(3)]
+        body = ["* reference held low", "vref ref_src 0 0",
+                "xrefbuf ref_src 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4"]
+        time, waves = self.simulate("bands", self.deck("bands", band, body, stop, ["ph_s"]), ["ph_s"], stop)
+        falls = edges.crossings(time, waves["ph_s"], self.vdd / 2, "fall")
+        frequencies = []
+        for start in starts:
+            window = falls[(falls > start + BAND_DWELL - BAND_TAIL) & (falls <= start + BAND_DWELL)]
+            if len(window) < 3:
+                raise BenchError(f"{len(window)} ring edges in the band step at {start * 1e9:.0f} ns")
+            frequencies.append((len(window) - 1) / (window[-1] - window[0]))
+        return np.array(frequencies)
+
+    def static_band(self, band):
+        return [f"{self.vdd * bit:g}" for bit in bits(band, 3)]
+
+    # ring with the sampling path
+
+    def sampling_run(self, name, band, plan, stop):
+        """Ring, pulse generator and detector over reference edges with their codes.
+
+        plan holds one (edge time, gain code, ratio) per reference cycle. Codes change
+        10 ns after the edge before the cycle that uses them, while the gate is off.
+        """
+        vdd = self.vdd
+        changes = [(0.0, plan[0][1], plan[0][2])]
+        for (start, code, ratio) in plan[1:]:
+            changes.append((start - REFERENCE_PERIOD / 2, code, ratio))
+        gain = [steps([(t, bits(code, 4)[k]) for t, code, _ in changes], vdd) for k in range(4)]
+        nsel = [steps([(t, bits(ratio - 16, 3)[k]) for t, _, ratio in changes], vdd) for k in range(3)]
+        gate_k = bits(GATE_CYCLES - 1, 2)
+        body = [
+            "* reference through a kit buffer",
+            f"vref ref_src 0 {reference_points([start for start, _, _ in plan], vdd)}",
+            "xrefbuf ref_src 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4",
+            "",
+            "* codes of the logic",
+            f"vssen ss_en 0 {vdd:g}",
+        ]
+        body += [f"vgatek{k} gate_k{k} 0 {vdd * gate_k[k]:g}" for k in range(2)]
+        body += [f"vnsel{k} nsel{k} 0 {nsel[k]}" for k in range(3)]
+        body += [f"vgain{k} gain{k} 0 {gain[k]}" for k in range(4)]
+        body += [
+            "",
+            "* pulse generator and detector, its output held at the ring's control level",
+            instance(self.ports, "pulsegen", "pulse", {
+                "vdd": "vdd", "vss": "0", "ref": "ref_buf", "ph_d": "ph_d", "gate_k0": "gate_k0",
+                "gate_k1": "gate_k1", "ss_en": "ss_en", "samp": "samp", "gate": "gate"}),
+            f"vdetector vdd_detector 0 {vdd:g}",
+            instance(self.ports, "detector", "detector", {
+                "vdd": "vdd_detector", "vss": "0", "ph_s": "ph_s", "samp": "samp", "gate": "gate",
+                "nbias": "nbias", "nsel0": "nsel0", "nsel1": "nsel1", "nsel2": "nsel2",
+                "gain0": "gain0", "gain1": "gain1", "gain2": "gain2", "gain3": "gain3",
+                "vctrl": "vctrl", "inwin": "inwin"}),
+            f"vvctrl vctrl 0 {RING_CONTROL:g}",
+            "xinwinload inwin 0 0 vdd vdd inwin_b sky130_fd_sc_hd__inv_1",
+        ]
+        text = self.deck(name, self.static_band(band), body, stop, VECTORS)
+        return self.simulate(name, text, VECTORS, stop)
 
 
-def run(name, program, load="source"):
-    text, stop = deck_text(name, program, load)
-    path = os.path.join(RUN_DIR, name + ".sp")
-    with open(path, "w") as deck:
-        deck.write(text)
-    data_path = os.path.join(RUN_DIR, name + ".dat")
-    if os.path.exists(data_path):
-        os.remove(data_path)
-    with open(os.path.join(RUN_DIR, name + ".log"), "w") as log_file:
-        code = subprocess.run(
-            ["ngspice", "-b", name + ".sp"], cwd=RUN_DIR, stdout=log_file, stderr=subprocess.STDOUT
-        ).returncode
-    if code != 0 or not os.path.exists(data_path):
-        raise BenchError(f"ngspice failed on {name}, see {name}.log")
-    time, values = edges.read_waveforms(data_path)
-    if time[-1] < stop * (1 - 1e-6):
-        raise BenchError(f"{name} stopped at {time[-1]:.4g} s of {stop:.4g} s")
-    return time, {key: values[:, k] for k, key in enumerate(SAVED)}
+def cycle_figures(time, waves, vdd, count, period):
+    """Offset, held difference, charge, gate time and inwin of each reference cycle."""
+    half = vdd / 2
+    samples = edges.crossings(time, waves["samp"], half, "fall")
+    if len(samples) != count:
+        raise BenchError(f"{len(samples)} sampling instants, expected {count}")
+    gate_rises = edges.crossings(time, waves["gate"], half, "rise")
+    gate_falls = edges.crossings(time, waves["gate"], half, "fall")
+    ring_falls = edges.crossings(time, waves["ph_s"], half, "fall")
+    held = waves["xdetector.vmain"] - waves["xdetector.vdum"]
+    cycles = []
+    for k, sample in enumerate(samples):
+        end = samples[k + 1] if k + 1 < count else sample + period
+        rise = gate_rises[(gate_rises > sample) & (gate_rises < end)]
+        fall = gate_falls[(gate_falls > sample) & (gate_falls < end)]
+        if len(rise) != 1 or len(fall) != 1 or fall[0] <= rise[0]:
+            raise BenchError(f"cycle {k}: no single gate pulse after the sample")
+        near = ring_falls[np.abs(ring_falls - sample) < EDGE_SEARCH]
+        if len(near) == 0:
+            raise BenchError(f"cycle {k}: no ring edge within {EDGE_SEARCH * 1e12:.0f} ps of the sample")
+        edge = near[np.argmin(np.abs(near - sample))]
+        window = (time >= rise[0]) & (time <= fall[0])
+        charge_window = (time >= sample + CHARGE_START) & (time <= end + CHARGE_START)
+        if np.count_nonzero(window) < 3 or np.count_nonzero(charge_window) < 3:
+            raise BenchError(f"cycle {k}: too few points in the gate or the cycle")
+        cycles.append({
+            "sample": float(sample),
+            "offset": float(edge - sample),
+            "held": float(np.mean(held[window])),
+            "gate_time": float(fall[0] - rise[0]),
+            "charge": float(np.trapezoid(waves["i(vvctrl)"][charge_window], time[charge_window])),
+            "supply": -float(np.trapezoid(waves["i(vdetector)"][charge_window], time[charge_window])),
+            "inwin": float(np.interp(end + INWIN_READ, time, waves["inwin"])) / vdd,
+        })
+    return cycles
 
 
-def one_crossing(time, wave, level, direction, start, stop, what):
-    found = edges.crossings(time, wave, level, direction)
-    found = found[(found >= start) & (found < stop)]
-    if len(found) != 1:
-        raise BenchError(f"{what}: {len(found)} {direction} crossings in {start * 1e9:.2f}..{stop * 1e9:.2f} ns")
-    return float(found[0])
+def line(x, y, what):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 2 or np.ptp(x) <= 0:
+        raise BenchError(f"{what}: needs two distinct points")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept)
 
 
-def last_crossing(time, wave, level, direction, ts, what):
-    # Take the last crossing: the hold capacitor's charge can dip ph_s as the track phase starts.
-    found = edges.crossings(time, wave, level, direction)
-    found = found[(found >= ts - 1e-9) & (found < ts + 1e-9)]
-    if len(found) == 0:
-        raise BenchError(f"{what}: no {direction} crossing within 1 ns of the sampling pulse")
-    return float(found[-1])
+def gains(cycles, what):
+    """Charge gain, charge at zero held difference and gm from kept cycles."""
+    held = [c["held"] for c in cycles]
+    slope, intercept = line(held, [c["charge"] for c in cycles], what)
+    gate_time = float(np.mean([c["gate_time"] for c in cycles]))
+    return {"charge_gain": slope, "charge_zero": intercept, "gm": slope / gate_time}
 
 
-def mean_over(time, wave, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 3:
-        raise BenchError(f"too few points in {start * 1e9:.2f}..{stop * 1e9:.2f} ns")
-    return float(np.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+def memory_alpha(levels, least_step=MEMORY_STEP):
+    """Fraction of the previous held level that the first sample of a level keeps.
 
-
-def integral(time, wave, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 3:
-        raise BenchError(f"too few points in {start * 1e9:.2f}..{stop * 1e9:.2f} ns")
-    return float(np.trapezoid(wave[inside], time[inside]))
-
-
-def cycles(time, waves, program):
-    """Timing, held difference and charges of every cycle of a run."""
-    half = VDD / 2
-    held = waves["v(xdet.vmain)"] - waves["v(xdet.vdum)"]
-    current = waves["i(vvc)"]
-    results = []
-    for cycle, (kind, _, n) in enumerate(program):
-        ts = sample_time(cycle)
-        what = f"cycle {cycle}"
-        result = {"kind": kind, "n": n}
-
-        # time the pulses at the detector's pins
-        result["samp_rise"] = one_crossing(time, waves["v(samp)"], half, "rise", ts - 2e-9, ts, what + " samp")
-        result["samp_fall"] = one_crossing(time, waves["v(samp)"], half, "fall", ts - 0.5e-9, ts + 1e-9, what + " samp")
-        result["gate_rise"] = one_crossing(time, waves["v(gate)"], half, "rise", ts, ts + 5e-9, what + " gate")
-        result["gate_fall"] = one_crossing(time, waves["v(gate)"], half, "fall", ts, ts + 8e-9, what + " gate")
-        gate_time = result["gate_fall"] - result["gate_rise"]
-        result["gate_time"] = gate_time
-
-        # place the ring edge against the sampling instant
-        if kind in ("fall", "rise"):
-            crossing = last_crossing(time, waves["v(ph_s)"], half, kind, ts, what + " ph_s")
-            result["offset"] = crossing - result["samp_fall"]
-            low = last_crossing(time, waves["v(ph_s)"], 0.4 * VDD, kind, ts, what + " ph_s")
-            high = last_crossing(time, waves["v(ph_s)"], 0.6 * VDD, kind, ts, what + " ph_s")
-            result["phs_slope"] = 0.2 * VDD / abs(high - low)
-
-        # hold, charges and leakage
-        result["held"] = mean_over(time, held, result["gate_rise"], result["gate_fall"])
-        result["vrep"] = mean_over(time, waves["v(xdet.vrep)"], result["gate_rise"], result["gate_fall"])
-        result["charge_gate"] = integral(time, current, result["gate_rise"] - 0.3e-9, result["gate_fall"] + 1e-9)
-        result["charge_cycle"] = integral(time, current, ts - 9e-9, ts + 11e-9)
-        result["leak"] = mean_over(time, current, ts + 12e-9, ts + 19e-9)
-        result["inwin"] = float(np.interp(ts + T_REF - 0.6e-9, time, waves["v(inwin)"])) / VDD
-        results.append(result)
-    return results
-
-
-def check(name, value, low, high):
-    if not np.isfinite(value) or not low <= value <= high:
-        raise BenchError(f"{name} = {value:.4g} outside the plausible range {low:.4g}..{high:.4g}")
-    return value
-
-
-def zero_of(offsets, held):
-    """Offset where the held difference first rises through zero."""
-    for k in range(len(held) - 1):
-        if held[k] <= 0 < held[k + 1]:
-            return offsets[k] - held[k] * (offsets[k + 1] - offsets[k]) / (held[k + 1] - held[k])
-    raise BenchError("the sweep does not bracket the zero of the held difference")
-
-
-def coarse_pass():
-    program = [("fall", COARSE_OFFSETS[0], 18)] + [("fall", offset, 18) for offset in COARSE_OFFSETS]
-    program += [("flat", level, 18) for level in CALIBRATION_LEVELS]
-    log(f"coarse offset sweep and flat levels, {len(program)} reference cycles")
-    time, waves = run("coarse", program)
-    results = cycles(time, waves, program)
-    flats = results[-len(CALIBRATION_LEVELS):]
-    results = results[1:-len(CALIBRATION_LEVELS)]
-    programmed = np.array(COARSE_OFFSETS)
-    measured = np.array([r["offset"] for r in results])
-    held = np.array([r["held"] for r in results])
-    for offset, value in zip(measured, held):
-        log(f"  offset {offset * 1e12:7.1f} ps  held {value * 1e3:8.1f} mV")
-    if not measured[0] < 0 < measured[-1]:
-        raise BenchError("the coarse sweep does not span the zero offset")
-
-    # locate the zero roughly, and the held difference at zero offset
-    zero = zero_of(programmed, held)
-    pedestal = float(np.interp(0.0, measured, held))
-    vrep = float(np.mean([r["vrep"] for r in results]))
-    log(f"  zero near {zero * 1e12:.1f} ps programmed, replica at {vrep:.3f} V")
-
-    # map a flat ring node level to its held difference, injection included
-    held_of_level = np.polyfit(CALIBRATION_LEVELS, [r["held"] for r in flats], 2)
-    grid = np.linspace(CALIBRATION_LEVELS[0], CALIBRATION_LEVELS[-1], 2001)
-    held_grid = np.polyval(held_of_level, grid)
-    if np.any(np.diff(held_grid) <= 0):
-        raise BenchError("the held difference does not rise with the flat level")
-    for level, result in zip(CALIBRATION_LEVELS, flats):
-        log(f"  flat level {level:.3f} V  held {result['held'] * 1e3:8.1f} mV")
-
-    def level_for(held):
-        return float(np.interp(held, held_grid, grid))
-
-    shift = float(np.mean(measured - programmed))
-    return zero, shift, pedestal, level_for
-
-
-def fine_program(zero):
-    return [("fall", zero, 18)] + [("fall", zero + step, 18) for step in FINE_STEPS]
-
-
-def main_program(zero, rc_offset, level_for):
-    """Fine sweep, ramp and flat cycles of the main run, with their roles.
-
-    Every flat level is held for two cycles and measured in the second,
-    as in lock, where the held difference changes little from cycle to cycle.
+    levels is a list of held-difference lists, one per level in run order, each
+    starting with the first cycle at that level. A level's settled value is the
+    mean of its last cycles.
     """
-    program = fine_program(zero)
-    roles = {"sweep": list(range(1, len(program))), "gm": {}, "sat": {}, "window": {}}
-    roles["rc"] = len(program)
-    program.append(("rise", rc_offset, 18))
-
-    def hold(level, n):
-        program.extend([("flat", level, n)] * DWELL)
-        return len(program) - 1
-
-    for n in (16, 18, 20):
-        roles["gm"][n] = (hold(level_for(GM_STEP), n), hold(level_for(-GM_STEP), n))
-
-    # alternate in and out of the window to time the flag
-    roles["sat"][16] = [hold(VDD, 16)]
-    for level in WINDOW_LEVELS:
-        for sign in (1, -1):
-            roles["window"][sign * level] = hold(level_for(sign * level), 16)
-    roles["sat"][16].append(hold(0.0, 16))
-    roles["sat"][20] = [hold(VDD, 20), hold(0.0, 20)]
-    return program, roles
+    estimates = []
+    for before, after in zip(levels, levels[1:]):
+        if len(before) < 2 or len(after) < 3:
+            continue
+        previous = before[-1]
+        settled = float(np.mean(after[2:]))
+        step = previous - settled
+        if abs(step) >= least_step:
+            estimates.append((after[0] - settled) / step)
+    if not estimates:
+        raise BenchError("no level step large enough to read the hold's memory")
+    return float(np.mean(estimates))
 
 
-def main_pass(zero, shift, level_for):
-    # place the ramp of the sampler lag 150 ps before the effective sampling instant
-    rc_offset = zero - RC_LEAD
-    program, roles = main_program(zero, rc_offset, level_for)
-    log(f"main run, {len(program)} reference cycles")
-    time, waves = run("main", program)
-    results = cycles(time, waves, program)
-    figures = {}
-
-    # timing of the bench pulses
-    timing = results[roles["sweep"][len(FINE_STEPS) // 2]]
-    figures["samp_width_ns"] = check("samp width", (timing["samp_fall"] - timing["samp_rise"]) * 1e9, 0.3, 0.5)
-    figures["samp_fall_ps"] = check("samp fall time", fall_time(time, waves["v(samp)"], timing["samp_fall"]) * 1e12, 20, 200)
-    figures["gate_delay_ns"] = (timing["gate_rise"] - timing["samp_fall"]) * 1e9
-    figures["gate_width_ns"] = check("gate width", timing["gate_time"] * 1e9, 2.0, 2.4)
-    figures["phs_slope_mv_per_ps"] = check("ph_s slope", timing["phs_slope"] * 1e-9, 5, 20)
-
-    # held difference against the ring edge offset
-    programmed = np.array([program[k][1] for k in roles["sweep"]])
-    offsets = np.array([results[k]["offset"] for k in roles["sweep"]])
-    held = np.array([results[k]["held"] for k in roles["sweep"]])
-    for offset, value in zip(offsets, held):
-        log(f"  offset {offset * 1e12:7.1f} ps  held {value * 1e3:8.1f} mV")
-    slope, intercept = np.polyfit(offsets, held, 1)
-    residual = np.max(np.abs(held - (slope * offsets + intercept)))
-    figures["gain_mv_per_ps"] = check("gain", slope * 1e-9, 2, 60)
-    figures["aperture_ps"] = check("aperture", -intercept / slope * 1e12, -200, 300)
-    figures["gain_fit_error_mv"] = residual * 1e3
-    figures["held_span_mv"] = (held.max() - held.min()) * 1e3
-    slope, intercept = np.polyfit(programmed, held, 1)
-    zero = -intercept / slope
-
-    # transconductance from two held differences at each ratio
-    switching = {}
-    for n, (plus, minus) in roles["gm"].items():
-        up, down = results[plus], results[minus]
-        gate_time = 0.5 * (up["gate_time"] + down["gate_time"])
-        gm = (up["charge_gate"] - down["charge_gate"]) / (up["held"] - down["held"]) / gate_time
-        switching[n] = (up["charge_gate"] - gm * gate_time * up["held"], gm, gate_time)
-        log(f"  N = {n}: held {up['held'] * 1e3:.1f} and {down['held'] * 1e3:.1f} mV, "
-            f"charges {up['charge_gate'] * 1e15:.3f} and {down['charge_gate'] * 1e15:.3f} fC, "
-            f"first cycle {results[plus - 1]['charge_gate'] * 1e15:.3f} and "
-            f"{results[minus - 1]['charge_gate'] * 1e15:.3f} fC")
-        figures[f"gm_ua_per_v_n{n}"] = check(f"gm at N = {n}", gm * 1e6, 0.1, 10)
-
-    # saturated current near the rails, less the switching charge
-    for n, (plus, minus) in roles["sat"].items():
-        charge, _, gate_time = switching[n]
-        check(f"held near the top rail at N = {n}", results[plus]["held"], 0.5, VDD)
-        check(f"held near the bottom rail at N = {n}", results[minus]["held"], -VDD, -0.5)
-        figures[f"i_sat_ua_n{n}"] = (results[plus]["charge_gate"] - charge) / gate_time * 1e6
-        figures[f"i_sat_neg_ua_n{n}"] = (results[minus]["charge_gate"] - charge) / gate_time * 1e6
-        figures[f"held_sat_v_n{n}"] = results[plus]["held"]
-        figures[f"held_sat_neg_v_n{n}"] = results[minus]["held"]
-
-    # leakage with the gate low, worst of the held states
-    leaks = [results[k]["leak"] for k in range(len(program)) if program[k][0] == "flat"]
-    figures["leak_na"] = max(leaks, key=abs) * 1e9
-
-    # window flag just before the next sampling pulse
-    for level, k in roles["window"].items():
-        name = ("p" if level > 0 else "m") + f"{abs(level):.1f}".replace(".", "p")
-        for cycle, suffix in ((k - DWELL + 1, ""), (k, f"_cycle{DWELL}")):
-            # report the flag as a fraction of vdd, so a flag still moving shows as such
-            flag = check("inwin", results[cycle]["inwin"], -0.1, 1.1)
-            figures[f"inwin_{name}{suffix}"] = round(flag, 2) + 0.0
-        figures[f"held_{name}_v"] = results[k]["held"]
-
-    # sampler time constant from the lag behind a ramp while tracking
-    aperture = figures["aperture_ps"] * 1e-12
-    figures.update(sampler_lag(time, waves, results[roles["rc"]], level_for(0.0), aperture))
-    gm = {n: value[1] for n, value in switching.items()}
-    return figures, zero, gm
+def window_thresholds(held, inwin):
+    """Upper and lower inwin thresholds from single cycles, each the midpoint of its bracket."""
+    held = np.asarray(held, dtype=float)
+    high = np.asarray(inwin, dtype=float) > 0.5
+    thresholds = {}
+    for side, sign in (("upper", 1), ("lower", -1)):
+        mine = sign * held > 0
+        inside = sign * held[mine & high]
+        outside = sign * held[mine & ~high]
+        if len(inside) == 0 or len(outside) == 0:
+            raise BenchError(f"the {side} threshold is not bracketed")
+        last_in, first_out = inside.max(), outside.min()
+        if first_out <= last_in:
+            raise BenchError(f"inwin is not monotonic on the {side} side")
+        thresholds[side] = sign * (last_in + first_out) / 2
+    return thresholds["upper"], thresholds["lower"]
 
 
-def fall_time(time, wave, crossing):
-    high = last_crossing(time, wave, 0.9 * VDD, "fall", crossing, "samp 90%")
-    low = one_crossing(time, wave, 0.1 * VDD, "fall", crossing, crossing + 1e-9, "samp 10%")
-    return low - high
+def flatness(gm_by_ratio):
+    """Largest deviation of gm x k/N from its mean over the ratios, in percent."""
+    scaled = np.array([gm / ratio for ratio, gm in gm_by_ratio.items()])
+    if len(scaled) < 2 or np.any(scaled <= 0):
+        raise BenchError("gm flatness needs two positive ratios")
+    return float(np.max(np.abs(scaled / scaled.mean() - 1)) * 100)
 
 
-def sampler_lag(time, waves, result, level, aperture):
-    ts = result["samp_fall"]
-    try:
-        crossing = last_crossing(time, waves["v(ph_s)"], level, "rise", ts, "ramp ph_s")
-        follow = last_crossing(time, waves["v(xdet.vmain)"], level, "rise", ts, "ramp hold")
-    except BenchError as error:
-        log(f"  sampler R*C not measurable: {error}")
-        return {}
-    if follow > ts + aperture - 30e-12 or crossing < result["samp_rise"]:
-        log("  sampler R*C not measurable: the ramp does not cross inside the track phase")
-        return {}
-    log(f"  ramp crosses {level:.3f} V {(ts - crossing) * 1e12:.0f} ps before samp falls")
-    return {"sampler_rc_ps": check("sampler lag", (follow - crossing) * 1e12, 0, 100)}
+def interpolate_offset(offsets, held, target, fallback_gain):
+    """Offset for a target held difference from a sweep, extended with the centre gain."""
+    order = np.argsort(held)
+    held = np.asarray(held)[order]
+    offsets = np.asarray(offsets)[order]
+    if held[0] <= target <= held[-1]:
+        return float(np.interp(target, held, offsets))
+    end = 0 if target < held[0] else -1
+    return float(offsets[end] + (target - held[end]) / fallback_gain)
 
 
-def kick_pass(zero, gm):
-    program = [("fall", zero, n) for n in (18, 18, 16, 16, 20, 20)]
-    log(f"charge at the aperture, {len(program)} reference cycles")
-    time, waves = run("kick", program)
-    results = cycles(time, waves, program)
-    figures = {}
-    for result in results[1::DWELL]:
-        n = result["n"]
-        suffix = "" if n == 18 else f"_n{n}"
-        held = check("held at the aperture", result["held"] * 1e3, -50, 50)
-        figures[f"kick_fc{suffix}"] = (result["charge_cycle"] - gm[n] * result["gate_time"] * result["held"]) * 1e15
-        figures[f"held_at_aperture_mv{suffix}"] = held
-    return figures
-
-
-def filter_pass(zero):
-    program = [("fall", zero, 18)] * LPF_CYCLES
-    log(f"loop filter at the aperture, {len(program)} reference cycles")
-    time, waves = run("filter", program, load="filter")
-    results = cycles(time, waves, program)
-    ts = sample_time(len(program) - 1)
-    inside = (time >= ts - 9e-9) & (time <= ts + 11e-9)
-    vctrl = waves["v(vctrl)"][inside]
-    return {
-        "ripple_uv": (np.max(vctrl) - np.min(vctrl)) * 1e6,
-        "held_filter_mv": check("held in the filter run", results[-1]["held"] * 1e3, -50, 50),
-    }
+def choose_band(frequencies):
+    band = int(np.argmin(np.abs(frequencies - TARGET_FREQUENCY)))
+    if not 0.8e9 <= frequencies[band] <= 1.0e9:
+        raise BenchError(f"no band within 0.8 to 1.0 GHz at {RING_CONTROL} V")
+    return band
 
 
 def main():
-    try:
-        zero, shift, pedestal, level_for = coarse_pass()
-        figures, zero, gm = main_pass(zero, shift, level_for)
-        figures["pedestal_mv"] = pedestal * 1e3
-        figures.update(kick_pass(zero, gm))
-        figures.update(filter_pass(zero))
-    except (BenchError, ValueError) as error:
-        log(f"failed: {error}")
-        sys.exit(1)
+    corner = Corner()
+    vdd = corner.vdd
+
+    # pick the band nearest 0.9 GHz
+    log("ring frequency of every band")
+    frequencies = corner.band_frequencies()
+    band = choose_band(frequencies)
+    log(f"  band {band} at {frequencies[band] / 1e9:.4f} GHz")
+
+    # ring edges and pulse delay from one reference edge
+    log("ring edges and the pulse delay")
+    time, waves = corner.sampling_run("phase", band, [(PHASE_EDGE, CENTRE_CODE, RATIO)], PHASE_EDGE + 3e-9)
+    samples = edges.crossings(time, waves["samp"], vdd / 2, "fall")
+    if len(samples) != 1:
+        raise BenchError(f"{len(samples)} sampling instants in the phase run")
+    pulse_delay = float(samples[0] - PHASE_EDGE)
+    falls = edges.crossings(time, waves["ph_s"], vdd / 2, "fall")
+    falls = falls[(falls > PHASE_EDGE - PHASE_TAIL) & (falls < PHASE_EDGE)]
+    if len(falls) < 10:
+        raise BenchError(f"{len(falls)} ring edges before the phase run's reference edge")
+    period = float(np.mean(np.diff(falls)))
+    anchor = float(falls[-1])
+    log(f"  ring period {period * 1e12:.2f} ps, pulse delay {pulse_delay * 1e12:.1f} ps")
+
+    def predicted_edge(cycle_time):
+        return anchor + np.ceil((cycle_time - anchor) / period) * period
+
+    sweep = []
+    for k, offset in enumerate(SWEEP_OFFSETS):
+        sample = predicted_edge(FIRST_EDGE + k * RATIO * period) - OFFSET_GUESS - offset
+        sweep.append((sample - pulse_delay, CENTRE_CODE, RATIO))
+    pre_stop = sweep[-1][0] + pulse_delay + RATIO * period + INWIN_READ + 0.2e-9
+    log(f"sweep of {len(sweep)} cycles about the expected zero")
+    time, waves = corner.sampling_run("sweep", band, sweep, pre_stop)
+    cycles = cycle_figures(time, waves, vdd, len(sweep), RATIO * period)
+    for c in cycles:
+        log(f"  offset {c['offset'] * 1e12:7.1f} ps  held {c['held'] * 1e3:8.1f} mV  charge {c['charge'] * 1e15:7.3f} fC")
+    samples = np.array([c["sample"] for c in cycles])
+    pulse_delay = float(np.mean(samples - np.array([start for start, _, _ in sweep])))
+
+    # zero and gain from the sweep's linear cycles
+    offsets = [c["offset"] for c in cycles[1:]]
+    held = [c["held"] for c in cycles[1:]]
+    linear = [k for k, h in enumerate(held) if abs(h) < LINEAR_HELD]
+    if len(linear) < 2:
+        raise BenchError("fewer than two sweep cycles in the linear range")
+    sweep_gain, sweep_zero = line([offsets[k] for k in linear], [held[k] for k in linear], "sweep")
+    if sweep_gain <= 0:
+        raise BenchError("the held difference falls with the offset")
+    zero = -sweep_zero / sweep_gain
+    step = GAIN_STEP / sweep_gain
+    log(f"  zero near {zero * 1e12:.1f} ps, {sweep_gain * 1e-9:.2f} mV/ps")
+
+    # ring advance over a reference cycle against the held difference
+    ring_falls = edges.crossings(time, waves["ph_s"], vdd / 2, "fall")
+    spans, span_held = [], []
+    for c in cycles[1:]:
+        index = int(np.argmin(np.abs(ring_falls - (c["sample"] + c["offset"]))))
+        if index + RATIO < len(ring_falls):
+            spans.append(ring_falls[index + RATIO] - ring_falls[index])
+            span_held.append(c["held"])
+    advance_gain, advance = line(span_held, spans, "ring advance")
+    log(f"  ring advance {advance * 1e9:.4f} ns a cycle and {advance_gain * 1e12:.1f} ps per held volt")
+
+    def advance_after(offset):
+        held_guess = float(np.clip(sweep_gain * (offset - zero), -LINEAR_HELD, LINEAR_HELD))
+        return advance + advance_gain * held_guess
+
+    # levels of the main run after the repeated sweep
+    plan = list(sweep)
+    levels = []
+    last = cycles[-1]
+    edge = last["sample"] + last["offset"] + advance + advance_gain * float(
+        np.clip(last["held"], -LINEAR_HELD, LINEAR_HELD))
+
+    def add(offset, code, ratio, count, role):
+        nonlocal edge
+        first = len(plan)
+        for _ in range(count):
+            plan.append((edge - offset - pulse_delay, code, ratio))
+            edge += advance_after(offset)
+        levels.append((role, list(range(first, len(plan)))))
+
+    for offset, role in ((zero, "centre"), (zero - step, "low"), (zero + step, "high")):
+        add(offset, CENTRE_CODE, RATIO, LEVEL_CYCLES, role)
+
+    # The first cycle after a change of code or ratio only settles the units.
+    for code, ratio in CODE_CASES:
+        add(zero - step, code, ratio, 2, f"code{code}_n{ratio}")
+        add(zero + step, code, ratio, 1, f"code{code}_n{ratio}")
+    for target in WINDOW_TARGETS:
+        add(interpolate_offset(offsets, held, target, sweep_gain), CENTRE_CODE, RATIO, 1, "window")
+    period = advance / RATIO
+    stop = plan[-1][0] + pulse_delay + RATIO * period + INWIN_READ + 0.2e-9
+    log(f"main run, {len(plan)} reference cycles")
+    time, waves = corner.sampling_run("main", band, plan, stop)
+    cycles = cycle_figures(time, waves, vdd, len(plan), RATIO * period)
+    for k, c in enumerate(cycles):
+        log(f"  cycle {k:2d} code {plan[k][1]:2d} N {plan[k][2]}  offset {c['offset'] * 1e12:7.1f} ps  "
+            f"held {c['held'] * 1e3:8.1f} mV  charge {c['charge'] * 1e15:7.3f} fC  inwin {c['inwin']:.2f}")
+
+    figures = {"band": band, "ring_frequency_ghz": 1e-9 / period, "pulse_delay_ps": pulse_delay * 1e12}
+
+    # held and charge gain at the centre code, kept cycles only
+    centre = [cycles[k] for role, members in levels[:3] for k in members[-KEPT_CYCLES:]]
+    held_gain, held_zero = line([c["offset"] for c in centre], [c["held"] for c in centre], "held gain")
+    figures["held_gain_mv_per_ps"] = held_gain * 1e-9
+    figures["lock_offset_ps"] = -held_zero / held_gain * 1e12
+    centre_gains = gains(centre, "centre code")
+    figures["charge_gain_fc_per_v"] = centre_gains["charge_gain"] * 1e15
+    figures["charge_zero_fc"] = centre_gains["charge_zero"] * 1e15
+    figures["gm_ua_per_v"] = centre_gains["gm"] * 1e6
+    figures["gate_time_ns"] = float(np.mean([c["gate_time"] for c in centre])) * 1e9
+    figures["alpha_hold"] = memory_alpha([[cycles[k]["held"] for k in members] for _, members in levels[:3]])
+    figures["supply_ua"] = float(np.mean([c["supply"] for c in centre])) / (RATIO * period) * 1e6
+    figures["inwin_zero"] = float(min(cycles[k]["inwin"] for k in levels[0][1][-KEPT_CYCLES:]))
+
+    # charge at zero held difference and gm at the other codes and ratios
+    gm_by_ratio = {RATIO: centre_gains["gm"]}
+    for code, ratio in CODE_CASES:
+        members = [k for role, ks in levels if role == f"code{code}_n{ratio}" for k in ks[-1:]]
+        result = gains([cycles[k] for k in members], f"code {code}, N = {ratio}")
+        figures[f"charge_zero_fc_code{code}_n{ratio}"] = result["charge_zero"] * 1e15
+        figures[f"gm_ua_per_v_code{code}_n{ratio}"] = result["gm"] * 1e6
+        if code == CENTRE_CODE:
+            gm_by_ratio[ratio] = result["gm"]
+    figures["gm_flatness_pct"] = flatness(gm_by_ratio)
+
+    # window thresholds from the single cycles
+    window = [cycles[k] for role, ks in levels if role == "window" for k in ks]
+    upper, lower = window_thresholds([c["held"] for c in window], [c["inwin"] for c in window])
+    figures["window_upper_v"] = upper
+    figures["window_lower_v"] = lower
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        log(f"failed: {error}")
+        sys.exit(1)
