@@ -11,9 +11,10 @@ vcontrol vctrl 0 0.9
 vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 vband2 band2 0 {vdd*floor(band/4)}
+vpreset vhold 0 0
 
 * clock path
-xring vdd 0 vctrl band0 band1 band2 nbias ph_s ph_d ph_o ring
+xring vdd 0 vctrl band0 band1 band2 nbias vhold ph_s ph_d ph_o ring
 
 * sampler copy on ph_s, tracking
 xtrackn ph_s vdd hold 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -2,6 +2,7 @@
 # Ring tuning bench
 import math
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -16,17 +17,18 @@ from quietsample.transistor_loop import kit_cell_include  # noqa: E402
 
 BANDS = range(8)
 VCTRL = [0.4, 0.65, 0.9, 1.15, 1.4]
-T_STOP = 40e-9
-T_SETTLE = 10e-9
+T_STOP = 19e-9
+T_SETTLE = 6e-9
 MAX_STEP = 8e-12
-SLOPE_STEP = 0.5e-12
-FINE_STOP = 25e-9
-PERIODS = 8
+SLOPE_STEP = 1e-12
+FINE_STOP = 16e-9
+PERIODS = 4
+LOCK_FREQUENCY = 0.9e9
 # runs at once, one ngspice thread each
 PARALLEL_RUNS = int(os.environ.get("TUNING_PARALLEL_RUNS", "3"))
 
 DECK = """\
-* ring tuning, band {band}, vctrl {vctrl}
+* ring tuning, band {band}
 .include {header}
 .include {netlist}
 {kit}
@@ -34,15 +36,16 @@ DECK = """\
 * supplies and stimulus
 vdd vdd 0 {{vdd}}
 vload vload 0 {{vdd}}
-vctrl vctrl 0 {vctrl}
+vctrl vctrl 0 {first}
 vb0 band0 0 {b0}
 vb1 band1 0 {b1}
 vb2 band2 0 {b2}
+vpreset vhold 0 0
 
 * bias block, enabled
 xbias vdd 0 vdd nbias pbias vmid vcal bias
 
-xring vdd 0 vctrl band0 band1 band2 nbias ph_s ph_d ph_o ring
+xring vdd 0 vctrl band0 band1 band2 nbias vhold ph_s ph_d ph_o ring
 
 * sampler copy on ph_s, tracking
 xtgn ph_s vload hold 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -61,8 +64,7 @@ xout ph_o 0 0 vload vload out_in sky130_fd_sc_hd__inv_4
 
 .control
 set num_threads=1
-tran {step} {tstop} 0 {step}
-wrdata {data} v(ph_o) v(ph_s) i(vdd)
+{runs}
 .endc
 .end
 """
@@ -73,30 +75,39 @@ def fail(message):
     sys.exit(1)
 
 
-def simulate(band, vctrl, env, step, tstop=T_STOP):
+def simulate(band, levels, env, step, tstop=T_STOP):
+    """Run one band at each control level in one ngspice session, each from its own operating point."""
     # the fine-step run of a point runs beside its sweep run, so it keeps its own files
-    tag = f"b{band}_v{vctrl:.2f}" + ("" if step == MAX_STEP else "_fine")
+    tag = f"b{band}" + ("" if step == MAX_STEP else "_fine")
     deck = os.path.join(env["dir"], f"tuning_{tag}.sp")
-    data = os.path.join(env["dir"], f"tuning_{tag}.txt")
     log = os.path.join(env["dir"], f"tuning_{tag}.log")
+    data = [os.path.join(env["dir"], f"tuning_{tag}_v{vctrl:.2f}.txt") for vctrl in levels]
+    runs = []
+    for vctrl, name in zip(levels, data):
+        runs += [f"alter vctrl dc = {vctrl}", f"tran {step:g} {tstop:g} 0 {step:g}",
+                 f"wrdata {name} v(ph_o) v(ph_s) i(vdd)", "destroy all"]
     bits = [env["vdd"] if (band >> k) & 1 else 0.0 for k in range(3)]
     with open(deck, "w") as handle:
-        handle.write(DECK.format(band=band, vctrl=vctrl, header=env["header"],
+        handle.write(DECK.format(band=band, first=levels[0], header=env["header"],
                                  netlist=env["netlist"], kit=kit_cell_include(),
-                                 b0=bits[0], b1=bits[1], b2=bits[2], step=f"{step:g}",
-                                 tstop=f"{tstop:g}", data=data))
-    if os.path.exists(data):
-        os.remove(data)
+                                 b0=bits[0], b1=bits[1], b2=bits[2], runs="\n".join(runs)))
+    for name in data:
+        if os.path.exists(name):
+            os.remove(name)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or not os.path.exists(data):
+    missing = [name for name in data if not os.path.exists(name)]
+    if result.returncode != 0 or missing:
         fail(f"ngspice failed on {deck}, see {log}")
     with open(log) as handle:
         text = handle.read()
     if "Error" in text or "singular" in text.lower():
         fail(f"ngspice reported an error on {deck}, see {log}")
-    t, values = edge_times.read_waveforms(data)
-    return t, values[:, 0], values[:, 1], values[:, 2]
+    waves = {}
+    for vctrl, name in zip(levels, data):
+        t, values = edge_times.read_waveforms(name)
+        waves[vctrl] = (t, values[:, 0], values[:, 1], values[:, 2])
+    return waves
 
 
 def measure(t, ph_o, ph_s, i_vdd, vdd, tag):
@@ -135,19 +146,19 @@ def main():
 
     # rerun band 4 at mid control with a fine step for slope and power, beside the sweep
     pool = ThreadPoolExecutor(PARALLEL_RUNS)
-    fine = pool.submit(simulate, 4, 0.9, env, SLOPE_STEP, FINE_STOP)
+    fine = pool.submit(simulate, 4, [0.9], env, SLOPE_STEP, FINE_STOP)
 
     # sweep bands and control voltage
     freq = {}
-    runs = {(band, vctrl): pool.submit(simulate, band, vctrl, env, MAX_STEP)
-            for band in BANDS for vctrl in VCTRL}
+    runs = {band: pool.submit(simulate, band, VCTRL, env, MAX_STEP) for band in BANDS}
     for band in BANDS:
+        waves = runs[band].result()
         for vctrl in VCTRL:
-            t, ph_o, ph_s, i_vdd = runs[band, vctrl].result()
+            t, ph_o, ph_s, i_vdd = waves[vctrl]
             freq[band, vctrl] = measure(t, ph_o, ph_s, i_vdd, vdd, f"band {band} {vctrl} V")[0]
         cells = "  ".join(f"{v:.2f}V {freq[band, v] / 1e9:.4f}" for v in VCTRL)
         print(f"# band {band}  GHz at  {cells}", flush=True)
-    t, ph_o, ph_s, i_vdd = fine.result()
+    t, ph_o, ph_s, i_vdd = fine.result()[0.9]
     pool.shutdown()
     f_mid, power, edges = measure(t, ph_o, ph_s, i_vdd, vdd, "band 4 0.9 V fine")
     slope = falling_slope(t, ph_s, vdd, edges[0])
@@ -168,8 +179,18 @@ def main():
     position = [100 * math.log(freq[b, 0.9] / freq[b, 0.4]) / math.log(freq[b, 1.4] / freq[b, 0.4])
                 for b in BANDS]
     ratio = [freq[b, 1.4] / freq[b, 0.4] for b in BANDS]
+
+    # find the lock point, the band nearest 0.9 GHz at vmid and the segment that holds 0.9 GHz
+    lock_band = min(BANDS, key=lambda b: abs(freq[b, 0.9] - LOCK_FREQUENCY))
+    curve = [freq[lock_band, v] for v in VCTRL]
+    segment = next((k for k in range(len(VCTRL) - 1) if curve[k] <= LOCK_FREQUENCY <= curve[k + 1]), None)
+    if segment is None:
+        fail(f"band {lock_band} does not reach {LOCK_FREQUENCY / 1e9:g} GHz over the control range")
+    gain = (curve[segment + 1] - curve[segment]) / (VCTRL[segment + 1] - VCTRL[segment])
+    lock_vctrl = VCTRL[segment] + (LOCK_FREQUENCY - curve[segment]) / gain
     print(f"# band ratio lowest {min(ratio):.3f}, fine-step check of band 4 at 0.9 V {f_mid / 1e9:.4f} GHz")
-    print(f"# elapsed {time.time() - started:.0f} s")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# elapsed {time.time() - started:.0f} s, {cpu.ru_utime + cpu.ru_stime:.0f} CPU s in ngspice")
     print(f"f_min_ghz = {f_min / 1e9:.4f}")
     print(f"f_max_ghz = {f_max / 1e9:.4f}")
     print(f"overlap_min_pct = {overlap:.2f}")
@@ -178,6 +199,9 @@ def main():
     print(f"kvco_max_mhz_per_v = {max(kvco):.1f}")
     print(f"vmid_position_min_pct = {min(position):.1f}")
     print(f"vmid_position_max_pct = {max(position):.1f}")
+    print(f"lock_band = {lock_band}")
+    print(f"lock_vctrl_v = {lock_vctrl:.4f}")
+    print(f"kvco_lock_mhz_per_v = {gain / 1e6:.1f}")
     print(f"slope_mv_per_ps = {slope:.3f}")
     print(f"ring_power_mw = {power * 1e3:.3f}")
 

@@ -157,7 +157,7 @@ class Bench:
             instance(self.ports, "ring", "ring", {
                 "vdd": "vdd", "vss": "0", "vctrl": ring_control, "band0": "band0",
                 "band1": "band1", "band2": "band2", "nbias": "nbias", "islew": "islew",
-                "ph_s": "ph_s", "ph_d": "ph_d", "ph_o": "ph_o"}),
+                "vhold": "0", "ph_s": "ph_s", "ph_d": "ph_d", "ph_o": "ph_o"}),
             "",
         ]
         if sampling:

@@ -43,6 +43,7 @@ def ring_lines(band, vctrl, vdd):
 vdd vdd 0 {vdd:g}
 vload vload 0 {vdd:g}
 ven en 0 {vdd:g}
+vpreset vhold 0 0
 vctrl vctrl 0 dc {vctrl:.6g} ac 1
 vband0 band0 0 {bits[0]:g}
 vband1 band1 0 {bits[1]:g}
@@ -51,7 +52,7 @@ vband2 band2 0 {bits[2]:g}
 * bias and ring
 * Change the bias and ring port lists here only, every deck of the budget takes them from here.
 xbias vdd 0 en nbias pbias vmid vcal bias
-xring vdd 0 vctrl band0 band1 band2 nbias ph_s ph_d ph_o ring
+xring vdd 0 vctrl band0 band1 band2 nbias vhold ph_s ph_d ph_o ring
 
 * sampler copy on ph_s, tracking
 xtgn ph_s vload hold 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -26,6 +26,6 @@ The runs are ring-alone decks made from the loop bench's tt netlist, 600 ns each
 The duty was centred at the same time. The first buffer on ring node n2, which feeds only ph_o, now has equal nfet and pfet widths (3 and 3 um, the same total width as the other nodes' buffers), so its trip point is lower and it sees the node high for longer. The output testbench at tt without mismatch gave a clk_out duty of 46.7 % with the bleeders alone and 49.85 % with the buffer changed (`signoff sim signoff/pll.toml output --corner tt -j 1 --samples 0`). The output testbench now also picks the band nearest 0.9 GHz at each corner before it judges the duty. Without mismatch it gave 49.4 % at tt (band 4, 0.911 GHz), 50.4 % at ss_hot (band 6, 0.957 GHz) and 49.3 % at ff_cold (band 2, 0.924 GHz).
 
 ## Status
-The bleeders and the lower-trip ph_o buffer are on branch ring-bleeders, not in cells/. With that ring the model bench's cold start at tt failed (note on the cold start's reference watchdog), so the lock_time row would fail. The cause was found in the logic's watchdog and is fixed on branch watchdog-quiet, and both branches wait for a whole CI run before they join the main line. The loop and output figures above come from that branch.
+The bleeders and the lower-trip ph_o buffer are now in cells/ring.spice, first on the first-cut ring and then in the rebuilt low-noise ring (note on the rebuilt ring). On branch ring-bleeders, the model bench's cold start at tt failed (note on the cold start's reference watchdog), so the lock_time row would fail. The cause was found in the logic's watchdog and is fixed on branch watchdog-quiet, and both branches wait for a whole CI run before they join the main line. The loop and output figures above come from that branch.
 
 The model bench was run at every corner on the two branches combined (branch ring-watchdog, `signoff sim signoff/pll.toml model --corner CORNER -j 1`, sim). The cold start locked in 12.81 / 14.39 / 11.71 us at tt / ss_hot / ff_cold, against 15 us. The phase margin was 64.5 to 64.9 / 55.1 to 57.9 / 62.9 to 63.7 deg, so ss_hot sits 0.1 deg above its 55 deg limit. The bandwidth was 1.27 to 1.34 / 0.51 to 0.58 / 1.57 to 1.74 MHz. The jitter estimate was 66.4 / 117.9 / 55.7 ps, against 68.0 / 83.2 / 63.1 ps in CI on c7a066a. At ss_hot the free-running ring's estimate is -75.6 dBc/Hz at 1 MHz, against -78.1, and the bias block's share rose from -79.3 to -76.7 dBc/Hz. The bleeders' own noise (ring loads) stays below -298 dBc/Hz. This rise is not traced. The model bench took 22.8 / 22.6 / 25.0 CPU minutes, against 16.7 / 16.2 / 18.5, because the kit resistor model is costly in the ring's decks.
