@@ -13,7 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from quietsample import agreement, behavioural, blocks, edges, fitting, lock  # noqa: E402
 from quietsample import transistor_loop as tl  # noqa: E402
 
-START_ERROR = 30e-12
+# The settling run's final lock point lies up to 10 ps before its charge zero (ss_hot), so the
+# run starts 27 ps late of the charge zero to keep its start within 20 to 40 ps of lock.
+START_ERROR = 27e-12
 IN_LOCK_ERROR = 10e-12
 TRANSISTOR_CYCLES = 10
 # The ten cycles end a quarter of a reference period after their last sample, which leaves

@@ -21,7 +21,7 @@ In the transistor deck, vctrl for N × 50 MHz comes from open-loop runs (a secan
 
 The behavioural oscillator is the model's Verilog-A ring with the tuning law fitted about the lock point of the chosen band. One core output drives ph_s, ph_d and clk_out, each through 1 kOhm, so that the sampler still kicks ph_s back, and clk_out is inverted so that it rises with the sampled ph_s fall as in the ring cell. The divider is an XSPICE counter of N behind bridges. The output buffer and the transmitter load are left out, because they are outside the loop. The oscillator's slope is scaled once so that the held gain at the settling deck's own charge zero comes within 10% of the transistor deck's, and the bench prints the remaining difference.
 
-The run starts 30 ps late of the settling deck's charge zero and lasts until it is locked. ngspice runs it in pipe mode and pauses every 0.05 us from 0.5 us on, and at each pause the bench applies the lock criterion to the run so far. The run ends at the first pause at which its last 20 cycles are locked, or at 1.5 us, which keeps it within the 30-minute rule at about 1.1 CPU seconds per simulated nanosecond. A pause leaves the solver's time steps alone, so the edges match those of an uninterrupted run within a few femtoseconds. The fitted model's settling time to 2 ps is still printed (model_settle_us), but it no longer sets the length, because the model settles up to twice as slowly as the settling deck. The lock figures (locked over the last 20 reference cycles, period error, phase variation, spur, vctrl ripple) come from this run.
+The run starts 27 ps late of the settling deck's charge zero and lasts until it is locked. The final lock point lies up to 10 ps before the charge zero (ss_hot), and 27 ps keeps the start within the 20 to 40 ps of the loop_start row at every corner. ngspice runs it in pipe mode and pauses every 0.05 us from 0.5 us on, and at each pause the bench applies the lock criterion to the run so far. The run ends at the first pause at which its last 20 cycles are locked, or at 1.5 us, which keeps it within the 30-minute rule at about 1.1 CPU seconds per simulated nanosecond. A pause leaves the solver's time steps alone, so the edges match those of an uninterrupted run within a few femtoseconds. The fitted model's settling time to 2 ps is still printed (model_settle_us), but it no longer sets the length, because the model settles up to twice as slowly as the settling deck. The lock figures (locked over the last 20 reference cycles, period error, phase variation, spur, vctrl ripple) come from this run.
 
 ## Ten transistor cycles
 
@@ -30,3 +30,20 @@ The whole transistor deck runs for ten reference cycles from its own equilibrium
 ## Agreement
 
 The agreement figure (step_error_pct) compares the ten transistor cycles with the behavioural model started at the same error from its lock point, as the largest difference over those cycles in percent of the initial error. The same comparison over the settling run is printed as settling_step_error_pct.
+
+## Run time
+
+The bench runs one ngspice process at a time with the default JOBS of 1, so its CPU time is close to its wall time. The figures below are the bench's own cpu_minutes (ngspice children only) at each corner, from `signoff sim signoff/pll.toml loop --corner CORNER -j 1` with JOBS=1 on a shared machine. The earlier bench, which ran the settling run for the model's settling time plus 0.4 us (at least 1 us) with the ten transistor cycles beside it, is given from the clean-clone CI run on commit c7a066a.
+
+| CPU minutes | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Whole bench, earlier (CI) | 44.3 | 43.6 | 53.0 |
+| Whole bench, now (sim) | 30.4 | 38.0 | 42.0 |
+| Settling run, earlier (CI) | 19.4 (1.08 us) | 20.0 (1.12 us) | 17.3 (1.00 us) |
+| Settling run, now (sim) | 12.8 (0.75 us) | 18.7 (1.05 us) | 11.1 (0.65 us) |
+| Ten transistor cycles, earlier (CI) | 10.1 | 9.5 | 10.6 |
+| Ten transistor cycles, now (sim) | 8.2 | 7.3 | 9.9 |
+
+The rest is the block measurements (about 1.8 minutes) and the presets of both decks. Their count of runs sets the difference between the corners. At ff_cold the transistor deck's charge zero search takes five runs and the settling deck's two slope fits take six, against two and two at tt. The runs now at tt and ff_cold started 30 ps late of the settling deck's charge zero, and the run at ss_hot with that start ended at 40.1 ps from its lock point, which is why the start is now 27 ps.
+
+The decks keep ngspice's default Sparse solver. With `.options klu`, 40 ns of the whole transistor deck at tt took 75.5 CPU seconds against 76.3 with the default solver, and 80 ns of the settling deck took 59.9 against 51.8 and 55.1 (ngspice -b on copies of the bench's tt decks, run side by side).
