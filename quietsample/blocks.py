@@ -29,6 +29,7 @@ RING_STEP = 16e-12
 SAMPLE_AFTER = 30e-9
 PERIOD_AFTER = 20e-9
 DUMMY_SETTLED = 1e-3
+SLOPE_SPAN = 10e-12
 HOLD_READ = 3e-9
 CHARGE_WINDOW = 6e-9
 RUN_MARGIN = 1e-9
@@ -423,8 +424,8 @@ class Bench:
         if len(crossing) != 1:
             raise BenchError(f"N = {ratio}: ph_s crosses {level:.3f} V {len(crossing)} times a cycle "
                              "on its falling edge")
-        slope = (np.interp(crossing[0] + 1e-12, grid, waveform) -
-                 np.interp(crossing[0] - 1e-12, grid, waveform)) / 2e-12
+        slope = (np.interp(crossing[0] + SLOPE_SPAN, grid, waveform) -
+                 np.interp(crossing[0] - SLOPE_SPAN, grid, waveform)) / (2 * SLOPE_SPAN)
         self.log(f"#   N = {ratio}: ring period {ring_period * 1e12:.3f} ps, dummy settles at "
                  f"{level:.4f} V, ph_s falls through it {crossing[0] * 1e12:.1f} ps before the ph_d "
                  f"rise at {slope * 1e-9:.2f} mV/ps")

@@ -12,7 +12,7 @@ build/venv/bin/python -m quietsample.cold_start --run-dir build/cold_start
 
 and `--ratio 19` runs one ratio alone. The command builds the co-simulation library once, prints the simulated time every 20 s while ngspice runs, and prints the figures of each run followed by the worst `lock_time_us`. Each run folder keeps the generated deck, the ngspice log, the phase error at every reference edge (phase_error.csv) and a plot of vctrl, the codes and the phase error (cold_start.png).
 
-The model bench calls `cold_start(folder, parameters, ratio, log)` with each corner's fitted parameters. The function returns a dictionary with the lock time and its details, and raises ColdStartError when ngspice fails or writes no waveforms.
+The model bench calls `cold_start(folder, parameters, ratio, log)` with each corner's fitted parameters, which include its own measured pump current, preset follower, vcal offset, vwin trip points, wide threshold, detector memory and offset charge (doc/model.md, Helper blocks), and prints them before the run. The function returns a dictionary with the lock time and its details, and raises ColdStartError when ngspice fails or writes no waveforms.
 
 ## The deck
 
@@ -23,9 +23,9 @@ The model bench calls `cold_start(folder, parameters, ratio, log)` with each cor
 | divider | five XSPICE d_fdiv counters (16 to 20) on the digitised ring output, one selected by nsel |
 | logic | pll_logic_cosim through d_cosim, with the register write of CTRL.nsel 100 ns after reset release |
 | PFD | two XSPICE flip-flops with a 50 ps reset delay, wide set when a pulse lasts over 250 ps |
-| pump | 30 uA into vctrl while cp_en is high |
-| preset follower | 1 mS on vctrl and 0.52 mS on nz towards vmid, or vcal with calsel high, while vhold is high |
-| detector | held difference from the ring phase at the reference edge, clamped at 0.9 V, gated for gate_k + 1 ring cycles |
+| pump | the pump current into vctrl while cp_en is high |
+| preset follower | i = imax·tanh(g·(target − v) / imax) on vctrl and on nz, towards the preset level or, with calsel high, the preset level plus the vcal offset, while vhold is high |
+| detector | held difference from the ring phase at the reference edge, keeping α of the previous held level at each sample, clamped at 0.9 V, gated for gate_k + 1 ring cycles, with the offset charge spread over the gate |
 | window flags | inwin inside 0.5 V of held difference, vlow under 0.5 V and vhigh over 1.3 V of vctrl |
 | fast counter | ring cycles while the window is open, handed to count[11:0] once it closes |
 
@@ -47,13 +47,22 @@ The parameters form one dictionary, and the ring's own figures are a dictionary 
 | ring.slope | 10 V/ns | output slope at mid-swing |
 | held_gain | 10 mV/ps | detector gain |
 | transconductance | 0.88 uA/V | gm between codes 7 and 8 at N = 18 |
+| alpha | 0 | fraction of the previous held level that a sample keeps |
+| offset_charge | 0 | charge a cycle into vctrl at zero held difference |
 | filter_r, filter_c1, filter_c2 | 20 kOhm, 30 pF, 0.83 pF | loop filter |
 | pump_current | 30 uA | FLL pump |
-| stop_time, max_step | 20 us, 50 ps | run length and largest time step |
+| follower_vctrl, follower_nz | 1 mS, 0.52 mS | preset follower's conductance at its target |
+| follower_limit_vctrl, follower_limit_nz | 1 A | preset follower's current limit (1 A is linear) |
+| preset_level, vcal_offset | 0.9 V, 0.2 V | preset follower's targets |
+| vlow, vhigh | 0.5 V, 1.3 V | vwin trip points |
+| wide_threshold | 250 ps | PFD wide flag |
+| stop_time, max_step | 16.5 us, 50 ps | run length and largest time step |
 
 ## Lock time
 
 The lock time is the later of two instants, both counted from power-up with C1 and vctrl at 0 V and reset released at 0.5 us. The first is the last rise of the lock flag, which must still be high at the end of the run. The second is the reference edge from which the phase error stays within ±10 ps to the end. A run counts as locked only if, over its last 20 reference cycles, the mean frequency is within 20 ppm of N × 50 MHz and the phase error stays within ±10 ps. Otherwise the lock time is infinite.
+
+The phase error is judged about the point where the detector's offset charge is cancelled, offset_charge × N fref / (gm × k × held_gain) with the final gain code, because the loop settles there rather than at zero held difference. A run of 16.5 us leaves room for the 20 checked cycles after a lock near the 15 us limit.
 
 The phase-error test matters because the lock flag alone can be fooled. With the transconductor's sign reversed at N = 18, the loop settled half a ring period away (−500 ps), where the held difference is also zero, and the lock flag rose at 13.59 us. That run reports no lock.
 

@@ -6,15 +6,38 @@ You run it at one corner with
 
     signoff sim signoff/pll.toml model --corner tt -j 1
 
-It takes about 13 CPU minutes a corner (about 5 for the measurements and the linear and behavioural loops, 6 for the noise budget and 2.5 for the cold start) and reports its progress as comment lines that begin with #. The band sweeps, the filter run and the detector runs at the three ratios are independent, so up to three of them run at once, each as its own single-threaded ngspice.
+It reports its progress as comment lines that begin with #, and prints its own CPU minutes (cpu_minutes) at the end. Up to JOBS decks run side by side (two unless JOBS is set in the environment), each as its own single-threaded ngspice, so its wall time is shorter than its CPU time.
 
 ## Measurements
 
-The ring is measured in two staircases of short transients, with the bias block, the ring and copies of its loads. In the first, vctrl sits on the bias block's vmid and the band steps from 0 to 7. The bench then chooses each ratio's band as the logic's search does. It counts divider cycles over 64 reference cycles, sets the band bits from the top, and finally keeps whichever of the result and the band above it has the count nearer 64. In the second staircase, vctrl steps from 0.4 to 1.4 V in each chosen band. A fourth-order polynomial through those points gives the lock point for N × 50 MHz, Kvco there, and Kvco at both ends of the middle third of the band on a log scale. Every ring run uses the same maximum time step of 10 ps.
+The ring is measured in two staircases of short transients, with the bias block, the ring and copies of its loads. In the first, vctrl sits on the bias block's vmid and the band steps from 0 to 7. The bench then chooses each ratio's band as the logic's search does. It counts divider cycles over 64 reference cycles, sets the band bits from the top, and finally keeps whichever of the result and the band above it has the count nearer 64. In the second staircase, vctrl steps from 0.4 to 1.4 V in seven levels in each chosen band. A fourth-order polynomial through those points gives the lock point for N × 50 MHz, Kvco there, and Kvco at both ends of the middle third of the band on a log scale. Every ring run uses a maximum time step of 16 ps, which keeps 50 steps a cycle up to 1.25 GHz.
 
 The filter's R, C1 and C2 are fitted to the impedance of the lpf cell at vctrl, from an AC run at the corner. A wrong capacitor in the cell therefore moves the loop figures.
 
-The detector is driven by the ring's own ph_s buffer, with the real pulse generator making samp and gate from a buffered reference. Each run starts the ring from the same state, so the reference delay alone places the single sample against the ring's edges. The bench steps into the detector's linear range and then samples at the predicted zero of the held difference and 15 ps on either side of it, and fits the samples within 0.25 V of zero. The held gain is the slope of the held difference against the sample's offset, and the charge gain is the slope of the charge delivered to vctrl in the next 6 ns against the held difference. This is done at N = 16, 18 and 20, each in its own band and at its own lock point.
+### Detector
+
+The detector is driven by the ring's own ph_s buffer, with the real pulse generator making samp and gate from a buffered reference, at the ratio's band and lock point. Its gains are taken in steady state at N = 18, because the main hold keeps part of its previous level at every sample, and a sample from the hold's DC state sits far from the level that the loop sees (doc/notes/model-detector-steady-state.md).
+
+1. A probe run takes two samples at one offset. The dummy hold's approach over them gives its settled level, and the offset at which the ring's own ph_s waveform falls through that level predicts the zero of the held difference. The probe also gives the ring period after its first 20 ns and the delay from the reference to the sampling instant.
+2. A steady run holds two offsets 15 ps either side of that zero, in turns of four reference cycles, eight cycles at each offset. The reference period is N ring periods, and the sampling offset of every cycle is measured from the ring's own ph_d edges.
+3. Each cycle after the first two of a turn is fitted to the hold's memory, v[n] = α·v[n−1] + (1 − α)·g·(x[n] − x0). The fit gives α, the held gain g and the offset x0 of zero held difference. The charge delivered to vctrl over each cycle is fitted against the held difference, which gives the charge gain and, as its intercept, the charge at zero held difference.
+4. Where the two offsets came out closer than 15 ps, or the charge zero lies outside them, a second steady run places its samples on the first run's own ring edges, about the charge zero (or 0.3 V of held difference towards it). This takes out the ring's slow drift (doc/notes/model-detector-ring-drift.md).
+
+N = 16 and 20 are probed only. Their held gain is N = 18's scaled by the ratio of their ph_s slopes at the crossing, because in steady state the held gain follows that slope. Their charge gain, memory and offset charge are N = 18's, because the transconductor's current follows N/16 while its gate lasts k ring periods. A steady run costs about two CPU minutes, which is why the other ratios are not run in steady state.
+
+### Helper blocks
+
+The cold start takes the corner's own figures of the frequency-locked helper, measured from the cells with the bias block's nbias.
+
+| Figure | Deck |
+|---|---|
+| pump current | a pump with up held on and one with dn held on, each into 0.9 V, averaged |
+| preset follower | target, conductance at the target and current limit from 0 V, on vctrl and nz, for vmid and for vcal |
+| vcal offset | the follower's vcal target less its vmid target |
+| vlow, vhigh | vwin trip points on a 1 V/µs ramp |
+| wide threshold | one PFD whose divider edge leads and then lags by 200, 250 and 300 ps, one error a cycle |
+
+The ramps replace DC sweeps, which needed gmin stepping at every point under the signoff start-up file (doc/notes/model-helper-dc-sweeps.md). The PFD runs its clocks at 100 MHz, because its flag depends only on the pulse width, and one PFD carries the whole schedule (doc/notes/model-pfd-lane-cost.md). The bias cell has no vcal tap yet, so vcal comes from the block benches' resistor divider until it has one.
 
 ## Gain calibration
 
@@ -24,19 +47,19 @@ The gain code comes from the rule that the logic applies to its counts. The ring
 
 The linear loop is
 
-T(s) = Kd · Z(s) · 2π Kvco / s · exp(−s Tref / 2)
+T(s) = Kd · H(s) · Z(s) · 2π Kvco / s · exp(−s Tref / 2)
 
-where Kd is the held gain times the charge gain times fref, divided by 2π N fref, so that it is in amperes per radian of output phase. Z(s) is the fitted filter. There is no division by N, because the detector compares the ring's own phase with the reference edge. The bandwidth is the −3 dB point of T / (1 + T).
+where Kd is the held gain times the charge gain times fref, divided by 2π N fref, so that it is in amperes per radian of output phase. Z(s) is the fitted filter. H(s) = (1 − α) / (1 − α·exp(−s Tref)) is the hold's memory, a first-order lag of the samples that costs phase margin. There is no division by N, because the detector compares the ring's own phase with the reference edge. The bandwidth is the −3 dB point of T / (1 + T).
 
 The bench prints one bandwidth_mhz and one phase_margin_deg line for each of five cases: N = 16, 18 and 20 at their lock points, and N = 18 at both ends of the middle third of its band. Each line is judged by its row. It also prints the spread of Kd · Kvco over the cases.
 
-The behavioural loop (the OpenVAF ring and filter with the fitted parameters, in model/loop_behavioural.sp) is then run from a 30 ps phase step at N = 18. The linear loop is integrated from the behavioural run's first sample, and the largest difference between the two trajectories is printed as a percentage of the initial error.
+The behavioural loop (the OpenVAF ring and filter with the fitted parameters, in model/loop_behavioural.sp) is then run from a 30 ps phase step at N = 18. Its main hold keeps α of its previous level, and its transconductor adds the offset charge spread over the gate. The linear loop is integrated from the behavioural run's first sample, and the largest difference between the two trajectories is printed as a percentage of the initial error.
 
 ## Noise budget and lock time
 
 The noise budget (doc/noise_budget.md) runs at N = 18 with the measured band, lock point, held gain, gm, Kvco and filter, and prints jitter_rms_ps, the figure of the jitter row, as an estimate with each source's share.
 
-The cold start (doc/cold_start.md) then runs the behavioural loop with the co-simulated logic from C1 at 0 V at N = 18. Its ring takes the measured frequency of every band at vmid, and the Kvco of each swept band (a band that was not swept takes the Kvco per hertz of the nearest swept band). It prints lock_time_us, the figure of the lock_time row. Because a fault reruns the whole bench at every corner, the bench starts cold at N = 18 alone, and the logic bench starts every N from 16 to 20 on its own loop model. The present detector has no gain code, so the model's transconductance does not follow the code either.
+The cold start (doc/cold_start.md) then runs the behavioural loop with the co-simulated logic from C1 at 0 V at N = 18. Its ring takes the measured frequency of every band at vmid, and the Kvco of each swept band (a band that was not swept takes the Kvco per hertz of the nearest swept band). Its detector takes the measured held gain, gm, memory and offset charge, and its helper blocks take the figures above, which the bench prints before the run. It prints lock_time_us, the figure of the lock_time row. Because a fault reruns the whole bench at every corner, the bench starts cold at N = 18 alone, and the logic bench starts every N from 16 to 20 on its own loop model. The present detector has no gain code, so the model's transconductance does not follow the code either.
 
 ## Output
 
@@ -49,6 +72,11 @@ The cold start (doc/cold_start.md) then runs the behavioural loop with the co-si
 | behavioural_locked | 0 or 1 | the behavioural loop locked after the step |
 | jitter_rms_ps | ps | integrated jitter from 10 kHz to 100 MHz, estimate |
 | lock_time_us | us | cold start to lock at N = 18 |
+| cold_start_pump_ua, cold_start_vlow_v, cold_start_vhigh_v, cold_start_wide_ps | | helper figures that the cold start takes |
+| cold_start_follower_vctrl_ms, cold_start_follower_nz_ms, cold_start_preset_v, cold_start_vcal_offset_mv | | preset follower that the cold start takes |
+| cold_start_alpha, cold_start_offset_charge_fc | | detector memory and charge at zero held difference at N = 18 |
+| phs_edge_fs, output_edge_fs | fs | timing noise of one ph_s edge and one clk_out edge, estimate |
+| jitter_share_*_pct | % | each noise source's share of the jitter variance |
 | cpu_minutes | min | CPU time of the bench and its simulations |
 
 The fitted parameters of every corner are written to fitted.json in the run folder. The ring's entries are the polynomial about each lock point (f0, kvco, kvco2, kvco3 and kvco4, with v0), in the parameter names of model/ring.va.

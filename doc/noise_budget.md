@@ -6,20 +6,26 @@ The noise budget estimates the integrated jitter of the locked PLL from transist
 
 The ring runs free in the corner's lock band with vctrl at the lock point, biased by the bias block and loaded as in the tuning bench (a tracking sampler copy on ph_s, two inv_1 inputs on ph_d, one inv_4 input on ph_o). Its phase noise is built from its impulse sensitivity function (ISF) and from .noise at frozen points of its cycle.
 
-1. One transient injects 24 charge packets of 2 fC into the first ring node, each at a different phase of a cycle and seven cycles after the one before. Six packets of 1 fC follow the full packets that fall near the node's two edges. The lasting shift of the node's rising edges gives Γ(θ) = Δφ q_max / Δq. The bench prints the ratio of each half-packet shift to its full-packet shift, and it stops when their mean lies outside 0.4 to 0.6.
+1. One transient injects 24 charge packets of 2 fC into the first ring node, each at a different phase of a cycle and five cycles after the one before. Four packets of 1 fC follow the full packets that fall near the node's two edges. Every ring transient of the budget takes a 5 ps step, 200 steps a cycle at 1 GHz. The lasting shift of the node's rising edges gives Γ(θ) = Δφ q_max / Δq. The bench prints the ratio of each half-packet shift to its full-packet shift, and it stops when their mean lies outside 0.4 to 0.6.
 2. The three ring nodes are then held by voltage sources at 36 phases of a cycle, taken from the free-running transient, and .noise runs at each phase with the Sparse solver. The holding currents are weighted by each node's ISF at that phase and summed through current-controlled sources. The second and third nodes use the first node's ISF shifted by their measured delay. A source that reaches all three nodes, such as nbias or the V-to-I and starving references, therefore adds coherently.
 3. White noise enters as the cycle mean of the weighted power and flicker noise as the square of the cycle mean of the weighted amplitude. Both give L(f) = S / (2 q_max² (2πf)²). q_max cancels out of L(f), and the bench prints it from the first node's capacitance only to scale Γ.
 4. ngspice gives noise magnitudes only, so the flicker mean is an upper bound. To check it, the bench predicts the frequency change for a steady current into nbias with the same weights (an .ac at each frozen phase) and compares it with two transients at ±0.5 µA. The ratio is printed as isf_dc_check_ratio.
 
-The loop gain is G(s) = Kd Z(s) 2π Kvco / s · exp(−s Tref/2), with Kd = held gain × gm × (k/N) / (2π f0) and Z(s) the filter's R, C1 and C2. Each source reaches the output through its own transfer:
+The loop gain is G(s) = Kd H(s) Z(s) 2π Kvco / s · exp(−s Tref/2), with Kd = held gain × gm × (k/N) / (2π f0), H(s) = (1 − α) / (1 − α·exp(−s Tref)) the hold's memory and Z(s) the filter's R, C1 and C2. Each source reaches the output through its own transfer:
 
 | Source | Input | Transfer to the output phase |
 |---|---|---|
 | Ring, by group of devices | L(f) of the free-running ring | 1/(1 + G) |
 | Filter resistor | 4kTR in series with C1 | C2 divider, 2π Kvco/s, then 1/(1 + G) |
 | Detector samplers | kT/C of the main and dummy holds, sampled at fref | divided by the held gain, then G/(1 + G) |
-| Transconductor | input noise, on for k of N ring periods | divided by the held gain, then G/(1 + G) |
+| Transconductor | input noise, on for k of N ring periods, so divided by the duty k/N | divided by the held gain, then G/(1 + G) |
 | Reference | L(f) at fref | N² G/(1 + G) |
+| ph_s buffer | timing noise of one ph_s edge, sampled at fref | (2π f0)², then G/(1 + G) |
+| ph_o and output buffer | timing noise of one clk_out edge, on every edge | (2π f0)², outside the loop |
+
+The transconductor's gated noise keeps k/N of its power while its mean transconductance is k/N of gm, so referred to the held voltage it grows as N/k.
+
+The two buffer terms come from frozen points of their edges. The ring nodes are held along the free-running cycle at 72 phases, with the output buffer and the transmitter load on ph_o, and an operating point at each phase gives ph_s and clk_out. At the phase where ph_s falls through the dummy's settled level (the level it is sampled at in lock), and at the phase where clk_out rises through vdd/2, .noise from 1 kHz to 10 GHz gives the output's noise density. Its integral over the square of the frozen output's slope, taken from two phases 0.5° either side, is the timing variance of one edge. That is the buffer's noise referred to its input over the input's own slope. White timing noise of variance σ² on edges at rate fs has a one-sided density of 2σ²/fs, so the ph_s edge, sampled once a reference cycle, enters at 2σ²/fref and the clk_out edge at 2σ²/f0. Because every stage of the output path sits at the one frozen phase of the chain's input, the later stages of the output buffer are referred through the earlier stages' gain, so the output-path term undercounts them and is a low estimate.
 
 Each source's single-sideband phase noise is integrated from 10 kHz to 100 MHz, σt = sqrt(2 ∫ L(f) df) / (2π f0), and the bench prints each source's jitter and its share of the total variance. The conversion follows "A GHz-Digital Clock Jitters in Time and Frequency" (Kim, Kim, Cho, Lim), section IV.
 
@@ -41,7 +47,7 @@ The model bench runs the budget at each corner with its own fitted loop figures 
 signoff sim signoff/pll.toml model --corner tt -j 1 --out DIR
 ```
 
-The budget takes about 6 CPU minutes of the bench's run and writes phase_noise.csv into DIR/spec/model/tt/noise. You plot that table with
+The budget takes about 2 CPU minutes of the bench's run and writes phase_noise.csv into DIR/spec/model/tt/noise. You plot that table with
 
 ```
 build/venv/bin/python scripts/plot_phase_noise.py DIR/spec/model/tt/noise/phase_noise.csv doc/plots/phase_noise_tt.png --run "model bench, tt"
@@ -57,6 +63,8 @@ The model bench calls `jitter_budget(env, folder, loop_parameters, log)` in quie
 | k, n | | gate length in ring periods, division ratio |
 | r, c1, c2 | Ω, F | loop filter |
 | kvco | Hz/V | ring gain at the lock point |
+| alpha | | fraction of the previous held level that a sample keeps |
+| sampling_level | V | level at which ph_s is sampled in lock, the dummy's settled level |
 | fref | Hz | reference frequency |
 | temperature | K | for the kT terms |
 | c_hold | F | each sampler's hold capacitor |
