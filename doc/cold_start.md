@@ -78,6 +78,23 @@ These figures come from the cold-start model run (`python -m quietsample.cold_st
 
 Every run meets the 15 us limit, and the lock flag sets the lock time at each ratio. The final frequency is within 1 ppm of N × 50 MHz in every run.
 
+## Figures at each corner
+
+The model bench measures the figures below from the cells at the corner and prints them before its cold start at N = 18. The tt column comes from the model bench at tt (`signoff sim signoff/pll.toml model --corner tt -j 1`, schematic cells of main).
+
+| Figure | tt |
+|---|---|
+| Pump current (up and down averaged) | 29.58 uA |
+| vwin trip points | 0.519 and 1.316 V |
+| Wide threshold, leading and lagging | 275 and 275 ps |
+| Preset follower at its target, vctrl and nz | 0.239 and 1.452 mS |
+| Preset level, vcal offset | 0.921 V, 198.3 mV |
+| Detector memory alpha | 0.531 |
+| Charge a cycle at zero held difference | −1.648 fC |
+| Lock time | 12.29 us, locked 32.9 ps from the reference edge against a predicted 35.7 ps |
+
+The preset follower's target sits 25 mV above the bias block's vmid (0.8955 V), and the follower on vctrl is about a quarter of the conductance the first-cut model assumed. The cold start at tt took 278 CPU seconds.
+
 ## Limits of the model
 
-The band law is linear in vctrl around vmid, while the ring's tuning curve bends, so the gain calibration sees the secant Kvco of the law rather than the ring's. The run has no noise and no detector charge at zero held difference, so it locks at the held-difference null. The fast counter integrates the ring frequency rather than counting edges, which moves a count by at most one.
+The band law is linear in vctrl around vmid, while the ring's tuning curve bends, so the gain calibration sees the secant Kvco of the law rather than the ring's. The run has no noise. The fast counter integrates the ring frequency rather than counting edges, which moves a count by at most one.

@@ -75,7 +75,7 @@ The bias and ring instances are written in one place, `ring_lines` in quietsampl
 
 ## Results
 
-The table below comes from the budget run as a bench of its own (noise bench on commit 16642ab, `signoff sim signoff/pll.toml noise --corner CORNER -j 1`, since folded into the model bench) on the schematic of the present ring and bias block, with the first-cut loop figures of the table above. The model bench at tt, with its own fitted figures (bandwidth 1.32 to 1.43 MHz), gives 68 ps, with the bias block at 69% and the references at 30% (`signoff sim signoff/pll.toml model --corner tt -j 1`, schematic). The ring misses its phase-noise budget by 14 to 20 dB, so the jitter row is missed by three to six times. The cause and the fix are in doc/notes/ring-shared-bias-noise.md.
+The table below comes from the budget run as a bench of its own (noise bench on commit 16642ab, `signoff sim signoff/pll.toml noise --corner CORNER -j 1`, since folded into the model bench) on the schematic of the present ring and bias block, with the first-cut loop figures of the table above. The model bench at tt with its steady-state detector figures (bandwidth 5.27 MHz at N = 18, memory 0.53) gives 37.3 ps, with the bias block at 71.6% and the references at 27.7% (`signoff sim signoff/pll.toml model --corner tt -j 1`, schematic cells of main). Its ring reads −74.4 dBc/Hz at 1 MHz with a 891 kHz 1/f³ corner, the corrected transconductor term gives 0.071 ps, and the ph_s buffer 19.6 fs an edge (0.012 ps at the output). The output path reads 0.14 fs an edge, which is the low estimate described above. Before the detector was measured in steady state the same bench gave 68 ps at a bandwidth of 1.32 to 1.43 MHz. The ring misses its phase-noise budget by 14 to 20 dB, so the jitter row is missed by three to six times. The cause and the fix are in doc/notes/ring-shared-bias-noise.md.
 
 | Figure | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
