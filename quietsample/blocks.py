@@ -488,7 +488,13 @@ class Bench:
         (low, *_), (high, *_) = sorted(figures["means"])
         outside = not low - LEVEL_SPAN <= figures["charge_zero_offset"] <= high + LEVEL_SPAN
         if high - low < LEVEL_SPAN or outside:
-            target = self.lock_target(figures)
+            # A first run whose levels ran together gives no gains to aim with, so the
+            # second run aims at zero held difference by the probe's ph_s slope instead.
+            if high - low < LEVEL_SPAN:
+                target = float(np.median([offset - held / probe["slope"]
+                                          for offset, held, *_ in figures["means"]]))
+            else:
+                target = self.lock_target(figures)
             self.log(f"#   N = {ratio}: levels {(high - low) * 1e12:.1f} ps apart, charge zero at "
                      f"{figures['charge_zero_offset'] * 1e12:.1f} ps; second run about "
                      f"{target * 1e12:.1f} ps on the first run's ring edges")

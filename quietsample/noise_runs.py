@@ -26,9 +26,8 @@ BAND_LOW = 0.8e9
 BAND_HIGH = 1.0e9
 CARRIER_OFFSET = 1e6
 
-EDGE_PHASES = 72
-EDGE_NUDGE = 2 * math.pi / 720
 EDGE_SWEEP = "dec 5 1k 10g 1"
+WHITE_BAND = (100e6, 1e9)
 
 # ring instance and the nodes the kicks and the frozen points reach
 RING_NODES = ("xring.n1", "xring.n2", "xring.n3")
@@ -308,7 +307,6 @@ def measure_isf(env, folder, setting, log):
 
     # find the free-running period and the frozen points
     t, values, rises, period = free_run(env, folder, setting, log)
-    t_free, values_free, rises_free = t, values, rises
     frequency = 1 / period
     log(f"# free-running ring at band {setting['band']}, vctrl {setting['vctrl']:.4f} V: "
         f"{frequency / 1e9:.4f} GHz")
@@ -356,7 +354,7 @@ def measure_isf(env, folder, setting, log):
 
     return {"frequency": frequency, "period": period, "delays": delays, "points": points,
             "phases": phases, "theta": np.array(full_theta), "shift": np.array(full_shift),
-            "pairs": pairs, "transient": (t_free, values_free), "cycle_start": float(rises_free[-2])}
+            "pairs": pairs}
 
 
 def halving_ratio(pairs):
@@ -429,108 +427,166 @@ def frozen_noise(env, folder, setting, isf, theta_table, gamma_table, log):
     return frequency, groups, capacitance, nudge
 
 
-def edge_deck(env, setting, nodes_at, phases, folder, noise_points=()):
-    """Ring nodes held at each phase, reporting ph_s and clk_out at DC.
+def fet_lines(netlist_text, cell):
+    """(drain, gate) of every kit fet of a subcircuit, lower case."""
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", joined, re.I | re.M | re.S)
+    if not match:
+        raise NoiseRunError(f"no subcircuit {cell} in the netlist")
+    pairs = []
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xXmM" and any("fet" in field for field in fields[5:6]):
+            pairs.append((fields[1].lower(), fields[2].lower()))
+    return pairs
 
-    The output buffer drives the transmitter load from ph_o. At each phase of
-    noise_points, a .noise run writes the density at ph_s and at clk_out.
+
+def buffer_chain(netlist_text, cell, starts, stop):
+    """Nodes from one of starts to stop through the inverters of a cell, walked back from stop."""
+    driven_by = {}
+    for drain, gate in fet_lines(netlist_text, cell):
+        driven_by.setdefault(drain, set()).add(gate)
+    chain = [stop]
+    while chain[-1] not in starts:
+        gates = driven_by.get(chain[-1], set()) - set(chain)
+        if len(gates) != 1:
+            raise NoiseRunError(f"{cell}: node {chain[-1]} is driven from {len(gates)} gates, expected one")
+        chain.append(gates.pop())
+    return chain[::-1]
+
+
+def stage_timing_variance(current_density, capacitance, slope, swing):
+    """Timing variance of one switching stage from its white noise current.
+
+    A one-sided density S (A^2/Hz) integrated over the edge's own duration
+    swing / slope leaves a charge variance S swing / (2 slope), which moves the
+    crossing by that charge over C slope.
     """
-    first = nodes_at(phases[0])
-    lines = [deck_head("buffer edges at frozen phases", env),
+    if current_density < 0 or capacitance <= 0 or slope <= 0 or swing <= 0:
+        raise ValueError("density must not be negative, capacitance, slope and swing must be positive")
+    return current_density * swing / (2 * capacitance ** 2 * slope ** 3)
+
+
+def chain_transient_deck(env, setting, nodes, data):
+    """Free-running ring with the output buffer and its load, writing every chain node."""
+    probes = " ".join(f"v({node})" for node in (*RING_NODES, *nodes))
+    return (deck_head("buffer chains in the running ring", env)
+            + ring_lines(setting["band"], setting["vctrl"], env["vdd"])
+            + "* output buffer and the transmitter load on ph_o\nxout vload 0 ph_o clk_out outbuf\n"
+            + TRANSMITTER_LOAD
+            + f""".ic v({RING_NODES[0]})=0
+.options method=trap
+
+.control
+set num_threads=1
+tran {STEP:g} {SETTLE:.6e} 0 {STEP:g}
+wrdata {data} {probes}
+.endc
+.end
+""")
+
+
+def chain_noise_deck(env, setting, nodes, stages, folder):
+    """Ring and chain nodes held at each stage's crossing, noise current of that stage's output."""
+    held = [*RING_NODES, *nodes]
+    first = stages[0]["held"]
+    lines = [deck_head("buffer stages frozen at their crossings", env),
              ring_lines(setting["band"], setting["vctrl"], env["vdd"]),
              "* output buffer and the transmitter load on ph_o",
              "xout vload 0 ph_o clk_out outbuf",
              TRANSMITTER_LOAD,
-             "* hold the ring nodes"]
-    for k, node in enumerate(RING_NODES):
-        lines.append(f"vhold{k + 1} {node} 0 dc {first[k]:.6f}")
+             "* hold every ring and chain node, and sense each chain node's current"]
+    for k, node in enumerate(held):
+        lines.append(f"vchain{k} {node} 0 dc {first[k]:.6f} ac 0")
+        if k >= len(RING_NODES):
+            lines.append(f"hsense{k} sense{k} 0 vchain{k} 1")
     lines += [".options sparse", "", ".control", "set num_threads=1", "set filetype=ascii"]
-
-    # report both outputs at every phase
-    for j, theta in enumerate(phases):
-        for k, voltage in enumerate(nodes_at(theta)):
-            lines.append(f"alter vhold{k + 1} dc = {voltage:.6f}")
-        lines += ["op", "let phs_level = v(ph_s)", "let out_level = v(clk_out)",
-                  f'echo "frozen {j} $&phs_level $&out_level"']
-
-    # run the noise analyses asked for
-    for j, (name, theta) in enumerate(noise_points):
-        for k, voltage in enumerate(nodes_at(theta)):
-            lines.append(f"alter vhold{k + 1} dc = {voltage:.6f}")
-        node = "ph_s" if name == "phs" else "clk_out"
-        lines += [f"noise v({node}) vctrl {EDGE_SWEEP}", "setplot previous",
-                  f"wrdata {folder / f'edge_{name}.txt'} onoise_spectrum"]
+    for stage in stages:
+        index = held.index(stage["node"])
+        for k, voltage in enumerate(stage["held"]):
+            lines.append(f"alter vchain{k} dc = {voltage:.6f}")
+        lines += [f"alter vchain{index} acmag = 1", "alter vctrl acmag = 0", "ac lin 1 1g 1g",
+                  f"wrdata {folder / f'stage_{index}_admittance.txt'} i(vchain{index})",
+                  f"alter vchain{index} acmag = 0", "alter vctrl acmag = 1",
+                  f"noise v(sense{index}) vctrl {EDGE_SWEEP}", "setplot previous",
+                  f"wrdata {folder / f'stage_{index}_noise.txt'} onoise_spectrum"]
     lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
-def frozen_levels(output):
-    """Frozen ph_s and clk_out levels by phase index from an edge deck's log."""
-    levels = {}
-    for index, phs, out in re.findall(r"^frozen (\d+) (\S+) (\S+)\s*$", output, re.M):
-        levels[int(index)] = (float(phs), float(out))
-    return levels
+def last_crossing(stamps, waveform, level, before, direction=None):
+    """Time and slope of a node's last crossing of level before a time."""
+    found = []
+    for way in ((direction,) if direction else ("rise", "fall")):
+        found += [(moment, way) for moment in edges.crossings(stamps, waveform, level, way) if moment < before]
+    if not found:
+        raise NoiseRunError(f"no crossing of {level:.3f} V before {before * 1e9:.2f} ns")
+    moment, _ = max(found)
+    span = 2 * STEP
+    slope = (np.interp(moment + span, stamps, waveform) - np.interp(moment - span, stamps, waveform)) / (2 * span)
+    return float(moment), float(abs(slope))
 
 
-def edge_crossing(phases, levels, level, direction):
-    """Phase where a frozen level crosses the given level once a cycle."""
-    phases = np.asarray(phases, dtype=float)
-    levels = np.asarray(levels, dtype=float)
-    closed_phases = np.append(phases, phases[0] + 2 * math.pi)
-    closed_levels = np.append(levels, levels[0])
-    found = edges.crossings(closed_phases, closed_levels, level, direction)
-    if len(found) != 1:
-        raise NoiseRunError(f"frozen level crosses {level:.3f} V {len(found)} times a cycle going {direction}")
-    return float(found[0] % (2 * math.pi))
+def chain_timing(env, folder, setting, sampling_level, log):
+    """Timing variance of one ph_s edge at the sampling level and one rising clk_out edge.
 
-
-def edge_timing(env, folder, setting, isf, sampling_level, log):
-    """Timing variance of one ph_s edge at the sampling level and one clk_out edge.
-
-    The ring nodes are held along the free-running cycle, so each buffer sits at
-    the bias its input gives it. At the phase where a buffer's frozen output
-    crosses its level, the output noise over the slope of the frozen output
-    gives the edge's timing noise, which is the noise referred to the buffer's
-    input over the input's own slope.
+    Each inverter of a chain is frozen where its output crosses mid-swing on
+    the way to that edge, with its input, the ring and every other chain node
+    held. Its output noise current over the edge's duration, over its node
+    capacitance and slope, is its timing variance, and the stages add.
     """
-    transient, values = isf["transient"]
-    start = isf["cycle_start"]
+    netlist = Path(env["netlist"]).read_text()
+    ring_nodes = [node.split(".")[1] for node in RING_NODES]
+    to_phs = ["xring." + node for node in buffer_chain(netlist, "ring", ring_nodes, "ph_s")[1:-1]] + ["ph_s"]
+    to_pho = ["xring." + node for node in buffer_chain(netlist, "ring", ring_nodes, "ph_o")[1:-1]] + ["ph_o"]
+    to_out = ["xout." + node for node in buffer_chain(netlist, "outbuf", ["ph_o"], "clk_out")[1:-1]]
+    to_out.append("clk_out")
+    nodes = [*to_phs, *to_pho, *to_out]
 
-    def nodes_at(theta):
-        moment = start + theta / (2 * math.pi) * isf["period"]
-        return [float(np.interp(moment, transient, values[:, k])) for k in range(3)]
+    # run the ring with both chains
+    data = folder / "chains.txt"
+    run_deck(chain_transient_deck(env, setting, nodes, data), folder / "chains.sp", log)
+    stamps, values = edges.read_waveforms(data)
+    waves = dict(zip([*RING_NODES, *nodes], values.T))
+    vdd = env["vdd"]
 
-    # find both crossings on a grid of phases
-    phases = 2 * math.pi * np.arange(EDGE_PHASES) / EDGE_PHASES
-    output = run_deck(edge_deck(env, setting, nodes_at, phases, folder), folder / "edges_grid.sp", log)
-    levels = frozen_levels(output)
-    if sorted(levels) != list(range(EDGE_PHASES)):
-        raise NoiseRunError(f"edge deck reported {len(levels)} of {EDGE_PHASES} frozen phases")
-    phs = [levels[j][0] for j in range(EDGE_PHASES)]
-    out = [levels[j][1] for j in range(EDGE_PHASES)]
-    crossings = {"phs": edge_crossing(phases, phs, sampling_level, "fall"),
-                 "out": edge_crossing(phases, out, env["vdd"] / 2, "rise")}
+    # walk back from each final edge, stage by stage
+    stages = {}
+    for name, chain, level, direction in (("phs", to_phs, sampling_level, "fall"),
+                                          ("out", [*to_pho, *to_out], vdd / 2, "rise")):
+        moment = stamps[-1] - 0.5e-9
+        found = []
+        for position, node in enumerate(reversed(chain)):
+            last = position == 0
+            moment, slope = last_crossing(stamps, waves[node], level if last else vdd / 2, moment,
+                                          direction if last else None)
+            held = [float(np.interp(moment, stamps, waves[other])) for other in [*RING_NODES, *nodes]]
+            held[[*RING_NODES, *nodes].index(node)] = level if last else vdd / 2
+            found.append({"node": node, "moment": moment, "slope": slope, "held": held})
+        stages[name] = found
+    every = stages["phs"] + stages["out"]
+    run_deck(chain_noise_deck(env, setting, nodes, every, folder), folder / "chains_noise.sp", log)
 
-    # take the noise at each crossing and the slope on either side
-    points = [(name, theta) for name, theta in crossings.items()]
-    nudged = [crossing + sign * EDGE_NUDGE for crossing in crossings.values() for sign in (-1, 1)]
-    output = run_deck(edge_deck(env, setting, nodes_at, nudged, folder, points),
-                      folder / "edges_noise.sp", log)
-    levels = frozen_levels(output)
-    if sorted(levels) != list(range(len(nudged))):
-        raise NoiseRunError("edge deck lost a nudged phase")
+    # add the stages of each chain
+    held_nodes = [*RING_NODES, *nodes]
     variances = {}
-    for k, (name, _) in enumerate(points):
-        column = 0 if name == "phs" else 1
-        rise = levels[2 * k + 1][column] - levels[2 * k][column]
-        slope = rise / (2 * EDGE_NUDGE) * 2 * math.pi / isf["period"]
-        data = np.loadtxt(folder / f"edge_{name}.txt", ndmin=2)
-        if data.shape[1] < 2 or not np.all(np.isfinite(data[:, :2])):
-            raise NoiseRunError(f"edge_{name}.txt holds no finite noise density")
-        frequency, density = data[:, 0], data[:, 1]
-        variances[name] = float(np.trapezoid(density ** 2, frequency)) / slope ** 2
-        log(f"# {name} edge frozen at {math.degrees(crossings[name]):.1f} deg of the ring cycle, slope "
-            f"{abs(slope) * 1e-9:.2f} mV/ps, {math.sqrt(variances[name]) * 1e15:.1f} fs rms an edge")
+    for name, found in stages.items():
+        total = 0.0
+        for stage in found:
+            index = held_nodes.index(stage["node"])
+            admittance = np.loadtxt(folder / f"stage_{index}_admittance.txt", ndmin=2)
+            spectrum = np.loadtxt(folder / f"stage_{index}_noise.txt", ndmin=2)
+            if admittance.shape[1] < 3 or spectrum.shape[1] < 2 or not np.all(np.isfinite(spectrum[:, :2])):
+                raise NoiseRunError(f"stage {stage['node']}: no finite admittance or noise")
+            capacitance = abs(admittance[0, 2]) / (2 * math.pi * admittance[0, 0])
+            white = spectrum[(spectrum[:, 0] >= WHITE_BAND[0]) & (spectrum[:, 0] <= WHITE_BAND[1]), 1]
+            if len(white) == 0:
+                raise NoiseRunError(f"stage {stage['node']}: no noise points in the white band")
+            variance = stage_timing_variance(float(np.mean(white ** 2)), capacitance, stage["slope"], vdd)
+            total += variance
+            log(f"# {name} chain, {stage['node']}: {capacitance * 1e15:.1f} fF, slope "
+                f"{stage['slope'] * 1e-9:.2f} mV/ps, {math.sqrt(variance) * 1e15:.1f} fs rms")
+        variances[name] = total
     return variances["phs"], variances["out"]
 
 
@@ -623,8 +679,8 @@ def jitter_budget(env, folder, loop_parameters, log=print):
 
     # buffer edges at their crossings
     loop_parameters = dict(loop_parameters)
-    loop_parameters["phs_timing"], loop_parameters["output_timing"] = edge_timing(
-        env, folder, setting, isf, loop_parameters["sampling_level"], log)
+    loop_parameters["phs_timing"], loop_parameters["output_timing"] = chain_timing(
+        env, folder, setting, loop_parameters["sampling_level"], log)
 
     # closed loop, each source on its own transfer
     bandwidth = noise.closed_loop_bandwidth(loop_parameters)

@@ -308,3 +308,40 @@ def test_edge_terms_take_their_own_transfers():
     assert np.allclose(sources["ph_o and output buffer"], flat, rtol=1e-12)
     assert sources["ph_s buffer"][0] == pytest.approx(18 * flat[0], rel=0.02)
     assert sources["ph_s buffer"][-1] < 0.01 * 18 * flat[-1]
+
+
+# buffer chains
+
+CHAIN_NETLIST = """.subckt ring vdd vss vctrl n1 n2 n3 ph_s ph_o
+xsp1 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xsn1 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xbp3 b3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xbn3 b3 n3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xssp ph_s b3 tp vdd sky130_fd_pr__pfet_01v8 w=24
++ l=0.15
+xssn ph_s b3 tn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15
+xsrc tp nbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1
+cws ph_s vss 5f
+.ends ring
+"""
+
+
+def test_buffer_chain_walks_back_to_a_ring_node():
+    assert noise_runs.buffer_chain(CHAIN_NETLIST, "ring", ["n1", "n2", "n3"], "ph_s") == ["n3", "b3", "ph_s"]
+
+
+def test_buffer_chain_without_a_single_driver_fails():
+    with pytest.raises(noise_runs.NoiseRunError):
+        noise_runs.buffer_chain(CHAIN_NETLIST, "ring", ["n1"], "ph_s")
+    with pytest.raises(noise_runs.NoiseRunError):
+        noise_runs.buffer_chain(CHAIN_NETLIST, "detector", ["n1"], "ph_s")
+
+
+def test_stage_timing_known_answer():
+    # 1e-22 A^2/Hz over 1.8 V / 10 V/ns, on 20 fF at 10 V/ns
+    variance = noise_runs.stage_timing_variance(1e-22, 20e-15, 10e9, 1.8)
+    assert variance == pytest.approx(1e-22 * 1.8 / (2 * (20e-15) ** 2 * 1e30), rel=1e-12)
+    # twice the slope takes an eighth of the variance
+    assert noise_runs.stage_timing_variance(1e-22, 20e-15, 20e9, 1.8) == pytest.approx(variance / 8)
+    with pytest.raises(ValueError):
+        noise_runs.stage_timing_variance(1e-22, 0.0, 10e9, 1.8)

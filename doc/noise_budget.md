@@ -25,7 +25,7 @@ The loop gain is G(s) = Kd H(s) Z(s) 2π Kvco / s · exp(−s Tref/2), with Kd =
 
 The transconductor's gated noise keeps k/N of its power while its mean transconductance is k/N of gm, so referred to the held voltage it grows as N/k.
 
-The two buffer terms come from frozen points of their edges. The ring nodes are held along the free-running cycle at 72 phases, with the output buffer and the transmitter load on ph_o, and an operating point at each phase gives ph_s and clk_out. At the phase where ph_s falls through the dummy's settled level (the level it is sampled at in lock), and at the phase where clk_out rises through vdd/2, .noise from 1 kHz to 10 GHz gives the output's noise density. Its integral over the square of the frozen output's slope, taken from two phases 0.5° either side, is the timing variance of one edge. That is the buffer's noise referred to its input over the input's own slope. White timing noise of variance σ² on edges at rate fs has a one-sided density of 2σ²/fs, so the ph_s edge, sampled once a reference cycle, enters at 2σ²/fref and the clk_out edge at 2σ²/f0. Because every stage of the output path sits at the one frozen phase of the chain's input, the later stages of the output buffer are referred through the earlier stages' gain, so the output-path term undercounts them and is a low estimate.
+The two buffer terms come from frozen points of their edges. The inverters from a ring node to ph_s, and from a ring node through ph_o and the output buffer to clk_out, are found in the cell netlists by following each driver back from its output. A transient of the running ring with the output buffer and the transmitter load gives, for the edge that ph_s falls through the dummy's settled level (the level it is sampled at in lock) and for a rising clk_out edge, the moment each stage's output crosses on the way to that edge, and its slope there. Every ring and chain node is then held at its value at that moment, and .noise gives the noise current into the stage's own output, with an AC run for that node's capacitance. The white current density S (100 MHz to 1 GHz) acts over the edge's own duration vdd/slope, so one stage adds a timing variance of S·vdd / (2 C² slope³), and the stages of a chain add. White timing noise of variance σ² on edges at rate fs has a one-sided density of 2σ²/fs, so the ph_s edge, sampled once a reference cycle, enters at 2σ²/fref and the clk_out edge at 2σ²/f0.
 
 Each source's single-sideband phase noise is integrated from 10 kHz to 100 MHz, σt = sqrt(2 ∫ L(f) df) / (2π f0), and the bench prints each source's jitter and its share of the total variance. The conversion follows "A GHz-Digital Clock Jitters in Time and Frequency" (Kim, Kim, Cho, Lim), section IV.
 
@@ -75,7 +75,7 @@ The bias and ring instances are written in one place, `ring_lines` in quietsampl
 
 ## Results
 
-The table below comes from the budget run as a bench of its own (noise bench on commit 16642ab, `signoff sim signoff/pll.toml noise --corner CORNER -j 1`, since folded into the model bench) on the schematic of the present ring and bias block, with the first-cut loop figures of the table above. The model bench at tt with its steady-state detector figures (bandwidth 5.27 MHz at N = 18, memory 0.53) gives 37.3 ps, with the bias block at 71.6% and the references at 27.7% (`signoff sim signoff/pll.toml model --corner tt -j 1`, schematic cells of main). Its ring reads −74.4 dBc/Hz at 1 MHz with a 891 kHz 1/f³ corner, the corrected transconductor term gives 0.071 ps, and the ph_s buffer 19.6 fs an edge (0.012 ps at the output). The output path reads 0.14 fs an edge, which is the low estimate described above. Before the detector was measured in steady state the same bench gave 68 ps at a bandwidth of 1.32 to 1.43 MHz. The ring misses its phase-noise budget by 14 to 20 dB, so the jitter row is missed by three to six times. The cause and the fix are in doc/notes/ring-shared-bias-noise.md.
+The table below comes from the budget run as a bench of its own (noise bench on commit 16642ab, `signoff sim signoff/pll.toml noise --corner CORNER -j 1`, since folded into the model bench) on the schematic of the present ring and bias block, with the first-cut loop figures of the table above. The model bench at tt with its steady-state detector figures (bandwidth 5.27 MHz at N = 18, memory 0.53) gives 37.3 ps, with the bias block at 71.6% and the references at 27.7% (`signoff sim signoff/pll.toml model --corner tt -j 1`, schematic cells of main). Its ring reads −74.4 dBc/Hz at 1 MHz with a 891 kHz 1/f³ corner, the corrected transconductor term gives 0.071 ps, and the ph_s buffer 19.6 fs an edge (0.012 ps at the output), from an earlier form of the buffer estimate that referred each chain to its input. Before the detector was measured in steady state the same bench gave 68 ps at a bandwidth of 1.32 to 1.43 MHz. The ring misses its phase-noise budget by 14 to 20 dB, so the jitter row is missed by three to six times. The cause and the fix are in doc/notes/ring-shared-bias-noise.md.
 
 | Figure | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
