@@ -89,6 +89,20 @@ def kick_source(kicks):
     return f"ikick 0 {RING_NODES[0]} pwl(\n+ {body})\n"
 
 
+def transient_control(stop, data, vectors):
+    """Start of the ring from one low node, the transient and its written vectors."""
+    return f""".ic v({RING_NODES[0]})=0
+.options method=trap
+
+.control
+set num_threads=1
+tran {STEP:g} {stop:.6e} 0 {STEP:g}
+wrdata {data} {vectors}
+.endc
+.end
+"""
+
+
 def transient_deck(env, setting, stop, data, kicks=(), nudge=0.0):
     nodes = " ".join(f"v({node})" for node in RING_NODES)
     kick = kick_source(kicks) if kicks else ""
@@ -100,16 +114,7 @@ inudge 0 nbias dc {nudge:.6e}
 
 * charge packets
 {kick}
-.ic v({RING_NODES[0]})=0
-.options method=trap
-
-.control
-set num_threads=1
-tran {STEP:g} {stop:.6e} 0 {STEP:g}
-wrdata {data} {nodes}
-.endc
-.end
-""")
+""" + transient_control(stop, data, nodes))
 
 
 def frozen_deck(env, setting, points, weights, folder, rest):
@@ -474,16 +479,7 @@ def chain_transient_deck(env, setting, nodes, data):
             + ring_lines(setting["band"], setting["vctrl"], env["vdd"])
             + "* output buffer and the transmitter load on ph_o\nxout vload 0 ph_o clk_out outbuf\n"
             + TRANSMITTER_LOAD
-            + f""".ic v({RING_NODES[0]})=0
-.options method=trap
-
-.control
-set num_threads=1
-tran {STEP:g} {SETTLE:.6e} 0 {STEP:g}
-wrdata {data} {probes}
-.endc
-.end
-""")
+            + transient_control(SETTLE, data, probes))
 
 
 def chain_noise_deck(env, setting, nodes, stages, folder):
