@@ -81,6 +81,25 @@ The cold start (doc/cold_start.md) then runs the behavioural loop with the co-si
 
 The fitted parameters of every corner are written to fitted.json in the run folder. The ring's entries are the polynomial about each lock point (f0, kvco, kvco2, kvco3 and kvco4, with v0), in the parameter names of model/ring.va.
 
+## Results
+
+These figures come from the model bench on the schematic cells of main (`signoff sim signoff/pll.toml model --corner CORNER -j 1`, with JOBS=1 in the environment at ff_cold), on commit 610cae8. The detector has no gain code yet and its offset charge is far from 0.05 fC, so the loop figures are those of the first-cut detector (doc/notes/model-steady-loop-gain.md).
+
+| Figure | tt | ff_cold |
+|---|---|---|
+| Held gain at N = 18 | 12.73 mV/ps | 18.78 mV/ps |
+| Charge gain at N = 18 | 3.625 fC/V | 2.812 fC/V |
+| Memory α | 0.531 | 0.528 |
+| Charge at zero held difference | −1.648 fC | −1.169 fC |
+| Bandwidth over the five cases | 5.09 to 5.36 MHz | 6.38 to 6.81 MHz |
+| Phase margin over the five cases | 36.4 to 38.5° | 29.3 to 32.3° |
+| Lock time at N = 18 | 12.29 us | 11.93 us |
+| Integrated jitter, estimate | 37.3 ps | 36.2 ps |
+| ph_s buffer and output path at the output, estimate | 0.68 and 0.11 ps | 1.68 and 0.11 ps |
+| CPU minutes | 11.4 | 13.1 |
+
+The bench costs more than its 8-minute aim on these cells. The main hold's large memory and offset charge need a second steady run at N = 18 (about two CPU minutes), and the ring's slow drift alone would need it too. The cold start takes 2.7 to 4.6 CPU minutes and the noise budget about 2.5, and CPU seconds on this shared machine moved by up to half between runs of one deck.
+
 ## Step agreement
 
 quietsample.agreement.step_error_pct gives the agreement figure of the loop bench. It takes the transistor and model phase-error trajectories at the sampling instants, aligns both on their first sample, and returns the largest difference as a percentage of the transistors' initial error. The model run must start from the state measured at the transistors' first sample and must cover the whole transistor run.

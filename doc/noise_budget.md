@@ -75,7 +75,9 @@ The bias and ring instances are written in one place, `ring_lines` in quietsampl
 
 ## Results
 
-The table below comes from the budget run as a bench of its own (noise bench on commit 16642ab, `signoff sim signoff/pll.toml noise --corner CORNER -j 1`, since folded into the model bench) on the schematic of the present ring and bias block, with the first-cut loop figures of the table above. The model bench at tt with its steady-state detector figures (bandwidth 5.27 MHz at N = 18, memory 0.53) gives 37.3 ps, with the bias block at 71.6% and the references at 27.7% (`signoff sim signoff/pll.toml model --corner tt -j 1`, schematic cells of main). Its ring reads −74.4 dBc/Hz at 1 MHz with a 891 kHz 1/f³ corner, the corrected transconductor term gives 0.071 ps, and the ph_s buffer 19.6 fs an edge (0.012 ps at the output), from an earlier form of the buffer estimate that referred each chain to its input. Before the detector was measured in steady state the same bench gave 68 ps at a bandwidth of 1.32 to 1.43 MHz. The ring misses its phase-noise budget by 14 to 20 dB, so the jitter row is missed by three to six times. The cause and the fix are in doc/notes/ring-shared-bias-noise.md.
+The table below comes from the budget run as a bench of its own (noise bench on commit 16642ab, `signoff sim signoff/pll.toml noise --corner CORNER -j 1`, since folded into the model bench) on the schematic of the present ring and bias block, with the first-cut loop figures of the table above. The model bench with its steady-state detector figures (commit 610cae8, `signoff sim signoff/pll.toml model --corner CORNER -j 1`, schematic cells of main) gives 37.3 ps at tt and 36.2 ps at ff_cold, at bandwidths of 5.27 and 6.64 MHz for N = 18. The bias block takes 71.6% and 67.8% of the variance and the ring's references 27.7% and 31.2%. The ring reads −74.4 and −73.4 dBc/Hz at 1 MHz, with 1/f³ corners of 891 and 1468 kHz. The corrected transconductor term gives 0.071 and 0.052 ps. The ph_s buffer gives 1.13 and 2.26 ps an edge, 0.68 and 1.68 ps at the output, almost all of it in its last stage, whose slope at the sampling level is only 4.5 and 2.7 mV/ps with the tracking hold on ph_s. The output path gives 0.23 ps an edge at both corners, 0.11 ps at the output.
+
+Before the detector was measured in steady state the same bench gave 68 ps at a bandwidth of 1.32 to 1.43 MHz. The ring misses its phase-noise budget by 14 to 20 dB, so the jitter row is missed by three to six times. The cause and the fix are in doc/notes/ring-shared-bias-noise.md.
 
 | Figure | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
