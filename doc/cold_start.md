@@ -80,20 +80,21 @@ Every run meets the 15 us limit, and the lock flag sets the lock time at each ra
 
 ## Figures at each corner
 
-The model bench measures the figures below from the cells at the corner and prints them before its cold start at N = 18. The tt column comes from the model bench at tt (`signoff sim signoff/pll.toml model --corner tt -j 1`, schematic cells of main).
+The model bench measures the figures below from the cells at the corner and prints them before its cold start at N = 18. They come from the model bench on the schematic cells of main (`signoff sim signoff/pll.toml model --corner CORNER -j 1`, commit 610cae8).
 
-| Figure | tt |
-|---|---|
-| Pump current (up and down averaged) | 29.58 uA |
-| vwin trip points | 0.519 and 1.316 V |
-| Wide threshold, leading and lagging | 275 and 275 ps |
-| Preset follower at its target, vctrl and nz | 0.239 and 1.452 mS |
-| Preset level, vcal offset | 0.921 V, 198.3 mV |
-| Detector memory alpha | 0.531 |
-| Charge a cycle at zero held difference | −1.648 fC |
-| Lock time | 12.29 us, locked 32.9 ps from the reference edge against a predicted 35.7 ps |
+| Figure | tt | ff_cold |
+|---|---|---|
+| Pump current (up and down averaged) | 29.58 uA | 29.05 uA |
+| vwin trip points | 0.519 and 1.316 V | 0.536 and 1.323 V |
+| Wide threshold, leading and lagging | 275 and 275 ps | 275 and 275 ps |
+| Preset follower at its target, vctrl and nz | 0.239 and 1.452 mS | 0.394 and 2.702 mS |
+| Preset level, vcal offset | 0.921 V, 198.3 mV | 0.970 V, 199.1 mV |
+| Detector memory alpha | 0.531 | 0.528 |
+| Charge a cycle at zero held difference | −1.648 fC | −1.169 fC |
+| Lock time | 12.29 us | 11.93 us |
+| Locked from the reference edge, and as predicted | 32.9 and 35.7 ps | 19.3 and 22.1 ps |
 
-The preset follower's target sits 25 mV above the bias block's vmid (0.8955 V), and the follower on vctrl is about a quarter of the conductance the first-cut model assumed. The cold start at tt took 278 CPU seconds.
+The wide threshold is resolved to 25 ps, the midpoint between 250 ps (clear) and 300 ps (set). The preset follower's target sits 25 to 30 mV above the bias block's vmid, and the follower on vctrl is a quarter to two fifths of the conductance the first-cut model assumed. The cold start took 172 to 278 CPU seconds over the runs of these cells.
 
 ## Limits of the model
 

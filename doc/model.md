@@ -83,7 +83,7 @@ The fitted parameters of every corner are written to fitted.json in the run fold
 
 ## Results
 
-These figures come from the model bench on the schematic cells of main (`signoff sim signoff/pll.toml model --corner CORNER -j 1`, with JOBS=1 in the environment at ff_cold), on commit 610cae8. The detector has no gain code yet and its offset charge is far from 0.05 fC, so the loop figures are those of the first-cut detector (doc/notes/model-steady-loop-gain.md).
+These figures come from the model bench on the schematic cells of main (`signoff sim signoff/pll.toml model --corner CORNER -j 1`, with JOBS=1 in the environment), on commit 610cae8. The detector has no gain code yet and its offset charge is far from 0.05 fC, so the loop figures are those of the first-cut detector (doc/notes/model-steady-loop-gain.md).
 
 | Figure | tt | ff_cold |
 |---|---|---|
@@ -96,7 +96,7 @@ These figures come from the model bench on the schematic cells of main (`signoff
 | Lock time at N = 18 | 12.29 us | 11.93 us |
 | Integrated jitter, estimate | 37.3 ps | 36.2 ps |
 | ph_s buffer and output path at the output, estimate | 0.68 and 0.11 ps | 1.68 and 0.11 ps |
-| CPU minutes | 11.4 | 13.1 |
+| CPU minutes | 13.2 (11.4 in a run with two jobs) | 13.1 |
 
 The bench costs more than its 8-minute aim on these cells. The main hold's large memory and offset charge need a second steady run at N = 18 (about two CPU minutes), and the ring's slow drift alone would need it too. The cold start takes 2.7 to 4.6 CPU minutes and the noise budget about 2.5, and CPU seconds on this shared machine moved by up to half between runs of one deck.
 
