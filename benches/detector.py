@@ -29,8 +29,9 @@ PHASE_TAIL = 30e-9
 
 # reference cycles
 FIRST_EDGE = 20e-9
-OFFSET_GUESS = 240e-12
-SWEEP_OFFSETS = [0.0, -150e-12, -75e-12, 0.0, 75e-12, 150e-12]
+ZERO_DELAY_RATIO = 0.3
+SWEEP_OFFSETS = [0.0, -150e-12, -75e-12, 75e-12, 150e-12, 0.0, 0.0]
+SETTLED_SWEEP = 2
 PERIOD_CYCLES = 3
 LEVEL_CYCLES = 8
 LINEAR_HELD = 0.35
@@ -43,7 +44,7 @@ MEMORY_STEP = 0.05
 
 # cycle timing against the sampling instant
 CHARGE_START = -1e-9
-INWIN_READ = -0.6e-9
+INWIN_AFTER = 1e-9
 EDGE_SEARCH = 0.6e-9
 
 VECTORS = ["samp", "gate", "ph_s", "xdetector.vmain", "xdetector.vdum", "inwin", "i(vvctrl)",
@@ -223,19 +224,25 @@ class Corner:
         return self.simulate(name, text, VECTORS, stop)
 
 
-def cycle_figures(time, waves, vdd, count, period):
-    """Offset, held difference, charge, gate time and inwin of each reference cycle."""
+def cycle_figures(time, waves, vdd, count):
+    """Offset, held difference, charge, gate time and inwin of each reference cycle.
+
+    A run has one trailing sample after its last cycle, because inwin is registered
+    as the next sample starts.
+    """
     half = vdd / 2
     samples = edges.crossings(time, waves["samp"], half, "fall")
-    if len(samples) != count:
-        raise BenchError(f"{len(samples)} sampling instants, expected {count}")
+    if len(samples) != count + 1:
+        raise BenchError(f"{len(samples)} sampling instants, expected {count} and a trailing one")
+    if time[-1] < samples[-1] + INWIN_AFTER:
+        raise BenchError("the run ends before inwin of its last cycle is registered")
     gate_rises = edges.crossings(time, waves["gate"], half, "rise")
     gate_falls = edges.crossings(time, waves["gate"], half, "fall")
     ring_falls = edges.crossings(time, waves["ph_s"], half, "fall")
     held = waves["xdetector.vmain"] - waves["xdetector.vdum"]
     cycles = []
-    for k, sample in enumerate(samples):
-        end = samples[k + 1] if k + 1 < count else sample + period
+    for k, sample in enumerate(samples[:-1]):
+        end = samples[k + 1]
         rise = gate_rises[(gate_rises > sample) & (gate_rises < end)]
         fall = gate_falls[(gate_falls > sample) & (gate_falls < end)]
         if len(rise) != 1 or len(fall) != 1 or fall[0] <= rise[0]:
@@ -255,9 +262,18 @@ def cycle_figures(time, waves, vdd, count, period):
             "gate_time": float(fall[0] - rise[0]),
             "charge": float(np.trapezoid(waves["i(vvctrl)"][charge_window], time[charge_window])),
             "supply": -float(np.trapezoid(waves["i(vdetector)"][charge_window], time[charge_window])),
-            "inwin": float(np.interp(end + INWIN_READ, time, waves["inwin"])) / vdd,
+            "inwin": float(np.interp(end + INWIN_AFTER, time, waves["inwin"])) / vdd,
         })
     return cycles
+
+
+def trailing_run(corner, name, band, plan, spacing, pulse_delay):
+    """Sampling run with one trailing reference edge, and the figures of its planned cycles."""
+    last = plan[-1]
+    trailing = (last[0] + spacing, last[1], last[2])
+    stop = trailing[0] + pulse_delay + INWIN_AFTER + 0.5e-9
+    time, waves = corner.sampling_run(name, band, plan + [trailing], stop)
+    return time, waves, cycle_figures(time, waves, corner.vdd, len(plan))
 
 
 def line(x, y, what):
@@ -370,14 +386,14 @@ def main():
     def predicted_edge(cycle_time):
         return anchor + np.ceil((cycle_time - anchor) / period) * period
 
+    # The held-difference zero lies a fixed share of the pulse delay after the sampling edge.
+    guess = ZERO_DELAY_RATIO * pulse_delay
     sweep = []
     for k, offset in enumerate(SWEEP_OFFSETS):
-        sample = predicted_edge(FIRST_EDGE + k * RATIO * period) - OFFSET_GUESS - offset
+        sample = predicted_edge(FIRST_EDGE + k * RATIO * period) - guess - offset
         sweep.append((sample - pulse_delay, CENTRE_CODE, RATIO))
-    pre_stop = sweep[-1][0] + pulse_delay + RATIO * period + INWIN_READ + 0.2e-9
     log(f"sweep of {len(sweep)} cycles about the expected zero")
-    time, waves = corner.sampling_run("sweep", band, sweep, pre_stop)
-    cycles = cycle_figures(time, waves, vdd, len(sweep), RATIO * period)
+    time, waves, cycles = trailing_run(corner, "sweep", band, sweep, RATIO * period, pulse_delay)
     for c in cycles:
         log(f"  offset {c['offset'] * 1e12:7.1f} ps  held {c['held'] * 1e3:8.1f} mV  charge {c['charge'] * 1e15:7.3f} fC")
     samples = np.array([c["sample"] for c in cycles])
@@ -396,34 +412,31 @@ def main():
     step = GAIN_STEP / sweep_gain
     log(f"  zero near {zero * 1e12:.1f} ps, {sweep_gain * 1e-9:.2f} mV/ps")
 
-    # ring advance over a reference cycle against the held difference
+    # ring advance over a reference cycle, from the last cycles at one offset
+    # The sampler's kick on the ring follows the change of held level from the cycle
+    # before, so only cycles that repeat an offset give the advance of a steady level.
     ring_falls = edges.crossings(time, waves["ph_s"], vdd / 2, "fall")
-    spans, span_held = [], []
-    for c in cycles[1:]:
+    spans = []
+    for c in cycles[-SETTLED_SWEEP:]:
         index = int(np.argmin(np.abs(ring_falls - (c["sample"] + c["offset"]))))
-        if index + RATIO < len(ring_falls):
-            spans.append(ring_falls[index + RATIO] - ring_falls[index])
-            span_held.append(c["held"])
-    advance_gain, advance = line(span_held, spans, "ring advance")
-    log(f"  ring advance {advance * 1e9:.4f} ns a cycle and {advance_gain * 1e12:.1f} ps per held volt")
-
-    def advance_after(offset):
-        held_guess = float(np.clip(sweep_gain * (offset - zero), -LINEAR_HELD, LINEAR_HELD))
-        return advance + advance_gain * held_guess
+        if index + RATIO >= len(ring_falls):
+            raise BenchError("the sweep run ends before its last cycle's ring edges")
+        spans.append(ring_falls[index + RATIO] - ring_falls[index])
+    advance = float(np.mean(spans))
+    log(f"  ring advance {advance * 1e9:.4f} ns a cycle")
 
     # levels of the main run after the repeated sweep
     plan = list(sweep)
     levels = []
     last = cycles[-1]
-    edge = last["sample"] + last["offset"] + advance + advance_gain * float(
-        np.clip(last["held"], -LINEAR_HELD, LINEAR_HELD))
+    edge = last["sample"] + last["offset"] + advance
 
     def add(offset, code, ratio, count, role):
         nonlocal edge
         first = len(plan)
         for _ in range(count):
             plan.append((edge - offset - pulse_delay, code, ratio))
-            edge += advance_after(offset)
+            edge += advance
         levels.append((role, list(range(first, len(plan)))))
 
     for offset, role in ((zero, "centre"), (zero - step, "low"), (zero + step, "high")):
@@ -436,51 +449,73 @@ def main():
     for target in WINDOW_TARGETS:
         add(interpolate_offset(offsets, held, target, sweep_gain), CENTRE_CODE, RATIO, 1, "window")
     period = advance / RATIO
-    stop = plan[-1][0] + pulse_delay + RATIO * period + INWIN_READ + 0.2e-9
     log(f"main run, {len(plan)} reference cycles")
-    time, waves = corner.sampling_run("main", band, plan, stop)
-    cycles = cycle_figures(time, waves, vdd, len(plan), RATIO * period)
+    time, waves, cycles = trailing_run(corner, "main", band, plan, advance, pulse_delay)
     for k, c in enumerate(cycles):
         log(f"  cycle {k:2d} code {plan[k][1]:2d} N {plan[k][2]}  offset {c['offset'] * 1e12:7.1f} ps  "
             f"held {c['held'] * 1e3:8.1f} mV  charge {c['charge'] * 1e15:7.3f} fC  inwin {c['inwin']:.2f}")
 
     figures = {"band": band, "ring_frequency_ghz": 1e-9 / period, "pulse_delay_ps": pulse_delay * 1e12}
+    missing = []
 
-    # held and charge gain at the centre code, kept cycles only
-    centre = [cycles[k] for role, members in levels[:3] for k in members[-KEPT_CYCLES:]]
-    held_gain, held_zero = line([c["offset"] for c in centre], [c["held"] for c in centre], "held gain")
-    figures["held_gain_mv_per_ps"] = held_gain * 1e-9
-    figures["lock_offset_ps"] = -held_zero / held_gain * 1e12
-    centre_gains = gains(centre, "centre code")
-    figures["charge_gain_fc_per_v"] = centre_gains["charge_gain"] * 1e15
-    figures["charge_zero_fc"] = centre_gains["charge_zero"] * 1e15
-    figures["gm_ua_per_v"] = centre_gains["gm"] * 1e6
-    figures["gate_time_ns"] = float(np.mean([c["gate_time"] for c in centre])) * 1e9
-    figures["alpha_hold"] = memory_alpha([[cycles[k]["held"] for k in members] for _, members in levels[:3]])
-    figures["supply_ua"] = float(np.mean([c["supply"] for c in centre])) / (RATIO * period) * 1e6
-    figures["inwin_zero"] = float(min(cycles[k]["inwin"] for k in levels[0][1][-KEPT_CYCLES:]))
+    def section(name, work):
+        # A section that cannot be measured leaves its figures out, so their rows fail.
+        try:
+            figures.update(work())
+        except BenchError as error:
+            log(f"  {name} not measured: {error}")
+            missing.append(name)
 
-    # charge at zero held difference and gm at the other codes and ratios
-    gm_by_ratio = {RATIO: centre_gains["gm"]}
-    for code, ratio in CODE_CASES:
+    def centre_figures():
+        kept = [cycles[k] for _, members in levels[:3] for k in members[-KEPT_CYCLES:]]
+        held_gain, held_zero = line([c["offset"] for c in kept], [c["held"] for c in kept], "held gain")
+        result = gains(kept, "centre code")
+        return {
+            "held_gain_mv_per_ps": held_gain * 1e-9,
+            "lock_offset_ps": -held_zero / held_gain * 1e12,
+            "charge_gain_fc_per_v": result["charge_gain"] * 1e15,
+            "charge_zero_fc": result["charge_zero"] * 1e15,
+            "gm_ua_per_v": result["gm"] * 1e6,
+            "gate_time_ns": float(np.mean([c["gate_time"] for c in kept])) * 1e9,
+            "supply_ua": float(np.mean([c["supply"] for c in kept])) / advance * 1e6,
+            "inwin_zero": float(min(cycles[k]["inwin"] for k in levels[0][1][-KEPT_CYCLES:])),
+        }
+
+    def memory_figures():
+        return {"alpha_hold": memory_alpha([[cycles[k]["held"] for k in members] for _, members in levels[:3]])}
+
+    def case_figures(code, ratio):
         members = [k for role, ks in levels if role == f"code{code}_n{ratio}" for k in ks[-1:]]
         result = gains([cycles[k] for k in members], f"code {code}, N = {ratio}")
-        figures[f"charge_zero_fc_code{code}_n{ratio}"] = result["charge_zero"] * 1e15
-        figures[f"gm_ua_per_v_code{code}_n{ratio}"] = result["gm"] * 1e6
-        if code == CENTRE_CODE:
-            gm_by_ratio[ratio] = result["gm"]
-    figures["gm_flatness_pct"] = flatness(gm_by_ratio)
+        return {f"charge_zero_fc_code{code}_n{ratio}": result["charge_zero"] * 1e15,
+                f"gm_ua_per_v_code{code}_n{ratio}": result["gm"] * 1e6}
 
-    # window thresholds from the single cycles
-    window = [cycles[k] for role, ks in levels if role == "window" for k in ks]
-    upper, lower = window_thresholds([c["held"] for c in window], [c["inwin"] for c in window])
-    figures["window_upper_v"] = upper
-    figures["window_lower_v"] = lower
+    def flatness_figures():
+        gm_by_ratio = {}
+        for ratio, name in ((16, "gm_ua_per_v_code8_n16"), (RATIO, "gm_ua_per_v"), (20, "gm_ua_per_v_code8_n20")):
+            if name not in figures:
+                raise BenchError(f"no gm at N = {ratio}")
+            gm_by_ratio[ratio] = figures[name]
+        return {"gm_flatness_pct": flatness(gm_by_ratio)}
+
+    def window_figures():
+        window = [cycles[k] for role, ks in levels if role == "window" for k in ks]
+        upper, lower = window_thresholds([c["held"] for c in window], [c["inwin"] for c in window])
+        return {"window_upper_v": upper, "window_lower_v": lower}
+
+    section("centre code", centre_figures)
+    section("hold memory", memory_figures)
+    for code, ratio in CODE_CASES:
+        section(f"code {code} at N = {ratio}", lambda code=code, ratio=ratio: case_figures(code, ratio))
+    section("gm over N", flatness_figures)
+    section("window", window_figures)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
+    if missing:
+        log("not measured: " + ", ".join(missing))
 
 
 if __name__ == "__main__":

@@ -49,6 +49,8 @@ xpn_a pass early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xpn_b pass bottom_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpp_a pass_y early vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpp_b pass bottom_sense pass_y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpi_n pass_b pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpi_p pass_b pass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cpass pass vss 10f  $ wire-load estimate, three fanouts
 cpass_b pass_b vss 5f  $ wire-load estimate
 cpass_y pass_y vss 2f  $ wire-load estimate
@@ -93,7 +95,7 @@ ctb tb vss 20f  $ wire-load estimate, six fanouts
 cnlocal nlocal vss 15f  $ wire-load estimate, five fanouts
 
 * compare the holds in a degenerated pmos pair
-xtail1 s1 tb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA keeps the pair linear to 0.6 V of held difference
+xtail1 s1 tb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA, leaves the tail saturated at +0.2 V of held difference at ss_hot
 xtail2 s2 tb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA, matches xtail1
 xin1 na input_main s1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pmos for headroom at the replica level
 xin2 nd input_dummy s2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pmos for headroom at the replica level
@@ -101,10 +103,10 @@ cs1 s1 vss 5f  $ wire-load estimate
 cs2 s2 vss 5f  $ wire-load estimate
 
 * scale the degeneration as 16/N
-xrd0 s1 segment1 vss sky130_fd_pr__res_high_po_0p35 l=111.75  $ fixed part
-xrd1 segment1 segment2 vss sky130_fd_pr__res_high_po_0p35 l=9.61  $ bypassed for N = 17, 19
-xrd2 segment2 segment3 vss sky130_fd_pr__res_high_po_0p35 l=18.96  $ bypassed for N = 18, 19
-xrd3 segment3 s2 vss sky130_fd_pr__res_high_po_0p35 l=34.86  $ bypassed for N = 20
+xrd0 s1 segment1 vss sky130_fd_pr__res_high_po_0p35 l=76.31  $ fixed part
+xrd1 segment1 segment2 vss sky130_fd_pr__res_high_po_0p35 l=6.30  $ bypassed for N = 17, 19
+xrd2 segment2 segment3 vss sky130_fd_pr__res_high_po_0p35 l=12.71  $ bypassed for N = 18, 19
+xrd3 segment3 s2 vss sky130_fd_pr__res_high_po_0p35 l=23.61  $ bypassed for N = 20
 xrb1 segment1 nsel0_b segment2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ on-resistance under 5% of its segment
 xrb2 segment2 nsel1_b segment3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ on-resistance under 5% of its segment
 xrb3 segment3 nsel2_b s2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ on-resistance under 5% of its segment
@@ -147,10 +149,10 @@ cna na vss 20f  $ wire-load estimate, unit array
 cnd nd vss 20f  $ wire-load estimate, unit array
 
 * fold the dummy side onto a pmos diode
-xuf drain_f nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ fold copy
-xcf pq ncas drain_f vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
-xup drain_p pq vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ pmos diode, same unit count as the fold
-xcp pq pcas drain_p vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
+xuf drain_f nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ fold copy
+xcf pq ncas drain_f vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
+xup drain_p pq vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ pmos diode, same unit count as the fold
+xcp pq pcas drain_p vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
 cpq pq vss 20f  $ wire-load estimate, unit array
 
 * sink the main side from the output node
@@ -250,10 +252,10 @@ xutb usb nlocal vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 
 xrwu usa usb vss sky130_fd_pr__res_high_po_0p35 l=466.20  $ threshold is half the window current times this
 xul1 upper_a upper_a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode, wide to keep xua saturated
 xul2 upper_b upper_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode, matches xul1
-xul3 upper upper_a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ sources the main side
+xul3 upper upper_a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice the main side, faster decision
 xul4 upper_f upper_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copies the dummy side
 xul5 upper_f upper_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode
-xul6 upper upper_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sinks the dummy side
+xul6 upper upper_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the dummy side
 cusa usa vss 3f  $ wire-load estimate
 cusb usb vss 3f  $ wire-load estimate
 cupper_a upper_a vss 3f  $ wire-load estimate
@@ -269,10 +271,10 @@ xltb lsb tb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 xrwl lsa lsb vss sky130_fd_pr__res_high_po_0p35 l=466.20  $ same as xrwu
 xll1 lower_a lower_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode, wide to keep xla saturated
 xll2 lower_b lower_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode, matches xll1
-xll3 lower lower_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sinks the main side
+xll3 lower lower_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the main side, faster decision
 xll4 lower_f lower_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copies the dummy side
 xll5 lower_f lower_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode
-xll6 lower lower_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ sources the dummy side
+xll6 lower lower_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice the dummy side
 clsa lsa vss 3f  $ wire-load estimate
 clsb lsb vss 3f  $ wire-load estimate
 clower_a lower_a vss 3f  $ wire-load estimate
@@ -280,7 +282,8 @@ clower_b lower_b vss 3f  $ wire-load estimate
 clower_f lower_f vss 3f  $ wire-load estimate
 clower lower vss 3f  $ wire-load estimate
 
-* combine and register at the end of the gate
+* combine and register at the next samp
+* The comparators get the whole cycle to resolve, and their inputs still hold the last sample when early rises.
 xwa1_n upper_inverted upper vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwa1_p upper_inverted upper vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwa2_n above upper_inverted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -291,7 +294,7 @@ xwn_a inside above vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xwn_b inside below vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwp_a inside_y above vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xwp_b inside below inside_y vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xwflop gonb inside vss vss vdd vdd inwin sky130_fd_sc_hd__dfxtp_1  $ read once a cycle, after the hold has settled
+xwflop early inside vss vss vdd vdd inwin sky130_fd_sc_hd__dfxtp_1  $ read once a cycle, before the pair gates are shorted
 cupper_inverted upper_inverted vss 3f  $ wire-load estimate
 cabove above vss 3f  $ wire-load estimate
 cbelow below vss 3f  $ wire-load estimate

@@ -14,19 +14,21 @@ PERIOD = 20e-9
 
 
 def synthetic_run(helds, charges, offsets, inwins, gate_time=2.2e-9, supply=100e-6):
-    """Waveforms of a few reference cycles with known figures."""
+    """Waveforms of a few reference cycles with known figures, and a trailing sample."""
     step = 5e-12
     count = len(helds)
-    time = np.arange(0, count * PERIOD + 2e-9, step)
+    time = np.arange(0, (count + 1) * PERIOD + 2e-9, step)
     samp = np.zeros_like(time)
     gate = np.zeros_like(time)
     ph_s = np.full_like(time, VDD)
     held = np.zeros_like(time)
     current = np.zeros_like(time)
     inwin = np.zeros_like(time)
-    for k in range(count):
+    for k in range(count + 1):
         sample = 2e-9 + k * PERIOD
         samp[(time > sample - 0.4e-9) & (time < sample)] = VDD
+        if k == count:
+            break
         rise = sample + 1e-9
         inside = (time > rise) & (time < rise + gate_time)
         gate[inside] = VDD
@@ -35,7 +37,8 @@ def synthetic_run(helds, charges, offsets, inwins, gate_time=2.2e-9, supply=100e
         # ring falls once a cycle, offset after the sample, and rises again 0.5 ns later
         edge = sample + offsets[k]
         ph_s[(time > edge) & (time < edge + 0.5e-9)] = 0.0
-        inwin[(time > sample + 5e-9) & (time < sample + PERIOD)] = VDD * inwins[k]
+        # inwin is registered as the next sample starts
+        inwin[(time > sample + PERIOD - 0.3e-9) & (time < sample + 2 * PERIOD - 0.3e-9)] = VDD * inwins[k]
     waves = {
         "samp": samp, "gate": gate, "ph_s": ph_s,
         "xdetector.vmain": 0.76 + held, "xdetector.vdum": np.full_like(time, 0.76),
@@ -46,7 +49,7 @@ def synthetic_run(helds, charges, offsets, inwins, gate_time=2.2e-9, supply=100e
 
 def test_cycle_figures_known_answer():
     time, waves = synthetic_run([0.1, -0.2], [0.5e-15, -1.0e-15], [20e-12, -30e-12], [1, 0])
-    cycles = bench.cycle_figures(time, waves, VDD, 2, PERIOD)
+    cycles = bench.cycle_figures(time, waves, VDD, 2)
     assert cycles[0]["held"] == pytest.approx(0.1, abs=1e-3)
     assert cycles[1]["held"] == pytest.approx(-0.2, abs=1e-3)
     assert cycles[0]["charge"] == pytest.approx(0.5e-15, rel=0.02)
@@ -62,14 +65,14 @@ def test_cycle_figures_known_answer():
 def test_cycle_figures_missing_sample_fails():
     time, waves = synthetic_run([0.1, 0.1], [0.0, 0.0], [0.0, 0.0], [1, 1])
     with pytest.raises(bench.BenchError):
-        bench.cycle_figures(time, waves, VDD, 3, PERIOD)
+        bench.cycle_figures(time, waves, VDD, 3)
 
 
 def test_cycle_figures_no_ring_edge_fails():
     time, waves = synthetic_run([0.1], [0.0], [0.0], [1])
     waves["ph_s"] = np.full_like(time, VDD)
     with pytest.raises(bench.BenchError):
-        bench.cycle_figures(time, waves, VDD, 1, PERIOD)
+        bench.cycle_figures(time, waves, VDD, 1)
 
 
 def test_gains_known_answer():
