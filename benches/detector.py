@@ -35,6 +35,7 @@ SETTLED_SWEEP = 2
 PERIOD_CYCLES = 3
 LEVEL_CYCLES = 8
 LINEAR_HELD = 0.35
+LINEAR_FIT = 0.15
 KEPT_CYCLES = 5
 GAIN_STEP = 0.08
 CENTRE_CODE = 8
@@ -285,8 +286,14 @@ def line(x, y, what):
     return float(slope), float(intercept)
 
 
+def linear_cycles(cycles, limit=LINEAR_FIT):
+    """Cycles whose held difference lies in the pair's linear range."""
+    return [c for c in cycles if abs(c["held"]) < limit]
+
+
 def gains(cycles, what):
-    """Charge gain, charge at zero held difference and gm from kept cycles."""
+    """Charge gain, charge at zero held difference and gm from kept cycles in the linear range."""
+    cycles = linear_cycles(cycles)
     held = [c["held"] for c in cycles]
     slope, intercept = line(held, [c["charge"] for c in cycles], what)
     gate_time = float(np.mean([c["gate_time"] for c in cycles]))
@@ -468,7 +475,8 @@ def main():
 
     def centre_figures():
         kept = [cycles[k] for _, members in levels[:3] for k in members[-KEPT_CYCLES:]]
-        held_gain, held_zero = line([c["offset"] for c in kept], [c["held"] for c in kept], "held gain")
+        linear = linear_cycles(kept)
+        held_gain, held_zero = line([c["offset"] for c in linear], [c["held"] for c in linear], "held gain")
         result = gains(kept, "centre code")
         return {
             "held_gain_mv_per_ps": held_gain * 1e-9,

@@ -82,6 +82,12 @@ def test_gains_known_answer():
     assert result["charge_zero"] == pytest.approx(0.02e-15, rel=1e-6)
 
 
+def test_gains_leave_out_the_saturated_cycles():
+    cycles = [{"held": h, "charge": 2e-6 * 2e-9 * h, "gate_time": 2e-9} for h in (-0.1, 0.0, 0.1)]
+    cycles.append({"held": 0.5, "charge": 10e-15, "gate_time": 2e-9})
+    assert bench.gains(cycles, "test")["gm"] == pytest.approx(2e-6, rel=1e-6)
+
+
 def test_gains_single_level_fails():
     cycles = [{"held": 0.1, "charge": 1e-15, "gate_time": 2e-9}] * 3
     with pytest.raises(bench.BenchError):
