@@ -407,8 +407,8 @@ def main():
     pulse_delay = float(np.mean(samples - np.array([start for start, _, _ in sweep])))
 
     # zero and gain from the sweep's linear cycles
-    offsets = [c["offset"] for c in cycles[1:]]
-    held = [c["held"] for c in cycles[1:]]
+    offsets = [c["offset"] for c in cycles]
+    held = [c["held"] for c in cycles]
     linear = [k for k, h in enumerate(held) if abs(h) < LINEAR_HELD]
     if len(linear) < 2:
         raise BenchError("fewer than two sweep cycles in the linear range")
