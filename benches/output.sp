@@ -35,8 +35,10 @@ cfar far 0 50f
 xreceive0 far 0 0 vdd vdd receive0 sky130_fd_sc_hd__clkinv_16
 xreceive1 far 0 0 vdd vdd receive1 sky130_fd_sc_hd__clkinv_16
 
-* Pull one ring node low at the start, because a symmetric ring can rest at its trip point.
-.ic v(xring.n1)=0
+* Pull one ring node low and the next one high at the start, because a symmetric ring can
+* rest at its trip point, and with one node alone the operating point can leave a ring node
+* below ground.
+.ic v(xring.n1)=0 v(xring.n2)={vdd}
 .options method=trap
 
 .control

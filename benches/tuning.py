@@ -58,8 +58,10 @@ xdiv ph_d 0 0 vload vload div_in sky130_fd_sc_hd__inv_1
 xpg ph_d 0 0 vload vload pg_in sky130_fd_sc_hd__inv_1
 xout ph_o 0 0 vload vload out_in sky130_fd_sc_hd__inv_4
 
-* kick one ring node at start
-.ic v(xring.n1)=0
+* kick two ring nodes at start
+* Set the second node too, because with n1 alone the operating point can settle with a
+* ring node below ground, and the ring then stays still.
+.ic v(xring.n1)=0 v(xring.n2)={{vdd}}
 .options method=trap
 
 .control

@@ -26,7 +26,7 @@ Xprp nbr vholdb nbf vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd
 
 * control voltage to current
 Xmv ni vctrl nr vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4  $ lvt turns on inside the vctrl range, wide so that Xrv sets the slope
-Xrv nr vss vss sky130_fd_pr__res_high_po_0p69 l=6  $ about 3.3 kOhm, sets Kvco
+Xrv nr vss vss sky130_fd_pr__res_high_po_0p69 l=5  $ about 2.8 kOhm, sets Kvco, high enough at ss_hot
 
 * floor current, degenerated
 Xmoff ni nbf fs vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=20  $ 20 units, ten bias units of current, long L for flicker
