@@ -36,10 +36,10 @@ Tuning figures come from `signoff sim signoff/pll.toml tuning --corner CORNER -j
 | Ring and bias power, band 4 at 0.9 V (mW) | 2.88 | 2.55 | 3.44 | |
 | clk_out duty without mismatch (%) | 51.06 | 53.11 | 49.12 | 45 to 55 at 3 sigma |
 | Output testbench band and frequency (GHz) | 3, 0.875 | 5, 0.891 | 0, 0.842 | 0.8 to 1.0 |
-| Phase noise at 1 MHz, estimate (dBc/Hz) | -96.1 | -98.6 | -94.6 | -94 at tt, -92 |
-| Integrated jitter with the first-cut loop, estimate (ps) | 5.3 | 7.2 | 4.7 | 12 |
+| Phase noise at 1 MHz, estimate (dBc/Hz) | -97.8 | -98.6 | -94.6 | -94 at tt, -92 |
+| Integrated jitter with the first-cut loop, estimate (ps) | 4.4 | 7.2 | 4.7 | 12 |
 
-The noise runs were made on the ring before Xrv was shortened from l=6 to l=5, which raised Kvco by about 5 % at ss_hot and moved no noise source by more than a few per cent of the total. The tt and ss_hot runs (folders tt_v6 and ss_hot_v6) were made by ngspice without signoff's .spiceinit, the ff_cold run (ff_cold_v6hsa) with it. Each checked its packet halving (0.508 to 0.512) and its nbias weighting (ratio 1.07 to 1.17). At tt the references give -99.7 dBc/Hz and the stages -99.5 dBc/Hz, the bias block -116.1 dBc/Hz and the buffers -106.3 dBc/Hz. The 1/f³ corner lies at 523 kHz at tt, 917 kHz at ss_hot and 556 kHz at ff_cold. The jitter uses the loop figures of the first transistor loop, not this ring's, so the model bench must give the figure for the jitter row.
+The tt figure comes from the final cell in band 3 at 1.011 V (folder tt_v7hsa), run with signoff's .spiceinit. The ss_hot and ff_cold figures come from the cell before Xrv was shortened from l=6 to l=5 (folders ss_hot_v6 and ff_cold_v6hsa), which raised Kvco by about 5 % and left every noise source within a few per cent. The ss_hot run was made without signoff's .spiceinit. The same earlier cell gave -96.1 dBc/Hz at tt in band 4 without it (folder tt_v6). Each run checked its packet halving (0.504 to 0.512) and its nbias weighting (ratio 1.07 to 1.17). At tt the references give -102.5 dBc/Hz, the stages -100.2 dBc/Hz, the buffers and switches -109.0 dBc/Hz and the bias block -119.5 dBc/Hz. The 1/f³ corner lies at 848 kHz at tt, 917 kHz at ss_hot and 556 kHz at ff_cold. The jitter uses the loop figures of the first transistor loop, not this ring's, so the model bench must give the figure for the jitter row.
 
 Each band of the tuning testbench now runs its five control points in one ngspice session, each from its own operating point, with four measured periods after 6 ns. It took 481, 442 and 519 CPU seconds at tt, ss_hot and ff_cold on a loaded machine, against 946 at tt for the same bench before. The output testbench costs about 19 CPU seconds a sample.
 
@@ -47,5 +47,5 @@ Each band of the tuning testbench now runs its five control points in one ngspic
 - The least band ratio at ss_hot is 1.229 against 1.30, and Kvco at the lock point at ss_hot is 192 MHz/V against 200. At ss_hot the ring's frequency follows its current weakly, and band 5 reaches 0.9 GHz at 0.964 V, where its curve flattens. Band 6 would lock at about 0.63 V with about 220 MHz/V. A shorter Xrv raised both only a little (1.219 to 1.229 and 187 to 192 MHz/V), because the gain spread against ff_cold is about 3:1.
 - The band steps at vmid run from 12 % in the lowest bands to 9 % in the highest at tt, so the capacitors need a fresh grading (step 1 smaller, step 7 larger) if the band search relies on even steps.
 - The duty at ss_hot is 53.1 % without mismatch, and the 20-sample mismatch run has not been made on this ring.
-- The filter's preset was not run in a settling testbench on this ring. The model bench and the loop deck start from an operating point, so they do not depend on it.
+- The filter's preset has been run at tt only, in a deck of the bias block and ring started from zero with enable and vhold rising at 0.2 us and vhold falling at 1.2 us (/work/runs/ring13/preset/preset_tt.sp, 50 ps step, signoff's .spiceinit). The filtered node was last more than 1 mV from nbr 0.65 us after enable, ended the preset 0.07 mV from it, stepped 0.15 mV as vhold fell and sat 0.43 mV below nbr 0.7 us later. The logic holds vhold high through the preset, the band search and the gain calibration, which together last several microseconds. ss_hot and ff_cold have not been run.
 - The top frequency at ff_cold is 1.852 GHz, 0.6 % above the first cut's 1.840 GHz, and 1.25 times it is 2.315 GHz, just inside the 2.32 GHz that the divider and counter testbenches use there.
