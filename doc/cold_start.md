@@ -82,19 +82,19 @@ Every run meets the 15 us limit, and the lock flag sets the lock time at each ra
 
 The model bench measures the figures below from the cells at the corner and prints them before its cold start at N = 18. They come from the model bench on the schematic cells of main (`signoff sim signoff/pll.toml model --corner CORNER -j 1`, commit 610cae8).
 
-| Figure | tt | ff_cold |
-|---|---|---|
-| Pump current (up and down averaged) | 29.58 uA | 29.05 uA |
-| vwin trip points | 0.519 and 1.316 V | 0.536 and 1.323 V |
-| Wide threshold, leading and lagging | 275 and 275 ps | 275 and 275 ps |
-| Preset follower at its target, vctrl and nz | 0.239 and 1.452 mS | 0.394 and 2.702 mS |
-| Preset level, vcal offset | 0.921 V, 198.3 mV | 0.970 V, 199.1 mV |
-| Detector memory alpha | 0.531 | 0.528 |
-| Charge a cycle at zero held difference | −1.648 fC | −1.169 fC |
-| Lock time | 12.29 us | 11.93 us |
-| Locked from the reference edge, and as predicted | 32.9 and 35.7 ps | 19.3 and 22.1 ps |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Pump current (up and down averaged) | 29.58 uA | 31.96 uA | 29.05 uA |
+| vwin trip points | 0.519 and 1.316 V | 0.491 and 1.310 V | 0.536 and 1.323 V |
+| Wide threshold, leading and lagging | 275 and 275 ps | 275 and 275 ps | 275 and 275 ps |
+| Preset follower at its target, vctrl and nz | 0.239 and 1.452 mS | 0.218 and 1.267 mS | 0.394 and 2.702 mS |
+| Preset level, vcal offset | 0.921 V, 198.3 mV | 0.883 V, 189.8 mV | 0.970 V, 199.1 mV |
+| Detector memory alpha | 0.531 | 0.476 | 0.528 |
+| Charge a cycle at zero held difference | −1.648 fC | −1.415 fC | −1.169 fC |
+| Lock time | 12.29 us | not locked | 11.93 us |
+| Locked from the reference edge, and as predicted | 32.9 and 35.7 ps | none, 125 ps predicted | 19.3 and 22.1 ps |
 
-The wide threshold is resolved to 25 ps, the midpoint between 250 ps (clear) and 300 ps (set). The preset follower's target sits 25 to 30 mV above the bias block's vmid, and the follower on vctrl is a quarter to two fifths of the conductance the first-cut model assumed. The cold start took 172 to 278 CPU seconds over the runs of these cells.
+The wide threshold is resolved to 25 ps, the midpoint between 250 ps (clear) and 300 ps (set). The preset follower's target sits 25 to 30 mV above the bias block's vmid, and the follower on vctrl is a quarter to two fifths of the conductance the first-cut model assumed. The cold start took 172 to 278 CPU seconds over the runs of these cells. At ss_hot the detector's charge zero lies out of the model's reach (doc/notes/model-ss-hot-charge-zero.md).
 
 ## Limits of the model
 

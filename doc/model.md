@@ -85,18 +85,20 @@ The fitted parameters of every corner are written to fitted.json in the run fold
 
 These figures come from the model bench on the schematic cells of main (`signoff sim signoff/pll.toml model --corner CORNER -j 1`, with JOBS=1 in the environment), on commit 610cae8. The detector has no gain code yet and its offset charge is far from 0.05 fC, so the loop figures are those of the first-cut detector (doc/notes/model-steady-loop-gain.md).
 
-| Figure | tt | ff_cold |
-|---|---|---|
-| Held gain at N = 18 | 12.73 mV/ps | 18.78 mV/ps |
-| Charge gain at N = 18 | 3.625 fC/V | 2.812 fC/V |
-| Memory α | 0.531 | 0.528 |
-| Charge at zero held difference | −1.648 fC | −1.169 fC |
-| Bandwidth over the five cases | 5.09 to 5.36 MHz | 6.38 to 6.81 MHz |
-| Phase margin over the five cases | 36.4 to 38.5° | 29.3 to 32.3° |
-| Lock time at N = 18 | 12.29 us | 11.93 us |
-| Integrated jitter, estimate | 37.3 ps | 36.2 ps |
-| ph_s buffer and output path at the output, estimate | 0.68 and 0.11 ps | 1.68 and 0.11 ps |
-| CPU minutes | 13.2 (11.4 in a run with two jobs) | 13.1 |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Held gain at N = 18 | 12.73 mV/ps | 8.96 mV/ps | 18.78 mV/ps |
+| Charge gain at N = 18 | 3.625 fC/V | 1.261 fC/V | 2.812 fC/V |
+| Memory α | 0.531 | 0.476 | 0.528 |
+| Charge at zero held difference | −1.648 fC | −1.415 fC | −1.169 fC |
+| Bandwidth over the five cases | 5.09 to 5.36 MHz | 0.82 to 0.87 MHz | 6.38 to 6.81 MHz |
+| Phase margin over the five cases | 36.4 to 38.5° | 59.2 to 59.8° | 29.3 to 32.3° |
+| Lock time at N = 18 | 12.29 us | not locked | 11.93 us |
+| Integrated jitter, estimate | 37.3 ps | 62.2 ps | 36.2 ps |
+| ph_s buffer and output path at the output, estimate | 0.68 and 0.11 ps | 0.13 and 0.13 ps | 1.68 and 0.11 ps |
+| CPU minutes | 13.2 (11.4 in a run with two jobs) | 13.7 | 13.1 |
+
+At ss_hot the first steady run's levels ran together (the ring drifted 5.8 ps a cycle), so the second run was aimed at zero held difference, and a straight line through its levels puts the charge zero 1.1 V of held difference away, beyond the hold's range. The behavioural step and the cold start therefore do not lock there, although the transistor loop does, because the charge rises faster than that line at large held differences (doc/notes/model-ss-hot-charge-zero.md).
 
 The bench costs more than its 8-minute aim on these cells. The main hold's large memory and offset charge need a second steady run at N = 18 (about two CPU minutes), and the ring's slow drift alone would need it too. The cold start takes 2.7 to 4.6 CPU minutes and the noise budget about 2.5, and CPU seconds on this shared machine moved by up to half between runs of one deck.
 
