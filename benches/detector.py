@@ -128,7 +128,7 @@ class Corner:
             "",
             *body,
             "",
-            ".ic v(xring.n1)=0",
+            f".ic v(xring.n1)=0 v(xring.n2)={vdd:g}",
             ".options method=trap",
             ".control",
             "set num_threads=1",

@@ -42,6 +42,7 @@ LEVEL_BLOCK = 4
 SETTLING_CYCLES = 2
 LEVEL_SPAN = 15e-12
 HELD_REACH = 0.3
+APERTURE_NODE = "xdetector.bottom"
 
 # filter impedance
 FILTER_FREQUENCIES = np.logspace(3, 9, 25)
@@ -84,6 +85,12 @@ def subcircuit_ports(netlist_text):
     return ports
 
 
+def detector_has_net(netlist_text, net):
+    """Whether the detector subcircuit uses a net of that name."""
+    match = re.search(r"^\.subckt\s+detector\b(.*?)^\.ends", netlist_text, re.I | re.M | re.S)
+    return bool(match) and re.search(rf"(?<![\w.]){re.escape(net)}(?![\w.])", match.group(1)) is not None
+
+
 def instance(ports, cell, name, nodes):
     """Instance line of a cell with its ports wired by name."""
     if cell not in ports:
@@ -107,7 +114,9 @@ class Bench:
     def __init__(self, corner, log=print):
         self.corner = corner
         self.log = log
-        self.ports = subcircuit_ports(Path(corner.netlist).read_text())
+        text = Path(corner.netlist).read_text()
+        self.ports = subcircuit_ports(text)
+        self.aperture_node = APERTURE_NODE if detector_has_net(text, "bottom") else None
         self.runs = 0
         self.seconds = 0.0
         self.lock = threading.Lock()
@@ -230,7 +239,8 @@ class Bench:
             "",
             *body,
             "",
-            ".ic v(xring.n1)=0",
+            # Set two ring nodes, because n1 alone let one corner's operating point rest below ground.
+            f".ic v(xring.n1)=0 v(xring.n2)={self.corner.vdd:g}",
             ".options method=trap klu",
             ".control",
             "set num_threads=1",
@@ -362,6 +372,8 @@ class Bench:
         body += ["", *self.reference_pwl(rises)]
         body += [f"vvctrl vctrl 0 {vctrl:.6f}", f"vvout vout 0 {vctrl:.6f}"]
         vectors = ["samp", "ph_d", "ph_s", *self.HELD_NODES, "i(vvout)"]
+        if self.aperture_node:
+            vectors.append(self.aperture_node)
         stamps, waves = self.run(f"detector_n{ratio}", body, stop, vectors, DETECTOR_STEP)
         half = self.corner.vdd / 2
         sampling = edges.crossings(stamps, waves["samp"], half, "fall")
@@ -379,9 +391,26 @@ class Bench:
                   for start, end in zip(sampling, ends)]
         dummy = np.interp(np.append(sampling[0] - HOLD_READ, sampling + HOLD_READ), stamps,
                           waves[self.HELD_NODES[1]])
+        aperture = self.aperture(stamps, waves, sampling)
         return {"sampling": sampling, "held": held, "charge": np.array(charge), "dummy": dummy,
+                "aperture": aperture,
                 "rises": edges.crossings(stamps, waves["ph_d"], half, "rise"),
                 "stamps": stamps, "ph_s": waves["ph_s"]}
+
+    def aperture(self, stamps, waves, sampling):
+        """Delay from the samp fall to the bottom plates' opening, or 0 without that net.
+
+        A bottom-plate sampler holds its charge when its bottom plate opens, a few gates
+        after samp falls, and the aim of the steady runs must include that delay.
+        """
+        if not self.aperture_node:
+            return 0.0
+        opening = edges.crossings(stamps, waves[self.aperture_node], self.corner.vdd / 2, "fall")
+        delays = [opening[opening >= start][0] - start for start in sampling
+                  if np.any(opening >= start)]
+        if len(delays) != len(sampling) or not all(0 <= delay < HOLD_READ for delay in delays):
+            raise BenchError("bottom plates do not open after each samp fall")
+        return float(np.mean(delays))
 
     def detector_probe(self, band, ratio, vctrl, gain_code):
         """Ring period, pulse delay and the predicted offset of zero held difference.
@@ -428,9 +457,11 @@ class Bench:
                  np.interp(crossing[0] - SLOPE_SPAN, grid, waveform)) / (2 * SLOPE_SPAN)
         self.log(f"#   N = {ratio}: ring period {ring_period * 1e12:.3f} ps, dummy settles at "
                  f"{level:.4f} V, ph_s falls through it {crossing[0] * 1e12:.1f} ps before the ph_d "
-                 f"rise at {slope * 1e-9:.2f} mV/ps")
+                 f"rise at {slope * 1e-9:.2f} mV/ps, bottom plates open {run['aperture'] * 1e12:.1f} ps "
+                 "after samp falls")
         return {"ring_period": ring_period, "pulse_delay": pulse_delay, "target": target,
-                "zero": float(crossing[0]), "slope": float(slope), "dummy_level": level}
+                "zero": float(crossing[0] + run["aperture"]), "slope": float(slope),
+                "dummy_level": level}
 
     def detector_levels(self, band, ratio, vctrl, gain_code, probe, offsets, ring_edges=None,
                         cycles=LEVEL_CYCLES):

@@ -159,7 +159,8 @@ def deck_text(setting, env, name):
         osdi = f"pre_osdi {OSDI / 'ring.osdi'}\n"
     else:
         load = TRANSMITTER_LOAD
-        ring_start = ".ic v(xring.n1)=0"
+        # two nodes, because n1 alone let one corner's operating point rest below ground
+        ring_start = f".ic v(xring.n1)=0 v(xring.n2)={vdd:g}"
         osdi = ""
 
     return f"""* quietsample-pll whole loop, {name}
