@@ -142,3 +142,26 @@ def test_steady_gains_levels_in_turns():
     assert figures["alpha"] == pytest.approx(0.5, abs=1e-6)
     assert figures["held_gain"] == pytest.approx(12e9, rel=1e-6)
     assert figures["kept"] == 4 * 2
+
+
+def test_detector_net_found_only_inside_the_detector():
+    netlist = (".subckt ring vdd vss bottom\n.ends ring\n"
+               ".subckt detector vdd vss samp\nxbi bottom samp vss vss nfet\n.ends detector\n")
+    assert blocks.detector_has_net(netlist, "bottom")
+    assert not blocks.detector_has_net(netlist, "bottom_main")
+    assert not blocks.detector_has_net(netlist.replace("xbi bottom", "xbi other"), "bottom")
+    assert not blocks.detector_has_net("", "bottom")
+
+
+def test_aperture_from_the_bottom_plate_fall():
+    bench = blocks.Bench.__new__(blocks.Bench)
+    bench.aperture_node = blocks.APERTURE_NODE
+    bench.corner = blocks.Corner("h", "n", None, 1.8, "tt")
+    stamps = np.linspace(0, 40e-9, 40001)
+    sampling = np.array([10e-9, 30e-9])
+    bottom = np.where(((stamps > 10.08e-9) & (stamps < 15e-9)) | (stamps > 30.08e-9), 0.0, 1.8)
+    assert bench.aperture(stamps, {blocks.APERTURE_NODE: bottom}, sampling) == pytest.approx(80e-12, abs=2e-12)
+    with pytest.raises(blocks.BenchError):
+        bench.aperture(stamps, {blocks.APERTURE_NODE: np.full_like(stamps, 1.8)}, sampling)
+    bench.aperture_node = None
+    assert bench.aperture(stamps, {}, sampling) == 0.0
