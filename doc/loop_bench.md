@@ -44,6 +44,6 @@ The bench runs one ngspice process at a time with the default JOBS of 1, so its 
 | Ten transistor cycles, earlier (CI) | 10.1 | 9.5 | 10.6 |
 | Ten transistor cycles, now (sim) | 9.8 | 9.2 | 9.9 |
 
-The rest is the block measurements (about 1.8 minutes) and the presets of both decks. Their count of runs sets the difference between the corners. At ff_cold the transistor deck's charge zero search takes five runs and the settling deck's two slope fits take six, against two and two at tt. The runs now at tt and ss_hot start 27 ps late of the settling deck's charge zero and show starts of 25.9 and 37.2 ps. The run at ff_cold started 30 ps late and showed 27.6 ps, and an earlier run at ss_hot with that start ended 40.1 ps from its lock point, which is why the start is now 27 ps. The ten transistor cycles cost between 7.3 and 9.9 CPU minutes for the same deck at tt, so the machine's load moves these figures by about 15%.
+The rest is the block measurements (about 1.8 minutes) and the presets of both decks. Their count of runs sets the difference between the corners. At ff_cold the transistor deck's charge zero search takes five runs and the settling deck's two slope fits take six, against two and two at tt. The runs now at tt and ss_hot start 27 ps late of the settling deck's charge zero and show starts of 25.9 and 37.2 ps. The run at ff_cold started 30 ps late and showed 27.6 ps, and an earlier run at ss_hot with that start ended 40.1 ps from its lock point, which is why the start is now 27 ps. The ten transistor cycles took 8.2 and 9.8 CPU minutes in two runs of the same deck at tt, so the machine's load moves these figures by about 15%.
 
 The decks keep ngspice's default Sparse solver. With `.options klu`, 40 ns of the whole transistor deck at tt took 75.5 CPU seconds against 76.3 with the default solver, and 80 ns of the settling deck took 59.9 against 51.8 and 55.1 (ngspice -b on copies of the bench's tt decks, run side by side).
