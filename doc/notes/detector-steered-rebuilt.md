@@ -53,11 +53,11 @@ Two kinds of run made the figures below. The bench runs are benches/detector.py 
 | gm x k/N, largest deviation from the mean (%) | 1.8 | 1.9 | 1.8 | DC |
 | Net current at zero difference, codes 0, 8 and 15 (nA) | 0.04, -0.51, -0.95 | 0.15, -0.09, -0.56 | -0.04, -0.62, -1.15 | DC |
 | inwin thresholds (V) | +0.48, -0.48 | +0.48, -0.51 | +0.48, -0.48 | DC |
-| Held gain (mV/ps) | 3.53 | about 3.7 | see below | bench |
-| gm at code 8, N = 18, ring-driven (uA/V) | 2.98 | about 2.3 | see below | bench |
-| Charge at zero held difference, code 8 (fC) | +0.027 | about +0.07 | see below | bench |
-| Detector supply current (uA) | 195 | 183 | see below | bench |
-| Bench CPU minutes | 11.6 | 11.7 | see below | bench |
+| Held gain (mV/ps) | 3.53 | about 3.7 | 4.40 from the sweep alone | bench |
+| gm at code 8, N = 18, ring-driven (uA/V) | 2.98 | about 2.3 | not measured | bench |
+| Charge at zero held difference, code 8 (fC) | +0.027 | about +0.07 | not measured | bench |
+| Detector supply current (uA) | 195 | 183 | not measured | bench |
+| Bench CPU minutes | 11.6 | 11.7 | not measured | bench |
 
 The bench figures marked "about" come from the three cycles of the main run that stayed within 0.15 V of the zero, because the run ran away from it (see below). The DC gm at code 8 and N = 18 with the held gain of the bench gives a product of about 10 at tt (hand calculation), against the centre of about 11 at code 7.5.
 
