@@ -129,7 +129,7 @@ def main():
     fitting.PARALLEL_RUNS = JOBS
     corner = blocks.Corner.from_environment()
     ratios = tuple(sorted({ratio, fitting.CENTRE_RATIO}))
-    measured = fitting.measure(blocks.Bench(corner, log=say), ratios=ratios)
+    measured = fitting.measure(blocks.Bench(corner, log=say), ratios=ratios, helper_blocks=False)
     fitting.write_fitted(measured)
     gains = measured.detector[ratio]
     setting = measured.settings[ratio]
