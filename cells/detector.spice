@@ -129,14 +129,14 @@ cncas ncas vss 20f  $ wire-load estimate, many cascode gates
 cpcas pcas vss 20f  $ wire-load estimate, many cascode gates
 
 * load each side on cascoded diodes, gain3 halves them
-xuda drain_da na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=96 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 96 units set gm at the middle code for a 2.5 MHz loop
-xcda na ncas drain_da vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=96 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
-xudas drain_das na_half vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=99 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ switched off by gain3
-xcdas na ncas drain_das vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=99 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
-xudd drain_dd nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=96 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same count as the main diode
-xcdd nd ncas drain_dd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=96 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
-xudds drain_dds nd_half vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=99 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ switched off by gain3
-xcdds nd ncas drain_dds vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=99 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
+xuda drain_da na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=78 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 78 units set gm at the middle code for a 2.5 MHz loop
+xcda na ncas drain_da vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=78 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
+xudas drain_das na_half vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=81 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ switched off by gain3
+xcdas na ncas drain_das vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=81 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
+xudd drain_dd nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=78 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ same count as the main diode
+xcdd nd ncas drain_dd vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=78 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
+xudds drain_dds nd_half vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=81 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ switched off by gain3
+xcdds nd ncas drain_dds vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=81 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
 xgna_half_n na_half gain3_b na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgna_half_p na_half gain3 na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgna_half_off na_half gain3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the group off

@@ -231,3 +231,79 @@ These cases came from a second reading of the plan and the specification. Nothin
      - serious
      - Window in reference cycles, the SUT clock as a further counter input with a wider csel, and its count used as the total.
      - Not yet covered. The monitor is not built, and the case stands in signoff/pending.
+
+
+Review of the calibrating loop
+------------------------------
+
+The loop with its logic, fitted model, noise budget, two-run loop bench, counter, vwin and preset on C1 was read again as netlists, RTL, model code and waveforms, and its benches were rerun. These cases came out of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CR1
+     - A one-bit heartbeat sampled on the divider clock reads quiet when one divider period holds no reference edge and the next holds two. Divider periods of 19 and 21 ns set ref_lost with the reference running, and the model's cold start failed this way at tt.
+     - serious
+     - The heartbeat is a 2-bit Gray count of reference edges, both bits through the synchroniser. A divider cycle is quiet only when the value is unchanged, and two quiet cycles flag the loss.
+     - Logic bench cases divider_19_21 (twelve phases, 972 cycles), fll_random_periods (seeded, 1500 cycles) and reference_stop_flag (flagged 70.6 to 99.1 ns after the stop). The first two fail on the one-bit heartbeat. Row logic_bench.
+   * - CR2
+     - Every reference event restarts the band search and the gain calibration, so relock takes 12.4 us after the reference returns.
+     - serious
+     - From FLL, track or locked, a reference event goes through the preset straight to the FLL with band and gain code kept.
+     - Not yet covered. The logic change and its late and missing reference cases with a 5 us relock limit are the next piece of work on the loop bench and the logic.
+   * - CR3
+     - Several logic bench checks cannot fail: phase_noise_12ps sees no inwin low, lock_after_last_slip is judged at the moment of lock, held_after_watchdog passes with the planted pump fault, and no_lock_before cannot fail with the reference stopped.
+     - serious
+     - More phase noise with a least count of lows, slips judged after lock, droop measured before the watchdog acts, and assertions on ss_en and window within the watchdog time.
+     - Not yet covered. It comes with the logic's recovery rework.
+   * - CR4
+     - The model's detector gains were measured one sample a run from the hold's DC state, while the loop works in steady state with a hold that keeps part of its previous level.
+     - serious
+     - The model bench measures held gain, charge gain, the hold's memory alpha and the charge at zero held difference in steady state, eight cycles at each of two offsets about the charge zero, and the behavioural, cold-start and linear models carry the memory and the offset charge.
+     - Model bench (rows bandwidth and phase_margin, alpha and charge_at_zero printed). loop_held_gain stays open until the loop bench's own gains come from the same steady state.
+   * - CR5
+     - The agreement figure divides an 89 ps swing by a 9.4 ps start, because the ten transistor cycles start with the hold at its DC state.
+     - serious
+     - Start the transistor cycles from a settled detector and apply a phase step of at least 30 ps.
+     - Not yet covered. It is the loop bench's next rework. Row agreement stays open.
+   * - CR6
+     - The model's cold start uses design values at every corner (pump current, vwin trips, wide threshold, follower, vcal offset).
+     - minor
+     - The model bench measures each of them from the cells at the corner and passes them to the cold start.
+     - Model bench prints cold_start_pump_ua, cold_start_vlow_v, cold_start_vhigh_v, cold_start_wide_ps and the follower figures beside lock_time.
+   * - CR7
+     - The noise budget has no term for the ph_s buffer or for ph_o and the output buffer, and the transconductor term multiplies by k/N where it must divide.
+     - serious
+     - Both buffers' timing noise from .noise at frozen points of their edges, and the factor corrected.
+     - Model bench prints each source's share, the two buffer terms among them (row jitter).
+   * - CR8
+     - The duty row was judged at band 6 and 0.9 V, outside 0.8 to 1.0 GHz at tt and ff_cold.
+     - serious
+     - The output bench picks the band nearest 0.9 GHz at each corner and prints its frequency.
+     - Row duty with 20 mismatch samples at every corner, and row output_frequency (0.8 to 1.0 GHz).
+   * - CR9
+     - loop_correction_sign passes a run from +9.4 to -89 ps, and inwin is high in 7 of the last 20 settling cycles at ff_cold.
+     - serious
+     - The correction test needs the error's magnitude to fall, and inwin is judged over the last 64 cycles as the logic judges it.
+     - Not yet covered. It comes with the loop bench's phase-step rework.
+   * - CR10
+     - Ideal sources stand between blocks: nbias in five block benches, vcal made by a bench divider and left floating in the loop deck, ph_d loaded by one inverter.
+     - serious
+     - The bias cell feeds every bench, has its own vcal tap, and ph_d carries its real loads.
+     - In part. The bias cell has a vcal port 0.2 V above vmid, and the cp_settle bench (row preset_cal_settling) and the loop and model decks take vcal from it. The detector bench takes nbias from the bias cell. The nbias of the vwin, pfdcp and pulsegen benches and the loads on ph_d are not yet changed.
+   * - CR11
+     - The README's set-up is wrong, JOBS is ignored, make shows no progress, a plots target has no rule, figures disagree between documents, and the tuning reductions are untested.
+     - minor
+     - Job counts honoured, progress through make, one source for each figure, reductions into quietsample with known-answer tests.
+     - In part. The loop and counter benches and the Makefile honour JOBS. The rest comes with the benches' rework.
+   * - CR12
+     - The reworked ring, the steered detector with its gain code, the ring with bleeders and the watchdog fix were kept off the main line because each missed a sub-target of the plan, and their netlists were lost.
+     - serious
+     - A cell goes into the loop when it improves a specification row and keeps every met row, and a missed sub-target stays as an own row in pending.
+     - The rebuilt low-noise ring with bleeders, the rebuilt steered detector with its 4-bit gain code and the Gray-coded watchdog are in the loop. Rows bandwidth and jitter at every corner, and the own rows ring_noise_tt, ring_noise, ring_band_ratio and ring_lock_kvco.
