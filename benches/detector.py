@@ -121,8 +121,8 @@ class Corner:
                 "pbias": "pbias", "islew": "islew", "vmid": "vmid", "vcal": "vcal"}),
             instance(self.ports, "ring", "ring", {
                 "vdd": "vdd", "vss": "0", "vctrl": "vring", "band0": "band0", "band1": "band1",
-                "band2": "band2", "nbias": "nbias", "islew": "islew", "ph_s": "ph_s", "ph_d": "ph_d",
-                "ph_o": "ph_o"}),
+                "band2": "band2", "nbias": "nbias", "islew": "islew", "vhold": "0", "ph_s": "ph_s",
+                "ph_d": "ph_d", "ph_o": "ph_o"}),
             "xdivload ph_d 0 0 vdd vdd div_in sky130_fd_sc_hd__inv_1",
             "xoutload ph_o 0 0 vdd vdd out_in sky130_fd_sc_hd__inv_4",
             "",
