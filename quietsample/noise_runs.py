@@ -9,13 +9,13 @@ from pathlib import Path
 import numpy as np
 
 from quietsample import edges, noise
-from quietsample.transistor_loop import kit_cell_include
+from quietsample.transistor_loop import TRANSMITTER_LOAD, kit_cell_include
 
-SETTLE = 30e-9
-STEP = 2e-12
-KICK_CYCLES = 7
+SETTLE = 24e-9
+STEP = 5e-12
+KICK_CYCLES = 5
 FULL_KICKS = 24
-HALF_PAIRS = (23, 0, 1, 11, 12, 13)
+HALF_PAIRS = (23, 0, 11, 12)
 KICK_CHARGE = 2e-15
 KICK_RISE = 2e-12
 KICK_FLAT = 6e-12
@@ -25,6 +25,9 @@ NOISE_SWEEP = "dec 5 1k 1g 1"
 BAND_LOW = 0.8e9
 BAND_HIGH = 1.0e9
 CARRIER_OFFSET = 1e6
+
+EDGE_SWEEP = "dec 5 1k 10g 1"
+WHITE_BAND = (100e6, 1e9)
 
 # ring instance and the nodes the kicks and the frozen points reach
 RING_NODES = ("xring.n1", "xring.n2", "xring.n3")
@@ -43,6 +46,7 @@ def ring_lines(band, vctrl, vdd):
 vdd vdd 0 {vdd:g}
 vload vload 0 {vdd:g}
 ven en 0 {vdd:g}
+vpreset vhold 0 0
 vctrl vctrl 0 dc {vctrl:.6g} ac 1
 vband0 band0 0 {bits[0]:g}
 vband1 band1 0 {bits[1]:g}
@@ -51,7 +55,7 @@ vband2 band2 0 {bits[2]:g}
 * bias and ring
 * Change the bias and ring port lists here only, every deck of the budget takes them from here.
 xbias vdd 0 en nbias pbias vmid vcal bias
-xring vdd 0 vctrl band0 band1 band2 nbias ph_s ph_d ph_o ring
+xring vdd 0 vctrl band0 band1 band2 nbias vhold ph_s ph_d ph_o ring
 
 * sampler copy on ph_s, tracking
 xtgn ph_s vload hold 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -86,6 +90,20 @@ def kick_source(kicks):
     return f"ikick 0 {RING_NODES[0]} pwl(\n+ {body})\n"
 
 
+def transient_control(stop, data, vectors):
+    """Start of the ring from one low node, the transient and its written vectors."""
+    return f""".ic v({RING_NODES[0]})=0
+.options method=trap
+
+.control
+set num_threads=1
+tran {STEP:g} {stop:.6e} 0 {STEP:g}
+wrdata {data} {vectors}
+.endc
+.end
+"""
+
+
 def transient_deck(env, setting, stop, data, kicks=(), nudge=0.0):
     nodes = " ".join(f"v({node})" for node in RING_NODES)
     kick = kick_source(kicks) if kicks else ""
@@ -97,16 +115,7 @@ inudge 0 nbias dc {nudge:.6e}
 
 * charge packets
 {kick}
-.ic v({RING_NODES[0]})=0
-.options method=trap
-
-.control
-set num_threads=1
-tran {STEP:g} {stop:.6e} 0 {STEP:g}
-wrdata {data} {nodes}
-.endc
-.end
-""")
+""" + transient_control(stop, data, nodes))
 
 
 def frozen_deck(env, setting, points, weights, folder, rest):
@@ -424,6 +433,160 @@ def frozen_noise(env, folder, setting, isf, theta_table, gamma_table, log):
     return frequency, groups, capacitance, nudge
 
 
+def fet_lines(netlist_text, cell):
+    """(drain, gate) of every kit fet of a subcircuit, lower case."""
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", joined, re.I | re.M | re.S)
+    if not match:
+        raise NoiseRunError(f"no subcircuit {cell} in the netlist")
+    pairs = []
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xXmM" and any("fet" in field for field in fields[5:6]):
+            pairs.append((fields[1].lower(), fields[2].lower()))
+    return pairs
+
+
+def buffer_chain(netlist_text, cell, starts, stop):
+    """Nodes from one of starts to stop through the inverters of a cell, walked back from stop."""
+    driven_by = {}
+    for drain, gate in fet_lines(netlist_text, cell):
+        driven_by.setdefault(drain, set()).add(gate)
+    chain = [stop]
+    while chain[-1] not in starts:
+        gates = driven_by.get(chain[-1], set()) - set(chain)
+        if len(gates) != 1:
+            raise NoiseRunError(f"{cell}: node {chain[-1]} is driven from {len(gates)} gates, expected one")
+        chain.append(gates.pop())
+    return chain[::-1]
+
+
+def stage_timing_variance(current_density, capacitance, slope, swing):
+    """Timing variance of one switching stage from its white noise current.
+
+    A one-sided density S (A^2/Hz) integrated over the edge's own duration
+    swing / slope leaves a charge variance S swing / (2 slope), which moves the
+    crossing by that charge over C slope.
+    """
+    if current_density < 0 or capacitance <= 0 or slope <= 0 or swing <= 0:
+        raise ValueError("density must not be negative, capacitance, slope and swing must be positive")
+    return current_density * swing / (2 * capacitance ** 2 * slope ** 3)
+
+
+def chain_transient_deck(env, setting, nodes, data):
+    """Free-running ring with the output buffer and its load, writing every chain node."""
+    probes = " ".join(f"v({node})" for node in (*RING_NODES, *nodes))
+    return (deck_head("buffer chains in the running ring", env)
+            + ring_lines(setting["band"], setting["vctrl"], env["vdd"])
+            + "* output buffer and the transmitter load on ph_o\nxout vload 0 ph_o clk_out outbuf\n"
+            + TRANSMITTER_LOAD
+            + transient_control(SETTLE, data, probes))
+
+
+def chain_noise_deck(env, setting, nodes, stages, folder):
+    """Ring and chain nodes held at each stage's crossing, noise current of that stage's output."""
+    held = [*RING_NODES, *nodes]
+    first = stages[0]["held"]
+    lines = [deck_head("buffer stages frozen at their crossings", env),
+             ring_lines(setting["band"], setting["vctrl"], env["vdd"]),
+             "* output buffer and the transmitter load on ph_o",
+             "xout vload 0 ph_o clk_out outbuf",
+             TRANSMITTER_LOAD,
+             "* hold every ring and chain node, and sense each chain node's current"]
+    for k, node in enumerate(held):
+        lines.append(f"vchain{k} {node} 0 dc {first[k]:.6f} ac 0")
+        if k >= len(RING_NODES):
+            lines.append(f"hsense{k} sense{k} 0 vchain{k} 1")
+    lines += [".options sparse", "", ".control", "set num_threads=1", "set filetype=ascii"]
+    for stage in stages:
+        index = held.index(stage["node"])
+        for k, voltage in enumerate(stage["held"]):
+            lines.append(f"alter vchain{k} dc = {voltage:.6f}")
+        lines += [f"alter vchain{index} acmag = 1", "alter vctrl acmag = 0", "ac lin 1 1g 1g",
+                  f"wrdata {folder / f'stage_{index}_admittance.txt'} i(vchain{index})",
+                  f"alter vchain{index} acmag = 0", "alter vctrl acmag = 1",
+                  f"noise v(sense{index}) vctrl {EDGE_SWEEP}", "setplot previous",
+                  f"wrdata {folder / f'stage_{index}_noise.txt'} onoise_spectrum"]
+    lines.append(".endc\n.end\n")
+    return "\n".join(lines)
+
+
+def last_crossing(stamps, waveform, level, before, direction=None):
+    """Time and slope of a node's last crossing of level before a time."""
+    found = []
+    for way in ((direction,) if direction else ("rise", "fall")):
+        found += [(moment, way) for moment in edges.crossings(stamps, waveform, level, way) if moment < before]
+    if not found:
+        raise NoiseRunError(f"no crossing of {level:.3f} V before {before * 1e9:.2f} ns")
+    moment, _ = max(found)
+    span = 2 * STEP
+    slope = (np.interp(moment + span, stamps, waveform) - np.interp(moment - span, stamps, waveform)) / (2 * span)
+    return float(moment), float(abs(slope))
+
+
+def chain_timing(env, folder, setting, sampling_level, log):
+    """Timing variance of one ph_s edge at the sampling level and one rising clk_out edge.
+
+    Each inverter of a chain is frozen where its output crosses mid-swing on
+    the way to that edge, with its input, the ring and every other chain node
+    held. Its output noise current over the edge's duration, over its node
+    capacitance and slope, is its timing variance, and the stages add.
+    """
+    netlist = Path(env["netlist"]).read_text()
+    ring_nodes = [node.split(".")[1] for node in RING_NODES]
+    to_phs = ["xring." + node for node in buffer_chain(netlist, "ring", ring_nodes, "ph_s")[1:-1]] + ["ph_s"]
+    to_pho = ["xring." + node for node in buffer_chain(netlist, "ring", ring_nodes, "ph_o")[1:-1]] + ["ph_o"]
+    to_out = ["xout." + node for node in buffer_chain(netlist, "outbuf", ["ph_o"], "clk_out")[1:-1]]
+    to_out.append("clk_out")
+    nodes = [*to_phs, *to_pho, *to_out]
+
+    # run the ring with both chains
+    data = folder / "chains.txt"
+    run_deck(chain_transient_deck(env, setting, nodes, data), folder / "chains.sp", log)
+    stamps, values = edges.read_waveforms(data)
+    waves = dict(zip([*RING_NODES, *nodes], values.T))
+    vdd = env["vdd"]
+
+    # walk back from each final edge, stage by stage
+    stages = {}
+    for name, chain, level, direction in (("phs", to_phs, sampling_level, "fall"),
+                                          ("out", [*to_pho, *to_out], vdd / 2, "rise")):
+        moment = stamps[-1] - 0.5e-9
+        found = []
+        for position, node in enumerate(reversed(chain)):
+            last = position == 0
+            moment, slope = last_crossing(stamps, waves[node], level if last else vdd / 2, moment,
+                                          direction if last else None)
+            held = [float(np.interp(moment, stamps, waves[other])) for other in [*RING_NODES, *nodes]]
+            held[[*RING_NODES, *nodes].index(node)] = level if last else vdd / 2
+            found.append({"node": node, "moment": moment, "slope": slope, "held": held})
+        stages[name] = found
+    every = stages["phs"] + stages["out"]
+    run_deck(chain_noise_deck(env, setting, nodes, every, folder), folder / "chains_noise.sp", log)
+
+    # add the stages of each chain
+    held_nodes = [*RING_NODES, *nodes]
+    variances = {}
+    for name, found in stages.items():
+        total = 0.0
+        for stage in found:
+            index = held_nodes.index(stage["node"])
+            admittance = np.loadtxt(folder / f"stage_{index}_admittance.txt", ndmin=2)
+            spectrum = np.loadtxt(folder / f"stage_{index}_noise.txt", ndmin=2)
+            if admittance.shape[1] < 3 or spectrum.shape[1] < 2 or not np.all(np.isfinite(spectrum[:, :2])):
+                raise NoiseRunError(f"stage {stage['node']}: no finite admittance or noise")
+            capacitance = abs(admittance[0, 2]) / (2 * math.pi * admittance[0, 0])
+            white = spectrum[(spectrum[:, 0] >= WHITE_BAND[0]) & (spectrum[:, 0] <= WHITE_BAND[1]), 1]
+            if len(white) == 0:
+                raise NoiseRunError(f"stage {stage['node']}: no noise points in the white band")
+            variance = stage_timing_variance(float(np.mean(white ** 2)), capacitance, stage["slope"], vdd)
+            total += variance
+            log(f"# {name} chain, {stage['node']}: {capacitance * 1e15:.1f} fF, slope "
+                f"{stage['slope'] * 1e-9:.2f} mV/ps, {math.sqrt(variance) * 1e15:.1f} fs rms")
+        variances[name] = total
+    return variances["phs"], variances["out"]
+
+
 def noise_raw(path):
     vectors = read_ascii_raw(path, allow_nan=True)
     if "frequency" not in vectors:
@@ -511,6 +674,11 @@ def jitter_budget(env, folder, loop_parameters, log=print):
     log(f"# free-running ring: {noise.dbc(at_offset):.1f} dBc/Hz at 1 MHz, "
         f"1/f^3 corner {corner / 1e3:.0f} kHz")
 
+    # buffer edges at their crossings
+    loop_parameters = dict(loop_parameters)
+    loop_parameters["phs_timing"], loop_parameters["output_timing"] = chain_timing(
+        env, folder, setting, loop_parameters["sampling_level"], log)
+
     # closed loop, each source on its own transfer
     bandwidth = noise.closed_loop_bandwidth(loop_parameters)
     log(f"# linear loop: closed-loop bandwidth {bandwidth / 1e6:.2f} MHz")
@@ -549,5 +717,7 @@ def jitter_budget(env, folder, loop_parameters, log=print):
         "isf_dc_check_ratio": dc_check,
         "loop_bandwidth_mhz": bandwidth / 1e6,
         "jitter_rms_ps": total * 1e12,
+        "phs_edge_fs": math.sqrt(loop_parameters["phs_timing"]) * 1e15,
+        "output_edge_fs": math.sqrt(loop_parameters["output_timing"]) * 1e15,
         "shares": {name: (jitter[name] * 1e12, share[name]) for name in names},
     }
