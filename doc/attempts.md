@@ -4,26 +4,21 @@ A row of the specification that the design still misses stays in signoff/pending
 
 ## bandwidth
 
-The closed-loop bandwidth must lie within 1.5 to 4.5 MHz at every corner. It is set by Kd · Kvco, which spreads about 6.8:1 over the corners, so the detector needs the gain code that the calibration sets from the counted Kvco. The reworked detector that carries it has had three recorded attempts, none of which met all of its own targets, so the loop still runs on the first-cut detector and the bandwidth is the first cut's.
+The closed-loop bandwidth must lie within 1.5 to 4.5 MHz at every corner. It is set by Kd · Kvco, which spreads about 6.8:1 over the corners without calibration, so the detector carries a gain code that the calibration sets from the counted Kvco.
 
 | Attempt | What was tried | Result | Note |
 |---|---|---|---|
-| 1 | first-cut detector, degeneration sized for the planned held gain | 1.32 to 1.43 MHz at tt, 0.54 to 0.61 MHz at ss_hot (model bench, CI) | model-loop-gain, loop-gain |
+| 1 | first-cut detector, degeneration sized for the planned held gain | 1.32 to 1.43 MHz at tt, 0.54 to 0.61 MHz at ss_hot (model bench, CI on c7a066a) | model-loop-gain, loop-gain |
 | 2 | steered transconductor with a 4-bit gain code | 1.9 to 3.6 fC a cycle at zero held difference, not in the loop | detector-steered-first-attempt |
 | 3 | gate edges squared up, net current steered, pair isolated from the track | within about 0.06 fC at codes 0 and 8, code 15 and gm over N missed, not in the loop | detector-steered-second-attempt |
-| 4 | halved degeneration and doubled pair current, so that the pair settles before the gate; dump follower centred | charge at zero held difference within 0.05 fC at codes 0 and 8 at every corner and at code 15 at tt and ss_hot, -0.071 fC at code 15 at ff_cold; gm k/N flat within 7.6 / 7.6 / 23.6 % against 5 %; held gain and window not reworked; not in the loop (detector testbench, sim, on the branch's cell) | detector-steered-third-attempt |
+| 4 | halved degeneration and doubled pair current, so that the pair settles before the gate; dump follower centred | code 15 at ff_cold and gm over N missed, not in the loop | detector-steered-third-attempt |
+| 5 | steered detector rebuilt and put in the loop with its gain code, gm centred on the steady-state loop gain (diode units 78 and 81) | 2.56 to 3.26 / 1.40 to 2.17 / 2.47 to 3.92 MHz over N = 16, 18, 20 and the middle third of the band (model bench, sim); only N = 20 at ss_hot misses | detector-steered-rebuilt, detector-gain-centring |
+
+The last miss comes from the calibration's secant, which reads band 6 at ss_hot 25 % steeper than it is at the N = 20 lock point. A common gain change cannot close it, because 7 % more gain takes the phase margin at ff_cold's low band end to 55.0 deg.
 
 ## jitter
 
-The integrated jitter must be at most 12 ps rms. The estimate is set by the ring's phase noise, which the shared bias and the ring's starving references hold near -74 dBc/Hz at 1 MHz against -94.
-
-| Attempt | What was tried | Result | Note |
-|---|---|---|---|
-| 1 | filtered nbias, larger references, P/N near 3, switched-capacitor islew | met the tuning rows, Kvco up to 1482 MHz/V at ff_cold | ring-low-noise-first-attempt |
-| 2 | lower floor current, resistor-set slope, regraded bands | -93.3 dBc/Hz at tt (linearised estimate), band ratio 1.262 at ss_hot | ring-low-noise-second-attempt |
-| 3 | degenerated floor from a local replica, start-up boost of the nbias filter during the preset | -95.5 dBc/Hz at tt (linearised estimate) and nbias settled within 0.69 us, but the band ratio at ss_hot is 1.264 and f(vmid) at ff_cold 31.8 %; duty not run; not in the loop (tuning, ring noise and ring_start testbenches, sim, on the branch's cells) | ring-low-noise-third-attempt |
-
-None of the reworked rings is in the loop, so the model bench's estimate is still 68.0 / 83.2 / 63.1 ps (CI on c7a066a).
+The integrated jitter must be at most 12 ps rms. The first-cut ring's phase noise, about -74 dBc/Hz at 1 MHz, set 68.0 / 83.2 / 63.1 ps (CI on c7a066a). Three reworks were measured but kept out of the loop (notes ring-low-noise-first-attempt, -second-attempt and -third-attempt). The fourth, rebuilt from those notes with the bleeders of ring-band-plate-drift, is in the loop, and the row is met: -98.0 / -99.0 / -97.4 dBc/Hz at 1 MHz and 4.5 / 4.9 / 4.5 ps at tt / ss_hot / ff_cold (model bench, sim, detector with 96 and 99 diode units; note ring-low-noise-rebuild).
 
 ## agreement
 
