@@ -4,7 +4,7 @@ quietsample-pll is the forwarded-clock PLL of the transmit die of a chiplet die-
 
 Every analog block is a hand-written SPICE subcircuit on the sky130A kit, simulated in ngspice 45. The control logic is synthesisable SystemVerilog. The model is a behavioural ngspice loop (Verilog-A ring and filter compiled by OpenVAF, XSPICE divider, PFD and pump, and the logic co-simulated through d_cosim with Verilator) whose parameters are fitted at each corner from block simulations, with a noise budget from the ring's impulse sensitivity function and .noise.
 
-The loop locks at tt, ss_hot and ff_cold in the loop bench's two-run form: a settling run with a behavioural ring and divider fitted at the corner and every other loop block as transistors, followed by ten reference cycles of the whole transistor loop (doc/loop_bench.md). The logic, its benches, the model bench and the preset on C1 are built. Still open: the gain code in the detector (so the gain calibration cannot act yet and the bandwidth misses at tt and ss_hot), the ring's noise, the jitter monitor beyond its counter, the logic's OpenROAD flow, the detector's layout and the power bench. A reworked ring and a reworked detector have each been through three recorded attempts, all of which missed some of their targets, so neither is in the loop. doc/attempts.md records the attempts at every row still missed, and signoff/pending lists every part and row still open. Two changes wait on branches for a whole CI run: bleeders across the ring's band capacitors with a centred output duty (branch ring-bleeders, doc/notes/ring-band-plate-drift.md), and a reference watchdog that no longer flags a present reference as lost at the start of the FLL (branch watchdog-quiet, doc/notes/model-cold-start-watchdog.md).
+The loop runs on the rebuilt low-noise ring (doc/notes/ring-low-noise-rebuild.md) and the rebuilt steered detector with its 4-bit gain code (doc/notes/detector-steered-rebuilt.md), so the gain calibration acts: the code that the logic sets from the counted Kvco drives the detector in the model's cold start and in the loop bench's decks. The reference watchdog counts reference edges in a 2-bit Gray code, so a present reference is no longer flagged lost during the FLL's pull-in (doc/notes/logic-watchdog-gray-count.md). The model measures the detector in steady state, with the hold's memory and its offset charge, and its cold start takes each corner's measured pump, vwin, wide-flag and follower figures. LOOP_STATUS The jitter estimate now meets its row at every corner, and the bandwidth meets it everywhere except N = 20 at ss_hot. Still open: that bandwidth case, the agreement row and the loop bench's phase step, the jitter monitor beyond its counter, the logic's OpenROAD flow, the detector's layout, the power bench and CI's time. doc/attempts.md records the attempts at every row still missed, and signoff/pending lists every part and row still open.
 
 ## Block diagram
 
@@ -27,10 +27,10 @@ The loop locks at tt, ss_hot and ff_cold in the loop bench's two-run form: a set
 
 | Block | File | Content |
 |---|---|---|
-| bias | cells/bias.spice | beta multiplier on res_high_po with start-up, vmid divider |
-| ring | cells/ring.spice | three starved stages, V-to-I on vctrl, seven graded band capacitors, ph_s slew-limited buffer, ph_d and ph_o buffers |
+| bias | cells/bias.spice | beta multiplier on res_high_po with start-up, vmid and vcal (vmid + 0.2 V) taps |
+| ring | cells/ring.spice | three starved P/N 3 stages, degenerated floor source gated from a replica through a 1 MOhm, 10 pF filter (bypassed while vhold is high), V-to-I on vctrl, seven graded band capacitors with bleeders, ph_s slew-limited buffer, ph_d and ph_o buffers |
 | pulsegen | cells/pulsegen.spice | sampling pulse at the reference edge, transconductor gate of k ring periods |
-| detector | cells/detector.spice | main and dummy samplers on 100 fF MIM, replica inverter, gated degenerated transconductor scaled by N/16, window flag |
+| detector | cells/detector.spice | main and dummy bottom-plate samplers on 100 fF MIM, replica inverter, degenerated pmos pair scaled by N/16, output units steered between vctrl and a dump node, 4-bit gain code in 9.5 % steps, clocked window comparators at +-0.5 V |
 | lpf | cells/lpf.spice | 20 kOhm res_high_po, C1 = 30 pF on the nz node, C2 = 0.83 pF (MIM) |
 | divider | cells/divider.spice | four 2/3 cells in TSPC logic, N = 16 + ndiv |
 | pfd | cells/pfd.spice | kit flip-flops with a delayed reset, wide flag near 250 ps from a charge time on a local constant-gm and resistor current |

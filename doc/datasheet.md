@@ -29,44 +29,42 @@ Before the sampling loop takes over, the band and vctrl must bring the ring with
 
 | Parameter | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Ring range over bands, vctrl 0.4 to 1.4 V (GHz) | 0.496 to 1.483 | 0.448 to 1.216 | 0.568 to 1.840 | tuning |
-| Least adjacent band overlap (%) | 29.5 | 8.4 | 52.9 | tuning |
-| Least band ratio over vctrl | 1.43 | 1.21 | 1.66 | tuning |
-| Kvco near 0.9 V over bands (MHz/V) | 303 to 553 | 146 to 264 | 515 to 907 | tuning |
-| ph_s falling slope at mid-swing (mV/ps) | 11.5 | 10.7 | 12.2 | tuning |
-| Ring power at band 4, 0.9 V (mW) | 2.24 | 1.94 | 2.67 | tuning |
-| Duty cycle at clk_out, 20 mismatch samples (%) | 45.8 to 48.0 | 46.1 to 48.1 | 46.1 to 48.7 | output |
-| clk_out rise / fall (ps) | 57 / 53 | 69 / 73 | 46 / 35 | output |
-| Output buffer power at about 0.9 GHz (mW) | 1.5 to 1.6 | 1.25 to 1.32 | 1.8 to 2.1 | output |
+| Ring range over bands, vctrl 0.4 to 1.4 V (GHz) | 0.489 to 1.422 | 0.436 to 1.146 | 0.611 to 1.852 | tuning |
+| Least adjacent band overlap (%) | 25.9 | 13.0 | 39.0 | tuning |
+| Least band ratio over vctrl | 1.364 | 1.229 | 1.493 | tuning |
+| f(vmid) in its band, log scale (%) | 59.0 to 61.1 | 61.3 to 63.7 | 60.2 to 61.7 | tuning |
+| Kvco at vctrl 0.65 to 1.15 V over bands (MHz/V) | 298 to 454 | 175 to 248 | 493 to 739 | tuning |
+| Band and Kvco at the 0.9 GHz lock point (MHz/V) | 3, 321 | 5, 192 | 1, 586 | tuning |
+| ph_s falling slope at mid-swing (mV/ps) | 11.6 | 10.3 | 13.5 | tuning |
+| Ring and bias power at band 4, 0.9 V (mW) | 2.88 | 2.55 | 3.44 | tuning |
+| Duty cycle at clk_out, 20 mismatch samples, mean and 3 sigma (%) | 50.86, 49.73 to 52.00 | 52.91, 51.82 to 53.99 | 48.91, 47.47 to 50.34 | output |
+| Output bench frequency, band nearest 0.9 GHz (GHz) | 0.855 to 0.892 | 0.879 to 0.906 | 0.816 to 0.865 | output |
 | Divider, every N at (GHz) | 1.86 | 1.51 | 2.32 | divider |
 | Divider power at 1 GHz, N = 18 (mW) | 0.20 | 0.19 | 0.22 | divider |
 | Unit bias current (uA) | 10.00 | 10.81 | 9.82 | bias |
-| Sampling pulse width (ns) | 0.40 | 0.46 | 0.34 | pulsegen |
-| Gate length at k = 2 (ring periods) | 1.988 | 2.008 | 1.980 | pulsegen |
-| Transconductance at N = 18 (uA/V) | 0.88 | 0.78 | 1.07 | detector |
+| vmid and vcal (V) | 0.894, 1.095 | 0.850, 1.040 | 0.939, 1.150 | bias |
 | Pump current up / down (uA) | 29.3 / 30.1 | 29.4 / 30.0 | 29.3 / 30.2 | pfdcp |
-| C1 preset settling to 5 mV from 0 V (us) | 0.158 | 0.220 | 0.105 | cp_settle |
-| C1 settling from vmid to vcal (us) | 0.148 | 0.187 | 0.115 | cp_settle |
+| C1 preset settling to 5 mV from 0 V (us) | 0.152 | 0.212 | 0.100 | cp_settle |
+| C1 settling from vmid to vcal (us) | 0.129 | 0.167 | 0.100 | cp_settle |
 | vwin low / high threshold (V) | 0.506 / 1.304 | 0.474 / 1.284 | 0.526 / 1.314 | vwin |
-| Loop locked, two-run form | locked | locked | locked | loop |
-| Settling to 2 ps from a 30 ps start, settling run (us) | 0.36 | 0.60 | 0.26 | loop |
-| Reference spur, settling run (dBc) | -80.9 | -77.4 | -75.0 | loop |
-| vctrl ripple at 50 MHz, settling run (mV) | 0.020 | 0.056 | 0.024 | loop |
-| Held gain at the loop's charge zero (mV/ps) | 10.6 | 10.7 | 15.7 | loop |
-| Kvco at the lock point (MHz/V) | 457 | 233 | 646 | loop |
-| Closed-loop bandwidth over N and band (MHz) | 1.32 to 1.43 | 0.54 to 0.61 | 1.74 to 1.94 | model |
-| Phase margin (deg) | 64.8 to 65.4 | 56.3 to 58.8 | 63.7 to 64.3 | model |
-| Lock time from cold start, N = 18 (us) | 12.81 | 14.15 | 11.81 | model |
-| Ring phase noise at 1 MHz, estimate (dBc/Hz) | -74.4 | -78.1 | -73.3 | model |
-| Integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | 68.0 | 83.2 | 63.1 | model |
+| Detector held gain, steady state, N = 18 (mV/ps) | 5.54 | 5.06 | 6.17 | model |
+| Hold memory alpha | 0.380 | 0.415 | 0.339 | model |
+| Charge at zero held difference, N = 18 (fC) | -0.017 | +0.017 | +0.055 | model |
+| Gain code from the counted Kvco, N = 18, and gm there (uA/V) | 8, 2.31 | 12, 2.21 | 6, 2.00 | model |
+LOOP_ROWS
+| Closed-loop bandwidth over N and band (MHz) | 2.56 to 3.26 | 1.40 to 2.17 | 2.47 to 3.92 | model |
+| Phase margin (deg) | 57.1 to 59.5 | 60.4 to 62.5 | 56.0 to 59.3 | model |
+| Lock time from cold start, N = 18 (us) | 12.05 | 12.01 | 11.57 | model |
+| Ring phase noise at 1 MHz, estimate (dBc/Hz) | -98.0 | -99.0 | -97.4 | model |
+| Integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | 3.87 | 4.35 | 3.98 | model |
 
-The block benches were run with `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1`. The rows of the first-cut blocks (ring, output buffer, divider, bias, pulse generator, detector) are from the CI run on commit 31ae9a7, whose cells are unchanged. The cp_settle and vwin rows are from runs of the present cells at each corner. The loop rows come from the loop bench in the clean-clone CI run on commit c7a066a (settling runs of 1.08, 1.12 and 1.00 us; the settling run's oscillator and divider are behavioural, the rest schematic). The pump row is from the same run, and in it the PFD's wide flag was set at 300 ps and clear at 200 ps for both signs at every corner, and the monitor counter counted every window right with no runt at 1.853, 1.523 and 2.303 GHz. The model rows come from the model bench in the CI run on f53af71.
+Every figure in this table comes from the clean-clone CI run on commit 7740c8c (`signoff run signoff/pll.toml`, schematics with estimated wire loads). The loop rows come from the loop bench's settling run (behavioural ring and divider fitted at the corner, every other block schematic) or its ten transistor cycles, as each row says. The model rows come from the model bench, whose parameters are fitted from block simulations at the same corner. The monitor counter counted every window right with no runt at each corner's top test frequency.
 
 ## Tuning
 
 ![Tuning curves](plots/tuning_tt.png)
 
-The curves were made from the tuning bench at tt (`signoff sim signoff/pll.toml tuning --corner tt`, plotted from its tuning.csv by scripts/plot_tuning.py). Each band spans at least 1.21 times over vctrl = 0.4 to 1.4 V, and f(0.9 V) sits near the middle of each band on a log scale.
+The curves come from the tuning bench at tt in the CI run on commit 7740c8c, plotted from its tuning.csv by scripts/plot_tuning.py. Each band spans at least 1.36 times over vctrl = 0.4 to 1.4 V at tt, and f(vmid) sits at 59 to 61 % of each band on a log scale. At ss_hot the least band ratio is 1.229, under the plan's 1.30, while the overlap of adjacent bands stays at 13 % or more.
 
 ## Lock transient
 
@@ -80,9 +78,10 @@ The transients are the settling runs of the loop bench at tt, ss_hot and ff_cold
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
-The plot is the noise budget at tt with the first-cut loop figures (noise bench on commit 16642ab, schematic, an estimate), drawn by scripts/plot_phase_noise.py. The bias block and the ring's starving references set the output's phase noise over the whole band. doc/noise_budget.md describes the method.
+The plot is the model bench's noise budget at tt in the CI run on commit 7740c8c, an estimate from the ring's impulse sensitivity function and .noise at frozen points, drawn by scripts/plot_phase_noise.py. The ring's stages and its starving references set most of the output's phase noise, and the filter resistor about a tenth. The ph_s buffer and the output path each give under 3 % of the jitter. doc/noise_budget.md describes the method.
 
 ## Known limits
 
-- The loop gain spreads about 4.7:1 over the corners, because the ring's Kvco at the lock point runs from 231 to 686 MHz/V and the detector's held gain from 6.8 to 10.7 mV/ps. The linear loop then gives a closed-loop bandwidth of about 0.85 MHz at ss_hot and 4.4 MHz at ff_cold, against the specification's 1.5 to 4.5 MHz. The model bench now judges this row (1.32 to 1.43, 0.54 to 0.61 and 1.74 to 1.94 MHz), and the detector has no gain code yet.
+- At ss_hot and N = 20 the closed-loop bandwidth is 1.40 MHz, under the 1.5 MHz of the specification. The calibration counts Kvco as a secant from vmid to vcal, 250 MHz/V in band 6, while the lock point at 1.07 V sits where the band flattens, at 199 MHz/V.
+- The detector's hold keeps 0.34 to 0.42 of its previous level each cycle, which the model carries as a first-order memory.
 - The unit bias current follows the beta multiplier's law. It is 15.7 uA at tt, 125 C with low resistance and 6.9 uA at tt, -40 C with high resistance (bias bench at the crossings), so the ph_s slope spreads with it.
