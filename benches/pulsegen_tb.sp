@@ -22,6 +22,10 @@ vgk1 gate_k1 0 {gk1*vdd}
 vnsel0 nsel0 0 0
 vnsel1 nsel1 0 {vdd}
 vnsel2 nsel2 0 0
+vgain0 gain0 0 0
+vgain1 gain1 0 0
+vgain2 gain2 0 0
+vgain3 gain3 0 {vdd}
 
 * ring node held at mid-supply by a divider
 rtop vdd ph_s 10k
@@ -29,7 +33,7 @@ rbot ph_s 0 10k
 
 * block under test and its loads
 xpg vdd_pg 0 ref ph_d gate_k0 gate_k1 ss_en samp gate pulsegen
-xdet vdd 0 ph_s samp gate nbias nsel0 nsel1 nsel2 vctrl inwin detector
+xdet vdd 0 ph_s samp gate nbias nsel0 nsel1 nsel2 gain0 gain1 gain2 gain3 vctrl inwin detector
 cinwin inwin 0 5f
 xlpf vctrl nz 0 lpf
 .ic v(vctrl)=0.9 v(nz)=0.9

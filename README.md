@@ -45,26 +45,22 @@ The transmitter load in the loop and output benches is two kit clkinv_16 inputs 
 
 ## Results
 
-Runs named "CI" are the benches of `signoff run signoff/pll.toml` in the clean-clone run of .ci/run on commit c7a066a (started with .ci/run on a clean clone with an empty HOME). Runs named "sim" are `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1` on the same cells. The loop bench's settling runs in that CI run were 1.08, 1.12 and 1.00 us long. The three corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). No block is drawn yet, so nothing is extracted. Figures are given as tt / ss_hot / ff_cold.
+Runs named "CI" are the benches of `signoff run signoff/pll.toml` in the clean-clone run of .ci/run on commit 7740c8c, started with an empty HOME. That run's benches are the source of every figure below. Runs named "sim" are `signoff sim signoff/pll.toml BENCH --corner CORNER -j 1` on the same cells. The three corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). No block is drawn yet, so nothing is extracted. Figures are given as tt / ss_hot / ff_cold.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| range_low | at most 0.8 GHz | 0.496 / 0.448 / 0.568 GHz | tuning, CI | schematic |
-| range_high | at least 1.0 GHz | 1.483 / 1.216 / 1.840 GHz | tuning, CI | schematic |
-| band_overlap | at least 5% | 29.5 / 8.4 / 52.9% | tuning, CI | schematic |
-| duty | 45 to 55%, mean and 3 sigma of 20 samples | mean 46.8 / 46.9 / 47.3%, 3 sigma low side about 45.0 / 45.3 / 45.2% | output, CI | schematic |
+| range_low | at most 0.8 GHz | 0.489 / 0.436 / 0.611 GHz | tuning, CI | schematic |
+| range_high | at least 1.0 GHz | 1.422 / 1.146 / 1.852 GHz | tuning, CI | schematic |
+| band_overlap | at least 5% | 25.9 / 13.0 / 39.0% | tuning, CI | schematic |
+| duty | 45 to 55%, mean and 3 sigma of 20 samples | mean 50.86 / 52.91 / 48.91%, 3 sigma 49.73 to 52.00 / 51.82 to 53.99 / 47.47 to 50.34% | output, CI | schematic |
 | power | at most 20 mW | pending: no power bench, the monitor is not built | none | |
-| lock_tt | locked | locked: the settling run spreads 0.64 ps over its last 20 cycles at 1.7 ppm, and the ten transistor cycles count 18 ring cycles each and correct with the right sign | loop, CI | settling run: behavioural ring and divider, other blocks schematic; ten cycles: schematic |
-| lock_corners | locked at every corner | locked / locked / locked (settling run 0.64 / 1.54 / 0.38 ps and 1.7 / 4.3 / 1.0 ppm, ten transistor cycles right in count and sign) | loop, CI | as lock_tt |
-| spur | at most -35 dBc | -80.9 / -77.4 / -75.0 dBc | loop, CI | settling run, schematic detector, not extracted |
-| spur_stretch | at most -40 dBc (stretch) | as spur | loop, CI | as spur |
-| lock_time | at most 15 us | 12.81 / 14.15 / 11.81 us, cold start at N = 18 from C1 at 0 V | model, CI | model fitted to the schematic |
-| bandwidth | 1.5 to 4.5 MHz | 1.32 to 1.43 / 0.54 to 0.61 / 1.74 to 1.94 MHz over N = 16, 18, 20 and the middle third of the band, missed at tt and ss_hot after three recorded attempts at the detector's gain code | model, CI | model fitted to the schematic |
-| phase_margin | at least 55 deg | 64.8 to 65.4 / 56.3 to 58.8 / 63.7 to 64.3 deg | model, CI | model fitted to the schematic |
-| jitter | at most 12 ps rms | 68.0 / 83.2 / 63.1 ps, missed (estimate) after three recorded attempts at the ring | model, CI | estimate from the schematic |
-| agreement | at most 20% | 938.1 / 1049.3 / 545.8%, missed after three recorded attempts (ten transistor cycles against the model; 35.7 / 36.3 / 28.5% against the settling run; doc/attempts.md) | loop, CI | model against schematic |
+LOOP_SPEC_ROWS
+| lock_time | at most 15 us | 12.05 / 12.01 / 11.57 us, cold start at N = 18 from C1 at 0 V, gain code from the co-simulated logic | model, CI | model fitted to the schematic |
+| bandwidth | 1.5 to 4.5 MHz | 2.56 to 3.26 / 1.40 to 2.17 / 2.47 to 3.92 MHz over N = 16, 18, 20 and the middle third of the band; missed at ss_hot for N = 20 | model, CI | model fitted to the schematic |
+| phase_margin | at least 55 deg | 57.1 to 59.5 / 60.4 to 62.5 / 56.0 to 59.3 deg | model, CI | model fitted to the schematic |
+| jitter | at most 12 ps rms | 3.87 / 4.35 / 3.98 ps (estimate) | model, CI | estimate from the schematic |
 | vernier_step, pp_reading, pp_reading_mismatch | 4 ps, 1 step | pending: the monitor is not built | none | |
-| logic_bench | 0 | 0 failed checks of 37 cases | logic, CI | RTL around its loop model |
+| logic_bench | 0 | 0 failed checks of 40 cases | logic, CI | RTL around its loop model |
 | logic_reset | 0 | 0 unknown outputs | logic, CI | RTL in Icarus |
 | route_violations, setup and hold slacks | 0, at least 0 ns | pending: the logic's flow is not built | none | |
 
@@ -73,26 +69,24 @@ The project's own rows:
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
 | divider_counts | 0 wrong counts, N = 16 to 20 at 0.7 GHz and 1.25 times the ring's top | 0 / 0 / 0 at 1.86 / 1.51 / 2.32 GHz | divider, CI | schematic |
-| preset_settling | at most 0.3 us, C1 from 0 V to within 5 mV | 0.158 / 0.220 / 0.105 us | cp_settle, CI | schematic |
-| preset_cal_settling | at most 0.3 us, C1 from vmid to vcal | 0.148 / 0.187 / 0.115 us | cp_settle, CI | schematic |
+| preset_settling | at most 0.3 us, C1 from 0 V to within 5 mV | 0.152 / 0.212 / 0.100 us | cp_settle, CI | schematic |
+| preset_cal_settling | at most 0.3 us, C1 from vmid to the bias cell's vcal | 0.129 / 0.167 / 0.100 us | cp_settle, CI | schematic |
 | vwin_low_threshold, vwin_high_threshold | 0.45 to 0.55 V, 1.25 to 1.35 V | 0.506 / 0.474 / 0.526 and 1.304 / 1.284 / 1.314 V | vwin, CI | schematic |
-| gate_cycles | 1.95 to 2.05 ring periods at k = 2 | 1.988 / 2.008 / 1.980 | pulsegen, CI | schematic |
 | bias_unit | 8 to 12 uA | 10.00 / 10.81 / 9.82 uA | bias, CI | schematic |
 | pump_current | 27 to 33 uA | 29.31 / 29.44 / 29.28 uA | pfdcp, CI | schematic |
-| wide_200ps_lead, wide_200ps_lag | flag clear at 200 ps | clear at every corner | pfdcp, CI | schematic |
-| wide_300ps_lead, wide_300ps_lag | flag set at 300 ps | set at every corner | pfdcp, CI | schematic |
-| counter_counts | 0 wrong counts | 0 / 0 / 0 at 1.853 / 1.523 / 2.303 GHz, no runt | counter, CI | schematic |
-| loop_start | 20 to 40 ps from the final lock point | 28.3 / 39.8 / 27.1 ps (settling run) | loop, CI | settling run |
-| loop_closed_cpu | at most 30 CPU minutes, longer closed run | 19.4 / 20.0 / 17.3 min (settling runs; the ten transistor cycles took 10.1 / 9.5 / 10.6 beside them) | loop, CI | |
-| loop_output_frequency | 0.8 to 1.0 GHz | 0.900 / 0.900 / 0.900 GHz (settling run) | loop, CI | settling run |
-| loop_held_gain | detector measurement within 10% of the loop's held gain | -17.5 / -38.2 / -48.0%, missed | loop, CI | schematic |
-| loop_cycle_counts | no reference cycle of the ten with a count other than N | 0 / 0 / 0 | loop, CI | schematic |
-| loop_correction_sign | the ten cycles move toward the charge zero | 1 / 1 / 1 | loop, CI | schematic |
-| loop_transistor_excursion | at most 20 ps from the charge zero over the ten cycles | 89.2 / 94.4 / 52.9 ps, missed | loop, CI | schematic |
+| wide_200ps_lead, wide_200ps_lag, wide_300ps_lead, wide_300ps_lag | flag clear at 200 ps, set at 300 ps | as required at every corner | pfdcp, CI | schematic |
+| counter_counts | 0 wrong counts | 0 / 0 / 0, no runt | counter, CI | schematic |
+| output_frequency | 0.8 to 1.0 GHz | 0.855 to 0.892 / 0.879 to 0.906 / 0.816 to 0.865 GHz over the 20 samples | output, CI | schematic |
+| ring_noise_tt, ring_noise | at most -94 dBc/Hz at tt, -92 at every corner | -98.0 / -99.0 / -97.4 dBc/Hz at 1 MHz (estimate) | model, CI | estimate from the schematic |
+| ring_band_ratio | at least 1.30 | 1.364 / 1.229 / 1.493, missed at ss_hot | tuning, CI | schematic |
+| ring_vmid_position_low, ring_vmid_position_high | 32.5 to 67.5% | 59.0 to 61.1 / 61.3 to 63.7 / 60.2 to 61.7% | tuning, CI | schematic |
+| ring_lock_kvco | 200 to 700 MHz/V | 321 / 192 / 586 MHz/V, missed at ss_hot | tuning, CI | schematic |
+| detector_charge_zero_code0, _code8, _code15, detector_gm_flatness, detector_inwin_zero, detector_window_upper, detector_window_lower | +-0.05 fC, 5 %, inwin high at 0, window 0.4 to 0.6 V | not measured: the bench's main run did not end within its 20 minutes | detector, CI | schematic |
+LOOP_OWN_ROWS
 
-Further figures of the loop bench (CI): the transistor deck's equilibrium is vctrl 0.8714 / 0.9554 / 0.9120 V in band 4 / 5 / 2, with Kvco 457 / 233 / 646 MHz/V, and its charge zero lies at 10.4 / 67.4 / -60.4 ps with a held gain of 10.56 / 10.66 / 15.69 mV/ps there. The settling run settles to 2 ps in 0.36 / 0.60 / 0.26 us, and inwin reads high in 20 / 20 / 7 of its last 20 cycles. The ten transistor cycles, started 9.4 / 9.3 / 9.5 ps late of the charge zero, move the right way but swing 89 / 94 / 53 ps past it (doc/notes/loop-charge-zero-drift.md). The whole bench took 44.3 / 43.6 / 53.0 CPU minutes. A run at tt on a ring with bleeders across its band capacitors (sim, branch ring-bleeders) swung 75.8 ps instead, and its cause is in the same note.
+LOOP_FURTHER
 
-The model bench at N = 18 chose the gain codes 5, 12 and 1 at tt, ss_hot and ff_cold from the counted Kvco, but the detector has no gain input yet, so these codes change no figure. The ring's phase noise at 1 MHz is -74.4, -78.1 and -73.3 dBc/Hz (model bench, CI, estimate), against -94 at tt and -92 at every corner, and the bias block and the ring's starving references give 99% of the jitter. The logic bench locks its own loop model from cold start at every N from 16 to 20 at each corner's first-cut figures in 11.4 to 13.7 us, and passes its 37 cases (logic bench, CI).
+The model bench measures the detector in steady state at N = 18 (CI): held gain 5.54 / 5.06 / 6.17 mV/ps, hold memory alpha 0.380 / 0.415 / 0.339, charge at zero held difference -0.017 / +0.017 / +0.055 fC, and gm 2.31 / 2.21 / 2.00 uA/V at the gain codes 8 / 12 / 6 that the counted Kvco gives. The co-simulated logic of the cold start chose the codes 7 / 12 / 4 from its own counts. The cold start took the corner's measured pump current (29.6 / 32.0 / 29.0 uA), vwin trips (0.519 and 1.316 / 0.491 and 1.310 / 0.536 and 1.323 V), wide threshold (275 ps at every corner, 25 ps resolution), follower conductance and vcal offset (195 / 186 / 195 mV). The ring's stages and starving references give 77 to 83 % of the jitter, the filter resistor 7 to 10 %, the ph_s buffer 0.2 to 2.6 % and the output path under 0.2 %. Before the gain was centred, the same bench at 96 and 99 diode units gave 1.13 to 1.72 MHz at ss_hot (sim), and the linear model with this run's fitted figures showed that no common gain meets N = 20 at ss_hot and the phase margin at ff_cold's low band end together (note detector-gain-centring).
 
 ## CI time
 
