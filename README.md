@@ -4,7 +4,7 @@ quietsample-pll is the forwarded-clock PLL of the transmit die of a chiplet die-
 
 Every analog block is a hand-written SPICE subcircuit on the sky130A kit, simulated in ngspice 45. The control logic is synthesisable SystemVerilog. The model is a behavioural ngspice loop (Verilog-A ring and filter compiled by OpenVAF, XSPICE divider, PFD and pump, and the logic co-simulated through d_cosim with Verilator) whose parameters are fitted at each corner from block simulations, with a noise budget from the ring's impulse sensitivity function and .noise.
 
-The loop runs on the rebuilt low-noise ring (doc/notes/ring-low-noise-rebuild.md) and the rebuilt steered detector with its 4-bit gain code (doc/notes/detector-steered-rebuilt.md), so the gain calibration acts: the code that the logic sets from the counted Kvco drives the detector in the model's cold start and in the loop bench's decks. The reference watchdog counts reference edges in a 2-bit Gray code, so a present reference is no longer flagged lost during the FLL's pull-in (doc/notes/logic-watchdog-gray-count.md). The model measures the detector in steady state, with the hold's memory and its offset charge, and its cold start takes each corner's measured pump, vwin, wide-flag and follower figures. LOOP_STATUS The jitter estimate now meets its row at every corner, and the bandwidth meets it everywhere except N = 20 at ss_hot. Still open: that bandwidth case, the agreement row and the loop bench's phase step, the jitter monitor beyond its counter, the logic's OpenROAD flow, the detector's layout, the power bench and CI's time. doc/attempts.md records the attempts at every row still missed, and signoff/pending lists every part and row still open.
+The loop runs on the rebuilt low-noise ring (doc/notes/ring-low-noise-rebuild.md) and the rebuilt steered detector with its 4-bit gain code (doc/notes/detector-steered-rebuilt.md), so the gain calibration acts: the code that the logic sets from the counted Kvco drives the detector in the model's cold start and in the loop bench's decks. The reference watchdog counts reference edges in a 2-bit Gray code, so a present reference is no longer flagged lost during the FLL's pull-in (doc/notes/logic-watchdog-gray-count.md). The model measures the detector in steady state, with the hold's memory and its offset charge, and its cold start takes each corner's measured pump, vwin, wide-flag and follower figures. The settling run of the loop bench (behavioural ring and divider, every other block schematic) locks at tt and ff_cold, but its ten transistor cycles start with the detector's hold at its DC state and move 77 to 181 ps away before turning back, so lock_tt and lock_corners are listed until the loop bench starts them from a settled detector. The jitter estimate now meets its row at every corner, and the bandwidth meets it everywhere except N = 20 at ss_hot. Still open: that bandwidth case, the agreement row and the loop bench's phase step, the jitter monitor beyond its counter, the logic's OpenROAD flow, the detector's layout, the power bench and CI's time. doc/attempts.md records the attempts at every row still missed, and signoff/pending lists every part and row still open.
 
 ## Block diagram
 
@@ -54,11 +54,15 @@ Runs named "CI" are the benches of `signoff run signoff/pll.toml` in the clean-c
 | band_overlap | at least 5% | 25.9 / 13.0 / 39.0% | tuning, CI | schematic |
 | duty | 45 to 55%, mean and 3 sigma of 20 samples | mean 50.86 / 52.91 / 48.91%, 3 sigma 49.73 to 52.00 / 51.82 to 53.99 / 47.47 to 50.34% | output, CI | schematic |
 | power | at most 20 mW | pending: no power bench, the monitor is not built | none | |
-LOOP_SPEC_ROWS
+| lock_tt | locked | not locked: the settling run locks (1.47 ps, -3.1 ppm), and the ten transistor cycles count 18 ring cycles each, but move from 9.2 to 100.4 ps from the two-cycle charge zero before turning back | loop, CI | settling run: behavioural ring and divider, other blocks schematic; ten cycles: schematic |
+| lock_corners | locked at every corner | not locked / not locked / not locked: the ten cycles reach 100.4 / 181.5 / 77.1 ps; the settling run locks at tt and ff_cold, and at ss_hot its lock point sits off ph_s's falling edge | loop, CI | as lock_tt |
+| spur | at most -35 dBc | -81.2 / about -83 / -76.5 dBc | loop, CI | settling run, schematic detector, not extracted |
+| spur_stretch | at most -40 dBc (stretch) | as spur | loop, CI | as spur |
 | lock_time | at most 15 us | 12.05 / 12.01 / 11.57 us, cold start at N = 18 from C1 at 0 V, gain code from the co-simulated logic | model, CI | model fitted to the schematic |
 | bandwidth | 1.5 to 4.5 MHz | 2.56 to 3.26 / 1.40 to 2.17 / 2.47 to 3.92 MHz over N = 16, 18, 20 and the middle third of the band; missed at ss_hot for N = 20 | model, CI | model fitted to the schematic |
 | phase_margin | at least 55 deg | 57.1 to 59.5 / 60.4 to 62.5 / 56.0 to 59.3 deg | model, CI | model fitted to the schematic |
 | jitter | at most 12 ps rms | 3.87 / 4.35 / 3.98 ps (estimate) | model, CI | estimate from the schematic |
+| agreement | at most 20% | 917.4 / not finished / 738.3%, missed (ten transistor cycles against the model; 12.9 / - / 17.7% against the settling run) | loop, CI | model against schematic |
 | vernier_step, pp_reading, pp_reading_mismatch | 4 ps, 1 step | pending: the monitor is not built | none | |
 | logic_bench | 0 | 0 failed checks of 40 cases | logic, CI | RTL around its loop model |
 | logic_reset | 0 | 0 unknown outputs | logic, CI | RTL in Icarus |
@@ -82,15 +86,21 @@ The project's own rows:
 | ring_vmid_position_low, ring_vmid_position_high | 32.5 to 67.5% | 59.0 to 61.1 / 61.3 to 63.7 / 60.2 to 61.7% | tuning, CI | schematic |
 | ring_lock_kvco | 200 to 700 MHz/V | 321 / 192 / 586 MHz/V, missed at ss_hot | tuning, CI | schematic |
 | detector_charge_zero_code0, _code8, _code15, detector_gm_flatness, detector_inwin_zero, detector_window_upper, detector_window_lower | +-0.05 fC, 5 %, inwin high at 0, window 0.4 to 0.6 V | not measured: the bench's main run did not end within its 20 minutes | detector, CI | schematic |
-LOOP_OWN_ROWS
+| loop_start | 20 to 40 ps from the final lock point | 23.8 / about 39.5 / 23.7 ps | loop, CI | settling run |
+| loop_closed_cpu | at most 30 CPU minutes | 19.1 / over 30, the ss_hot settling run runs to its 1.5 us cap / 18.1 min | loop, CI | |
+| loop_output_frequency | 0.8 to 1.0 GHz | 0.900 / 0.900 / 0.900 GHz | loop, CI | settling run |
+| loop_held_gain | detector measurement within 10% of the loop's held gain | +22.0 / about +27 / +11.1%, missed | loop, CI | schematic |
+| loop_cycle_counts | no reference cycle of the ten with a count other than N | 0 / 0 / 0 | loop, CI | schematic |
+| loop_correction_sign | the ten cycles move toward the charge zero | 0 / 0 / 0, missed | loop, CI | schematic |
+| loop_transistor_excursion | at most 20 ps from the charge zero | 100.4 / 181.5 / 77.1 ps, missed | loop, CI | schematic |
 
-LOOP_FURTHER
+The ss_hot figures marked "about" were read from the settling run's waveform at 0.90 us with the bench's own functions, because that corner's loop bench had not ended when this README was written. The ten transistor cycles use the same deck and gain code as the settling run, with band 3 / 5 / 0 and the transistor equilibrium at vctrl 0.982 / 0.953 / 1.032 V.
 
 The model bench measures the detector in steady state at N = 18 (CI): held gain 5.54 / 5.06 / 6.17 mV/ps, hold memory alpha 0.380 / 0.415 / 0.339, charge at zero held difference -0.017 / +0.017 / +0.055 fC, and gm 2.31 / 2.21 / 2.00 uA/V at the gain codes 8 / 12 / 6 that the counted Kvco gives. The co-simulated logic of the cold start chose the codes 7 / 12 / 4 from its own counts. The cold start took the corner's measured pump current (29.6 / 32.0 / 29.0 uA), vwin trips (0.519 and 1.316 / 0.491 and 1.310 / 0.536 and 1.323 V), wide threshold (275 ps at every corner, 25 ps resolution), follower conductance and vcal offset (195 / 186 / 195 mV). The ring's stages and starving references give 77 to 83 % of the jitter, the filter resistor 7 to 10 %, the ph_s buffer 0.2 to 2.6 % and the output path under 0.2 %. Before the gain was centred, the same bench at 96 and 99 diode units gave 1.13 to 1.72 MHz at ss_hot (sim), and the linear model with this run's fitted figures showed that no common gain meets N = 20 at ss_hot and the phase margin at ff_cold's low band end together (note detector-gain-centring).
 
 ## CI time
 
-The clean-clone run of .ci/run on commit c7a066a passed (SIGNOFF OPEN) in 88 minutes on 8 cores and about 458 CPU minutes in all, over the 45-minute and 200-CPU-minute aim (listed as ci_time). The benches took 71 minutes and the three faults 16 minutes after them. In that run the loop bench took 44.3 / 43.6 / 53.0 CPU minutes a corner in its two-run form, with its ten transistor cycles running beside the settling run, the model bench 16.7 / 16.2 / 18.5, and the counter bench 17.0 / 13.9 / 20.2. The tuning bench ran three decks at a time and took 6.5 / 6.4 / 6.7 minutes of wall time a corner, and the output bench's 20 mismatch samples a corner took about 75 seconds each. The model, tuning and counter benches run independent decks side by side, each ngspice on one thread, so a bench's wall time is shorter than its CPU time. The run before it, on commit 8fa5952, took 100 minutes and 430 CPU minutes.
+The clean-clone run of .ci/run on commit 7740c8c started at the same time as other simulations on the machine for its first 20 minutes. Its build took 40 s and its tests 35 s. The loop bench, the longest, started 11 minutes into `signoff run` and took 76.5 CPU minutes at tt and 71.0 at ff_cold (settling runs 19.1 and 18.1, ten transistor cycles 13.9 and 15.0, the rest presets and the steady detector measurement). At ss_hot its settling run runs to its 1.5 us cap, and it had not ended 80 minutes after the start, so that run is over the 45-minute aim, and the faults' reruns of the model bench follow it. The model bench took 25.1 / 23.6 / 26.0 CPU minutes and the counter bench 8.1 / 5.6 / 7.0 on the loaded machine. The detector bench's main run does not end within its 20 minutes. The 60 duty samples cost about 19 CPU seconds each. ci_time stays in signoff/pending.
 
 ## Getting started
 
@@ -99,7 +109,7 @@ You need the sky130A PDK under `$PDK_ROOT`, ngspice 45, OpenVAF, Icarus Verilog,
 Two commands do the whole set-up on a fresh machine:
 
 ```
-make loop      # the loop bench at tt, two-run form (about 45 CPU minutes on one core)
+make loop      # the loop bench at tt, two-run form (about 45 CPU minutes on one core, more on a loaded machine)
 make test      # the Python tests
 ```
 
@@ -107,6 +117,6 @@ make test      # the Python tests
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/pll.toml` runs every bench at tt, ss_hot and ff_cold and holds each figure to the specification's limits in signoff/pll.limits.toml, a locked copy that must not be edited (signoff/detector.limits.toml, the drawn detector's, waits for its layout). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the project's list of rows not met and parts not built, which CI prints on every run. Three planted faults (tests/faults/) must each fail their row in CI: a pump enable left without the watchdog's clear (logic_bench), the C1 preset switch wired to vctrl (preset_settling), and C1 entered with a quarter of its plates, which failed phase_margin at tt on a patched copy (35.8 to 36.9 deg).
+The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/pll.toml` runs every bench at tt, ss_hot and ff_cold and holds each figure to the specification's limits in signoff/pll.limits.toml, a locked copy that must not be edited (signoff/detector.limits.toml, the drawn detector's, waits for its layout). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the project's list of rows not met and parts not built, which CI prints on every run. Three planted faults (tests/faults/) must each fail their row in CI: a pump enable left without the watchdog's clear (logic_bench), the C1 preset switch wired to vctrl (preset_settling), and C1 entered with a quarter of its plates (phase_margin).
 
 CI (.ci/run) builds the virtual environment and the OSDI models, runs the tests, prints signoff/pending and runs `signoff run` whole on each configuration in signoff/.
