@@ -51,7 +51,11 @@ Before the sampling loop takes over, the band and vctrl must bring the ring with
 | Hold memory alpha | 0.380 | 0.415 | 0.339 | model |
 | Charge at zero held difference, N = 18 (fC) | -0.017 | +0.017 | +0.055 | model |
 | Gain code from the counted Kvco, N = 18, and gm there (uA/V) | 8, 2.31 | 12, 2.21 | 6, 2.00 | model |
-LOOP_ROWS
+| Settling run locked (behavioural ring and divider) | locked | not locked, lock point off the falling edge | locked | loop |
+| Ten transistor cycles, largest error from the two-cycle charge zero (ps) | 100.4 | 181.5 | 77.1 | loop |
+| Reference spur, settling run (dBc) | -81.2 | about -83 | -76.5 | loop |
+| vctrl ripple at 50 MHz, settling run (mV) | 0.031 | 0.035 | 0.042 | loop |
+| Kvco at the transistor lock point (MHz/V) | 343 | 218 | 416 | loop |
 | Closed-loop bandwidth over N and band (MHz) | 2.56 to 3.26 | 1.40 to 2.17 | 2.47 to 3.92 | model |
 | Phase margin (deg) | 57.1 to 59.5 | 60.4 to 62.5 | 56.0 to 59.3 | model |
 | Lock time from cold start, N = 18 (us) | 12.05 | 12.01 | 11.57 | model |
