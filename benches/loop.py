@@ -21,9 +21,9 @@ TRANSISTOR_CYCLES = 10
 # The ten cycles end a quarter of a reference period after their last sample, which leaves
 # the clk_out edges around it.
 TRANSISTOR_TAIL = 0.25
-# The settling run's length stays within the 30-minute rule at about 1.1 CPU seconds per
-# simulated nanosecond, so it is capped at 1.5 us.
-LONGEST_RUN = 1.5e-6
+# The settling run took up to 1.8 CPU seconds per simulated nanosecond on a loaded CI machine,
+# so it is capped at 0.9 us to stay within the 30-minute rule. Runs that lock stop at 0.6 us.
+LONGEST_RUN = 0.9e-6
 FIRST_CHECK = 0.5e-6
 CHECK_STEP = 0.05e-6
 SETTLING_MARGIN = 0.4e-6
