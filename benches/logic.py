@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -19,7 +20,12 @@ COLD_STARTS = [
     for corner in ("tt", "ss_hot", "ff_cold")
     for n in range(16, 21)
 ]
-CASES = COLD_STARTS + [
+MISSING_REFERENCE = [
+    ["+case=missing_reference", f"+corner={corner}", f"+n={n}"]
+    for corner in ("tt", "ss_hot", "ff_cold")
+    for n in (16, 18, 20)
+]
+CASES = COLD_STARTS + MISSING_REFERENCE + [
     ["+case=" + name]
     for name in (
         "unreachable_band",
@@ -28,14 +34,14 @@ CASES = COLD_STARTS + [
         "kvco_rejected",
         "gap_vmid_window",
         "gap_vcal_window",
-        "phase_noise_12ps",
+        "phase_noise_18ps",
         "inwin_lows_7_of_16",
         "inwin_lows_8_of_16",
         "lock_needs_60_of_64",
         "divider_miscount",
         "cycle_slip",
+        "reference_late_at_power_up",
         "late_reference",
-        "missing_reference",
         "n_rewritten",
         "vmid_at_70_percent",
         "slow_kvco_2",
@@ -208,6 +214,12 @@ def main():
         failures += 1
 
     print(f"failures = {failures}", flush=True)
+
+    # report the bench's own CPU time, simulators included
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_seconds = {seconds:.1f}", flush=True)
     if missing:
         log(f"{missing} cases did not run")
         return 1

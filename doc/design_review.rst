@@ -41,12 +41,12 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - A sticky lor in the lock output keeps lock low for good after a late or missing reference.
      - serious
      - Lock uses the watchdog's live flag, only STATUS.lor is sticky.
-     - Logic bench cases late_reference (5 us late) and missing_reference (2 us gap while locked): lock falls 91 ns after the last edge and returns 12.4 us after the reference does.
+     - Logic bench cases late_reference (next edge 5 us late while locked) and missing_reference (2 us gap while locked, each corner, N = 16, 18 and 20): lock falls 80 ns after the first missing edge, stays low until the sampling loop has run 60 cycles, and returns 2.45 to 4.87 us after the reference does. reference_late_at_power_up locks 12.39 us after the first reference edge.
    * - DR7
      - Loss of reference during FLL acquisition leaves DN set and the pump enabled, so vctrl runs to the rail.
      - minor
      - The watchdog clears the pump enable and the transconductor gate directly.
-     - Logic bench case reference_stop_fll: cp_en falls 96 ns after the last reference edge and vctrl then holds within 0.01 mV for 2 us. The 93 mV lost before the watchdog acts is above 10 mV and can't be avoided by a watchdog clocked by the divider (watchdog latency note). The pump's off leakage is printed by the pfdcp bench.
+     - Logic bench case reference_stop_fll: cp_en falls 96 ns after the first missing reference edge and vctrl then holds within 0.01 mV for 2 us. The 97.9 mV lost between the last reference edge and the pump's clear is checked against 146 mV, the pump current over the watchdog's 150 ns. It is above 10 mV and can't be avoided by a watchdog clocked by the divider (watchdog latency note), so dr7_vctrl_droop stays pending. The pump's off leakage is printed by the pfdcp bench.
    * - DR8
      - A short transistor run from a large error, or a 1 mV preset error, moves the lock and agreement figures on a working loop.
      - serious
@@ -215,7 +215,7 @@ These cases came from a second reading of the plan and the specification. Nothin
      - With 9 to 12 ps rms of correlated jitter the 25 ps inwin window is under 3 sigma, so four low cycles in a row occur every 0.1 ms or so and restart the search.
      - serious
      - The logic's rule for loss of lock must tolerate isolated lows and require a longer run, and the window must be wider than the plan's. The logic bench must carry a case with 12 ps rms of correlated phase noise.
-     - Loss of lock is inwin low in 8 of any 16 cycles. Logic bench case phase_noise_12ps holds lock for 100 us with 12 ps rms of phase error correlated over 5 cycles added at the inwin comparators (0 lows at the detector's 50 ps window), and case cycle_slip shows that a real slip still clears lock within 251 ns.
+     - Loss of lock is inwin low in 8 of any 16 cycles. Logic bench case phase_noise_18ps holds lock for 100 us with 18 ps rms of phase error correlated over 5 cycles added at the inwin comparators, 1.5 times the 12 ps, and asserts at least 10 inwin lows at the detector's 50 ps window (31 seen), and case cycle_slip shows that a real slip still clears lock within 251 ns.
    * - R2
      - The ph_s slope follows the beta-multiplier current, which moves about 1.7:1 from -40 to 125 C. Hot with low resistance against cold with high resistance gives 2.3:1 on its own, which the three sign-off corners hide.
      - serious
@@ -256,12 +256,12 @@ The loop with its logic, fitted model, noise budget, two-run loop bench, counter
      - Every reference event restarts the band search and the gain calibration, so relock takes 12.4 us after the reference returns.
      - serious
      - From FLL, track or locked, a reference event goes through the preset straight to the FLL with band and gain code kept.
-     - Not yet covered. The logic change and its late and missing reference cases with a 5 us relock limit are the next piece of work on the loop bench and the logic.
+     - Logic bench cases missing_reference (each corner, N = 16, 18 and 20), late_reference and reference_stop_fll: lock again 2.45 to 4.87 us after the return, with no band search or calibration and the band and gain code kept (relock note). The previous sequencer fails them at 12.41 us. Row logic_bench.
    * - CR3
      - Several logic bench checks cannot fail: phase_noise_12ps sees no inwin low, lock_after_last_slip is judged at the moment of lock, held_after_watchdog passes with the planted pump fault, and no_lock_before cannot fail with the reference stopped.
      - serious
      - More phase noise with a least count of lows, slips judged after lock, droop measured before the watchdog acts, and assertions on ss_en and window within the watchdog time.
-     - Not yet covered. It comes with the logic's recovery rework.
+     - Logic bench checks inwin_lows, no_slip_after_lock, droop_before_watchdog, ss_en_falls, window_falls and no_lock_before, each seen to fail once on a changed copy of the RTL or testbench (note on the logic bench's failing checks). Row logic_bench.
    * - CR4
      - The model's detector gains were measured one sample a run from the hold's DC state, while the loop works in steady state with a hold that keeps part of its previous level.
      - serious

@@ -99,6 +99,7 @@ module pll_sequencer (
   logic        outside_track;
   logic        bad_window;
   logic        lock_clear;
+  logic        relock;
   logic [6:0]  highs_in_64;
   logic [4:0]  lows_in_16;
 
@@ -220,6 +221,10 @@ module pll_sequencer (
 
   assign lock_clear = (state != TRACK) && (state != LOCKED);
 
+  // A reference event after the calibration keeps the band and the gain code.
+  assign relock = (state == FLL) || (state == TRACK) || (state == LOCKED)
+                  || (state == PRESET && preset_to_fll);
+
   // The pump's current through the filter resistor lifts vctrl by up to 0.6 V
   // while the FLL acquires, so a window flag counts only once it persists.
   always_ff @(posedge clk or negedge rst_n) begin
@@ -286,7 +291,7 @@ module pll_sequencer (
         lock           <= 1'b0;
 
       // restart the whole sequence from the preset
-      end else if (preset_pending || restart || ref_lost_event) begin
+      end else if (preset_pending || restart || (ref_lost_event && !relock)) begin
         state          <= PRESET;
         preset_pending <= 1'b0;
         preset_to_fll  <= 1'b0;
@@ -299,6 +304,19 @@ module pll_sequencer (
         cal_at_vcal    <= 1'b0;
         cal_fail       <= 1'b0;
         band           <= band_override ? band_override_value : 3'd4;
+        vhold          <= 1'b1;
+        calsel         <= 1'b0;
+        cp_en          <= 1'b0;
+        ss_en          <= 1'b0;
+        lock           <= 1'b0;
+
+      // go through the preset straight to the FLL
+      end else if (ref_lost_event) begin
+        state          <= PRESET;
+        preset_to_fll  <= 1'b1;
+        preset_timer   <= '0;
+        measure_busy   <= 1'b0;
+        band_stepped   <= 1'b0;
         vhold          <= 1'b1;
         calsel         <= 1'b0;
         cp_en          <= 1'b0;

@@ -16,6 +16,10 @@ module loop_tb;
   localparam real I_PUMP = 30.0e-6;
   localparam real PI = 3.141592653589793;
 
+  // watchdog time with the pump or transconductor on, and relock time
+  localparam real WATCHDOG_ACTIVE_NS = 150.0;
+  localparam real RELOCK_NS = 5000.0;
+
   // Follower conductances settle C1 to 5 mV from 0 V in 0.3 us and vctrl much faster.
   localparam real G_FOLLOW_C1 = 0.52e-3;
   localparam real G_FOLLOW_VCTRL = 1.0e-3;
@@ -104,6 +108,15 @@ module loop_tb;
   integer forced_cycles = 0;
   integer judged_cycles = 0;
   integer lost_flags = 0;
+
+  // events around a reference stop
+  real    last_ref_vctrl = 0.0;
+  logic   watch_rises = 1'b0;
+  logic   lock_at_watch = 1'b0;
+  real    first_lock_rise = -1.0;
+  real    first_ss_rise = -1.0;
+  real    first_vhold_rise = -1.0;
+  logic   calibration_seen = 1'b0;
 
   integer failures = 0;
   real    ring_frequency;
@@ -201,6 +214,7 @@ module loop_tb;
     // sample the ring phase at the reference edge
     if (ref_edge) begin
       ref_index = ref_index + 1;
+      last_ref_vctrl = settled_vctrl();
       e = phi_old + f * (tr - t0) * 1.0e-9;
       offset = $rtoi($floor(e + 0.5));
       e = e - offset;
@@ -318,6 +332,60 @@ module loop_tb;
   // count every watchdog flag
   always @(posedge dut.ref_lost) lost_flags = lost_flags + 1;
 
+  // note the first rises and any band search or calibration while watching
+  always @(posedge lock) if (watch_rises && first_lock_rise < 0.0) first_lock_rise = $realtime;
+  always @(posedge ss_en) if (watch_rises && first_ss_rise < 0.0) first_ss_rise = $realtime;
+  always @(posedge vhold) if (watch_rises && first_vhold_rise < 0.0) first_vhold_rise = $realtime;
+  always @(dut.state) if (watch_rises && (dut.state == 3'd2 || dut.state == 3'd3)) calibration_seen = 1'b1;
+
+  // start watching for rises
+  task automatic watch_from_now();
+    first_lock_rise = -1.0;
+    first_ss_rise = -1.0;
+    first_vhold_rise = -1.0;
+    calibration_seen = 1'b0;
+    lock_at_watch = lock;
+    watch_rises = 1'b1;
+  endtask
+
+  // note the first falls after a reference stop
+  logic watch_falls = 1'b0;
+  real  first_lock_fall = -1.0;
+  real  first_ss_fall = -1.0;
+  real  first_window_fall = -1.0;
+  real  first_cp_fall = -1.0;
+  real  cp_fall_vctrl = 0.0;
+  always @(negedge lock) if (watch_falls && first_lock_fall < 0.0) first_lock_fall = $realtime;
+  always @(negedge ss_en) if (watch_falls && first_ss_fall < 0.0) first_ss_fall = $realtime;
+  always @(negedge window) if (watch_falls && first_window_fall < 0.0) first_window_fall = $realtime;
+  always @(negedge cp_en) begin
+    if (watch_falls && first_cp_fall < 0.0) begin
+      first_cp_fall = $realtime;
+      cp_fall_vctrl = settled_vctrl();
+    end
+  end
+
+  // stop the reference at the next edge for a gap, and watch the falls from then
+  task automatic stop_reference(input real gap_ns);
+    ref_stop_at = next_ref;
+    ref_resume_at = ref_stop_at + gap_ns;
+    first_lock_fall = -1.0;
+    first_ss_fall = -1.0;
+    first_window_fall = -1.0;
+    first_cp_fall = -1.0;
+    watch_falls = 1'b1;
+  endtask
+
+  // delay of a fall from the first missing reference edge, or -1 when it never fell
+  function automatic real fall_delay(input real fall_time);
+    return fall_time < 0.0 ? -1.0 : fall_time - ref_stop_at;
+  endfunction
+
+  // watchdog time with the pump and transconductor off, from the divider period now
+  function automatic real watchdog_idle_ns();
+    return 4.0 * T_REF + 19.0 * modulus() / ring_hz(band, vctrl) * 1.0e9;
+  endfunction
+
   // tri-state PFD with its wide flag
   task automatic pfd_event(input logic is_ref, input real t);
     if (is_ref) begin
@@ -429,6 +497,52 @@ module loop_tb;
     check("vctrl_window", vctrl > 0.5 && vctrl < 1.3, $sformatf("%.3f V", vctrl));
   endtask
 
+  // reference gap while locked: lock again through the preset and the FLL alone
+  task automatic case_reference_gap(input real gap_ns, input string corner, input integer n_value);
+    real t_lock, v_fire, v_return;
+    logic [2:0] band_before;
+    logic [3:0] gain_before;
+    logic [7:0] status;
+    set_corner(corner);
+    power_up(n_value);
+    wait_lock(30000.0, t_lock);
+    #2000;
+    band_before = band;
+    gain_before = gain;
+
+    // stop the reference and watch the gated outputs fall
+    stop_reference(gap_ns);
+    #(ref_stop_at + WATCHDOG_ACTIVE_NS - $realtime);
+    v_fire = settled_vctrl();
+    $display("  lock low %.1f ns and ss_en low %.1f ns after the first missing reference edge",
+             fall_delay(first_lock_fall), fall_delay(first_ss_fall));
+    check("lock_falls", first_lock_fall > 0.0 && !lock, $sformatf("%.1f ns", fall_delay(first_lock_fall)));
+    check("ss_en_falls", first_ss_fall > 0.0 && !ss_en, $sformatf("%.1f ns", fall_delay(first_ss_fall)));
+
+    // lock stays low through the gap and until the sampling loop has run 60 cycles again
+    watch_from_now();
+    #(ref_resume_at - $realtime);
+    v_return = settled_vctrl();
+    $display("  vctrl moved %.2f mV during the %.1f us gap", (v_return - v_fire) * 1000.0, gap_ns / 1000.0);
+    wait_lock(ref_resume_at + 15000.0, t_lock);
+    watch_rises = 1'b0;
+    report_loop();
+    bus_read(4'd1, status);
+    if (t_lock > 0) $display("  relock %.2f us after the reference returns, preset at %.2f us, handover at %.2f us",
+                             (t_lock - ref_resume_at) / 1000.0, (first_vhold_rise - ref_resume_at) / 1000.0,
+                             (first_ss_rise - ref_resume_at) / 1000.0);
+    else $display("  no relock within 15 us of the return");
+    check("no_lock_before", !lock_at_watch && (first_lock_rise < 0.0 || (first_ss_rise > 0.0
+                            && first_lock_rise - first_ss_rise >= 60.0 * T_REF - 1.0)),
+          $sformatf("lock %b at the watchdog time, first rise %.2f us, handover %.2f us after the return",
+                    lock_at_watch, (first_lock_rise - ref_resume_at) / 1000.0, (first_ss_rise - ref_resume_at) / 1000.0));
+    check("relock_5us", t_lock > 0 && t_lock - ref_resume_at <= RELOCK_NS,
+          $sformatf("%.2f us after the return", (t_lock - ref_resume_at) / 1000.0));
+    check("band_and_gain_kept", !calibration_seen && first_vhold_rise > ref_resume_at && band == band_before && gain == gain_before,
+          $sformatf("band %0d from %0d, gain %0d from %0d, search or calibration %b", band, band_before, gain, gain_before, calibration_seen));
+    check("lor_set", status[2], $sformatf("STATUS 0x%02h", status));
+  endtask
+
   // run the named case
   string name;
   string corner;
@@ -509,10 +623,13 @@ module loop_tb;
         if (name == "gap_vmid_window") wait (window && !calsel);
         else wait (window && calsel);
         #400;
-        ref_stop_at = $realtime;
-        ref_resume_at = $realtime + 1000.0;
+        stop_reference(1000.0);
+        t_mark = watchdog_idle_ns();
         $display("  reference stopped at %.2f us for 1 us", ref_stop_at / 1000.0);
-        #1000;
+        #(ref_resume_at - $realtime);
+        $display("  window low %.1f ns after the first missing reference edge", fall_delay(first_window_fall));
+        check("window_falls", first_window_fall > 0.0 && first_window_fall - ref_stop_at <= t_mark,
+              $sformatf("%.1f ns against %.1f ns", fall_delay(first_window_fall), t_mark));
         wait_lock(ref_resume_at + 15000.0, t_lock);
         report_loop();
         bus_read(4'd1, status);
@@ -526,12 +643,13 @@ module loop_tb;
         check("no_cal_fail", !status[3], $sformatf("STATUS 0x%02h", status));
       end
 
-      // 12 ps rms of correlated phase error on inwin while locked
-      else if (name == "phase_noise_12ps") begin
+      // 18 ps rms of correlated phase error on inwin while locked, 1.5 times the
+      // specification's 12 ps, so that isolated lows occur in the 50 ps window
+      else if (name == "phase_noise_18ps") begin
         set_corner("tt");
         power_up(18);
         wait_lock(30000.0, t_lock);
-        noise_rms_ps = 12.0;
+        noise_rms_ps = 18.0;
         measure_error = 1'b1;
         t_mark = $realtime;
         while (lock && $realtime < t_mark + 100000.0) #10;
@@ -539,7 +657,8 @@ module loop_tb;
         bus_read(4'd1, status);
         $display("  observed error %.1f ps rms over %0d cycles, %0d inwin lows",
                  $sqrt(error_sum_sq / error_samples), error_samples, inwin_lows);
-        check("lock_held_100us", lock && !status[1], $sformatf("lock %b, STATUS 0x%02h", lock, status));
+        check("inwin_lows", inwin_lows >= 10, $sformatf("%0d lows, at least 10", inwin_lows));
+        check("lock_held_100us", lock && !status[1] && $realtime >= t_mark + 100000.0, $sformatf("lock %b, STATUS 0x%02h", lock, status));
       end
 
       // inwin forced low on 7 or 8 of every 16 cycles, never twice in a row
@@ -612,41 +731,28 @@ module loop_tb;
         check("relock", t_lock > 0, $sformatf("%.2f us after the kick", (t_lock - t_mark) / 1000.0));
       end
 
-      // reference arrives 5 us late
-      else if (name == "late_reference") begin
+      // reference present only from 5 us, so the logic leaves reset with it and starts cold
+      else if (name == "reference_late_at_power_up") begin
         set_corner("tt");
         ref_start_at = 5000.0;
         next_ref = 5000.0;
         power_up(18);
-        #4000;
-        check("no_lock_before", !lock, $sformatf("lock %b at %.1f us", lock, $realtime / 1000.0));
         wait_lock(ref_start_at + 15000.0, t_lock);
         report_loop();
         bus_read(4'd1, status);
-        check("lock_after_return", t_lock > 0, $sformatf("%.2f us after the reference starts", (t_lock - ref_start_at) / 1000.0));
+        check("lock_15us", t_lock > 0 && t_lock - ref_start_at <= 15000.0,
+              $sformatf("%.2f us after the reference starts", (t_lock - ref_start_at) / 1000.0));
         check("lor_set", status[2], $sformatf("STATUS 0x%02h", status));
       end
 
-      // 2 us gap while locked
+      // next reference edge 5 us late while locked
+      else if (name == "late_reference") begin
+        case_reference_gap(5000.0, corner, n_value);
+      end
+
+      // 2 us gap while locked, at one N and corner
       else if (name == "missing_reference") begin
-        set_corner("tt");
-        power_up(18);
-        wait_lock(30000.0, t_lock);
-        #2000;
-        ref_stop_at = $realtime;
-        ref_resume_at = $realtime + 2000.0;
-        while (lock && $realtime < ref_resume_at) #1;
-        t_fall = $realtime;
-        v_fire = settled_vctrl();
-        #(ref_resume_at - $realtime);
-        v_return = settled_vctrl();
-        $display("  lock fell %.0f ns after the last edge, vctrl moved %.2f mV during the gap",
-                 t_fall - ref_stop_at, (v_return - v_fire) * 1000.0);
-        check("lock_falls", t_fall < ref_stop_at + 500.0, $sformatf("%.0f ns", t_fall - ref_stop_at));
-        wait_lock(ref_resume_at + 15000.0, t_lock);
-        bus_read(4'd1, status);
-        check("lock_returns", t_lock > 0, $sformatf("%.2f us after the return", (t_lock - ref_resume_at) / 1000.0));
-        check("lor_set", status[2], $sformatf("STATUS 0x%02h", status));
+        case_reference_gap(2000.0, corner, n_value);
       end
 
       // N rewritten from 18 to 19 while locked
@@ -682,6 +788,7 @@ module loop_tb;
       // Kvco 150 MHz/V with the band forced 2 to 11% under the target
       else if (name == "slow_kvco_2" || name == "slow_kvco_5" || name == "slow_kvco_8" || name == "slow_kvco_11") begin : slow_kvco
         real residual;
+        integer slips_at_lock;
         set_corner("tt");
         residual = name == "slow_kvco_2" ? 0.02 : name == "slow_kvco_5" ? 0.05
                  : name == "slow_kvco_8" ? 0.08 : 0.11;
@@ -699,32 +806,49 @@ module loop_tb;
                                 slips, last_slip_time / 1000.0, t_lock / 1000.0);
         else $display("  no slips after handover, lock at %.2f us", t_lock / 1000.0);
         check("locked", t_lock > 0, $sformatf("%.2f us", t_lock / 1000.0));
-        check("lock_after_last_slip", t_lock > last_slip_time, $sformatf("slip %.2f us, lock %.2f us", last_slip_time / 1000.0, t_lock / 1000.0));
+
+        // judge the slips over 3 us of lock
+        slips_at_lock = slips;
         #3000;
+        $display("  %0d slips in the 3 us after lock", slips - slips_at_lock);
+        check("no_slip_after_lock", t_lock > 0 && slips == slips_at_lock && last_slip_time < t_lock,
+              $sformatf("%0d slips after lock, last slip %.2f us, lock %.2f us", slips - slips_at_lock, last_slip_time / 1000.0, t_lock / 1000.0));
         check("lock_held", lock, $sformatf("lock %b 3 us later", lock));
       end
 
       // reference stopped during FLL acquisition
-      else if (name == "reference_stop_fll") begin
+      else if (name == "reference_stop_fll") begin : stop_fll
+        real droop, droop_limit, clear_delay;
         set_corner("tt");
         power_up(18);
         wait (cp_en);
         #300;
-        ref_stop_at = $realtime;
-        ref_resume_at = $realtime + 2000.0;
-        v_before = settled_vctrl();
-        while (cp_en && $realtime < ref_resume_at) #1;
-        t_fall = $realtime;
+        stop_reference(2000.0);
+
+        // The pump discharges the filter from the first unmatched divider edge until
+        // the watchdog clears it, so the droop may reach the pump current over the
+        // watchdog time. A 10 mV droop would need the pump off within about 10 ns,
+        // which only the pfd or the cp can do.
+        #(ref_stop_at + WATCHDOG_ACTIVE_NS - $realtime);
         v_fire = settled_vctrl();
         #(ref_resume_at - $realtime);
         v_return = settled_vctrl();
-        $display("  cp_en cleared %.0f ns after the stop, vctrl moved %.2f mV before and %.2f mV after the watchdog",
-                 t_fall - ref_stop_at, (v_fire - v_before) * 1000.0, (v_return - v_fire) * 1000.0);
-        check("pump_cleared", t_fall < ref_stop_at + 500.0, $sformatf("%.0f ns after the stop", t_fall - ref_stop_at));
+        v_before = last_ref_vctrl;
+        clear_delay = fall_delay(first_cp_fall);
+        droop = (first_cp_fall < 0.0 ? v_return : cp_fall_vctrl) - v_before;
+        droop_limit = I_PUMP * WATCHDOG_ACTIVE_NS * 1.0e-9 / (C1 + C2);
+        $display("  cp_en cleared %.0f ns after the first missing reference edge, vctrl moved %.2f mV from the last edge until then and %.2f mV in the gap after the watchdog time",
+                 clear_delay, droop * 1000.0, (v_return - v_fire) * 1000.0);
+        check("pump_cleared", clear_delay > 0.0 && clear_delay <= WATCHDOG_ACTIVE_NS, $sformatf("%.0f ns after the stop", clear_delay));
+        check("droop_before_watchdog", droop < droop_limit && droop > -droop_limit,
+              $sformatf("%.2f mV against %.1f mV", droop * 1000.0, droop_limit * 1000.0));
         check("held_after_watchdog", (v_return - v_fire) < 0.010 && (v_return - v_fire) > -0.010,
               $sformatf("%.2f mV", (v_return - v_fire) * 1000.0));
+        watch_from_now();
         wait_lock(ref_resume_at + 15000.0, t_lock);
-        check("lock_returns", t_lock > 0, $sformatf("%.2f us after the return", (t_lock - ref_resume_at) / 1000.0));
+        watch_rises = 1'b0;
+        check("lock_returns", t_lock > 0 && t_lock - ref_resume_at <= RELOCK_NS, $sformatf("%.2f us after the return", (t_lock - ref_resume_at) / 1000.0));
+        check("band_and_gain_kept", !calibration_seen, $sformatf("search or calibration %b", calibration_seen));
       end
 
       // divider periods alternating 19 and 21 ns at twelve phases from the fast heartbeat

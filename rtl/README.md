@@ -6,18 +6,24 @@ After reset the sequencer holds vctrl and C1 at vmid for 15 reference cycles (0.
 
 The FLL then runs with vhold low and cp_en high. Once wide has been low for 32 consecutive cycles, cp_en falls and ss_en rises on the same reference edge. If that has not happened within 256 cycles, or vlow or vhigh has stayed set for 64 cycles, the band is stepped once (up on vhigh, down on vlow, otherwise to the other band of the last pair), and the FLL starts again from the preset. A second failure sets cal_fail and stops with vctrl held at vmid.
 
-After the handover, lock is declared when inwin has been high in at least 60 of the last 64 cycles. Lock is lost when inwin is low in 8 of the last 16 cycles, or when two successive divider counts fall outside 63 to 65. The divider is counted continuously after the handover for this purpose. If lock is not declared within 1024 cycles of the handover, or two successive counts are wrong before it, the sequence restarts from the preset, and a window flag held for 8 cycles steps the band as in the FLL. A loss sets STATUS.lol and restarts the sequence from the preset. A write that changes CTRL.nsel, a write of CTRL.restart, or the watchdog's event restarts it as well.
+After the handover, lock is declared when inwin has been high in at least 60 of the last 64 cycles. Lock is lost when inwin is low in 8 of the last 16 cycles, or when two successive divider counts fall outside 63 to 65. The divider is counted continuously after the handover for this purpose. If lock is not declared within 1024 cycles of the handover, or two successive counts are wrong before it, the sequence restarts from the preset, and a window flag held for 8 cycles steps the band as in the FLL. A loss sets STATUS.lol and restarts the sequence from the preset, and so does a write that changes CTRL.nsel or a write of CTRL.restart.
 
 The watchdog has two heartbeats from the reference domain. The slow heartbeat toggles every 4 reference cycles. The fast heartbeat is a 2-bit Gray count of falling reference edges (00, 01, 11, 10), and both of its bits pass through two flip-flops on the divider clock. A divider cycle is quiet when the synchronised value has not changed since the cycle before. The watchdog flags ref_lost after 16 divider cycles without a change of the slow heartbeat, or after two quiet cycles in a row while the pump or the transconductor is enabled. Only one bit of the count changes at an edge, so a sample taken during a change reads either the old or the new count, and a divider cycle that holds two reference edges still reads as a change. With the loop active, a present reference therefore cannot be flagged unless the divider runs more than twice as fast as the reference or about four times slower. A stopped reference is flagged within four to five divider cycles of its last edge.
 
-ref_lost clears cp_en, ss_en, window and lock at the outputs without a clock, so vctrl stays on the filter while the reference-domain flip-flops are stopped. The flag falls after 16 reference cycles of heartbeat, by which time the sequencer has seen the event, set STATUS.lor and restarted from the preset.
+ref_lost clears cp_en, ss_en, window and lock at the outputs without a clock, so vctrl stays on the filter while the reference-domain flip-flops are stopped. When the reference returns, the watchdog's event reaches the sequencer two to three reference cycles later and sets STATUS.lor. From the FLL, the sampling loop, the locked state, or a preset that leads to the FLL, the sequencer keeps the band and the gain code and goes through the preset straight to the FLL. The FLL then has its usual limits and may step the band once, and lock is qualified again in the sampling loop. From the preset after reset, the band search or the gain calibration, the sequencer restarts the whole sequence, because the window that the reference left is void. The flag falls after four changes of the slow heartbeat, 15 to 18 reference cycles after the return, which is about when the preset ends. Until then it holds the pump off.
 
-| Watchdog case (logic bench, sim) | Result |
+| Reference case (logic bench, sim) | Result |
 |---|---|
 | divider periods of 19 and 21 ns in turn, first edge at twelve phases from 0 to 19.5 ns after a falling reference edge and 1 ps either side of it, 972 cycles | no flag |
 | divider periods drawn from 18 to 22 ns, each held 1 to 4 cycles, fixed seed, 1500 cycles | no flag |
 | reference stopped with a 20 ns divider at five phases and a 22 ns divider at three | cp_en and ss_en low 70.6 to 99.1 ns after the first missing reference edge |
-| reference stopped during the FLL of the loop model at tt | cp_en low 96 ns after the stop, vctrl 93.4 mV lower by then |
+| reference stopped during the FLL at tt | cp_en low 96 ns after the first missing edge, vctrl 97.9 mV lower than at the last reference edge, lock 2.45 us after the return |
+| reference stopped for 2 us while locked, at each corner for N = 16, 18 and 20 | lock and ss_en low 80 ns after the first missing edge, lock 2.45 to 4.87 us after the return, band and gain code kept |
+| next reference edge 5 us late while locked, tt | as the 2 us gap, lock 3.23 us after the return |
+| reference stopped for 1 us in the vmid and in the vcal window | window low 379 and 266 ns after the first missing edge, whole sequence again, lock 12.25 and 12.43 us after the return |
+| reference present only from 5 us after power-up | cold start when it arrives, lock 12.39 us after its first edge |
+
+These figures come from the loop testbench's equation model, run with `signoff sim signoff/pll.toml logic -j 1`.
 
 ## Files
 
@@ -117,7 +123,9 @@ Write a one to STATUS.lol or STATUS.lor to clear it. With BAND.override set, the
 
 ## Testbenches
 
-Run `build/venv/bin/python benches/logic.py`. It runs the reset test in Icarus and then every case of the loop testbench, printing each case as it finishes, and ends with `unknown_outputs = N` and `failures = N`. Its last case builds the co-simulation library and checks the bit order of both vectors in ngspice. The loop testbench closes the logic's loops around an equation model of the ring, filter, pump, PFD, detector, window comparators and fast counter, with each corner's first-cut tuning figures. In the cases divider_19_21, fll_random_periods and reference_stop_flag, the testbench drives div_clk itself with the periods and phases of the case, while the PFD model keeps the ring's own divider edges, so the FLL and the sampling loop run as in a cold start. The first two count every rise of the watchdog flag and check that the pump or the transconductor was enabled at every divider edge they drove, so that the two-cycle rule was in force throughout. The third checks the same at each of its stops. You can run one case by hand:
+Run `build/venv/bin/python benches/logic.py`. It runs the reset test in Icarus and then every case of the loop testbench, printing each case as it finishes, and prints `unknown_outputs = N`, `failures = N` and its own CPU time as `cpu_seconds = N`. Its last case builds the co-simulation library and checks the bit order of both vectors in ngspice. The loop testbench closes the logic's loops around an equation model of the ring, filter, pump, PFD, detector, window comparators and fast counter, with each corner's first-cut tuning figures. In the cases divider_19_21, fll_random_periods and reference_stop_flag, the testbench drives div_clk itself with the periods and phases of the case, while the PFD model keeps the ring's own divider edges, so the FLL and the sampling loop run as in a cold start. The first two count every rise of the watchdog flag and check that the pump or the transconductor was enabled at every divider edge they drove, so that the two-cycle rule was in force throughout. The third checks the same at each of its stops.
+
+The reference cases check that the gated outputs fall within the watchdog time. With the pump or the transconductor on that is 150 ns from the first missing reference edge. With both off it is four reference periods and 19 divider periods. The cases late_reference and missing_reference also check that lock stays low until the sampling loop has run 60 cycles after the return, that the band search and the calibration are not run again, and that lock returns within 5 us. reference_stop_fll checks that vctrl moves by less than the pump current times the 150 ns over C1 + C2 (146 mV) between the last reference edge and the pump's clear. You can run one case by hand:
 
 ```
 iverilog -g2012 -o build/logic/loop.vvp rtl/pll_sync.sv rtl/pll_divider_domain.sv rtl/pll_lock_detect.sv \
