@@ -9,7 +9,7 @@ OSDI    := build/osdi/ring.osdi build/osdi/filter.osdi
 DEPS    := $(VENV)/.installed
 
 .PHONY: all build test loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model counter vwin cold_start \
-	behavioural plots signoff clean
+	behavioural flow plots signoff clean
 
 all: build
 
@@ -33,6 +33,10 @@ test: build
 export JOBS
 loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model counter vwin: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS)
+
+# logic through the OpenROAD flow, work in build/flow
+flow: build
+	signoff sim $(CONFIG) flow -j 1
 
 behavioural: build
 	$(PYTHON) -m quietsample.behavioural

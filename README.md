@@ -4,7 +4,7 @@ quietsample-pll is the forwarded-clock PLL of the transmit die of a chiplet die-
 
 Every analog block is a hand-written SPICE subcircuit on the sky130A kit, simulated in ngspice 45. The control logic is synthesisable SystemVerilog. The model is a behavioural ngspice loop (Verilog-A ring and filter compiled by OpenVAF, XSPICE divider, PFD and pump, and the logic co-simulated through d_cosim with Verilator) whose parameters are fitted at each corner from block simulations, with a noise budget from the ring's impulse sensitivity function and .noise.
 
-The loop runs on the rebuilt low-noise ring (doc/notes/ring-low-noise-rebuild.md) and the rebuilt steered detector with its 4-bit gain code (doc/notes/detector-steered-rebuilt.md), so the gain calibration acts: the code that the logic sets from the counted Kvco drives the detector in the model's cold start and in the loop bench's decks. The reference watchdog counts reference edges in a 2-bit Gray code, so a present reference is no longer flagged lost during the FLL's pull-in (doc/notes/logic-watchdog-gray-count.md). The model measures the detector in steady state, with the hold's memory and its offset charge, and its cold start takes each corner's measured pump, vwin, wide-flag and follower figures. The settling run of the loop bench (behavioural ring and divider, every other block schematic) locks at tt and ff_cold, but its ten transistor cycles start with the detector's hold at its DC state and move 77 to 181 ps away before turning back, so lock_tt and lock_corners are listed until the loop bench starts them from a settled detector. The jitter estimate now meets its row at every corner, and the bandwidth meets it everywhere except N = 20 at ss_hot. Still open: that bandwidth case, the agreement row and the loop bench's phase step, the jitter monitor beyond its counter, the logic's OpenROAD flow, the detector's layout, the power bench and CI's time. doc/attempts.md records the attempts at every row still missed, and signoff/pending lists every part and row still open.
+The loop runs on the rebuilt low-noise ring (doc/notes/ring-low-noise-rebuild.md) and the rebuilt steered detector with its 4-bit gain code (doc/notes/detector-steered-rebuilt.md), so the gain calibration acts: the code that the logic sets from the counted Kvco drives the detector in the model's cold start and in the loop bench's decks. The reference watchdog counts reference edges in a 2-bit Gray code, so a present reference is no longer flagged lost during the FLL's pull-in (doc/notes/logic-watchdog-gray-count.md). The model measures the detector in steady state, with the hold's memory and its offset charge, and its cold start takes each corner's measured pump, vwin, wide-flag and follower figures. The settling run of the loop bench (behavioural ring and divider, every other block schematic) locks at tt and ff_cold, but its ten transistor cycles start with the detector's hold at its DC state and move 77 to 181 ps away before turning back, so lock_tt and lock_corners are listed until the loop bench starts them from a settled detector. The jitter estimate now meets its row at every corner, and the bandwidth meets it everywhere except N = 20 at ss_hot. Still open: that bandwidth case, the agreement row and the loop bench's phase step, the jitter monitor beyond its counter, the detector's layout, the power bench and CI's time. doc/attempts.md records the attempts at every row still missed, and signoff/pending lists every part and row still open.
 
 ## Block diagram
 
@@ -66,7 +66,7 @@ Runs named "CI" are the benches of `signoff run signoff/pll.toml` in the clean-c
 | vernier_step, pp_reading, pp_reading_mismatch | 4 ps, 1 step | pending: the monitor is not built | none | |
 | logic_bench | 0 | 0 failed checks of 40 cases | logic, CI | RTL around its loop model |
 | logic_reset | 0 | 0 unknown outputs | logic, CI | RTL in Icarus |
-| route_violations, setup and hold slacks | 0, at least 0 ns | pending: the logic's flow is not built | none | |
+| route_violations, setup and hold slacks | 0, at least 0 ns | 0 violations, setup 0.272 / 2.755 ns and hold 0.156 / 0.082 ns at slow / fast | flow, sim | logic placed and routed on sky130hd (doc/logic_flow.md) |
 
 The project's own rows:
 
@@ -113,7 +113,7 @@ make loop      # the loop bench at tt, two-run form (about 45 CPU minutes on one
 make test      # the Python tests
 ```
 
-`make loop CORNER=ss_hot` runs another corner, and `make model`, `make logic`, `make tuning`, `make output`, `make divider`, `make pfdcp`, `make cp_settle`, `make vwin`, `make bias`, `make pulsegen`, `make detector` and `make counter` run the other benches the same way, each on one core (`JOBS=N` gives a bench more). Each bench reports its progress as it runs. `make cold_start` runs the model's cold start at N = 18, 16 and 20 with the first-cut tt figures, and `make behavioural` runs the behavioural loop and prints its linear model.
+`make loop CORNER=ss_hot` runs another corner, and `make model`, `make logic`, `make tuning`, `make output`, `make divider`, `make pfdcp`, `make cp_settle`, `make vwin`, `make bias`, `make pulsegen`, `make detector` and `make counter` run the other benches the same way, each on one core (`JOBS=N` gives a bench more). Each bench reports its progress as it runs. `make flow` takes the logic through the OpenROAD flow on sky130hd and times it at the slow and fast corners (doc/logic_flow.md). `make cold_start` runs the model's cold start at N = 18, 16 and 20 with the first-cut tt figures, and `make behavioural` runs the behavioural loop and prints its linear model.
 
 ## Sign-off
 
