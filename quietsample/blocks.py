@@ -22,6 +22,9 @@ GATE_CYCLES = 2
 FIRST_DWELL = 18e-9
 DWELL = 14e-9
 MEASURED_TAIL = 7e-9
+# The band staircase settles within about 300 ppm 4 ns after a band step, so it dwells less
+# than the vctrl staircase, whose frequency still creeps at the end of each level.
+BAND_DWELL = 11e-9
 SWEEP_VCTRL = [0.4, 0.5667, 0.7333, 0.9, 1.0667, 1.2333, 1.4]
 RING_STEP = 16e-12
 
@@ -39,6 +42,7 @@ PULSE_DELAY_GUESS = 0.6e-9
 DETECTOR_STEP = 20e-12
 LEVEL_CYCLES = 8
 LEVEL_BLOCK = 4
+AIM_CYCLES = 4
 SETTLING_CYCLES = 2
 LEVEL_SPAN = 15e-12
 HELD_REACH = 0.3
@@ -49,6 +53,9 @@ FILTER_FREQUENCIES = np.logspace(3, 9, 25)
 
 # Ports that the present cells may lack. Every other port of a cell must be wired.
 OPTIONAL_PORTS = {"ref", "islew", "vcal", "nz", "vhold", "gain0", "gain1", "gain2", "gain3"}
+
+# counter input that the logic selects, ph_d on sut
+COUNT_SELECT_SUT = 1
 
 
 class BenchError(RuntimeError):
@@ -188,6 +195,13 @@ class Bench:
                 self.detector_line(),
                 "xinwin inwin 0 0 vdd vdd inwin_b sky130_fd_sc_hd__inv_1",
             ]
+            lines += [
+                "",
+                "* divider input",
+                # The detector runs keep a kit inverter for the divider, because the real
+                # divider and counter selector double their cost (note model-bench-cost).
+                "xdivload ph_d 0 0 vdd vdd div_in sky130_fd_sc_hd__inv_1",
+            ]
         else:
             lines += [
                 "* copy of the sampler on ph_s, tracking",
@@ -196,16 +210,30 @@ class Bench:
                 "xhold hold 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92",
                 "cwtrack ph_s 0 5f",
                 "xpulseload ph_d 0 0 vdd vdd pulse_in sky130_fd_sc_hd__inv_1",
+                "",
+                *self.ph_d_loads(),
             ]
         lines += [
             "",
-            "* divider and output buffer inputs",
-            # A kit inverter stands in for each of these inputs, as in the tuning bench,
-            # because the switching divider and transmitter load more than double the run time.
-            "xdivload ph_d 0 0 vdd vdd div_in sky130_fd_sc_hd__inv_1",
+            "* output buffer input",
             "xoutload ph_o 0 0 vdd vdd out_in sky130_fd_sc_hd__inv_4",
         ]
         return lines
+
+    def ph_d_loads(self):
+        """Divider and counter selector on ph_d, as the logic sets them in lock."""
+        select = bits(COUNT_SELECT_SUT, 3)
+        return [
+            "* divider and counter selector on ph_d",
+            *[f"vcsel{k} csel{k} 0 {self.level(select[k])}" for k in range(3)],
+            instance(self.ports, "divider", "divider", {
+                "vdd": "vdd", "vss": "0", "ph_d": "ph_d", "ndiv0": "nsel0", "ndiv1": "nsel1",
+                "ndiv2": "nsel2", "div": "div"}),
+            instance(self.ports, "mon_count_sel", "count_select", {
+                "vdd": "vdd", "vss": "0", "hit": "0", "ring": "0", "ring_a": "0", "ring_b": "0",
+                "sut": "ph_d", "csel0": "csel0", "csel1": "csel1", "csel2": "csel2",
+                "window": "0", "clk": "count_clk"}),
+        ]
 
     def detector_line(self):
         # Wire the detector here alone, so that a change of its ports touches one place.
@@ -276,16 +304,16 @@ class Bench:
     # ring
 
     @staticmethod
-    def step_starts(count):
-        return [0.0] + [FIRST_DWELL + k * DWELL for k in range(count - 1)]
+    def step_starts(count, dwell=DWELL):
+        return [0.0] + [FIRST_DWELL + k * dwell for k in range(count - 1)]
 
-    def frequency_steps(self, stamps, waveform, starts):
+    def frequency_steps(self, stamps, waveform, starts, dwell=DWELL, tail=MEASURED_TAIL):
         """Mean ring frequency over the last part of each step."""
         rising = edges.crossings(stamps, waveform, self.corner.vdd / 2, "rise")
         frequencies = []
         for start in starts:
-            end = start + (FIRST_DWELL if start == 0 else DWELL)
-            window = rising[(rising > end - MEASURED_TAIL) & (rising <= end)]
+            end = start + (FIRST_DWELL if start == 0 else dwell)
+            window = rising[(rising > end - tail) & (rising <= end)]
             if len(window) < 3:
                 raise BenchError(f"{len(window)} ring edges in the step ending at {end * 1e9:.1f} ns")
             frequencies.append((len(window) - 1) / (window[-1] - window[0]))
@@ -294,12 +322,12 @@ class Bench:
     def bands_at_vmid(self, ratio=18):
         """Ring frequency of every band with vctrl on vmid, and vmid itself."""
         codes = list(range(8))
-        starts = self.step_starts(len(codes))
-        stop = starts[-1] + DWELL
+        starts = self.step_starts(len(codes), BAND_DWELL)
+        stop = starts[-1] + BAND_DWELL
         body = self.blocks(list(zip(starts, codes)), ratio, None, False, ring_control="vmid")
         body += ["", *self.reference_off()]
         stamps, waves = self.run("bands", body, stop, ["ph_d", "vmid"], RING_STEP)
-        frequencies = self.frequency_steps(stamps, waves["ph_d"], starts)
+        frequencies = self.frequency_steps(stamps, waves["ph_d"], starts, BAND_DWELL)
         vmid = float(np.mean(waves["vmid"][stamps > stop - MEASURED_TAIL]))
         return dict(zip(codes, frequencies)), vmid
 
@@ -472,7 +500,8 @@ class Bench:
         ring_edges the reference period is N ring periods as the probe measured
         them. With the ph_d rises of an earlier run of the same deck, each sample
         is placed on the rise that it will meet, which takes out the ring's own
-        slow drift.
+        slow drift, and the rises beyond a shorter earlier run follow its last
+        reference cycle.
         """
         schedule = [(index, offset) for _ in range(cycles // LEVEL_BLOCK)
                     for index, offset in enumerate(offsets) for _ in range(LEVEL_BLOCK)]
@@ -481,10 +510,7 @@ class Bench:
             meets = [probe["target"] + k * step for k in range(len(schedule) + 1)]
         else:
             first = int(np.nonzero(ring_edges > SAMPLE_AFTER)[0][0])
-            chosen = first + ratio * np.arange(len(schedule) + 1)
-            if chosen[-1] >= len(ring_edges):
-                raise BenchError(f"N = {ratio}: the earlier run is too short to place the samples")
-            meets = list(ring_edges[chosen])
+            meets = extended_meets(ring_edges, first + ratio * np.arange(len(schedule) + 1))
         offsets_of = [offset for _, offset in schedule] + [schedule[-1][1]]
         rises = [meet - offset - probe["pulse_delay"] for meet, offset in zip(meets, offsets_of)]
         run = self.detector_run(band, ratio, vctrl, gain_code, rises)
@@ -498,41 +524,46 @@ class Bench:
     def detector_gains(self, band, ratio, vctrl, gain_code=None):
         """Held gain (V/s), charge gain (C/V), offset charge and memory in steady state.
 
-        A first steady run holds two offsets about the zero of the held difference
-        that the probe predicts. Where its levels came out closer than the level
-        span, or the charge zero lies outside them, a second run places its samples
-        on the first run's own ring edges, about the charge zero.
+        A short aiming run holds two offsets about the zero of the held difference
+        that the probe predicts, one block each. The steady run then places its
+        samples on the aiming run's own ring edges. It stays about the probe's zero
+        where the aiming levels lie the level span apart and the charge zero lies
+        within them, and moves about the charge zero otherwise.
         """
         probe = self.detector_probe(band, ratio, vctrl, gain_code)
 
-        def levels_about(centre, ring_edges=None):
+        def levels_about(centre, ring_edges=None, cycles=LEVEL_CYCLES):
             data, rises = self.detector_levels(band, ratio, vctrl, gain_code, probe,
-                                               [centre - LEVEL_SPAN, centre + LEVEL_SPAN], ring_edges)
+                                               [centre - LEVEL_SPAN, centre + LEVEL_SPAN], ring_edges,
+                                               cycles)
             figures = steady_gains(**data)
             for offset, held, charge, spread in figures["means"]:
                 self.log(f"#   N = {ratio}: level at {offset * 1e12:7.1f} ps, held {held * 1e3:7.1f} mV "
                          f"(spread {spread * 1e3:.2f} mV), charge {charge * 1e15:7.3f} fC a cycle")
             return figures, rises
 
-        # bracket the predicted zero, then the charge zero where needed
-        figures, rises = levels_about(probe["zero"])
+        # aim about the predicted zero
+        figures, rises = levels_about(probe["zero"], cycles=AIM_CYCLES)
         (low, *_), (high, *_) = sorted(figures["means"])
         outside = not low - LEVEL_SPAN <= figures["charge_zero_offset"] <= high + LEVEL_SPAN
-        if high - low < LEVEL_SPAN or outside:
-            # A first run whose levels ran together gives no gains to aim with, so the
-            # second run aims at zero held difference by the probe's ph_s slope instead.
-            if high - low < LEVEL_SPAN:
-                target = float(np.median([offset - held / probe["slope"]
-                                          for offset, held, *_ in figures["means"]]))
-            else:
-                target = self.lock_target(figures)
-            self.log(f"#   N = {ratio}: levels {(high - low) * 1e12:.1f} ps apart, charge zero at "
-                     f"{figures['charge_zero_offset'] * 1e12:.1f} ps; second run about "
-                     f"{target * 1e12:.1f} ps on the first run's ring edges")
-            figures, _ = levels_about(target, rises)
-            (low, *_), (high, *_) = sorted(figures["means"])
-            if high - low < LEVEL_SPAN:
-                raise BenchError(f"N = {ratio}: steady levels only {(high - low) * 1e12:.1f} ps apart")
+        if high - low < LEVEL_SPAN:
+            # Levels that ran together give no gains to aim with, so the steady run aims at
+            # zero held difference by the probe's ph_s slope instead.
+            target = float(np.median([offset - held / probe["slope"]
+                                      for offset, held, *_ in figures["means"]]))
+        elif outside:
+            target = self.lock_target(figures)
+        else:
+            target = probe["zero"]
+        self.log(f"#   N = {ratio}: aiming levels {(high - low) * 1e12:.1f} ps apart, charge zero at "
+                 f"{figures['charge_zero_offset'] * 1e12:.1f} ps; steady run about {target * 1e12:.1f} ps "
+                 "on the aiming run's ring edges")
+
+        # hold both levels on those edges
+        figures, _ = levels_about(target, rises)
+        (low, *_), (high, *_) = sorted(figures["means"])
+        if high - low < LEVEL_SPAN:
+            raise BenchError(f"N = {ratio}: steady levels only {(high - low) * 1e12:.1f} ps apart")
         if not low - LEVEL_SPAN <= figures["charge_zero_offset"] <= high + LEVEL_SPAN:
             self.log(f"#   N = {ratio}: the charge zero at {figures['charge_zero_offset'] * 1e12:.1f} ps "
                      f"lies outside the levels ({low * 1e12:.1f} to {high * 1e12:.1f} ps), so its gains "
@@ -557,6 +588,25 @@ class Bench:
         reach = HELD_REACH / abs(figures["held_gain"])
         zero = figures["held_zero_offset"]
         return float(np.clip(figures["charge_zero_offset"], zero - reach, zero + reach))
+
+
+def extended_meets(ring_edges, chosen):
+    """Ring edges at the chosen indices, carried on past the last edge at its last step.
+
+    Each chosen index lies one reference cycle after the one before, so the step
+    between the last two known edges is the ring's advance over a reference cycle,
+    kick of the sample included.
+    """
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    chosen = np.asarray(chosen)
+    known = chosen[chosen < len(ring_edges)]
+    if len(known) < 2:
+        raise BenchError(f"{len(known)} earlier reference cycles to place the samples on, need two")
+    meets = list(ring_edges[known])
+    advance = meets[-1] - meets[-2]
+    for _ in range(len(chosen) - len(known)):
+        meets.append(meets[-1] + advance)
+    return meets
 
 
 def steady_gains(level, offset, held, charge, settling=SETTLING_CYCLES):

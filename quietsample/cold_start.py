@@ -20,6 +20,7 @@ from quietsample import behavioural, cosim, edges  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DECK = "cold_start.sp"
 WAVEFORMS = "cold_start.dat"
+RUN_END = "run_end.dat"
 VECTORS = ["ph", "tune", "vctrl", "nz", "lock", "ss_en", "cp_en", "vhold", "band_code",
            "gain_code", "held"]
 RATIOS = range(16, 21)
@@ -28,6 +29,8 @@ GAIN_CODES = 16
 SETTLE_BAND = 10e-12
 CHECK_CYCLES = 20
 PERIOD_LIMIT_PPM = 20
+# The run ends once the lock flag has been high this long, well past the check cycles.
+LOCK_HELD_US = 2.0
 RUN_SECONDS = 1800
 PROGRESS_SECONDS = 20
 
@@ -261,12 +264,16 @@ def write_deck(folder, parameters, ratio, library):
                      f"-2*floor(v(count)/{2 << bit}))*(1-v(window)/{vdd:g})")
     lines += [
         "",
+        "* time with the lock flag high, in microseconds",
+        f"block_held 0 lock_held i = v(lock)/{vdd:g}",
+        "clock_held lock_held 0 1e-6",
+        "",
         "* recorded codes",
         "bband_code band_code 0 v = " + "+".join(f"{1 << b}*v(band{b})/{vdd:g}" for b in range(3)),
         f"bgain_code gain_code 0 v = {code}",
         "",
         "* cold start with C1 and vctrl at 0 V",
-        ".ic v(vctrl)=0 v(nz)=0 v(ph)=0.25 v(held)=0 v(previous)=0 v(cycles)=10 v(count)=0",
+        ".ic v(vctrl)=0 v(nz)=0 v(ph)=0.25 v(held)=0 v(previous)=0 v(cycles)=10 v(count)=0 v(lock_held)=0",
         ".options method=gear maxord=2",
         f".tran {parameters['output_step']:.6g} {parameters['stop_time']:.6g} 0 {parameters['max_step']:.6g}",
         "",
@@ -274,7 +281,10 @@ def write_deck(folder, parameters, ratio, library):
         f"pre_osdi {ROOT / 'build' / 'osdi' / 'ring.osdi'}",
         f"pre_osdi {ROOT / 'build' / 'osdi' / 'filter.osdi'}",
         "set num_threads=1",
+        f"stop when v(lock_held) > {LOCK_HELD_US:g}",
         "run",
+        "let run_end = time[length(time) - 1]",
+        f"wrdata {folder / RUN_END} run_end",
         "linearize " + " ".join(VECTORS),
         f"wrdata {folder / WAVEFORMS} " + " ".join(VECTORS),
         ".endc",
@@ -369,8 +379,9 @@ def simulate(deck, folder, log=print):
     """Run one deck and return its waveforms and CPU seconds."""
     folder = Path(folder)
     waveforms = folder / WAVEFORMS
-    if waveforms.exists():
-        waveforms.unlink()
+    for path in (waveforms, folder / RUN_END):
+        if path.exists():
+            path.unlink()
     logfile = folder / "ngspice.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.monotonic()
@@ -397,13 +408,23 @@ def simulate(deck, folder, log=print):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = logfile.read_text(errors="replace")
-    if code != 0 or re.search(r"^\s*error", text, re.I | re.M) or not waveforms.exists():
+    if (code != 0 or re.search(r"^\s*error", text, re.I | re.M) or not waveforms.exists()
+            or not (folder / RUN_END).exists()):
         raise ColdStartError(f"ngspice failed on {deck} (see {logfile})")
     log(f"# ngspice finished in {time.monotonic() - started:.1f} s, {cpu:.1f} CPU s")
     stamps, values = edges.read_waveforms(waveforms)
     if values.shape[1] != len(VECTORS):
         raise ColdStartError(f"{waveforms} holds {values.shape[1]} vectors, expected {len(VECTORS)}")
-    return stamps, dict(zip(VECTORS, values.T)), cpu
+
+    # An early stop leaves linearize's grid padded with zeros up to the planned stop.
+    _, end = edges.read_waveforms(folder / RUN_END)
+    run_end = float(end[0, 0])
+    kept = stamps <= run_end
+    if not np.any(kept):
+        raise ColdStartError(f"{deck} ended at {run_end:.3e} s, before its first sample")
+    if run_end < stamps[-1]:
+        log(f"# run ended at {run_end * 1e6:.2f} us, {LOCK_HELD_US:g} us after the lock flag rose")
+    return stamps[kept], dict(zip(VECTORS, values[kept].T)), cpu
 
 
 def plot(folder, stamps, waves, details, ratio):

@@ -13,6 +13,8 @@ from quietsample.transistor_loop import TRANSMITTER_LOAD, kit_cell_include
 
 SETTLE = 24e-9
 STEP = 5e-12
+# The nudge runs measure frequency alone, so they take the staircases' 50 steps a cycle.
+NUDGE_STEP = 16e-12
 KICK_CYCLES = 5
 FULL_KICKS = 24
 HALF_PAIRS = (23, 0, 11, 12)
@@ -90,21 +92,21 @@ def kick_source(kicks):
     return f"ikick 0 {RING_NODES[0]} pwl(\n+ {body})\n"
 
 
-def transient_control(stop, data, vectors):
+def transient_control(stop, data, vectors, step=STEP):
     """Start of the ring from one low node, the transient and its written vectors."""
     return f""".ic v({RING_NODES[0]})=0
 .options method=trap
 
 .control
 set num_threads=1
-tran {STEP:g} {stop:.6e} 0 {STEP:g}
+tran {step:g} {stop:.6e} 0 {step:g}
 wrdata {data} {vectors}
 .endc
 .end
 """
 
 
-def transient_deck(env, setting, stop, data, kicks=(), nudge=0.0):
+def transient_deck(env, setting, stop, data, kicks=(), nudge=0.0, step=STEP):
     nodes = " ".join(f"v({node})" for node in RING_NODES)
     kick = kick_source(kicks) if kicks else ""
     return (deck_head("ring impulse sensitivity", env)
@@ -115,7 +117,7 @@ inudge 0 nbias dc {nudge:.6e}
 
 * charge packets
 {kick}
-""" + transient_control(stop, data, nodes))
+""" + transient_control(stop, data, nodes, step))
 
 
 def frozen_deck(env, setting, points, weights, folder, rest):
@@ -286,10 +288,10 @@ def ring_setting(parameters):
     return {"band": int(parameters["band"]), "vctrl": float(parameters["vctrl"])}
 
 
-def free_run(env, folder, setting, log, name="ring_free", nudge=0.0):
+def free_run(env, folder, setting, log, name="ring_free", nudge=0.0, step=STEP):
     """Short transient of the free-running ring: time, node voltages, rising edges, period."""
     data = folder / f"{name}.txt"
-    run_deck(transient_deck(env, setting, SETTLE, data, nudge=nudge), folder / f"{name}.sp", log)
+    run_deck(transient_deck(env, setting, SETTLE, data, nudge=nudge, step=step), folder / f"{name}.sp", log)
     t, values = edges.read_waveforms(data)
     rises = edges.crossings(t, values[:, 0], env["vdd"] / 2, "rise")
     rises = rises[rises > SETTLE / 2]
@@ -302,7 +304,7 @@ def nudge_sensitivity(env, folder, setting, log):
     """Frequency change per ampere of steady current into nbias, from two transients."""
     frequencies = []
     for sign, name in ((1, "ring_nudge_up"), (-1, "ring_nudge_down")):
-        period = free_run(env, folder, setting, log, name, sign * NUDGE)[3]
+        period = free_run(env, folder, setting, log, name, sign * NUDGE, NUDGE_STEP)[3]
         frequencies.append(1 / period)
     return (frequencies[0] - frequencies[1]) / (2 * NUDGE)
 

@@ -165,3 +165,104 @@ def test_aperture_from_the_bottom_plate_fall():
         bench.aperture(stamps, {blocks.APERTURE_NODE: np.full_like(stamps, 1.8)}, sampling)
     bench.aperture_node = None
     assert bench.aperture(stamps, {}, sampling) == 0.0
+
+
+# ph_d loads of the ring runs
+
+LOADED_NETLIST = NETLIST + """.subckt bias vdd vss en nbias pbias vmid vcal
+.ends bias
+.subckt ring_full vdd vss
+.ends ring_full
+.subckt pulsegen vdd vss ref ph_d gate_k0 gate_k1 ss_en samp gate
+.ends pulsegen
+.subckt divider vdd vss ph_d ndiv0 ndiv1 ndiv2 div
+.ends divider
+.subckt mon_count_sel vdd vss hit ring ring_a ring_b sut csel0 csel1 csel2 window clk
+.ends mon_count_sel
+"""
+
+
+def test_ring_runs_load_ph_d_with_the_divider_and_counter_selector(tmp_path):
+    bench = bench_for(tmp_path, LOADED_NETLIST)
+    lines = bench.blocks(3, 18, None, False)
+    print("\n".join(lines))
+    divider = [line for line in lines if line.endswith(" divider")]
+    select = [line for line in lines if line.endswith(" mon_count_sel")]
+    assert divider == ["xdivider vdd 0 ph_d nsel0 nsel1 nsel2 div divider"]
+    assert select == ["xcount_select vdd 0 0 0 0 0 ph_d csel0 csel1 csel2 0 count_clk mon_count_sel"]
+    assert "vcsel0 csel0 0 1.8" in lines and "vcsel1 csel1 0 0" in lines and "vcsel2 csel2 0 0" in lines
+    assert "vnsel1 nsel1 0 1.8" in lines
+    assert not any(line.startswith("xdivload") for line in lines)
+
+
+def test_detector_runs_keep_the_divider_inverter(tmp_path):
+    bench = bench_for(tmp_path, LOADED_NETLIST)
+    lines = bench.blocks(3, 18, 8, True)
+    assert any(line.startswith("xdivload ph_d") for line in lines)
+    assert not any(line.endswith(" mon_count_sel") for line in lines)
+
+
+def test_ring_runs_without_the_counter_selector_fail(tmp_path):
+    bench = bench_for(tmp_path, LOADED_NETLIST.replace("mon_count_sel", "other_cell"))
+    with pytest.raises(blocks.BenchError):
+        bench.blocks(3, 18, None, False)
+
+
+def test_band_staircase_known_answer(tmp_path):
+    bench = bench_for(tmp_path)
+    starts = bench.step_starts(4, blocks.BAND_DWELL)
+    frequencies = [0.62e9, 0.70e9, 0.78e9, 0.87e9]
+    stamps = np.arange(0, starts[-1] + blocks.BAND_DWELL, 1e-12)
+    frequency = np.array(frequencies)[np.searchsorted(starts, stamps, side="right") - 1]
+    phase = np.concatenate([[0.0], np.cumsum(frequency[:-1] * np.diff(stamps))])
+    wave = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+    measured = bench.frequency_steps(stamps, wave, starts, blocks.BAND_DWELL)
+    print("measured GHz", measured / 1e9)
+    assert starts[1] - starts[0] == pytest.approx(blocks.FIRST_DWELL)
+    assert starts[2] - starts[1] == pytest.approx(blocks.BAND_DWELL)
+    assert measured == pytest.approx(frequencies, rel=1e-4)
+
+
+# samples placed on an earlier run's ring edges
+
+def test_extended_meets_follow_the_last_reference_cycle():
+    period = 1.1e-9
+    edges = 0.3e-9 + period * np.arange(100) + 0.2e-12 * np.arange(100) ** 2 / 100
+    chosen = 5 + 18 * np.arange(9)
+    meets = blocks.extended_meets(edges, chosen)
+    known = chosen[chosen < len(edges)]
+    print("known", len(known), "of", len(chosen))
+    assert meets[:len(known)] == pytest.approx(list(edges[known]), abs=1e-18)
+    advance = edges[known[-1]] - edges[known[-2]]
+    for k in range(len(known), len(chosen)):
+        assert meets[k] == pytest.approx(edges[known[-1]] + (k - len(known) + 1) * advance, abs=1e-18)
+
+
+def test_extended_meets_need_two_known_cycles():
+    with pytest.raises(blocks.BenchError):
+        blocks.extended_meets(np.arange(10) * 1e-9, np.array([5, 23, 41]))
+
+
+def test_detector_gains_aim_briefly_then_hold_on_the_aiming_edges(tmp_path):
+    bench = bench_for(tmp_path)
+    zero, calls = 100e-12, []
+    probe = {"ring_period": 1.1e-9, "pulse_delay": 0.7e-9, "target": 30e-9, "zero": 140e-12,
+             "slope": 14e9, "dummy_level": 0.65}
+    bench.detector_probe = lambda *arguments: probe
+
+    def levels(band, ratio, vctrl, code, given, offsets, ring_edges=None, cycles=blocks.LEVEL_CYCLES):
+        calls.append((list(offsets), ring_edges, cycles))
+        run = memory_run(0.3, 6e9, zero, 5e-15, 0.0, offsets, cycles=cycles)
+        return {key: np.array(values) for key, values in run.items()}, np.arange(3) * 1e-9 + len(calls)
+
+    bench.detector_levels = levels
+    gains = bench.detector_gains(3, 18, 1.0, 8)
+    print(calls)
+    (aim, aim_edges, aim_cycles), (steady, steady_edges, steady_cycles) = calls
+    assert aim_cycles == blocks.AIM_CYCLES and aim_edges is None
+    assert aim == pytest.approx([140e-12 - blocks.LEVEL_SPAN, 140e-12 + blocks.LEVEL_SPAN])
+    assert steady_cycles == blocks.LEVEL_CYCLES
+    assert steady_edges == pytest.approx(np.arange(3) * 1e-9 + 1)
+    assert np.mean(steady) == pytest.approx(blocks.Bench.lock_target({
+        "held_gain": 6e9, "held_zero_offset": zero, "charge_zero_offset": zero}), abs=0.2e-12)
+    assert gains["held_gain"] == pytest.approx(6e9, rel=1e-3)

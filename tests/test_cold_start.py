@@ -227,3 +227,16 @@ def test_memory_outside_range_fails(tmp_path, alpha):
     parameters["alpha"] = alpha
     with pytest.raises(ValueError):
         cold_start.write_deck(tmp_path, parameters, 18, LIBRARY)
+
+
+def test_run_ends_after_the_lock_flag_has_held(tmp_path):
+    text = deck_for(tmp_path)
+    lines = text.splitlines()
+    print("\n".join(line for line in lines if "lock_held" in line or "run_end" in line))
+    assert "block_held 0 lock_held i = v(lock)/1.8" in lines
+    assert "clock_held lock_held 0 1e-6" in lines
+    assert f"stop when v(lock_held) > {cold_start.LOCK_HELD_US:g}" in lines
+    assert lines.index(f"stop when v(lock_held) > {cold_start.LOCK_HELD_US:g}") < lines.index("run")
+    assert any(line.startswith("wrdata ") and line.endswith(" run_end") for line in lines)
+    # the held time must outlast the check cycles of lock_details
+    assert cold_start.LOCK_HELD_US * 1e-6 > 2 * cold_start.CHECK_CYCLES / FREF

@@ -271,6 +271,21 @@ def test_kick_source_charge():
     assert text.startswith("ikick 0 xring.n1 ")
 
 
+def test_nudge_runs_take_the_frequency_step():
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+    setting = {"band": 3, "vctrl": 1.0}
+    kicked = noise_runs.transient_deck(env, setting, 50e-9, "kicked.txt", [(40e-9, 2e-15)])
+    nudged = noise_runs.transient_deck(env, setting, 24e-9, "nudged.txt", nudge=0.5e-6,
+                                       step=noise_runs.NUDGE_STEP)
+    tran = [line.split() for line in (kicked + nudged).splitlines() if line.startswith("tran ")]
+    print(tran)
+    assert [float(tran[0][1]), float(tran[0][4])] == [noise_runs.STEP] * 2
+    assert [float(tran[1][1]), float(tran[1][4])] == [noise_runs.NUDGE_STEP] * 2
+    # 50 steps a cycle up to 1.25 GHz, 200 for the kicked ring at 1 GHz
+    assert noise_runs.NUDGE_STEP <= 1 / (50 * 1.25e9) + 1e-18
+    assert noise_runs.STEP <= 1 / (200 * 1.0e9) + 1e-18
+
+
 # transconductor duty and edge timing terms
 
 def test_transconductor_divides_by_the_duty():
