@@ -42,7 +42,9 @@ PULSE_DELAY_GUESS = 0.6e-9
 DETECTOR_STEP = 20e-12
 LEVEL_CYCLES = 8
 LEVEL_BLOCK = 4
-AIM_CYCLES = 4
+# The aiming run holds each offset for one block of three cycles and keeps the last two.
+AIM_CYCLES = 3
+AIM_SETTLING = 1
 SETTLING_CYCLES = 2
 LEVEL_SPAN = 15e-12
 HELD_REACH = 0.3
@@ -452,7 +454,7 @@ class Bench:
         half = self.corner.vdd / 2
         first_rise = SAMPLE_AFTER - PULSE_DELAY_GUESS
         run = self.detector_run(band, ratio, vctrl, gain_code,
-                                [first_rise, first_rise + 1 / REFERENCE_FREQUENCY])
+                                [first_rise, first_rise + 1 / REFERENCE_FREQUENCY], HOLD_READ)
         pulse_delay = float(run["sampling"][0] - first_rise)
 
         # measure the settled ring before the first sample
@@ -492,7 +494,7 @@ class Bench:
                 "dummy_level": level}
 
     def detector_levels(self, band, ratio, vctrl, gain_code, probe, offsets, ring_edges=None,
-                        cycles=LEVEL_CYCLES):
+                        cycles=LEVEL_CYCLES, block=LEVEL_BLOCK):
         """Steady run holding each offset for a number of reference cycles.
 
         The levels take turns in blocks, so that a slow drift of the ring moves
@@ -503,8 +505,8 @@ class Bench:
         slow drift, and the rises beyond a shorter earlier run follow its last
         reference cycle.
         """
-        schedule = [(index, offset) for _ in range(cycles // LEVEL_BLOCK)
-                    for index, offset in enumerate(offsets) for _ in range(LEVEL_BLOCK)]
+        schedule = [(index, offset) for _ in range(cycles // block)
+                    for index, offset in enumerate(offsets) for _ in range(block)]
         if ring_edges is None:
             step = ratio * probe["ring_period"]
             meets = [probe["target"] + k * step for k in range(len(schedule) + 1)]
@@ -513,7 +515,8 @@ class Bench:
             meets = extended_meets(ring_edges, first + ratio * np.arange(len(schedule) + 1))
         offsets_of = [offset for _, offset in schedule] + [schedule[-1][1]]
         rises = [meet - offset - probe["pulse_delay"] for meet, offset in zip(meets, offsets_of)]
-        run = self.detector_run(band, ratio, vctrl, gain_code, rises)
+        # The last sample only closes the charge window of the one before.
+        run = self.detector_run(band, ratio, vctrl, gain_code, rises, HOLD_READ)
         count = len(schedule)
         measured = edges.phase_error_at(run["sampling"][:count], run["rises"], probe["ring_period"])
         drift = np.polyfit(np.arange(count), measured - np.array(offsets_of[:count]), 1)[0]
@@ -532,18 +535,20 @@ class Bench:
         """
         probe = self.detector_probe(band, ratio, vctrl, gain_code)
 
-        def levels_about(centre, ring_edges=None, cycles=LEVEL_CYCLES):
+        def levels_about(centre, ring_edges=None, cycles=LEVEL_CYCLES, block=LEVEL_BLOCK,
+                         settling=SETTLING_CYCLES):
             data, rises = self.detector_levels(band, ratio, vctrl, gain_code, probe,
                                                [centre - LEVEL_SPAN, centre + LEVEL_SPAN], ring_edges,
-                                               cycles)
-            figures = steady_gains(**data)
+                                               cycles, block)
+            figures = steady_gains(**data, settling=settling)
             for offset, held, charge, spread in figures["means"]:
                 self.log(f"#   N = {ratio}: level at {offset * 1e12:7.1f} ps, held {held * 1e3:7.1f} mV "
                          f"(spread {spread * 1e3:.2f} mV), charge {charge * 1e15:7.3f} fC a cycle")
             return figures, rises
 
         # aim about the predicted zero
-        figures, rises = levels_about(probe["zero"], cycles=AIM_CYCLES)
+        figures, rises = levels_about(probe["zero"], cycles=AIM_CYCLES, block=AIM_CYCLES,
+                                      settling=AIM_SETTLING)
         (low, *_), (high, *_) = sorted(figures["means"])
         outside = not low - LEVEL_SPAN <= figures["charge_zero_offset"] <= high + LEVEL_SPAN
         if high - low < LEVEL_SPAN:

@@ -15,6 +15,8 @@ SETTLE = 24e-9
 STEP = 5e-12
 # The nudge runs measure frequency alone, so they take the staircases' 50 steps a cycle.
 NUDGE_STEP = 16e-12
+# The buffer chains need settled edges only, with the period within 0.1 % of its final value.
+CHAIN_SETTLE = 16e-9
 KICK_CYCLES = 5
 FULL_KICKS = 24
 HALF_PAIRS = (23, 0, 11, 12)
@@ -482,7 +484,7 @@ def chain_transient_deck(env, setting, nodes, data):
             + ring_lines(setting["band"], setting["vctrl"], env["vdd"])
             + "* output buffer and the transmitter load on ph_o\nxout vload 0 ph_o clk_out outbuf\n"
             + TRANSMITTER_LOAD
-            + transient_control(SETTLE, data, probes))
+            + transient_control(CHAIN_SETTLE, data, probes))
 
 
 def chain_noise_deck(env, setting, nodes, stages, folder):

@@ -250,7 +250,8 @@ def test_detector_gains_aim_briefly_then_hold_on_the_aiming_edges(tmp_path):
              "slope": 14e9, "dummy_level": 0.65}
     bench.detector_probe = lambda *arguments: probe
 
-    def levels(band, ratio, vctrl, code, given, offsets, ring_edges=None, cycles=blocks.LEVEL_CYCLES):
+    def levels(band, ratio, vctrl, code, given, offsets, ring_edges=None, cycles=blocks.LEVEL_CYCLES,
+               block=blocks.LEVEL_BLOCK):
         calls.append((list(offsets), ring_edges, cycles))
         run = memory_run(0.3, 6e9, zero, 5e-15, 0.0, offsets, cycles=cycles)
         return {key: np.array(values) for key, values in run.items()}, np.arange(3) * 1e-9 + len(calls)

@@ -62,7 +62,7 @@ The parameters form one dictionary, and the ring's own figures are a dictionary 
 
 The lock time is the later of two instants, both counted from power-up with C1 and vctrl at 0 V and reset released at 0.5 us. The first is the last rise of the lock flag, which must still be high at the end of the run. The second is the reference edge from which the phase error stays within ±10 ps to the end. A run counts as locked only if, over its last 20 reference cycles, the mean frequency is within 20 ppm of N × 50 MHz and the phase error stays within ±10 ps. Otherwise the lock time is infinite.
 
-The phase error is judged about the point where the detector's offset charge is cancelled, offset_charge × N fref / (gm × k × held_gain) with the final gain code, because the loop settles there rather than at zero held difference. A run of 16.5 us leaves room for the 20 checked cycles after a lock near the 15 us limit.
+The phase error is judged about the point where the detector's offset charge is cancelled, offset_charge × N fref / (gm × k × held_gain) with the final gain code, because the loop settles there rather than at zero held difference. A run of 16.5 us leaves room for the 20 checked cycles after a lock near the 15 us limit. The run ends earlier, once the lock flag has been high for 2 us (LOCK_HELD_US), which is five times the 20 checked cycles. A node in the deck integrates the lock flag, a `stop when` in the control block ends the run on it, and the padding that linearize adds after an early stop is cut at the run's own last time point. At tt this saves about a sixth of the run.
 
 The phase-error test matters because the lock flag alone can be fooled. With the transconductor's sign reversed at N = 18, the loop settled half a ring period away (−500 ps), where the held difference is also zero, and the lock flag rose at 13.59 us. That run reports no lock.
 

@@ -6,10 +6,10 @@ The noise budget estimates the integrated jitter of the locked PLL from transist
 
 The ring runs free in the corner's lock band with vctrl at the lock point, biased by the bias block and loaded as in the tuning bench (a tracking sampler copy on ph_s, two inv_1 inputs on ph_d, one inv_4 input on ph_o). Its phase noise is built from its impulse sensitivity function (ISF) and from .noise at frozen points of its cycle.
 
-1. One transient injects 24 charge packets of 2 fC into the first ring node, each at a different phase of a cycle and five cycles after the one before. Four packets of 1 fC follow the full packets that fall near the node's two edges. Every ring transient of the budget takes a 5 ps step, 200 steps a cycle at 1 GHz. The lasting shift of the node's rising edges gives Γ(θ) = Δφ q_max / Δq. The bench prints the ratio of each half-packet shift to its full-packet shift, and it stops when their mean lies outside 0.4 to 0.6.
+1. One transient injects 24 charge packets of 2 fC into the first ring node, each at a different phase of a cycle and five cycles after the one before. Four packets of 1 fC follow the full packets that fall near the node's two edges. The ring transients of the budget take a 5 ps step, 200 steps a cycle at 1 GHz, except the two nudge runs of step 4. The lasting shift of the node's rising edges gives Γ(θ) = Δφ q_max / Δq. The bench prints the ratio of each half-packet shift to its full-packet shift, and it stops when their mean lies outside 0.4 to 0.6.
 2. The three ring nodes are then held by voltage sources at 36 phases of a cycle, taken from the free-running transient, and .noise runs at each phase with the Sparse solver. The holding currents are weighted by each node's ISF at that phase and summed through current-controlled sources. The second and third nodes use the first node's ISF shifted by their measured delay. A source that reaches all three nodes, such as nbias or the V-to-I and starving references, therefore adds coherently.
 3. White noise enters as the cycle mean of the weighted power and flicker noise as the square of the cycle mean of the weighted amplitude. Both give L(f) = S / (2 q_max² (2πf)²). q_max cancels out of L(f), and the bench prints it from the first node's capacitance only to scale Γ.
-4. ngspice gives noise magnitudes only, so the flicker mean is an upper bound. To check it, the bench predicts the frequency change for a steady current into nbias with the same weights (an .ac at each frozen phase) and compares it with two transients at ±0.5 µA. The ratio is printed as isf_dc_check_ratio.
+4. ngspice gives noise magnitudes only, so the flicker mean is an upper bound. To check it, the bench predicts the frequency change for a steady current into nbias with the same weights (an .ac at each frozen phase) and compares it with two transients at ±0.5 µA. These two measure frequency alone, so they take the 16 ps step of the tuning staircases (50 steps a cycle up to 1.25 GHz) rather than 5 ps. The ratio is printed as isf_dc_check_ratio.
 
 The loop gain is G(s) = Kd H(s) Z(s) 2π Kvco / s · exp(−s Tref/2), with Kd = held gain × gm × (k/N) / (2π f0), H(s) = (1 − α) / (1 − α·exp(−s Tref)) the hold's memory and Z(s) the filter's R, C1 and C2. Each source reaches the output through its own transfer:
 
