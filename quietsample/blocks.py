@@ -42,10 +42,11 @@ PULSE_DELAY_GUESS = 0.6e-9
 DETECTOR_STEP = 20e-12
 LEVEL_CYCLES = 8
 LEVEL_BLOCK = 4
-# The aiming run holds each offset for one block of three cycles and keeps the last two.
-AIM_CYCLES = 3
-AIM_SETTLING = 1
 SETTLING_CYCLES = 2
+# The aiming run holds each offset for one block and keeps its last two cycles, as the
+# first block of each offset in the steady run does.
+AIM_CYCLES = LEVEL_BLOCK
+AIM_SETTLING = SETTLING_CYCLES
 LEVEL_SPAN = 15e-12
 HELD_REACH = 0.3
 APERTURE_NODE = "xdetector.bottom"

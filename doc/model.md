@@ -10,20 +10,20 @@ It reports its progress as comment lines that begin with #, and prints its own C
 
 ## Measurements
 
-The ring is measured in two staircases of short transients, with the bias block, the ring and copies of its loads. In the first, vctrl sits on the bias block's vmid and the band steps from 0 to 7. The bench then chooses each ratio's band as the logic's search does. It counts divider cycles over 64 reference cycles, sets the band bits from the top, and finally keeps whichever of the result and the band above it has the count nearer 64. In the second staircase, vctrl steps from 0.4 to 1.4 V in seven levels in each chosen band. A fourth-order polynomial through those points gives the lock point for N × 50 MHz, Kvco there, and Kvco at both ends of the middle third of the band on a log scale. Every ring run uses a maximum time step of 16 ps, which keeps 50 steps a cycle up to 1.25 GHz.
+The ring is measured in two staircases of short transients, with the bias block, the ring and its loads. ph_d drives the divider cell at the run's ratio and the counter selector (mon_count_sel) with sut selected and its window closed, as the logic leaves them in lock. ph_s carries a copy of the sampler switch and its hold capacitor, and ph_d and ph_o the input inverters of the pulse generator and the output buffer. In the first staircase, vctrl sits on the bias block's vmid and the band steps from 0 to 7, 11 ns a band (18 ns for the first), and the frequency is taken over the last 7 ns of each step. The bench then chooses each ratio's band as the logic's search does. It counts divider cycles over 64 reference cycles, sets the band bits from the top, and finally keeps whichever of the result and the band above it has the count nearer 64. In the second staircase, vctrl steps from 0.4 to 1.4 V in seven levels of 14 ns in each chosen band. The ring's frequency still creeps by about 0.1 % a nanosecond at the end of each level, so these figures belong to that timing and the levels are not shortened. A fourth-order polynomial through those points gives the lock point for N × 50 MHz, Kvco there, and Kvco at both ends of the middle third of the band on a log scale. Every ring run uses a maximum time step of 16 ps, which keeps 50 steps a cycle up to 1.25 GHz.
 
 The filter's R, C1 and C2 are fitted to the impedance of the lpf cell at vctrl, from an AC run at the corner. A wrong capacitor in the cell therefore moves the loop figures.
 
 ### Detector
 
-The detector is driven by the ring's own ph_s buffer, with the real pulse generator making samp and gate from a buffered reference, at the ratio's band and lock point. Its gains are taken in steady state at N = 18, because the main hold keeps part of its previous level at every sample, and a sample from the hold's DC state sits far from the level that the loop sees (doc/notes/model-detector-steady-state.md).
+The detector is driven by the ring's own ph_s buffer, with the real pulse generator making samp and gate from a buffered reference, at the ratio's band and lock point. The divider's input on ph_d is a kit inverter in these runs, because the divider and counter selector double the cost of a detector run. In a probe run at tt with and without them, they delayed the ph_d edge by 65 ps and moved the ring period and the ph_s slope by 0.02 %, so they shift only the offsets that the bench quotes against the ph_d rise. Its gains are taken in steady state at N = 18, because the main hold keeps part of its previous level at every sample, and a sample from the hold's DC state sits far from the level that the loop sees (doc/notes/model-detector-steady-state.md).
 
-1. A probe run takes two samples at one offset. The dummy hold's approach over them gives its settled level, and the offset at which the ring's own ph_s waveform falls through that level predicts the zero of the held difference. The probe also gives the ring period after its first 20 ns and the delay from the reference to the sampling instant.
-2. A steady run holds two offsets 15 ps either side of that zero, in turns of four reference cycles, eight cycles at each offset. The reference period is N ring periods, and the sampling offset of every cycle is measured from the ring's own ph_d edges.
-3. Each cycle after the first two of a turn is fitted to the hold's memory, v[n] = α·v[n−1] + (1 − α)·g·(x[n] − x0). The fit gives α, the held gain g and the offset x0 of zero held difference. The charge delivered to vctrl over each cycle is fitted against the held difference, which gives the charge gain and, as its intercept, the charge at zero held difference.
-4. Where the two offsets came out closer than 15 ps, or the charge zero lies outside them, a second steady run places its samples on the first run's own ring edges, about the charge zero (or 0.3 V of held difference towards it). This takes out the ring's slow drift (doc/notes/model-detector-ring-drift.md).
+1. A probe run takes two samples at one offset and ends 3 ns after the second. The dummy hold's approach over them gives its settled level, and the offset at which the ring's own ph_s waveform falls through that level predicts the zero of the held difference. The probe also gives the ring period after its first 20 ns and the delay from the reference to the sampling instant.
+2. A short aiming run holds two offsets 15 ps either side of that zero for four reference cycles each. The reference period is N ring periods, and the sampling offset of every cycle is measured from the ring's own ph_d edges. Its last two cycles at each offset are fitted as in step 4, which gives the charge zero to aim at.
+3. The steady run holds two offsets 15 ps apart in turns of four reference cycles, eight cycles at each offset, with every sample placed on the aiming run's own ring edges. This takes out the ring's slow drift (doc/notes/model-detector-ring-drift.md). The edges past the end of the aiming run follow its last reference cycle, which placed the samples within 0.8 ps of a longer run's edges at tt. The run stays about the probe's zero where the aiming levels came out at least 15 ps apart with the charge zero within 15 ps of them, and moves about the charge zero (or 0.3 V of held difference towards it) otherwise. Where the aiming levels ran together, it aims at zero held difference by the probe's ph_s slope.
+4. Each cycle after the first two of a turn is fitted to the hold's memory, v[n] = α·v[n−1] + (1 − α)·g·(x[n] − x0). The fit gives α, the held gain g and the offset x0 of zero held difference. The charge delivered to vctrl over each cycle is fitted against the held difference, which gives the charge gain and, as its intercept, the charge at zero held difference.
 
-N = 16 and 20 are probed only. Their held gain is N = 18's scaled by the ratio of their ph_s slopes at the crossing, because in steady state the held gain follows that slope. Their charge gain, memory and offset charge are N = 18's, because the transconductor's current follows N/16 while its gate lasts k ring periods. A steady run costs about two CPU minutes, which is why the other ratios are not run in steady state.
+N = 16 and 20 are probed only. Their held gain is N = 18's scaled by the ratio of their ph_s slopes at the crossing, because in steady state the held gain follows that slope. Their charge gain, memory and offset charge are N = 18's, because the transconductor's current follows N/16 while its gate lasts k ring periods. A steady run costs about two and a half CPU minutes, which is why the other ratios are not run in steady state.
 
 ### Helper blocks
 
