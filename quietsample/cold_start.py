@@ -20,7 +20,7 @@ from quietsample import behavioural, cosim, edges  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DECK = "cold_start.sp"
 WAVEFORMS = "cold_start.dat"
-RUN_END = "run_end.dat"
+RUN_END = "run_end.txt"
 VECTORS = ["ph", "tune", "vctrl", "nz", "lock", "ss_en", "cp_en", "vhold", "band_code",
            "gain_code", "held"]
 RATIOS = range(16, 21)
@@ -284,7 +284,7 @@ def write_deck(folder, parameters, ratio, library):
         f"stop when v(lock_held) > {LOCK_HELD_US:g}",
         "run",
         "let run_end = time[length(time) - 1]",
-        f"wrdata {folder / RUN_END} run_end",
+        f"print run_end > {folder / RUN_END}",
         "linearize " + " ".join(VECTORS),
         f"wrdata {folder / WAVEFORMS} " + " ".join(VECTORS),
         ".endc",
@@ -375,6 +375,18 @@ def predicted_lock_point(parameters, ratio, gain_code, gate_cycles=2):
     return parameters["offset_charge"] * frequency / (gm * gate_cycles * parameters["held_gain"])
 
 
+def read_run_end(path):
+    """Last time point of a run, from the line that print wrote."""
+    found = re.search(r"^\s*run_end\s*=\s*(\S+)", Path(path).read_text(), re.M)
+    try:
+        value = float(found.group(1))
+    except (AttributeError, ValueError):
+        raise ColdStartError(f"{path}: no run end") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ColdStartError(f"{path}: run end {value}")
+    return value
+
+
 def simulate(deck, folder, log=print):
     """Run one deck and return its waveforms and CPU seconds."""
     folder = Path(folder)
@@ -417,8 +429,7 @@ def simulate(deck, folder, log=print):
         raise ColdStartError(f"{waveforms} holds {values.shape[1]} vectors, expected {len(VECTORS)}")
 
     # An early stop leaves linearize's grid padded with zeros up to the planned stop.
-    _, end = edges.read_waveforms(folder / RUN_END)
-    run_end = float(end[0, 0])
+    run_end = read_run_end(folder / RUN_END)
     kept = stamps <= run_end
     if not np.any(kept):
         raise ColdStartError(f"{deck} ended at {run_end:.3e} s, before its first sample")

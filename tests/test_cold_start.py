@@ -237,6 +237,15 @@ def test_run_ends_after_the_lock_flag_has_held(tmp_path):
     assert "clock_held lock_held 0 1e-6" in lines
     assert f"stop when v(lock_held) > {cold_start.LOCK_HELD_US:g}" in lines
     assert lines.index(f"stop when v(lock_held) > {cold_start.LOCK_HELD_US:g}") < lines.index("run")
-    assert any(line.startswith("wrdata ") and line.endswith(" run_end") for line in lines)
+    assert any(line.startswith("print run_end > ") for line in lines)
     # the held time must outlast the check cycles of lock_details
     assert cold_start.LOCK_HELD_US * 1e-6 > 2 * cold_start.CHECK_CYCLES / FREF
+
+
+def test_run_end_read_from_the_printed_line(tmp_path):
+    path = tmp_path / "run_end.txt"
+    path.write_text("run_end = 1.405002e-05\n")
+    assert cold_start.read_run_end(path) == pytest.approx(14.05002e-6)
+    path.write_text("\n")
+    with pytest.raises(cold_start.ColdStartError):
+        cold_start.read_run_end(path)
