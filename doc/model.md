@@ -100,7 +100,7 @@ These figures come from the model bench on the schematic cells of main (`signoff
 
 At ss_hot the first steady run's levels ran together (the ring drifted 5.8 ps a cycle), so the second run was aimed at zero held difference, and a straight line through its levels puts the charge zero 1.1 V of held difference away, beyond the hold's range. The behavioural step and the cold start therefore do not lock there, although the transistor loop does, because the charge rises faster than that line at large held differences (doc/notes/model-ss-hot-charge-zero.md).
 
-The bench costs more than its 8-minute aim on these cells. The main hold's large memory and offset charge need a second steady run at N = 18 (about two CPU minutes), and the ring's slow drift alone would need it too. The cold start takes 2.7 to 4.6 CPU minutes and the noise budget about 2.5, and CPU seconds on this shared machine moved by up to half between runs of one deck.
+The bench costs more than its 8-minute aim. On commit b64d037 it took 12.5, 10.9 and 12.9 CPU minutes at tt, ss_hot and ff_cold with JOBS=2 on a shared machine, of which the aiming and steady runs at N = 18 take about 4, the ring staircases with their real ph_d loads 2 to 3, the noise budget 2.5 and the cold start 1.3 (doc/notes/model-bench-cost.md). CPU seconds on this shared machine moved by up to half between runs of one deck.
 
 ## Step agreement
 
