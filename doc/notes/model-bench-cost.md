@@ -37,6 +37,8 @@ The two steady runs are 40 % of the bench. The first one only aims the second. I
 
 The steady run places its samples on the aiming run's ring edges and carries the last reference cycle's advance past the aiming run's end. Refitted from the first eight cycles of the earlier first run, the short aiming run gave the same charge zero (282.28 ps against 282.28 ps), and its carried edges lay within 0.8 ps of the longer run's real ones. An aiming run of three cycles an offset missed the charge zero by 4.7 ps, which moved the bandwidth by 2 %, so the aim keeps four.
 
+At ss_hot the short aim moved the figures. Both aims extrapolate from levels 290 to 460 mV of held difference, because the probe's zero lies 50 to 70 ps late of the charge zero at every corner. The aim of four cycles an offset came out at 291.6 ps, the earlier one of eight at 280.7 ps, against a charge zero of 310 ps. The steady levels therefore sat 4 to 34 ps below the charge zero instead of 16 to 46 ps, and the held gain came out 5.32 mV/ps with α = 0.455, against 5.06 mV/ps and 0.415 (model bench at ss_hot with kit inverters on ph_d, and main at 5b73274). The ss_hot bandwidths rose by about 5 % and the phase margins fell by 1 deg. A steady run centred on the charge zero would need an aim inside the hold's linear range, which the probe does not give.
+
 ## Real loads on ph_d
 
 The ring staircases now load ph_d with the divider cell and the counter selector (mon_count_sel) with sut selected, as the logic leaves them in lock. Both switch at the ring's rate, so a staircase costs 0.5 CPU s a nanosecond instead of 0.22. This adds about 100 CPU s a corner. They move the band frequencies at vmid by up to 0.03 %, but the vctrl staircase by up to 0.15 %, its Kvco at the lock point by +0.5 % and at the low end of the middle third by −1.3 % at tt.
