@@ -566,10 +566,22 @@ class Bench:
                  "on the aiming run's ring edges")
 
         # hold both levels on those edges
-        figures, _ = levels_about(target, rises)
+        figures, steady_rises = levels_about(target, rises)
         (low, *_), (high, *_) = sorted(figures["means"])
         if high - low < LEVEL_SPAN:
             raise BenchError(f"N = {ratio}: steady levels only {(high - low) * 1e12:.1f} ps apart")
+
+        # The probe's zero can lie 50 to 70 ps late, and levels that miss the charge zero by
+        # more than the level span read the held difference where it flattens, so the run is
+        # repeated once about the charge zero that it found.
+        if not low - LEVEL_SPAN <= figures["charge_zero_offset"] <= high + LEVEL_SPAN:
+            target = self.lock_target(figures)
+            self.log(f"#   N = {ratio}: charge zero at {figures['charge_zero_offset'] * 1e12:.1f} ps, outside the "
+                     f"levels; steady run repeated about {target * 1e12:.1f} ps")
+            figures, _ = levels_about(target, steady_rises)
+            (low, *_), (high, *_) = sorted(figures["means"])
+            if high - low < LEVEL_SPAN:
+                raise BenchError(f"N = {ratio}: steady levels only {(high - low) * 1e12:.1f} ps apart")
         if not low - LEVEL_SPAN <= figures["charge_zero_offset"] <= high + LEVEL_SPAN:
             self.log(f"#   N = {ratio}: the charge zero at {figures['charge_zero_offset'] * 1e12:.1f} ps "
                      f"lies outside the levels ({low * 1e12:.1f} to {high * 1e12:.1f} ps), so its gains "
