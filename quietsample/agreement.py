@@ -19,19 +19,20 @@ def _trajectory(times, errors, name):
     return times - times[0], errors
 
 
-def step_error_pct(transistor_times, transistor_errors, model_times, model_errors):
-    """Largest trajectory difference as a percentage of the initial error.
+def step_error_pct(transistor_times, transistor_errors, model_times, model_errors, scale=None):
+    """Largest trajectory difference as a percentage of the step, or else of the initial error.
 
-    Both trajectories are phase errors at the sampling instants, in one
-    unit. The model run starts from the state measured at the transistors'
-    first sample, so both time axes are taken from their first sample. The
-    model is interpolated onto the transistor samples and must cover them.
+    Both trajectories are phase errors from their own equilibrium at the sampling
+    instants, in one unit, and scale is in that unit. The model run starts from
+    the state measured at the transistors' first sample, so both time axes are
+    taken from their first sample. The model is interpolated onto the transistor
+    samples and must cover them.
     """
     t_transistor, e_transistor = _trajectory(transistor_times, transistor_errors, "transistors")
     t_model, e_model = _trajectory(model_times, model_errors, "model")
-    initial = e_transistor[0]
-    if abs(initial) < SMALLEST_INITIAL_ERROR:
-        raise ValueError(f"initial error {initial!r} too small to scale by")
+    initial = e_transistor[0] if scale is None else scale
+    if not np.isfinite(initial) or abs(initial) < SMALLEST_INITIAL_ERROR:
+        raise ValueError(f"step {initial!r} too small to scale by")
     span = t_model[-1] * (1 + 1e-9)
     if t_transistor[-1] > span:
         raise ValueError("model trajectory ends before the transistor trajectory")

@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from quietsample import edges
-from quietsample.transistor_loop import kit_cell_include
+from quietsample.netlist import (BenchError, detector_has_net, instance,  # noqa: F401
+                                 kit_cell_include, subcircuit_ports)
 
 REFERENCE_FREQUENCY = 50e6
 MAX_STEP = 10e-12
@@ -47,12 +48,6 @@ APERTURE_NODE = "xdetector.bottom"
 # filter impedance
 FILTER_FREQUENCIES = np.logspace(3, 9, 25)
 
-# Ports that the present cells may lack. Every other port of a cell must be wired.
-OPTIONAL_PORTS = {"ref", "islew", "vcal", "nz", "vhold", "gain0", "gain1", "gain2", "gain3"}
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -74,34 +69,6 @@ class Corner:
                    Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]),
                    os.environ.get("SIGNOFF_CORNER", "unnamed"),
                    float(os.environ.get("SIGNOFF_TEMP", "27")))
-
-
-def subcircuit_ports(netlist_text):
-    """Port names of every subcircuit in a netlist, by lower-case name."""
-    ports = {}
-    joined = re.sub(r"\n\+", " ", netlist_text)
-    for match in re.finditer(r"^\.subckt\s+(\S+)((?:[ \t]+\S+)*)", joined, re.I | re.M):
-        ports[match.group(1).lower()] = [port.lower() for port in match.group(2).split()]
-    return ports
-
-
-def detector_has_net(netlist_text, net):
-    """Whether the detector subcircuit uses a net of that name."""
-    match = re.search(r"^\.subckt\s+detector\b(.*?)^\.ends", netlist_text, re.I | re.M | re.S)
-    return bool(match) and re.search(rf"(?<![\w.]){re.escape(net)}(?![\w.])", match.group(1)) is not None
-
-
-def instance(ports, cell, name, nodes):
-    """Instance line of a cell with its ports wired by name."""
-    if cell not in ports:
-        raise BenchError(f"no subcircuit {cell} in the cell netlist")
-    missing = [port for port in ports[cell] if port not in nodes]
-    if missing:
-        raise BenchError(f"{cell}: no node for port(s) {', '.join(missing)}")
-    unused = [port for port in nodes if port not in ports[cell] and port not in OPTIONAL_PORTS]
-    if unused:
-        raise BenchError(f"{cell}: no port(s) {', '.join(unused)}")
-    return f"x{name} " + " ".join(nodes[port] for port in ports[cell]) + f" {cell}"
 
 
 def bits(value, count):
@@ -548,6 +515,7 @@ class Bench:
             "pulse_delay": probe["pulse_delay"],
             "ph_s_slope": probe["slope"],
             "sampling_level": probe["dummy_level"],
+            "probe_zero": probe["zero"],
             "samples": figures["kept"],
         }
 

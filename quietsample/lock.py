@@ -21,12 +21,13 @@ def settling_time(reference, offset, band):
 
 
 def loop_figures(stamps, vctrl, sampling, falling, ratio, output=None, sampled=None,
-                 reference_frequency=REFERENCE_FREQUENCY, cycles=LOCK_CYCLES):
+                 reference_frequency=REFERENCE_FREQUENCY, cycles=LOCK_CYCLES, aperture=0.0):
     """Lock, settling, spur and ripple from the edges of a closed run.
 
     sampling holds the sampling instants, falling the ring edges whose phase is
     tracked, output the edges that leave the macro and sampled the falls of the
-    sampled node (both default to falling).
+    sampled node (both default to falling). A bottom-plate sampler holds its
+    sample aperture after each sampling instant.
     """
     reference_period = 1 / reference_frequency
     output_period = reference_period / ratio
@@ -52,7 +53,7 @@ def loop_figures(stamps, vctrl, sampling, falling, ratio, output=None, sampled=N
 
     # A loop of the wrong sign settles on the rising edge instead, so the falling edge must
     # also sit within a quarter period of the sampling instant.
-    on_falling_edge = abs(np.mean(edges.phase_error_at(sampling[-cycles:], sampled,
+    on_falling_edge = abs(np.mean(edges.phase_error_at(sampling[-cycles:] + aperture, sampled,
                                                        output_period))) < output_period / 4
     locked = int(abs(period_ppm) <= 20 and variation < 2e-12 and on_falling_edge)
 
@@ -93,19 +94,72 @@ def cycle_count_errors(windows, output, ratio):
 
 
 def correction_right(errors):
-    """1 when a short run started off its lock point moves toward it.
+    """1 when the error's magnitude falls over a run started off its equilibrium.
 
-    errors are the phase errors from the lock point at each sampling instant,
-    positive when the ring is late. A late ring must end the run earlier than
-    it started and an early ring later, so the correction has the right sign.
+    errors are the phase errors from the equilibrium at each sampling instant. The
+    last must lie closer to zero than the first, and no cycle may lie further out
+    than the first, so a run that swings through zero to a larger error fails.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or len(errors) < 2 or not np.all(np.isfinite(errors)):
         raise ValueError("needs two or more finite errors")
-    first, last = errors[0], errors[-1]
+    first = abs(errors[0])
     if first == 0:
-        raise ValueError("the run starts at the lock point, so no correction shows")
-    return int((first - last) * first > 0)
+        raise ValueError("the run starts at its equilibrium, so no correction shows")
+    return int(abs(errors[-1]) < first and np.max(np.abs(errors[1:])) <= first)
+
+
+def inwin_highs(reads, stamps, inwin, vdd, cycles=64):
+    """Reference cycles of the last ones in which inwin reads high at the logic's clock.
+
+    The logic samples inwin on the rising reference edge, so reads holds those edges.
+    """
+    reads = np.asarray(reads, dtype=float)
+    if len(reads) < cycles:
+        raise ValueError(f"{len(reads)} reference edges, need {cycles}")
+    if reads[-1] > stamps[-1] or reads[-cycles] < stamps[0]:
+        raise ValueError("reference edges outside the run")
+    levels = np.interp(reads[-cycles:], stamps, inwin)
+    return int(np.sum(levels > vdd / 2))
+
+
+def memory_fit(offsets, held):
+    """Held gain, memory and zero of a sampled hold, v[n] = a v[n-1] + (1 - a) g (x[n] - x0).
+
+    offsets are the sampling offsets x[n] in seconds and held the held differences
+    v[n] in volts. Returns (g in V/s, a, x0 in seconds).
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if offsets.shape != held.shape or offsets.ndim != 1 or len(offsets) < 4:
+        raise ValueError("needs four or more offsets and held differences of one length")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(held))):
+        raise ValueError("non-finite sample")
+    if np.ptp(offsets[1:]) == 0:
+        raise ValueError("the offsets do not move, so no gain shows")
+
+    # fit in ps to keep the columns alike
+    matrix = np.column_stack([held[:-1], offsets[1:] * 1e12, np.ones(len(offsets) - 1)])
+    (alpha, slope, intercept), *_ = np.linalg.lstsq(matrix, held[1:], rcond=None)
+    if not 0 <= alpha < 1:
+        raise ValueError(f"memory {alpha:.3f} outside 0 to 1")
+    if slope == 0:
+        raise ValueError("held difference does not follow the offset")
+    gain = slope * 1e12 / (1 - alpha)
+    return float(gain), float(alpha), float(-intercept / slope * 1e-12)
+
+
+def equilibrium(offsets, held, held_gain, charge_zero_held):
+    """Offset at which the hold reads charge_zero_held, from cycles held at one offset.
+
+    The loop's equilibrium is where the detector gives no net charge, which the
+    detector measurement places at a held difference of charge_zero_held.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if offsets.shape != held.shape or len(offsets) < 1 or held_gain <= 0:
+        raise ValueError("needs held cycles and a positive held gain")
+    return float(np.mean(offsets) + (charge_zero_held - np.mean(held)) / held_gain)
 
 
 def excursion(errors):

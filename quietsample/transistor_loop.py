@@ -1,6 +1,5 @@
 """Whole-loop decks, transistor and settling"""
 
-import dataclasses
 import os
 import re
 import resource
@@ -11,20 +10,19 @@ from pathlib import Path
 import numpy as np
 
 from quietsample import edges, lock
+from quietsample.netlist import detector_has_net, instance, kit_cell_include, subcircuit_ports  # noqa: F401
 from quietsample.behavioural import OSDI, compile_models
 
 REFERENCE_FREQUENCY = 50e6
 VMID = 0.9
 STARTUP = 10e-9
-APERTURE_GUESS = 100e-12
-SEARCH_STEP = 20e-12
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-CHARGE_CLOSE = 0.05e-15
-LOCK_CHARGE = 0.2e-15
 EQUILIBRIUM_CLOSE = 50e-6
-NOMINAL_CHARGE_GAIN = 0.02e-15 / 1e-12
 TAP_RESISTANCE = 1e3
 TAP_LOAD = 5e-15
+CLOCK_EDGE = 100e-12
+HOLD_READ = 3e-9
+HELD_NODES = ("xdetector.vmain", "xdetector.vdum")
+APERTURE_NODE = "xdetector.bottom"
 MODELLED_BLOCKS = ("ring", "divider", "outbuf")
 
 
@@ -54,7 +52,8 @@ class LoopSetting:
     stop: float = 50e-9
     max_step: float = 10e-12
     ring_model: RingModel = None
-    paused: bool = False
+    reference_edges: tuple = ()
+    enable_at: float = None
     vectors: list = field(default_factory=lambda: [
         "ref_buf", "samp", "ph_s", "clk_out", "vctrl"])
 
@@ -77,13 +76,6 @@ def environment():
     }
 
 
-def kit_cell_include():
-    # The cell netlist carries only the kit cells that the blocks use, not the bench's own
-    # clkbuf_4 and clkinv_16, so the whole library follows it. ngspice keeps the first
-    # definition of a repeated subcircuit.
-    return ".include " + str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS)
-
-
 # Each block's ports are wired by name, so that a block that gains a port needs no change
 # here. Ports that a block does not have yet are left out.
 LOOP_BLOCKS = [
@@ -102,9 +94,7 @@ LOOP_BLOCKS = [
 
 def loop_instances(netlist, leave_out=()):
     """Instance lines of every loop block that the cell netlist holds."""
-    from quietsample import blocks  # blocks builds on this module
-
-    ports = blocks.subcircuit_ports(Path(netlist).read_text(errors="replace"))
+    ports = subcircuit_ports(Path(netlist).read_text(errors="replace"))
     lines = []
     for cell, name, renamed in LOOP_BLOCKS:
         if cell in leave_out:
@@ -114,15 +104,13 @@ def loop_instances(netlist, leave_out=()):
                 continue
             raise SimulationError(f"no subcircuit {cell} in the cell netlist")
         nodes = {port: renamed.get(port, "0" if port == "vss" else port) for port in ports[cell]}
-        lines.append(blocks.instance(ports, cell, name, nodes))
+        lines.append(instance(ports, cell, name, nodes))
     return lines
 
 
 def filter_node(netlist):
     """The C1 node: a port of lpf where it has one, else its inner node."""
-    from quietsample import blocks  # blocks builds on this module
-
-    ports = blocks.subcircuit_ports(Path(netlist).read_text(errors="replace"))
+    ports = subcircuit_ports(Path(netlist).read_text(errors="replace"))
     return "nz" if "nz" in ports.get("lpf", []) else "xfilter.nz"
 
 
@@ -139,9 +127,16 @@ def deck_text(setting, env, name):
     gain = bits(setting.gain_code, 4)
     period = 1 / REFERENCE_FREQUENCY
     vectors = " ".join(f"v({vector})" for vector in setting.vectors)
-    ss_en = high(1 if setting.sampling_enabled else 0)
-    analysis = "" if setting.paused else (f"tran 1p {setting.stop:.6e} 0 {setting.max_step:.3e}\n"
-                                          f"wrdata {name}.dat {vectors}\n")
+    if setting.enable_at is None:
+        ss_en = high(1 if setting.sampling_enabled else 0)
+    else:
+        # held loop: the samplers track, the transconductor stays off until enable_at
+        ss_en = f"pwl(0 0 {setting.enable_at:.6e} 0 {setting.enable_at + CLOCK_EDGE:.6e} {vdd:g})"
+    if setting.reference_edges:
+        reference = reference_pwl(setting.reference_edges, vdd)
+    else:
+        reference = (f"pulse(0 {vdd:g} {setting.reference_delay:.6e} 100p 100p "
+                     f"{period / 2 - 100e-12:.6e} {period:.6e})")
 
     codes = "\n".join(
         [f"vband{k} band{k} 0 {high(band[k])}" for k in range(3)]
@@ -170,7 +165,7 @@ def deck_text(setting, env, name):
 
 * supply and reference
 vsupply vdd 0 {vdd:g}
-vref ref_src 0 pulse(0 {vdd:g} {setting.reference_delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})
+vref ref_src 0 {reference}
 xrefbuf ref_src 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4
 
 * preset codes from the logic
@@ -187,9 +182,23 @@ xrefbuf ref_src 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4
 .control
 {osdi}set num_threads=1
 set wr_singlescale=false
-{analysis}.endc
+tran 1p {setting.stop:.6e} 0 {setting.max_step:.3e}
+wrdata {name}.dat {vectors}
+.endc
 .end
 """
+
+
+def reference_pwl(rises, vdd):
+    """Reference source rising at each of the given times, 100 ps edges, half a period high."""
+    high = 0.5 / REFERENCE_FREQUENCY - CLOCK_EDGE
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + CLOCK_EDGE, vdd), (rise + CLOCK_EDGE + high, vdd),
+                   (rise + 2 * CLOCK_EDGE + high, 0.0)]
+    if any(later <= earlier for (earlier, _), (later, _) in zip(points[1:], points[2:])):
+        raise ValueError("reference rises must lie more than half a period apart")
+    return "pwl(" + " ".join(f"{t:.9e} {v:g}" for t, v in points) + ")"
 
 
 TRANSMITTER_LOAD = """* transmitter load, 500 um of met3 as a pi
@@ -259,70 +268,6 @@ def run(setting, env, name):
     return time, dict(zip(setting.vectors, values.T))
 
 
-PAUSED = "@@paused"
-
-
-def run_until(text, folder, name, vectors, stop, max_step, first_check, check_step, settled):
-    """Transient of a deck with no analysis of its own, in ngspice's pipe mode, paused every
-    check_step from first_check until settled(time, waves) holds or the run reaches stop.
-
-    A pause leaves the solver's steps alone, so the edges match an uninterrupted run's
-    within a few fs.
-    """
-    folder = Path(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    data = folder / f"{name}.dat"
-    write = f"wrdata {data.name} " + " ".join(f"v({vector})" for vector in vectors)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=folder, stdin=subprocess.PIPE,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-
-        def command(*lines):
-            process.stdin.write("".join(line + "\n" for line in lines))
-            process.stdin.flush()
-
-        def reading():
-            for line in process.stdout:
-                out.write(line)
-                if line.strip() == PAUSED:
-                    try:
-                        return edges.read_waveforms(data)
-                    except ValueError as error:
-                        raise SimulationError(f"{name}: {error} (see {log})") from None
-            raise SimulationError(f"ngspice ended before its pause on {deck} (see {log})")
-
-        # run to the first check, then on by check_step
-        pause = first_check
-        try:
-            command(f"stop when time > {pause:.6e}", f"tran 1p {stop:.6e} 0 {max_step:.3e}", write,
-                    f"echo {PAUSED}")
-            while True:
-                time, values = reading()
-                if time[-1] < min(pause, stop) * (1 - 1e-9):
-                    raise SimulationError(f"{name} stopped at {time[-1] * 1e9:.1f} ns (see {log})")
-                waves = dict(zip(vectors, values.T))
-                if time[-1] >= stop * (1 - 1e-9) or settled(time, waves):
-                    break
-                pause += check_step
-                stop_line = [f"stop when time > {pause:.6e}"] if pause < stop else []
-                command("delete all", *stop_line, "resume", write, f"echo {PAUSED}")
-            command("quit")
-        except BaseException:
-            process.kill()
-            raise
-        finally:
-            # end ngspice and keep its own CPU seconds
-            process.stdin.close()
-            out.writelines(process.stdout)
-            _, _, usage = os.wait4(process.pid, 0)
-            CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
-    if re.search(r"^\s*(Error|ERROR)", log.read_text(errors="replace"), re.M):
-        raise SimulationError(f"ngspice failed on {deck} (see {log})")
-    return time, waves
-
-
 def child_cpu_minutes():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (usage.ru_utime + usage.ru_stime) / 60
@@ -355,13 +300,16 @@ class Loop:
         self.log = log
         self.runs = 0
         self.measured = {}
+        text = Path(self.env["netlist"]).read_text(errors="replace")
+        self.aperture_node = detector_has_net(text, "bottom")
 
     def open_loop(self, band, vctrl, stop=25e-9):
         self.runs += 1
+        vectors = ["ref_src", "samp", "ph_s", "clk_out"]
+        if self.aperture_node:
+            vectors.append(APERTURE_NODE)
         setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl, gain_code=self.gain_code,
-                              ring_model=self.ring_model,
-                              stop=stop,
-                              vectors=["ref_src", "samp", "ph_s", "clk_out"])
+                              ring_model=self.ring_model, stop=stop, vectors=vectors)
         frequency, time, waves = open_loop_frequency(
             setting, self.env, f"{self.name}_open{self.runs:02d}", self.vdd)
         self.log(f"# open loop: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.5f} GHz")
@@ -387,70 +335,11 @@ class Loop:
         slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
         return result, slope
 
-    def closed(self, band, vctrl, reference_delay, stop, max_step=10e-12, settled=None,
-               first_check=None, check_step=None):
-        """Closed run to stop, or until settled(time, waves) holds at one of its checks."""
-        self.runs += 1
-        setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl, gain_code=self.gain_code,
-                              ring_model=self.ring_model,
-                              reference_delay=reference_delay, sampling_enabled=True,
-                              stop=stop, max_step=max_step,
-                              vectors=["samp", "ph_s", "clk_out", "vctrl", "inwin"])
-        name = f"{self.name}_closed"
-        if settled is None:
-            self.log(f"# closed loop: band {band}, vctrl {vctrl:.4f} V, {stop * 1e6:.2f} us")
-            return run(setting, self.env, name)
-        self.log(f"# closed loop: band {band}, vctrl {vctrl:.4f} V, until settled, at most "
-                 f"{stop * 1e6:.2f} us")
-        text = deck_text(dataclasses.replace(setting, paused=True), self.env, name)
-        return run_until(text, self.env["folder"], name, setting.vectors, stop, max_step, first_check,
-                         check_step, settled)
+    def placement(self, time, waves, sampling_level, offset_shift=0.0):
+        """Offset of the sampling instant before a clk_out rise at which ph_s falls through
+        sampling_level as the bottom plates open, and the open run's timing.
 
-    def cycle_charge(self, band, vctrl, reference_delay, capacitors):
-        """Net charge into the filter over the second sampling cycle, with its held
-        difference and edge offset.
-
-        The charge is read as C1 dv(nz) + C2 dv(vctrl) from before the second sample to
-        well after its gate, because the filter keeps every charge the detector gives it.
-        The first cycle is left out because its hold starts from the operating point.
-        """
-        self.runs += 1
-        node = filter_node(self.env["netlist"])
-        period = 1 / REFERENCE_FREQUENCY
-        setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl, gain_code=self.gain_code,
-                              ring_model=self.ring_model, reference_delay=reference_delay,
-                              sampling_enabled=True, stop=reference_delay + period + 12e-9,
-                              vectors=["samp", "clk_out", "vctrl", node, "xdetector.vmain",
-                                       "xdetector.vdum"])
-        time, waves = run(setting, self.env, f"{self.name}_charge{self.runs:02d}")
-        half = self.vdd / 2
-        sample = edges.crossings(time, waves["samp"], half, "fall")
-        ring_edges = edges.crossings(time, waves["clk_out"], half, "rise")
-        if len(sample) < 2:
-            raise SimulationError(f"charge run gave {len(sample)} sampling instants")
-        before, after = sample[1] - 2e-9, sample[1] + 10e-9
-        if after > time[-1]:
-            raise SimulationError("charge run ends before its second gate has passed")
-        c1, c2 = capacitors
-
-        def change(vector):
-            return np.interp(after, time, waves[vector]) - np.interp(before, time, waves[vector])
-
-        charge = c1 * change(node) + c2 * change("vctrl")
-        read = sample[1] + 3e-9
-        held = (np.interp(read, time, waves["xdetector.vmain"]) -
-                np.interp(read, time, waves["xdetector.vdum"]))
-        offset = edges.phase_error_at(sample[1:2], ring_edges, 1 / self.target)[0]
-        return float(charge), float(held), float(offset)
-
-    def charge_preset(self, band, vctrl, time, waves, start_error, capacitors, guess=None,
-                      runs=6):
-        """Reference delay that starts the loop start_error late of its charge zero.
-
-        The detector's own charge moves the lock point away from the held-difference
-        zero, so the lock point is searched as the edge offset at which the net charge
-        of a whole sampling cycle is zero. Returns the delay, the lock point, and the
-        held and charge gains there.
+        offset_shift moves the aim from that crossing, as the charge zero lies off it.
         """
         half = self.vdd / 2
         reference = edges.crossings(time, waves["ref_src"], half, "rise")
@@ -458,59 +347,69 @@ class Loop:
         ring_edges = edges.crossings(time, waves["clk_out"], half, "rise")
         if len(reference) < 1 or len(sample) < 1:
             raise SimulationError("open loop gave no reference or sampling edge")
-        pulse_delay = sample[0] - reference[0]
-        later = ring_edges[ring_edges > 8e-9]
-        if len(later) < 1:
-            raise SimulationError("no clk_out edge after the start-up")
+        later = ring_edges[ring_edges > STARTUP]
+        falls = edges.crossings(time, waves["ph_s"], sampling_level, "fall")
+        falls = falls[falls > STARTUP]
+        if len(later) < 4 or len(falls) < 4:
+            raise SimulationError("open loop gave too few ring edges after its start-up")
+        aperture = 0.0
+        if APERTURE_NODE in waves:
+            opening = edges.crossings(time, waves[APERTURE_NODE], half, "fall")
+            opening = opening[opening >= sample[0]]
+            if len(opening) < 1 or not 0 <= opening[0] - sample[0] < HOLD_READ:
+                raise SimulationError("the bottom plates do not open after the samp fall")
+            aperture = float(opening[0] - sample[0])
+
+        # clk_out rise less the ph_s crossing, then the offset of the sampling instant
         output_period = 1 / self.target
-        edge_offset = reference[0] - 5e-9
+        spacing = float(np.mean(edges.phase_error_at(falls, later, output_period)))
+        offset = spacing + aperture + offset_shift
+        return {"offset": offset, "aperture": aperture, "pulse_delay": float(sample[0] - reference[0]),
+                "edge_offset": float(reference[0] - LoopSetting.reference_delay),
+                "first_rise": float(later[0]), "spacing": spacing}
 
-        def delay_for(offset):
-            return later[0] - offset - pulse_delay - edge_offset
+    def stepped(self, band, vctrl, timing, offset, held, step, closed, tail=0.25, max_step=10e-12):
+        """Loop held at its equilibrium, then closed with a step on the reference.
 
-        if guess is None:
-            falls = edges.crossings(time, waves["ph_s"], half, "fall")
-            spacing = edges.phase_error_at(falls[falls > 8e-9], ring_edges, output_period)
-            guess = APERTURE_GUESS + float(np.mean(spacing))
+        The transconductor stays off for held reference cycles while the samplers track at
+        offset, so the holds, mirrors and ring references settle as in lock. It is then
+        enabled on the same cycle as the reference's edges move late by step, and the loop
+        runs closed for closed cycles.
+        """
+        self.runs += 1
+        period = 1 / REFERENCE_FREQUENCY
+        first = timing["first_rise"] - offset - timing["pulse_delay"] - timing["edge_offset"]
+        while first < STARTUP:
+            first += period
+        rises = tuple(first + index * period + (step if index >= held else 0.0)
+                      for index in range(held + closed + 1))
+        enable = first + (held - 0.5) * period
+        stop = rises[held + closed - 1] + tail * period + timing["pulse_delay"]
+        vectors = ["ref_buf", "samp", "ph_s", "clk_out", "vctrl", "inwin", *HELD_NODES]
+        if self.aperture_node:
+            vectors.append(APERTURE_NODE)
+        setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl, gain_code=self.gain_code,
+                              ring_model=self.ring_model, reference_edges=rises, enable_at=enable,
+                              sampling_enabled=True, stop=stop, max_step=max_step, vectors=vectors)
+        self.log(f"# held and stepped loop: band {band}, vctrl {vctrl:.4f} V, {held} held cycles at "
+                 f"{offset * 1e12:.1f} ps, step {step * 1e12:.1f} ps, {closed} closed cycles, "
+                 f"{stop * 1e6:.3f} us")
+        time, waves = run(setting, self.env, f"{self.name}_stepped")
+        return time, waves, enable
 
-        # secant search on the net charge of a cycle
-        # The search steps the requested offset, because the first cycle's charge moves the
-        # ring before the second sample, so the measured offset does not follow it one to one.
-        points = []
-        requested = guess
-        for _ in range(runs):
-            charge, held, measured = self.cycle_charge(band, vctrl, delay_for(requested), capacitors)
-            self.log(f"# charge zero search: offset {measured * 1e12:.1f} ps, held "
-                     f"{held * 1e3:.0f} mV, charge {charge * 1e15:.3f} fC")
-            points.append((requested, measured, held, charge))
-            if abs(charge) < CHARGE_CLOSE and len(points) >= 2:
-                break
-            if len(points) == 1 or points[-1][3] == points[-2][3]:
-                step = -charge / NOMINAL_CHARGE_GAIN
-            else:
-                (r1, _, _, q1), (r2, _, _, q2) = points[-2], points[-1]
-                step = -q2 * (r2 - r1) / (q2 - q1)
-            requested += float(np.clip(step, -2 * SEARCH_STEP, 2 * SEARCH_STEP))
-        if len(points) < 2:
-            raise SimulationError("charge zero search ran fewer than two runs")
 
-        # lock point and gains from a line through the points near the zero
-        near = sorted(points, key=lambda point: abs(point[3]))[:3]
-        measured = np.array([point[1] for point in near])
-        if np.ptp(measured) < 3e-12:
-            near = sorted(points, key=lambda point: abs(point[3]))
-            measured = np.array([point[1] for point in near])
-        charges = np.array([point[3] for point in near])
-        held = np.array([point[2] for point in near])
-        if np.ptp(measured) == 0:
-            raise SimulationError("charge zero search gave no spread of offsets")
-        charge_gain, charge_intercept = np.polyfit(measured, charges, 1)
-        held_gain = np.polyfit(measured, held, 1)[0]
-        lock_point = -charge_intercept / charge_gain
-        if min(abs(charges)) > LOCK_CHARGE:
-            self.log(f"# charge zero search ended {min(abs(charges)) * 1e15:.3f} fC from zero, so "
-                     "its lock point is an extrapolation")
-        return delay_for(lock_point + start_error), lock_point, held_gain, charge_gain
+def cycles_of(time, waves, vdd, output_period, held_cycles):
+    """Offsets and held differences at each sampling instant of a held and stepped run."""
+    half = vdd / 2
+    sampling = edges.crossings(time, waves["samp"], half, "fall")
+    sampling = sampling[sampling + HOLD_READ < time[-1]]
+    output = edges.crossings(time, waves["clk_out"], half, "rise")
+    if len(sampling) < held_cycles + 2:
+        raise SimulationError(f"stepped run gave {len(sampling)} sampling instants")
+    offsets = edges.phase_error_at(sampling, output, output_period)
+    difference = waves[HELD_NODES[0]] - waves[HELD_NODES[1]]
+    held = np.interp(sampling + HOLD_READ, time, difference)
+    return sampling, offsets, held
 
 
 def lock_figures(time, waves, ratio, vdd):

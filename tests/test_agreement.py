@@ -73,3 +73,21 @@ def test_garbled_input_fails(case):
         model_errors = errors[:-1]
     with pytest.raises(ValueError):
         agreement.step_error_pct(transistor_times, transistor_errors, model_times, model_errors)
+
+
+def test_scaled_by_the_step():
+    # a 3 ps difference on a 32 ps step started 36 ps out
+    times = np.arange(10) * 20e-9
+    transistors = decay(times, 36.0, 2e6)
+    model = transistors + np.where(np.arange(10) == 4, -3.0, 0.0)
+    figure = agreement.step_error_pct(times, transistors, times, model, scale=32.0)
+    assert figure == pytest.approx(3.0 / 32.0 * 100, rel=1e-9)
+
+
+def test_zero_or_missing_step_fails():
+    times = np.arange(10) * 20e-9
+    with pytest.raises(ValueError):
+        agreement.step_error_pct(times, decay(times, 30.0, 2e6), times, decay(times, 30.0, 2e6), scale=0.0)
+    with pytest.raises(ValueError):
+        agreement.step_error_pct(times, decay(times, 30.0, 2e6), times, decay(times, 30.0, 2e6),
+                                 scale=float("nan"))
