@@ -13,11 +13,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from quietsample import agreement, behavioural, blocks, edges, fitting, lock  # noqa: E402
 from quietsample import transistor_loop as tl  # noqa: E402
 
-# The reference steps late by STEP on the cycle that closes the loop. Its first closed sample
-# then lies STEP plus the placement's own error from the equilibrium, which keeps the settling
-# run's start within the 20 to 40 ps of the loop_start row.
+# The reference steps early by STEP on the cycle that closes the loop, so the ring lags its
+# new sampling instants by STEP plus the placement's own error, within the 20 to 40 ps of the
+# loop_start row.
 STEP = 32e-12
 HELD_CYCLES = 4
+# The fitted oscillator's frequency does not follow the time step, so the settling deck takes
+# twice the transistor deck's step (55 steps a ring cycle, 28 % less CPU time at tt).
+SETTLING_STEP = 20e-12
 TRANSISTOR_CYCLES = 10
 # The logic declares lock on 60 highs of inwin in 64 cycles, and the lock figures take the
 # last 20 cycles, so the settling run closes for 66.
@@ -27,6 +30,8 @@ INWIN_LEAST = 60
 EQUILIBRIUM_CYCLES = 2
 MODEL_RUN = 1.5e-6
 SLOPE_SPAN = 20e-12
+SLOPE_FITS = 3
+SLOPE_MATCH = 0.05
 JOBS = max(1, int(os.environ.get("JOBS", "1")))
 
 
@@ -60,30 +65,38 @@ def model_run(folder, measured, ratio, vctrl, gains, start):
     return trajectory
 
 
-def presets(loop, band, vctrl, sampling_level, shift, frequency=None):
-    """Open-loop timing of a deck at vctrl, searched for N x 50 MHz where frequency is None."""
-    if frequency is None:
-        (vctrl, frequency, time, waves), kvco = loop.equilibrium(band, loop.open_loop(band, tl.VMID)[0])
-        say(f"# {loop.name} deck: equilibrium vctrl {vctrl:.4f} V at {frequency / 1e9:.6f} GHz, "
-            f"Kvco {kvco / 1e6:.0f} MHz/V")
+def equilibrium(loop, band, curve=None):
+    """Equilibrium vctrl of a deck and its open-loop run there.
+
+    A transistor deck's search starts from its own frequency at vmid, and the fitted
+    oscillator's from its tuning curve.
+    """
+    if curve is None:
+        vctrl, kvco = tl.VMID, 250e6
+        frequency = loop.open_loop(band, vctrl)[0]
     else:
-        kvco = None
-        frequency, time, waves = loop.open_loop(band, vctrl)
+        vctrl = float(curve.vctrl_for(loop.target))
+        frequency, kvco = float(curve(vctrl)), float(curve.kvco(vctrl))
+    (vctrl, frequency, time, waves), kvco = loop.equilibrium(band, frequency, vctrl, kvco=kvco)
+    say(f"# {loop.name} deck: equilibrium vctrl {vctrl:.4f} V at {frequency / 1e9:.6f} GHz, "
+        f"Kvco {kvco / 1e6:.0f} MHz/V")
+    return vctrl, kvco, time, waves
+
+
+def timing_of(loop, time, waves, sampling_level, shift):
+    """ph_s slope at the sampling level and the open-loop timing of a deck."""
     slope = edges.crossing_slope(time, waves["ph_s"], sampling_level, "fall", SLOPE_SPAN)
     timing = loop.placement(time, waves, sampling_level, shift)
     say(f"# {loop.name} deck: ph_s falls through {sampling_level:.3f} V at {slope * 1e-9:.2f} mV/ps, "
         f"{timing['spacing'] * 1e12:.1f} ps before the clk_out rise; bottom plates open "
         f"{timing['aperture'] * 1e12:.1f} ps after samp falls; aim {timing['offset'] * 1e12:.1f} ps")
-    return vctrl, frequency, kvco, slope, timing
+    return slope, timing
 
 
 def analyse(time, waves, loop, closed, held_gain, charge_zero_held):
     """Equilibrium, errors from it and the loop's own held gain of a held and stepped run."""
     output_period = 1 / loop.target
-    sampling, offsets, held = tl.cycles_of(time, waves, loop.vdd, output_period, HELD_CYCLES)
-    if len(sampling) < HELD_CYCLES + closed:
-        raise tl.SimulationError(f"{loop.name}: {len(sampling)} sampling instants for "
-                                 f"{HELD_CYCLES + closed} cycles")
+    sampling, offsets, held = tl.cycles_of(time, waves, loop.vdd, output_period, HELD_CYCLES + closed)
     sampling, offsets, held = (values[:HELD_CYCLES + closed] for values in (sampling, offsets, held))
     settled = slice(HELD_CYCLES - EQUILIBRIUM_CYCLES, HELD_CYCLES)
     equilibrium = lock.equilibrium(offsets[settled], held[settled], held_gain, charge_zero_held)
@@ -120,15 +133,43 @@ def main():
         f"of held difference, {shift * 1e12:.1f} ps from the ph_s crossing's prediction")
 
     # presets of both decks
+    level = gains["sampling_level"]
     transistors = tl.Loop(ratio=ratio, log=say, gain_code=code, name="transistor")
-    vctrl, _, kvco, slope, timing = presets(transistors, band, None, gains["sampling_level"], shift)
+    vctrl, kvco, time, waves = equilibrium(transistors, band)
+    slope, timing = timing_of(transistors, time, waves, level, shift)
+
+    # The taps and the sampler's load flatten the fitted oscillator's ph_s, so its slope is
+    # scaled to the transistor ring's at the sampling level. The slope moves no edge.
     curve = measured.curves[band]
     settling_vctrl = float(curve.vctrl_for(ratio * blocks.REFERENCE_FREQUENCY))
     ring_model = tl.RingModel(dict(zip(fitting.RING_PARAMETERS, map(float, curve.about(settling_vctrl)))),
                               settling_vctrl, slope)
-    settling = tl.Loop(ratio=ratio, log=say, gain_code=code, ring_model=ring_model, name="settling")
-    settling_vctrl, *_, settling_timing = presets(settling, band, settling_vctrl, gains["sampling_level"],
-                                                  shift, frequency=settling.target)
+    for fit in range(SLOPE_FITS):
+        settling = tl.Loop(ratio=ratio, log=say, gain_code=code, ring_model=ring_model, name=f"settling{fit}",
+                           max_step=SETTLING_STEP)
+        if fit == 0:
+            settling_vctrl, _, time, waves = equilibrium(settling, band, curve)
+        else:
+            _, time, waves = settling.open_loop(band, settling_vctrl)
+        settling_slope, settling_timing = timing_of(settling, time, waves, level, shift)
+        mismatch = settling_slope / slope - 1
+        if abs(mismatch) <= SLOPE_MATCH:
+            break
+        ring_model = ring_model.scaled(slope / settling_slope)
+    say(f"# settling deck's ph_s slope {mismatch * 100:+.1f} % against the transistor ring's")
+
+    # The settling run's start is a row of its own, so a short held run of the settling deck
+    # finds its equilibrium first.
+    time, waves, _ = settling.stepped(band, settling_vctrl, settling_timing, settling_timing["offset"],
+                                      HELD_CYCLES + 1, 0.0, 0)
+    output_period = 1 / settling.target
+    _, offsets, held = tl.cycles_of(time, waves, settling.vdd, output_period, HELD_CYCLES + 1)
+    offsets, held = offsets[:HELD_CYCLES + 1], held[:HELD_CYCLES + 1]
+    settled = slice(HELD_CYCLES + 1 - EQUILIBRIUM_CYCLES, HELD_CYCLES + 1)
+    settling_timing["offset"] = lock.equilibrium(offsets[settled], held[settled], held_gain, charge_zero_held)
+    say(f"# settling deck held at " + ", ".join(f"{x * 1e12:.1f}" for x in offsets) + " ps with " +
+        ", ".join(f"{h * 1e3:.1f}" for h in held) + f" mV held, so its equilibrium lies at "
+        f"{settling_timing['offset'] * 1e12:.1f} ps")
 
     # held and stepped runs, side by side where the job count allows
     runs = {}
@@ -136,7 +177,7 @@ def main():
     def stepped(name, loop, loop_vctrl, loop_timing, closed):
         try:
             runs[name] = loop.stepped(band, loop_vctrl, loop_timing, loop_timing["offset"], HELD_CYCLES,
-                                      STEP, closed)
+                                      -STEP, closed)
         except Exception as error:  # reported after the join
             runs[name] = error
 
@@ -193,7 +234,7 @@ def main():
                comments="", header="sampling_instant_s,phase_error_ps,from_lock_point_ps")
     reads = edges.crossings(time, waves["ref_buf"], half, "rise")
     inwin = lock.inwin_highs(reads[reads > closed[0]], time, waves["inwin"], settling.vdd, INWIN_CYCLES)
-    settling_minutes = tl.CPU_SECONDS["settling_stepped"] / 60
+    settling_minutes = tl.CPU_SECONDS[f"{settling.name}_stepped"] / 60
     say(f"# settling run: locked {figures['locked']}, first closed sample {trajectory[0, 2]:.1f} ps from its "
         f"lock point, inwin high in {inwin} of the last {INWIN_CYCLES} cycles, {settling_minutes:.1f} CPU minutes")
     settling_gains = dict(gains, held_gain=long["held_gain"])
@@ -229,6 +270,7 @@ def main():
     figures["loop_held_gain_mv_per_ps"] = short["held_gain"] * 1e-9
     figures["loop_alpha"] = short["alpha"]
     figures["held_gain_against_loop_pct"] = (held_gain / short["held_gain"] - 1) * 100
+    figures["settling_slope_against_transistors_pct"] = mismatch * 100
     figures["settling_held_gain_against_transistors_pct"] = (long["held_gain"] / short["held_gain"] - 1) * 100
     figures["equilibrium_ps"] = short["equilibrium"] * 1e12
     figures["aim_ps"] = timing["offset"] * 1e12

@@ -15,7 +15,9 @@ from quietsample.behavioural import OSDI, compile_models
 
 REFERENCE_FREQUENCY = 50e6
 VMID = 0.9
-STARTUP = 10e-9
+# The ring's period settles with a time constant of about 5 ns from the operating point, so
+# open-loop runs read their period and timing from 25 ns on.
+STARTUP = 25e-9
 EQUILIBRIUM_CLOSE = 50e-6
 TAP_RESISTANCE = 1e3
 TAP_LOAD = 5e-15
@@ -23,6 +25,7 @@ CLOCK_EDGE = 100e-12
 HOLD_READ = 3e-9
 HELD_NODES = ("xdetector.vmain", "xdetector.vdum")
 APERTURE_NODE = "xdetector.bottom"
+STEPPED_VECTORS = ("ref_buf", "samp", "ph_s", "clk_out", "vctrl", "inwin", *HELD_NODES)
 MODELLED_BLOCKS = ("ring", "divider", "outbuf")
 
 
@@ -178,7 +181,7 @@ xrefbuf ref_src 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4
 .ic v(vctrl)={setting.vctrl:.6f} v({filter_node(env['netlist'])})={setting.vctrl:.6f}
 {ring_start}
 
-.options method=trap
+.options method=trap klu
 .control
 {osdi}set num_threads=1
 set wr_singlescale=false
@@ -216,7 +219,7 @@ def behavioural_lines(model, ratio, vdd):
     law = " ".join(f"{name}={value:.9g}" for name, value in model.coefficients.items())
     return f"""* behavioural oscillator, fitted at this corner
 * Each tap sees its load through a resistor, so the sampler still kicks ph_s back. The
-* slope is fitted so that the held gain matches the transistor loop's.
+* slope is scaled so that ph_s falls through the sampling level as steeply as the ring cell's.
 nring vctrl ring_phase ring_core 0 ring_model
 .model ring_model ring {law} v0={model.v0:.9g} vdd={vdd:g} slope={model.slope:.6g}
 rtap_s ring_core ph_s {TAP_RESISTANCE:g}
@@ -287,8 +290,9 @@ def open_loop_frequency(setting, env, name, vdd):
 class Loop:
     """Open-loop presets and the closed run of the transistor loop at one corner."""
 
-    def __init__(self, ratio=18, log=print, gain_code=8, ring_model=None, name="loop"):
+    def __init__(self, ratio=18, log=print, gain_code=8, ring_model=None, name="loop", max_step=10e-12):
         self.env = environment()
+        self.max_step = max_step
         self.ring_model = ring_model
         self.name = name
         if ring_model:
@@ -303,37 +307,39 @@ class Loop:
         text = Path(self.env["netlist"]).read_text(errors="replace")
         self.aperture_node = detector_has_net(text, "bottom")
 
-    def open_loop(self, band, vctrl, stop=25e-9):
+    def open_loop(self, band, vctrl, stop=40e-9):
         self.runs += 1
         vectors = ["ref_src", "samp", "ph_s", "clk_out"]
         if self.aperture_node:
             vectors.append(APERTURE_NODE)
         setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl, gain_code=self.gain_code,
-                              ring_model=self.ring_model, stop=stop, vectors=vectors)
+                              ring_model=self.ring_model, stop=stop, max_step=self.max_step,
+                              vectors=vectors)
         frequency, time, waves = open_loop_frequency(
             setting, self.env, f"{self.name}_open{self.runs:02d}", self.vdd)
         self.log(f"# open loop: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.5f} GHz")
         self.measured[(band, round(vctrl, 6))] = frequency
         return frequency, time, waves
 
-    def equilibrium(self, band, frequency_at_vmid, vctrl=0.9, runs=3):
-        # Secant search on vctrl, from vmid and a first guess at 250 MHz/V
-        points = [(vctrl, frequency_at_vmid)]
-        guess = vctrl + (self.target - frequency_at_vmid) / 250e6
+    def equilibrium(self, band, frequency, vctrl=0.9, runs=3, kvco=250e6):
+        """Secant search on vctrl for N x 50 MHz, from a known point and a first guess of Kvco.
+
+        Returns the last run as (vctrl, frequency, time, waves) and the last Kvco estimate.
+        """
+        point = (vctrl, frequency)
+        guess = vctrl + (self.target - frequency) / kvco
         result = None
         for _ in range(runs):
             guess = float(np.clip(guess, 0.3, 1.5))
             frequency, time, waves = self.open_loop(band, guess)
-            points.append((guess, frequency))
+            if abs(guess - point[0]) > 1e-6 and frequency != point[1]:
+                kvco = (frequency - point[1]) / (guess - point[0])
+            point = (guess, frequency)
             result = (guess, frequency, time, waves)
             if abs(frequency / self.target - 1) < EQUILIBRIUM_CLOSE:
                 break
-            (v1, f1), (v2, f2) = points[-2], points[-1]
-            if f2 == f1:
-                break
-            guess = v2 + (self.target - f2) * (v2 - v1) / (f2 - f1)
-        slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-        return result, slope
+            guess += (self.target - frequency) / kvco
+        return result, kvco
 
     def placement(self, time, waves, sampling_level, offset_shift=0.0):
         """Offset of the sampling instant before a clk_out rise at which ph_s falls through
@@ -368,13 +374,13 @@ class Loop:
                 "edge_offset": float(reference[0] - LoopSetting.reference_delay),
                 "first_rise": float(later[0]), "spacing": spacing}
 
-    def stepped(self, band, vctrl, timing, offset, held, step, closed, tail=0.25, max_step=10e-12):
+    def stepped(self, band, vctrl, timing, offset, held, step, closed, tail=0.25):
         """Loop held at its equilibrium, then closed with a step on the reference.
 
         The transconductor stays off for held reference cycles while the samplers track at
         offset, so the holds, mirrors and ring references settle as in lock. It is then
-        enabled on the same cycle as the reference's edges move late by step, and the loop
-        runs closed for closed cycles.
+        enabled on the same cycle as the reference's edges move by step, and the loop runs
+        closed for closed cycles. With no closed cycles the run ends after the held ones.
         """
         self.runs += 1
         period = 1 / REFERENCE_FREQUENCY
@@ -383,29 +389,30 @@ class Loop:
             first += period
         rises = tuple(first + index * period + (step if index >= held else 0.0)
                       for index in range(held + closed + 1))
-        enable = first + (held - 0.5) * period
-        stop = rises[held + closed - 1] + tail * period + timing["pulse_delay"]
-        vectors = ["ref_buf", "samp", "ph_s", "clk_out", "vctrl", "inwin", *HELD_NODES]
+        enable = first + (held - 0.5) * period if closed else None
+        stop = rises[held + closed - 1] + tail * period + timing["pulse_delay"] + HOLD_READ
+        vectors = list(STEPPED_VECTORS)
         if self.aperture_node:
             vectors.append(APERTURE_NODE)
         setting = LoopSetting(band=band, ratio=self.ratio, vctrl=vctrl, gain_code=self.gain_code,
                               ring_model=self.ring_model, reference_edges=rises, enable_at=enable,
-                              sampling_enabled=True, stop=stop, max_step=max_step, vectors=vectors)
-        self.log(f"# held and stepped loop: band {band}, vctrl {vctrl:.4f} V, {held} held cycles at "
+                              sampling_enabled=False, stop=stop, max_step=self.max_step, vectors=vectors)
+        kind = "held and stepped" if closed else "held"
+        self.log(f"# {kind} loop: band {band}, vctrl {vctrl:.4f} V, {held} held cycles at "
                  f"{offset * 1e12:.1f} ps, step {step * 1e12:.1f} ps, {closed} closed cycles, "
                  f"{stop * 1e6:.3f} us")
-        time, waves = run(setting, self.env, f"{self.name}_stepped")
+        time, waves = run(setting, self.env, f"{self.name}_{'stepped' if closed else 'held'}")
         return time, waves, enable
 
 
-def cycles_of(time, waves, vdd, output_period, held_cycles):
+def cycles_of(time, waves, vdd, output_period, least):
     """Offsets and held differences at each sampling instant of a held and stepped run."""
     half = vdd / 2
     sampling = edges.crossings(time, waves["samp"], half, "fall")
     sampling = sampling[sampling + HOLD_READ < time[-1]]
     output = edges.crossings(time, waves["clk_out"], half, "rise")
-    if len(sampling) < held_cycles + 2:
-        raise SimulationError(f"stepped run gave {len(sampling)} sampling instants")
+    if len(sampling) < least:
+        raise SimulationError(f"held run gave {len(sampling)} sampling instants, needs {least}")
     offsets = edges.phase_error_at(sampling, output, output_period)
     difference = waves[HELD_NODES[0]] - waves[HELD_NODES[1]]
     held = np.interp(sampling + HOLD_READ, time, difference)
