@@ -32,22 +32,26 @@ MODEL_RUN = 1.5e-6
 SLOPE_SPAN = 20e-12
 SLOPE_FITS = 3
 SLOPE_MATCH = 0.05
-JOBS = max(1, int(os.environ.get("JOBS", "1")))
+# The two closed runs go side by side unless JOBS is 1, because the loop bench is the longest.
+JOBS = max(1, int(os.environ.get("JOBS", "2")))
 
 
 def say(text):
     print(text, flush=True)
 
 
-def model_run(folder, measured, ratio, vctrl, gains, start):
+def model_run(folder, measured, ratio, gains, start):
     """Behavioural loop with this corner's fitted blocks, started start late of its equilibrium.
 
-    The detector carries the memory and the offset charge measured at the corner. The
-    deck's preset counts the ring as leading and includes the sampler's lag, so the first
-    run's start is read back and the run is repeated once with the lead corrected.
+    The detector carries the memory and the offset charge measured at the corner, and the
+    ring's law is taken about the model's own lock point, where the deck's linear preset of
+    vctrl is exact. The deck's preset counts the ring as leading and includes the sampler's
+    lag, so the first run's start is read back and the run is repeated once with the lead
+    corrected.
     """
     resistance, c1, c2 = measured.filter
     curve = measured.curves[measured.chosen[ratio]]
+    vctrl = float(curve.vctrl_for(ratio * blocks.REFERENCE_FREQUENCY))
     gm = gains["charge_gain"] * ratio * blocks.REFERENCE_FREQUENCY / blocks.GATE_CYCLES
     overrides = dict(zip(fitting.RING_PARAMETERS, map(float, curve.about(vctrl))))
     overrides.update({
@@ -65,18 +69,11 @@ def model_run(folder, measured, ratio, vctrl, gains, start):
     return trajectory
 
 
-def equilibrium(loop, band, curve=None):
-    """Equilibrium vctrl of a deck and its open-loop run there.
-
-    A transistor deck's search starts from its own frequency at vmid, and the fitted
-    oscillator's from its tuning curve.
-    """
-    if curve is None:
-        vctrl, kvco = tl.VMID, 250e6
-        frequency = loop.open_loop(band, vctrl)[0]
-    else:
-        vctrl = float(curve.vctrl_for(loop.target))
-        frequency, kvco = float(curve(vctrl)), float(curve.kvco(vctrl))
+def equilibrium(loop, band, curve):
+    """Equilibrium vctrl of a deck and its open-loop run there, searched from the tuning curve
+    of the block measurement."""
+    vctrl = float(curve.vctrl_for(loop.target))
+    frequency, kvco = float(curve(vctrl)), float(curve.kvco(vctrl))
     (vctrl, frequency, time, waves), kvco = loop.equilibrium(band, frequency, vctrl, kvco=kvco)
     say(f"# {loop.name} deck: equilibrium vctrl {vctrl:.4f} V at {frequency / 1e9:.6f} GHz, "
         f"Kvco {kvco / 1e6:.0f} MHz/V")
@@ -93,14 +90,17 @@ def timing_of(loop, time, waves, sampling_level, shift):
     return slope, timing
 
 
-def analyse(time, waves, loop, closed, held_gain, charge_zero_held):
-    """Equilibrium, errors from it and the loop's own held gain of a held and stepped run."""
+def analyse(time, waves, loop, closed, charge_zero_held):
+    """Equilibrium, errors from it and the loop's own held gain of a held and stepped run.
+
+    The hold's memory is fitted over every cycle of the run, held and closed, and the
+    equilibrium is the offset at which that fit reads the held difference of zero net charge.
+    """
     output_period = 1 / loop.target
     sampling, offsets, held = tl.cycles_of(time, waves, loop.vdd, output_period, HELD_CYCLES + closed)
     sampling, offsets, held = (values[:HELD_CYCLES + closed] for values in (sampling, offsets, held))
-    settled = slice(HELD_CYCLES - EQUILIBRIUM_CYCLES, HELD_CYCLES)
-    equilibrium = lock.equilibrium(offsets[settled], held[settled], held_gain, charge_zero_held)
-    own_gain, own_alpha, _ = lock.memory_fit(offsets, held)
+    own_gain, own_alpha, zero = lock.memory_fit(offsets, held)
+    equilibrium = zero + charge_zero_held / own_gain
     say(f"# {loop.name} run: held cycles at " + ", ".join(f"{x * 1e12:.1f}" for x in offsets[:HELD_CYCLES])
         + " ps with " + ", ".join(f"{h * 1e3:.1f}" for h in held[:HELD_CYCLES]) + " mV held; equilibrium "
         f"{equilibrium * 1e12:.1f} ps; own held gain {own_gain * 1e-9:.2f} mV/ps, memory {own_alpha:.3f}")
@@ -134,13 +134,13 @@ def main():
 
     # presets of both decks
     level = gains["sampling_level"]
+    curve = measured.curves[band]
     transistors = tl.Loop(ratio=ratio, log=say, gain_code=code, name="transistor")
-    vctrl, kvco, time, waves = equilibrium(transistors, band)
+    vctrl, kvco, time, waves = equilibrium(transistors, band, curve)
     slope, timing = timing_of(transistors, time, waves, level, shift)
 
     # The taps and the sampler's load flatten the fitted oscillator's ph_s, so its slope is
     # scaled to the transistor ring's at the sampling level. The slope moves no edge.
-    curve = measured.curves[band]
     settling_vctrl = float(curve.vctrl_for(ratio * blocks.REFERENCE_FREQUENCY))
     ring_model = tl.RingModel(dict(zip(fitting.RING_PARAMETERS, map(float, curve.about(settling_vctrl)))),
                               settling_vctrl, slope)
@@ -197,11 +197,11 @@ def main():
 
     # transistor run
     time, waves, _ = runs["transistor"]
-    short = analyse(time, waves, transistors, TRANSISTOR_CYCLES, held_gain, charge_zero_held)
+    short = analyse(time, waves, transistors, TRANSISTOR_CYCLES, charge_zero_held)
     output = edges.crossings(time, waves["clk_out"], transistors.vdd / 2, "rise")
     windows = np.append(short["sampling"], short["sampling"][-1] + 1 / blocks.REFERENCE_FREQUENCY)
     windows = windows + short["equilibrium"] + 0.5 / transistors.target
-    count_errors, counts = lock.cycle_count_errors(windows[:-1], output, ratio)
+    count_errors, counts = lock.cycle_count_errors(windows, output, ratio)
     errors = short["errors"] * 1e12
     corrected = lock.correction_right(errors)
     say(f"# transistor run: counts {counts}, errors from the equilibrium " +
@@ -209,8 +209,7 @@ def main():
     transistor_minutes = tl.CPU_SECONDS["transistor_stepped"] / 60
 
     # model from the transistors' first closed sample
-    model = model_run(transistors.env["folder"] / "agreement", measured, ratio, vctrl, gains,
-                      errors[0] * 1e-12)
+    model = model_run(transistors.env["folder"] / "agreement", measured, ratio, gains, errors[0] * 1e-12)
     step_error = agreement.step_error_pct(short["sampling"], errors, model[:, 0], model[:, 2],
                                           scale=STEP * 1e12)
     np.savetxt(transistors.env["folder"] / "step_transistor.csv",
@@ -222,7 +221,7 @@ def main():
 
     # settling run
     time, waves, enable = runs["settling"]
-    long = analyse(time, waves, settling, SETTLING_CYCLES, held_gain, charge_zero_held)
+    long = analyse(time, waves, settling, SETTLING_CYCLES, charge_zero_held)
     half = settling.vdd / 2
     closed = edges.crossings(time, waves["samp"], half, "fall")
     closed = closed[closed > enable]
@@ -238,8 +237,8 @@ def main():
     say(f"# settling run: locked {figures['locked']}, first closed sample {trajectory[0, 2]:.1f} ps from its "
         f"lock point, inwin high in {inwin} of the last {INWIN_CYCLES} cycles, {settling_minutes:.1f} CPU minutes")
     settling_gains = dict(gains, held_gain=long["held_gain"])
-    settling_model = model_run(settling.env["folder"] / "settling_agreement", measured, ratio, settling_vctrl,
-                               settling_gains, trajectory[0, 2] * 1e-12)
+    settling_model = model_run(settling.env["folder"] / "settling_agreement", measured, ratio, settling_gains,
+                               trajectory[0, 2] * 1e-12)
     settling_agreement = agreement.step_error_pct(trajectory[:, 0], trajectory[:, 2], settling_model[:, 0],
                                                   settling_model[:, 2], scale=STEP * 1e12)
 

@@ -14,7 +14,6 @@ from quietsample.netlist import detector_has_net, instance, kit_cell_include, su
 from quietsample.behavioural import OSDI, compile_models
 
 REFERENCE_FREQUENCY = 50e6
-VMID = 0.9
 # The ring's period settles with a time constant of about 5 ns from the operating point, so
 # open-loop runs read their period and timing from 25 ns on.
 STARTUP = 25e-9
