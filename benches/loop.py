@@ -105,6 +105,7 @@ def analyse(time, waves, loop, closed, charge_zero_held):
         + " ps with " + ", ".join(f"{h * 1e3:.1f}" for h in held[:HELD_CYCLES]) + " mV held; equilibrium "
         f"{equilibrium * 1e12:.1f} ps; own held gain {own_gain * 1e-9:.2f} mV/ps, memory {own_alpha:.3f}")
     return {"sampling": sampling[HELD_CYCLES:], "errors": offsets[HELD_CYCLES:] - equilibrium,
+            "step_sampling": sampling[HELD_CYCLES - 1:],
             "equilibrium": equilibrium, "held_gain": own_gain, "alpha": own_alpha}
 
 
@@ -199,8 +200,8 @@ def main():
     time, waves, _ = runs["transistor"]
     short = analyse(time, waves, transistors, TRANSISTOR_CYCLES, charge_zero_held)
     output = edges.crossings(time, waves["clk_out"], transistors.vdd / 2, "rise")
-    windows = np.append(short["sampling"], short["sampling"][-1] + 1 / blocks.REFERENCE_FREQUENCY)
-    windows = windows + short["equilibrium"] + 0.5 / transistors.target
+    # count from the last held sample on, so that the step's own cycle is counted too
+    windows = short["step_sampling"] + short["equilibrium"] + 0.5 / transistors.target
     count_errors, counts = lock.cycle_count_errors(windows, output, ratio)
     errors = short["errors"] * 1e12
     corrected = lock.correction_right(errors)

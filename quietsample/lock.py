@@ -93,12 +93,14 @@ def cycle_count_errors(windows, output, ratio):
     return sum(1 for count in counts if count != ratio), counts
 
 
-def correction_right(errors):
+def correction_right(errors, remaining=0.5, overshoot=0.1):
     """1 when the error's magnitude falls over a run started off its equilibrium.
 
     errors are the phase errors from the equilibrium at each sampling instant. The
-    last must lie closer to zero than the first, and no cycle may lie further out
-    than the first, so a run that swings through zero to a larger error fails.
+    last must lie within remaining of the first, and no cycle may lie further out than
+    the first by more than overshoot of it, which leaves room for the first cycle, in
+    which the loop has not yet acted, but fails a run that swings through zero to a
+    larger error.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or len(errors) < 2 or not np.all(np.isfinite(errors)):
@@ -106,7 +108,7 @@ def correction_right(errors):
     first = abs(errors[0])
     if first == 0:
         raise ValueError("the run starts at its equilibrium, so no correction shows")
-    return int(abs(errors[-1]) < first and np.max(np.abs(errors[1:])) <= first)
+    return int(abs(errors[-1]) < remaining * first and np.max(np.abs(errors[1:])) <= (1 + overshoot) * first)
 
 
 def inwin_highs(reads, stamps, inwin, vdd, cycles=64):

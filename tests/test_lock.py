@@ -32,6 +32,8 @@ def test_counts_need_two_instants():
 def test_late_ring_sped_up():
     assert lock.correction_right([10, 8, 6, 4]) == 1
     assert lock.correction_right([32, 20, 4, -6, -3]) == 1
+    # the first cycle may drift a little before the loop acts
+    assert lock.correction_right([40.18, 40.38, 37.7, 23.4, 10.8]) == 1
 
 
 def test_early_ring_slowed():
@@ -47,6 +49,8 @@ def test_swing_past_the_start_fails():
     # a run from +9.4 to -89 ps changes sign, but its magnitude grows
     assert lock.correction_right([9.4, 13.3, -89.2, -84.0]) == 0
     assert lock.correction_right([10, 12, 6, 2]) == 0
+    # too little of the error corrected
+    assert lock.correction_right([10, 9, 8, 7, 6]) == 0
 
 
 def test_garbled_errors_fail():
