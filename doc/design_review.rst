@@ -266,12 +266,12 @@ The loop with its logic, fitted model, noise budget, two-run loop bench, counter
      - The model's detector gains were measured one sample a run from the hold's DC state, while the loop works in steady state with a hold that keeps part of its previous level.
      - serious
      - The model bench measures held gain, charge gain, the hold's memory alpha and the charge at zero held difference in steady state, eight cycles at each of two offsets about the charge zero, and the behavioural, cold-start and linear models carry the memory and the offset charge.
-     - Model bench (rows bandwidth and phase_margin, alpha and charge_at_zero printed). loop_held_gain stays open until the loop bench's own gains come from the same steady state.
+     - Model bench (rows bandwidth and phase_margin, alpha and charge_at_zero printed). Row loop_held_gain compares that steady held gain with the transistor loop's own, fitted with the hold's memory over the loop bench's held and closed cycles: -0.9 % at tt and +1.7 % at ff_cold, -15.6 % at ss_hot, where the steady runs place both levels below the charge zero (sim).
    * - CR5
      - The agreement figure divides an 89 ps swing by a 9.4 ps start, because the ten transistor cycles start with the hold at its DC state.
      - serious
      - Start the transistor cycles from a settled detector and apply a phase step of at least 30 ps.
-     - Not yet covered. It is the loop bench's next rework. Row agreement stays open.
+     - Loop bench: both runs hold the loop at its equilibrium for four cycles with ss_en low, then close it on a 32 ps reference step, and the model, with the corner's memory and offset charge, starts from the transistors' first closed error. Row agreement (10.0 % at ss_hot and 6.7 % at ff_cold, sim; 13.3 % at tt from the same run's data replayed with the corrected model start). Both trajectories are plotted in the datasheet.
    * - CR6
      - The model's cold start uses design values at every corner (pump current, vwin trips, wide threshold, follower, vcal offset).
      - minor
@@ -291,7 +291,7 @@ The loop with its logic, fitted model, noise budget, two-run loop bench, counter
      - loop_correction_sign passes a run from +9.4 to -89 ps, and inwin is high in 7 of the last 20 settling cycles at ff_cold.
      - serious
      - The correction test needs the error's magnitude to fall, and inwin is judged over the last 64 cycles as the logic judges it.
-     - Not yet covered. It comes with the loop bench's phase-step rework.
+     - Loop bench rows loop_correction_sign (the last closed error below half the first, none more than 10 % above it) and loop_inwin (inwin read at each rising reference edge, 64 of the last 64 at every corner, sim). The test of the correction fails the run from +9.4 to -89 ps (tests/test_lock.py).
    * - CR10
      - Ideal sources stand between blocks: nbias in five block benches, vcal made by a bench divider and left floating in the loop deck, ph_d loaded by one inverter.
      - serious

@@ -37,4 +37,15 @@ The model is the behavioural loop of the model bench, with the detector's memory
 
 ## Run time
 
-RUN_TIME_TABLE
+The figures below are the bench's own CPU minutes (ngspice children), from `signoff sim signoff/pll.toml loop --corner CORNER -j 2` on a machine that ran eight to ten other simulations beside it. The tt run was made before the model's lock point and the cycle count were corrected, which changed no run's length.
+
+| CPU minutes | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Whole bench | 34.3 | 34.7 | 38.6 |
+| Block measurements (ring, filter, steady detector) | 6.9 | 6.3 | 6.2 |
+| Settling run, 4 held and 66 closed cycles | 8.8 | 11.6 | 12.9 |
+| Transistor run, 4 held and 10 closed cycles | 9.8 | 10.3 | 11.5 |
+
+The rest is the open-loop presets of both decks (four transistor runs of 40 ns, one to three of the settling deck for its slope) and the settling deck's held run. The earlier bench, which searched the charge zero with two-cycle runs and ran the settling run until it counted as locked, took 71 to 77 CPU minutes a corner in the clean-clone CI run on 7740c8c.
+
+The decks run KLU. On the settling deck it saved 13 % of the CPU time over 120 ns, with every clk_out edge within 0.013 ps of the default solver's.
