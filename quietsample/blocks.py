@@ -149,8 +149,12 @@ class Bench:
 
     # shared wiring
 
-    def blocks(self, band, ratio, gain_code, sampling, ring_control="vctrl"):
-        """Bias and ring with the sampling path, or with copies of its inputs alone."""
+    def blocks(self, band, ratio, gain_code, sampling, ring_control="vctrl", code_steps=None):
+        """Bias and ring with the sampling path, or with copies of its inputs alone.
+
+        code_steps, a list of (time, gain code, ratio), replaces the static codes with
+        steps at those times.
+        """
         vdd = self.corner.vdd
         nsel = bits(ratio - 16, 3)
         gate_k = bits(GATE_CYCLES - 1, 2)
@@ -161,7 +165,10 @@ class Bench:
             f"ven en 0 {vdd:g}",
         ]
         lines += [f"vband{k} band{k} 0 {self.band_source(band, k)}" for k in range(3)]
-        lines += [f"vnsel{k} nsel{k} 0 {self.level(nsel[k])}" for k in range(3)]
+        if code_steps:
+            lines += [f"vnsel{k} nsel{k} 0 {self.code_pwl(code_steps, 2, 3, k)}" for k in range(3)]
+        else:
+            lines += [f"vnsel{k} nsel{k} 0 {self.level(nsel[k])}" for k in range(3)]
         lines += [
             "",
             "* bias and ring",
@@ -177,7 +184,9 @@ class Bench:
         if sampling:
             lines += [f"vgatek{k} gate_k{k} 0 {self.level(gate_k[k])}" for k in range(2)]
             lines += [f"vssen ss_en 0 {self.level(1)}"]
-            if self.detector_has_gain:
+            if self.detector_has_gain and code_steps:
+                lines += [f"vgain{k} gain{k} 0 {self.code_pwl(code_steps, 1, 4, k)}" for k in range(4)]
+            elif self.detector_has_gain:
                 lines += [f"vgain{k} gain{k} 0 {self.level(gain[k])}" for k in range(4)]
             lines += [
                 "* sampling path, its output held by vout",
@@ -206,6 +215,12 @@ class Bench:
             "xoutload ph_o 0 0 vdd vdd out_in sky130_fd_sc_hd__inv_4",
         ]
         return lines
+
+    def code_pwl(self, code_steps, column, width, bit):
+        """PWL of one bit of the gain code (column 1) or of N - 16 (column 2)."""
+        offset = 16 if column == 2 else 0
+        return self.steps_pwl([(step[0], self.corner.vdd * bits(step[column] - offset, width)[bit])
+                               for step in code_steps])
 
     def detector_line(self):
         # Wire the detector here alone, so that a change of its ports touches one place.
@@ -361,17 +376,20 @@ class Bench:
                 f"vref ref_src 0 pwl({text})",
                 "xrefbuf ref_src 0 0 vdd vdd ref_buf sky130_fd_sc_hd__clkbuf_4"]
 
-    def detector_run(self, band, ratio, vctrl, gain_code, rises, tail=CHARGE_WINDOW):
+    def detector_run(self, band, ratio, vctrl, gain_code, rises, tail=CHARGE_WINDOW, code_steps=None,
+                     extra=()):
         """Samples of the ring's own ph_s at each reference rise, with the charge that follows.
 
         Each sample's charge runs to the next sample, and the last one's for tail.
-        Returns per-sample arrays and the ring's edges.
+        Returns per-sample arrays and the ring's edges, and the waveforms of any extra
+        vectors.
         """
         stop = rises[-1] + PULSE_DELAY_GUESS + tail + RUN_MARGIN
-        body = self.blocks(band, ratio, gain_code, True)
+        body = self.blocks(band, ratio, gain_code, True, code_steps=code_steps)
         body += ["", *self.reference_pwl(rises)]
         body += [f"vvctrl vctrl 0 {vctrl:.6f}", f"vvout vout 0 {vctrl:.6f}"]
         vectors = ["samp", "ph_d", "ph_s", *self.HELD_NODES, "i(vvout)"]
+        vectors += [vector for vector in extra if vector not in vectors]
         if self.aperture_node:
             vectors.append(self.aperture_node)
         stamps, waves = self.run(f"detector_n{ratio}", body, stop, vectors, DETECTOR_STEP)
@@ -395,7 +413,8 @@ class Bench:
         return {"sampling": sampling, "held": held, "charge": np.array(charge), "dummy": dummy,
                 "aperture": aperture,
                 "rises": edges.crossings(stamps, waves["ph_d"], half, "rise"),
-                "stamps": stamps, "ph_s": waves["ph_s"]}
+                "stamps": stamps, "ph_s": waves["ph_s"],
+                "extra": {vector: waves[vector] for vector in extra}}
 
     def aperture(self, stamps, waves, sampling):
         """Delay from the samp fall to the bottom plates' opening, or 0 without that net.
@@ -464,7 +483,7 @@ class Bench:
                 "dummy_level": level}
 
     def detector_levels(self, band, ratio, vctrl, gain_code, probe, offsets, ring_edges=None,
-                        cycles=LEVEL_CYCLES):
+                        cycles=LEVEL_CYCLES, schedule=None, codes=None, extra=()):
         """Steady run holding each offset for a number of reference cycles.
 
         The levels take turns in blocks, so that a slow drift of the ring moves
@@ -473,9 +492,17 @@ class Bench:
         them. With the ph_d rises of an earlier run of the same deck, each sample
         is placed on the rise that it will meet, which takes out the ring's own
         slow drift.
+
+        schedule, a list of level indices one a cycle, replaces the blocks. codes, a
+        list of (gain code, ratio) one a cycle, steps the codes half a reference
+        period before each cycle's edge while the gate is off. With extra vectors the
+        data also holds the whole run under "run".
         """
-        schedule = [(index, offset) for _ in range(cycles // LEVEL_BLOCK)
-                    for index, offset in enumerate(offsets) for _ in range(LEVEL_BLOCK)]
+        if schedule is None:
+            schedule = [(index, offset) for _ in range(cycles // LEVEL_BLOCK)
+                        for index, offset in enumerate(offsets) for _ in range(LEVEL_BLOCK)]
+        else:
+            schedule = [(index, offsets[index]) for index in schedule]
         if ring_edges is None:
             step = ratio * probe["ring_period"]
             meets = [probe["target"] + k * step for k in range(len(schedule) + 1)]
@@ -487,13 +514,22 @@ class Bench:
             meets = list(ring_edges[chosen])
         offsets_of = [offset for _, offset in schedule] + [schedule[-1][1]]
         rises = [meet - offset - probe["pulse_delay"] for meet, offset in zip(meets, offsets_of)]
-        run = self.detector_run(band, ratio, vctrl, gain_code, rises)
+        code_steps = None
+        if codes is not None:
+            if len(codes) != len(schedule):
+                raise BenchError(f"{len(codes)} codes for {len(schedule)} cycles")
+            code_steps = [(0.0, *codes[0])] + [(rise - 0.5 / REFERENCE_FREQUENCY, *code)
+                                               for rise, code in zip(rises[1:], codes[1:])]
+        run = self.detector_run(band, ratio, vctrl, gain_code, rises, code_steps=code_steps, extra=extra)
         count = len(schedule)
         measured = edges.phase_error_at(run["sampling"][:count], run["rises"], probe["ring_period"])
         drift = np.polyfit(np.arange(count), measured - np.array(offsets_of[:count]), 1)[0]
         self.log(f"#   N = {ratio}: sampling phase drifts {drift * 1e12:+.2f} ps a cycle")
-        return {"level": np.array([index for index, _ in schedule]), "offset": measured,
-                "held": run["held"][:count], "charge": run["charge"][:count]}, run["rises"]
+        data = {"level": np.array([index for index, _ in schedule]), "offset": measured,
+                "held": run["held"][:count], "charge": run["charge"][:count]}
+        if extra:
+            data["run"] = run
+        return data, run["rises"]
 
     def detector_gains(self, band, ratio, vctrl, gain_code=None):
         """Held gain (V/s), charge gain (C/V), offset charge and memory in steady state.

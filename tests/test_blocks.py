@@ -165,3 +165,22 @@ def test_aperture_from_the_bottom_plate_fall():
         bench.aperture(stamps, {blocks.APERTURE_NODE: np.full_like(stamps, 1.8)}, sampling)
     bench.aperture_node = None
     assert bench.aperture(stamps, {}, sampling) == 0.0
+
+
+def test_code_steps_drive_gain_and_ratio(tmp_path):
+    cells = NETLIST + """.subckt bias vdd vss en nbias pbias islew vmid
+.ends bias
+.subckt pulsegen vdd vss ref ph_d gate_k0 gate_k1 ss_en samp gate
+.ends pulsegen
+"""
+    bench = bench_for(tmp_path, cells)
+    lines = bench.blocks(4, 18, 8, True, code_steps=[(0.0, 8, 18), (10e-9, 5, 20)])
+    sources = {line.split()[0]: line for line in lines if line.startswith(("vgain", "vnsel"))}
+    print("\n".join(sources.values()))
+    # code 8 to 5 is 1000 to 0101, N - 16 from 010 to 100
+    assert sources["vgain0"].endswith("pwl(0.000000e+00 0 1.000000e-08 0 1.010000e-08 1.8)")
+    assert sources["vgain3"].endswith("pwl(0.000000e+00 1.8 1.000000e-08 1.8 1.010000e-08 0)")
+    assert sources["vnsel1"].endswith("pwl(0.000000e+00 1.8 1.000000e-08 1.8 1.010000e-08 0)")
+    assert sources["vnsel2"].endswith("pwl(0.000000e+00 0 1.000000e-08 0 1.010000e-08 1.8)")
+    static = bench.blocks(4, 18, 8, True)
+    assert "vgain3 gain3 0 1.8" in static and "vnsel1 nsel1 0 1.8" in static

@@ -13,66 +13,102 @@ VDD = 1.8
 PERIOD = 20e-9
 
 
-def synthetic_run(helds, charges, offsets, inwins, gate_time=2.2e-9, supply=100e-6):
-    """Waveforms of a few reference cycles with known figures, and a trailing sample."""
+def synthetic_run(gate_times, inwins, trailing=True):
+    """Gate and registered inwin of a few reference cycles with known figures."""
     step = 5e-12
-    count = len(helds)
-    time = np.arange(0, (count + 1) * PERIOD + 2e-9, step)
-    samp = np.zeros_like(time)
-    gate = np.zeros_like(time)
-    ph_s = np.full_like(time, VDD)
-    held = np.zeros_like(time)
-    current = np.zeros_like(time)
-    inwin = np.zeros_like(time)
-    for k in range(count + 1):
-        sample = 2e-9 + k * PERIOD
-        samp[(time > sample - 0.4e-9) & (time < sample)] = VDD
-        if k == count:
-            break
-        rise = sample + 1e-9
-        inside = (time > rise) & (time < rise + gate_time)
-        gate[inside] = VDD
-        held[(time > sample) & (time < sample + PERIOD)] = helds[k]
-        current[inside] = charges[k] / gate_time
-        # ring falls once a cycle, offset after the sample, and rises again 0.5 ns later
-        edge = sample + offsets[k]
-        ph_s[(time > edge) & (time < edge + 0.5e-9)] = 0.0
+    count = len(gate_times)
+    stamps = np.arange(0, (count + 1) * PERIOD + 2e-9, step)
+    sampling = 2e-9 + PERIOD * np.arange(count + (1 if trailing else 0))
+    gate = np.zeros_like(stamps)
+    inwin = np.zeros_like(stamps)
+    for k in range(count):
+        rise = sampling[k] + 1e-9
+        gate[(stamps > rise) & (stamps < rise + gate_times[k])] = VDD
         # inwin is registered as the next sample starts
-        inwin[(time > sample + PERIOD - 0.3e-9) & (time < sample + 2 * PERIOD - 0.3e-9)] = VDD * inwins[k]
-    waves = {
-        "samp": samp, "gate": gate, "ph_s": ph_s,
-        "xdetector.vmain": 0.76 + held, "xdetector.vdum": np.full_like(time, 0.76),
-        "inwin": inwin, "i(vvctrl)": current, "i(vdetector)": np.full_like(time, -supply),
-    }
-    return time, waves
+        inwin[(stamps > sampling[k] + PERIOD - 0.3e-9) & (stamps < sampling[k] + 2 * PERIOD - 0.3e-9)] = \
+            VDD * inwins[k]
+    return stamps, sampling, gate, inwin
 
 
-def test_cycle_figures_known_answer():
-    time, waves = synthetic_run([0.1, -0.2], [0.5e-15, -1.0e-15], [20e-12, -30e-12], [1, 0])
-    cycles = bench.cycle_figures(time, waves, VDD, 2)
-    assert cycles[0]["held"] == pytest.approx(0.1, abs=1e-3)
-    assert cycles[1]["held"] == pytest.approx(-0.2, abs=1e-3)
-    assert cycles[0]["charge"] == pytest.approx(0.5e-15, rel=0.02)
-    assert cycles[1]["charge"] == pytest.approx(-1.0e-15, rel=0.02)
-    assert cycles[0]["offset"] == pytest.approx(20e-12, abs=3e-12)
-    assert cycles[1]["offset"] == pytest.approx(-30e-12, abs=3e-12)
-    assert cycles[0]["gate_time"] == pytest.approx(2.2e-9, rel=0.01)
-    assert cycles[0]["supply"] / PERIOD == pytest.approx(100e-6, rel=0.01)
-    assert cycles[0]["inwin"] == pytest.approx(1.0)
-    assert cycles[1]["inwin"] == pytest.approx(0.0)
+def test_cycle_reads_known_answer():
+    stamps, sampling, gate, inwin = synthetic_run([2.2e-9, 2.4e-9, 2.0e-9], [1, 0, 1])
+    gate_times, registered = bench.cycle_reads(stamps, sampling, gate, inwin, VDD, 3)
+    print("gate times ns", gate_times * 1e9, "inwin", registered)
+    assert gate_times == pytest.approx([2.2e-9, 2.4e-9, 2.0e-9], abs=20e-12)
+    assert registered == pytest.approx([1.0, 0.0, 1.0])
 
 
-def test_cycle_figures_missing_sample_fails():
-    time, waves = synthetic_run([0.1, 0.1], [0.0, 0.0], [0.0, 0.0], [1, 1])
+def test_cycle_reads_without_trailing_sample_fails():
+    stamps, sampling, gate, inwin = synthetic_run([2.2e-9, 2.2e-9], [1, 1], trailing=False)
     with pytest.raises(bench.BenchError):
-        bench.cycle_figures(time, waves, VDD, 3)
+        bench.cycle_reads(stamps, sampling, gate, inwin, VDD, 2)
 
 
-def test_cycle_figures_no_ring_edge_fails():
-    time, waves = synthetic_run([0.1], [0.0], [0.0], [1])
-    waves["ph_s"] = np.full_like(time, VDD)
+def test_cycle_reads_without_gate_pulse_fails():
+    stamps, sampling, gate, inwin = synthetic_run([2.2e-9, 2.2e-9], [1, 1])
+    gate[stamps > sampling[1]] = 0.0
     with pytest.raises(bench.BenchError):
-        bench.cycle_figures(time, waves, VDD, 1)
+        bench.cycle_reads(stamps, sampling, gate, inwin, VDD, 2)
+
+
+def test_aimed_offsets_reach_their_targets():
+    zero, gain, alpha = 270e-12, 6e-3 / 1e-12, 0.35
+    targets = [0.35, -0.09, 0.09, 0.5, -0.8]
+    offsets = bench.aimed_offsets(targets, zero, gain, alpha, start=0.1)
+    held, reached = 0.1, []
+    for offset in offsets:
+        held = alpha * held + (1 - alpha) * gain * (offset - zero)
+        reached.append(held)
+    print("offsets ps", np.round((np.array(offsets) - zero) * 1e12, 1), "held", np.round(reached, 3))
+    assert reached == pytest.approx(targets, abs=1e-9)
+
+
+def test_aimed_offsets_stay_within_reach():
+    offsets = bench.aimed_offsets([2.0, -2.0], 0.0, 6e9, 0.3, reach=200e-12)
+    assert offsets == pytest.approx([200e-12, -200e-12])
+
+
+def test_aimed_offsets_refuse_a_bad_memory():
+    with pytest.raises(bench.BenchError):
+        bench.aimed_offsets([0.1], 0.0, 6e9, 1.2)
+    with pytest.raises(bench.BenchError):
+        bench.aimed_offsets([0.1], 0.0, -6e9, 0.3)
+
+
+def test_drift_known_answer_and_garbled():
+    planned = [100e-12, 130e-12, 100e-12, 130e-12]
+    measured = [p + 0.7e-12 * k + 1e-12 for k, p in enumerate(planned)]
+    assert bench.drift(planned, measured) == pytest.approx(0.7e-12)
+    assert bench.drift(planned[::-1], [p + 0.7e-12 * k for k, p in enumerate(planned[::-1])]) == \
+        pytest.approx(0.7e-12)
+    with pytest.raises(bench.BenchError):
+        bench.drift(planned, measured[:2] + [np.nan, 1e-10])
+
+
+def test_deck_plans_cover_every_case():
+    zero, gain, alpha = 270e-12, 6e-3 / 1e-12, 0.35
+    plans = dict(bench.deck_plans(zero, gain, alpha))
+    roles = [role for plan in plans.values() for *_, role in plan]
+    print(roles)
+    for code, ratio in bench.CASES:
+        cases = [(c, n) for plan in plans.values() for _, c, n, role in plan if role == f"code{code}_n{ratio}"]
+        assert cases == [(code, ratio)] * 2
+    assert roles.count("window") == len(bench.WINDOW_TARGETS)
+    assert [role for *_, role in plans["centre"]][-24:] == ["centre"] * 16 + ["window"] * 8
+    # a case cycle never carries a change of code, which lands in the cycle before the change
+    for plan in plans.values():
+        for k in range(len(plan) - 1):
+            if plan[k][1:3] != plan[k + 1][1:3]:
+                assert plan[k][3] in ("carry", "settle")
+    # every measured case cycle follows a settled cycle of the same code
+    for plan in plans.values():
+        for k, (_, code, ratio, role) in enumerate(plan):
+            if role.startswith("code"):
+                assert plan[k - 1][1:3] == (code, ratio) and plan[k - 1][3] != "carry"
+    centre = [offset for offset, *_, role in plans["centre"] if role == "centre"]
+    assert sorted(set(np.round(np.array(centre) * 1e15))) == [255000, 285000]
+    offsets = [offset for offset, *_, role in plans["cases"]]
+    assert max(abs(np.array(offsets) - zero)) <= bench.WINDOW_REACH + 1e-15
 
 
 def test_gains_known_answer():
@@ -92,21 +128,6 @@ def test_gains_single_level_fails():
     cycles = [{"held": 0.1, "charge": 1e-15, "gate_time": 2e-9}] * 3
     with pytest.raises(bench.BenchError):
         bench.gains(cycles, "test")
-
-
-def test_memory_alpha_known_answer():
-    alpha = 0.1
-    first = 0.1 * alpha + (-0.1) * (1 - alpha)
-    levels = [[0.1, 0.1, 0.1], [first, -0.1, -0.1, -0.1]]
-    assert bench.memory_alpha(levels) == pytest.approx(alpha)
-    first = -0.1 * alpha + 0.1 * (1 - alpha)
-    levels = [[-0.1, -0.1, -0.1], [first, 0.1, 0.1, 0.1]]
-    assert bench.memory_alpha(levels) == pytest.approx(alpha)
-
-
-def test_memory_alpha_needs_a_step():
-    with pytest.raises(bench.BenchError):
-        bench.memory_alpha([[0.0, 0.0, 0.0], [0.001, 0.0, 0.0, 0.0]])
 
 
 def test_window_thresholds_known_answer():
@@ -143,14 +164,6 @@ def test_flatness_picks_the_worst_in_either_order():
 def test_flatness_rejects_a_negative_gm():
     with pytest.raises(bench.BenchError):
         bench.flatness({16: 1.6, 20: -2.0})
-
-
-def test_interpolate_offset_inside_and_beyond():
-    offsets = [-20e-12, 0.0, 20e-12]
-    held = [-0.1, 0.0, 0.1]
-    assert bench.interpolate_offset(offsets, held, 0.05, 5e9) == pytest.approx(10e-12)
-    assert bench.interpolate_offset(offsets, held, 0.2, 5e9) == pytest.approx(40e-12)
-    assert bench.interpolate_offset(offsets[::-1], held[::-1], -0.2, 5e9) == pytest.approx(-40e-12)
 
 
 def test_choose_band_needs_the_clock_range():
