@@ -35,8 +35,8 @@ CASE_WARM_UP = 4
 CASES = [(0, RATIO), (15, RATIO), (CENTRE_CODE, 16), (CENTRE_CODE, RATIO), (CENTRE_CODE, 20)]
 CASE_HELD = 0.05
 CASE_STEPS = [(-CASE_HELD, "settle"), (-CASE_HELD, "case"), (CASE_HELD, "case"), (0.0, "carry")]
-WINDOW_TARGETS = [-0.45, -0.55, -0.65, -0.8, 0.5, 0.6, 0.7, 0.9]
-WINDOW_REACH = 300e-12
+WINDOW_STEPS = [-100e-12, -150e-12, -200e-12, -250e-12, 100e-12, 150e-12, 200e-12, 250e-12]
+WINDOW_REACH = max(abs(step) for step in WINDOW_STEPS)
 
 # reductions
 LINEAR_FIT = 0.15
@@ -169,7 +169,8 @@ def deck_plans(centre, gain, alpha):
     lands. Each code case therefore settles for a cycle after its change, takes its
     two measured cycles near zero held difference, and closes with a cycle that
     carries the next change. The centre deck holds the centre code at two offsets
-    in blocks of four after a short warm-up, and ends with the window cycles.
+    in blocks of four after a short warm-up, and ends with the window cycles. These
+    sit at fixed steps from the centre, because the held difference saturates there.
     """
     targets, roles, codes = [], [], []
     for code, ratio in CASES:
@@ -182,9 +183,7 @@ def deck_plans(centre, gain, alpha):
     steady = [(centre, CENTRE_CODE, RATIO, "settle")] * WARM_UP
     steady += [(centre + (LEVEL_SPAN if level == HIGH else -LEVEL_SPAN), CENTRE_CODE, RATIO, "centre")
                for level in CENTRE_SCHEDULE]
-    start = LEVEL_SPAN * gain if CENTRE_SCHEDULE[-1] == HIGH else -LEVEL_SPAN * gain
-    steady += [(offset, CENTRE_CODE, RATIO, "window")
-               for offset in aimed_offsets(WINDOW_TARGETS, centre, gain, alpha, start)]
+    steady += [(centre + step, CENTRE_CODE, RATIO, "window") for step in WINDOW_STEPS]
     return [("centre", steady), ("cases", cases)]
 
 

@@ -54,7 +54,7 @@ def test_cycle_reads_without_gate_pulse_fails():
 def test_aimed_offsets_reach_their_targets():
     zero, gain, alpha = 270e-12, 6e-3 / 1e-12, 0.35
     targets = [0.35, -0.09, 0.09, 0.5, -0.8]
-    offsets = bench.aimed_offsets(targets, zero, gain, alpha, start=0.1)
+    offsets = bench.aimed_offsets(targets, zero, gain, alpha, start=0.1, reach=1e-9)
     held, reached = 0.1, []
     for offset in offsets:
         held = alpha * held + (1 - alpha) * gain * (offset - zero)
@@ -93,7 +93,7 @@ def test_deck_plans_cover_every_case():
     for code, ratio in bench.CASES:
         cases = [(c, n) for plan in plans.values() for _, c, n, role in plan if role == f"code{code}_n{ratio}"]
         assert cases == [(code, ratio)] * 2
-    assert roles.count("window") == len(bench.WINDOW_TARGETS)
+    assert roles.count("window") == len(bench.WINDOW_STEPS)
     assert [role for *_, role in plans["centre"]][-24:] == ["centre"] * 16 + ["window"] * 8
     # a case cycle never carries a change of code, which lands in the cycle before the change
     for plan in plans.values():

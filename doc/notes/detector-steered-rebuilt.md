@@ -39,7 +39,7 @@ The detector mirrors nbias once (xtn) and makes its own nmos unit (nlocal) for e
 
 ## Testbench
 
-The testbench (benches/detector.py) picks the band nearest 0.9 GHz at vctrl = 0.9 V, drives ph_s from the ring cell itself, nbias from the bias cell, samp and gate from the pulse generator cell and the reference through a kit clkbuf_4. The detector's vctrl is held by its own source at the ring's control level. One run with a single reference edge gives the ring's edges and the pulse delay. A sweep of seven cycles then gives the held difference against the ring edge offset and, from its last two cycles at one offset, the ring's advance over a reference cycle. The main run repeats the sweep and holds three offsets about the zero for eight cycles each, keeping the last five. It then sets codes 0 and 15 and N = 16 and 20 on two offsets each, and places eight single cycles at held differences of +-0.35 to +-0.65 V for the window. You read the figures as `name = value` lines.
+The testbench (benches/detector.py) picks the band nearest 0.9 GHz at vctrl = 0.9 V and drives ph_s from the ring cell itself, nbias from the bias cell, samp and gate from the pulse generator cell and the reference through a kit clkbuf_4. The detector's vctrl is held by its own source at the ring's control level. It measures the detector in steady state with the model bench's runs: a two-sample probe, an aim deck that finds the held zero, and two decks at once for the centre code and the other codes and ratios (note detector-bench-time-out). You read the figures as `name = value` lines.
 
 ## Results
 
