@@ -18,7 +18,7 @@ RING_CONTROL = 0.9
 CENTRE_CODE = 8
 
 # ring band staircase
-BAND_FIRST = 12e-9
+BAND_FIRST = 18e-9
 BAND_DWELL = 7e-9
 BAND_TAIL = 5e-9
 
