@@ -161,16 +161,22 @@ def aimed_offsets(targets, zero, gain, alpha, start=0.0, reach=WINDOW_REACH):
     return list(zero + np.clip(offsets, -reach, reach))
 
 
-def deck_plans(centre, gain, alpha):
-    """Offset, gain code, ratio and role of every cycle of the two main decks.
+def centre_plan(centre):
+    """The centre code at two offsets about the centre, in blocks of four after a short warm-up."""
+    plan = [(centre, CENTRE_CODE, RATIO, "settle")] * WARM_UP
+    plan += [(centre + (LEVEL_SPAN if level == HIGH else -LEVEL_SPAN), CENTRE_CODE, RATIO, "centre")
+             for level in CENTRE_SCHEDULE]
+    return plan
+
+
+def case_plan(centre, gain, alpha):
+    """Code cases about the centre, each aimed through the hold's memory.
 
     The charge of a cycle follows the held difference and the code of the cycles
     before, and a change of code adds its own charge to the cycle in which it
     lands. Each code case therefore settles for a cycle after its change, takes its
     two measured cycles near zero held difference, and closes with a cycle that
-    carries the next change. The centre deck holds the centre code at two offsets
-    in blocks of four after a short warm-up, and ends with the window cycles. These
-    sit at fixed steps from the centre, because the held difference saturates there.
+    carries the next change.
     """
     targets, roles, codes = [], [], []
     for code, ratio in CASES:
@@ -178,13 +184,14 @@ def deck_plans(centre, gain, alpha):
         roles += [role if role != "case" else f"code{code}_n{ratio}" for _, role in CASE_STEPS]
         codes += [(code, ratio)] * len(CASE_STEPS)
     offsets = aimed_offsets(targets, centre, gain, alpha)
-    cases = [(centre, *codes[0], "settle")] * CASE_WARM_UP
-    cases += [(offset, code, ratio, role) for offset, (code, ratio), role in zip(offsets, codes, roles)]
-    steady = [(centre, CENTRE_CODE, RATIO, "settle")] * WARM_UP
-    steady += [(centre + (LEVEL_SPAN if level == HIGH else -LEVEL_SPAN), CENTRE_CODE, RATIO, "centre")
-               for level in CENTRE_SCHEDULE]
-    steady += [(centre + step, CENTRE_CODE, RATIO, "window") for step in WINDOW_STEPS]
-    return [("centre", steady), ("cases", cases)]
+    plan = [(centre, *codes[0], "settle")] * CASE_WARM_UP
+    return plan + [(offset, code, ratio, role) for offset, (code, ratio), role in zip(offsets, codes, roles)]
+
+
+def window_plan(centre):
+    # Place the window cycles at fixed steps, because the held difference saturates there.
+    plan = [(centre, CENTRE_CODE, RATIO, "settle")] * WARM_UP
+    return plan + [(centre + step, CENTRE_CODE, RATIO, "window") for step in WINDOW_STEPS]
 
 
 def run_deck(bench, band, probe, name, plan):
@@ -242,15 +249,26 @@ def main():
         f"{aim['held_zero_offset'] * 1e12:.1f} ps, charge zero {aim['charge_zero_offset'] * 1e12:.1f} ps, "
         f"drift {rate * 1e12:+.2f} ps a cycle; main deck about {centre * 1e12:.1f} ps")
 
-    # main decks, two at once where the cores allow, their reference period corrected by the drift
+    # centre deck, its reference period corrected by the drift
     steady = dict(probe, ring_period=probe["ring_period"] + rate / RATIO)
-    plans = deck_plans(centre, aim["held_gain"], aim["alpha"])
+    log(f"centre deck of {len(centre_plan(centre))} cycles")
+    centre_cycles = [c for c in run_deck(bench, band, steady, "centre", centre_plan(centre)) if c["role"] == "centre"]
+    try:
+        centre_fit = blocks.steady_gains(CENTRE_SCHEDULE, *[[c[key] for c in centre_cycles]
+                                                            for key in ("offset", "held", "charge")])
+    except ValueError as error:
+        raise BenchError(f"centre deck: {error}") from error
+    zero = centre_fit["held_zero_offset"]
+    log(f"  held gain {centre_fit['held_gain'] * 1e-9:.2f} mV/ps, memory {centre_fit['alpha']:.3f}, "
+        f"held zero {zero * 1e12:.1f} ps")
+
+    # code cases and window about the centre deck's zero, two decks at once where the cores allow
+    plans = [("cases", case_plan(zero, centre_fit["held_gain"], centre_fit["alpha"])), ("window", window_plan(zero))]
     jobs = max(1, min(2, int(os.environ.get("JOBS", "1"))))
-    log(f"main decks of {' and '.join(str(len(plan)) for _, plan in plans)} cycles on {jobs} core(s)")
+    log(f"case and window decks of {' and '.join(str(len(plan)) for _, plan in plans)} cycles on {jobs} core(s)")
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(run_deck, bench, band, steady, name, plan) for name, plan in plans]
         cycles = [cycle for future in futures for cycle in future.result()]
-    centre_cycles = [c for c in cycles if c["role"] == "centre"]
 
     figures = {"band": band, "ring_frequency_ghz": 1e-9 / probe["ring_period"],
                "pulse_delay_ps": probe["pulse_delay"] * 1e12, "ph_s_slope_mv_per_ps": probe["slope"] * 1e-9,
@@ -266,8 +284,7 @@ def main():
             missing.append(name)
 
     def centre_figures():
-        result = blocks.steady_gains(CENTRE_SCHEDULE, *[[c[key] for c in centre_cycles]
-                                                        for key in ("offset", "held", "charge")])
+        result = centre_fit
         for offset, held, charge, spread in result["means"]:
             log(f"  level at {offset * 1e12:7.1f} ps: held {held * 1e3:7.1f} mV (spread {spread * 1e3:.2f} mV), "
                 f"charge {charge * 1e15:7.3f} fC")

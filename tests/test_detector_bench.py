@@ -85,29 +85,29 @@ def test_drift_known_answer_and_garbled():
         bench.drift(planned, measured[:2] + [np.nan, 1e-10])
 
 
-def test_deck_plans_cover_every_case():
+def test_plans_cover_every_case():
     zero, gain, alpha = 270e-12, 6e-3 / 1e-12, 0.35
-    plans = dict(bench.deck_plans(zero, gain, alpha))
+    plans = {"centre": bench.centre_plan(zero), "cases": bench.case_plan(zero, gain, alpha),
+             "window": bench.window_plan(zero)}
     roles = [role for plan in plans.values() for *_, role in plan]
     print(roles)
     for code, ratio in bench.CASES:
-        cases = [(c, n) for plan in plans.values() for _, c, n, role in plan if role == f"code{code}_n{ratio}"]
+        cases = [(c, n) for _, c, n, role in plans["cases"] if role == f"code{code}_n{ratio}"]
         assert cases == [(code, ratio)] * 2
     assert roles.count("window") == len(bench.WINDOW_STEPS)
-    assert [role for *_, role in plans["centre"]][-24:] == ["centre"] * 16 + ["window"] * 8
+    assert [role for *_, role in plans["centre"]][-16:] == ["centre"] * 16
     # a case cycle never carries a change of code, which lands in the cycle before the change
-    for plan in plans.values():
-        for k in range(len(plan) - 1):
-            if plan[k][1:3] != plan[k + 1][1:3]:
-                assert plan[k][3] in ("carry", "settle")
+    plan = plans["cases"]
+    for k in range(len(plan) - 1):
+        if plan[k][1:3] != plan[k + 1][1:3]:
+            assert plan[k][3] in ("carry", "settle")
     # every measured case cycle follows a settled cycle of the same code
-    for plan in plans.values():
-        for k, (_, code, ratio, role) in enumerate(plan):
-            if role.startswith("code"):
-                assert plan[k - 1][1:3] == (code, ratio) and plan[k - 1][3] != "carry"
+    for k, (_, code, ratio, role) in enumerate(plan):
+        if role.startswith("code"):
+            assert plan[k - 1][1:3] == (code, ratio) and plan[k - 1][3] != "carry"
     centre = [offset for offset, *_, role in plans["centre"] if role == "centre"]
     assert sorted(set(np.round(np.array(centre) * 1e15))) == [255000, 285000]
-    offsets = [offset for offset, *_, role in plans["cases"]]
+    offsets = [offset for offset, *_ in plans["cases"] + plans["window"]]
     assert max(abs(np.array(offsets) - zero)) <= bench.WINDOW_REACH + 1e-15
 
 
