@@ -431,14 +431,15 @@ class Bench:
             raise BenchError("bottom plates do not open after each samp fall")
         return float(np.mean(delays))
 
-    def detector_probe(self, band, ratio, vctrl, gain_code):
+    def detector_probe(self, band, ratio, vctrl, gain_code, least_memory=0.0):
         """Ring period, pulse delay and the predicted offset of zero held difference.
 
         Two samples are taken at one offset. The dummy hold's approach over them
         gives its steady level, and the offset where the ring's own ph_s waveform
         crosses that level predicts where the main hold settles to zero held
         difference. A single sample from the hold's DC state can't, because the
-        hold keeps part of its previous level.
+        hold keeps part of its previous level. least_memory below 0 also takes a
+        dummy hold that overshoots its level and rings back to it.
         """
         half = self.corner.vdd / 2
         first_rise = SAMPLE_AFTER - PULSE_DELAY_GUESS
@@ -460,7 +461,7 @@ class Bench:
             level = float(dummy[2])
         else:
             alpha = (dummy[2] - dummy[1]) / (dummy[1] - dummy[0])
-            if not 0 <= alpha < 1:
+            if not least_memory <= alpha < 1:
                 raise BenchError(f"N = {ratio}: dummy hold does not settle ({alpha:.2f} a sample)")
             level = float((dummy[2] - alpha * dummy[1]) / (1 - alpha))
 
