@@ -90,22 +90,25 @@ def gains(cycles, what, limit=LINEAR_FIT):
     return {"charge_gain": slope, "charge_zero": intercept, "gm": slope / gate_time}
 
 
-def window_thresholds(held, inwin):
-    """Upper and lower inwin thresholds from single cycles, each the midpoint of its bracket."""
+def window_threshold(held, inwin, sign):
+    """inwin threshold on one side (sign +1 upper, -1 lower), the midpoint of its bracket."""
+    side = "upper" if sign > 0 else "lower"
     held = np.asarray(held, dtype=float)
     high = np.asarray(inwin, dtype=float) > 0.5
-    thresholds = {}
-    for side, sign in (("upper", 1), ("lower", -1)):
-        mine = sign * held > 0
-        inside = sign * held[mine & high]
-        outside = sign * held[mine & ~high]
-        if len(inside) == 0 or len(outside) == 0:
-            raise BenchError(f"the {side} threshold is not bracketed")
-        last_in, first_out = inside.max(), outside.min()
-        if first_out <= last_in:
-            raise BenchError(f"inwin is not monotonic on the {side} side")
-        thresholds[side] = sign * (last_in + first_out) / 2
-    return thresholds["upper"], thresholds["lower"]
+    mine = sign * held > 0
+    inside = sign * held[mine & high]
+    outside = sign * held[mine & ~high]
+    if len(inside) == 0 or len(outside) == 0:
+        raise BenchError(f"the {side} threshold is not bracketed")
+    last_in, first_out = inside.max(), outside.min()
+    if first_out <= last_in:
+        raise BenchError(f"inwin is not monotonic on the {side} side")
+    return float(sign * (last_in + first_out) / 2)
+
+
+def window_thresholds(held, inwin):
+    """Upper and lower inwin thresholds from single cycles."""
+    return window_threshold(held, inwin, 1), window_threshold(held, inwin, -1)
 
 
 def flatness(gm_by_ratio):
@@ -324,19 +327,20 @@ def main():
             gm_by_ratio[ratio] = figures[name]
         return {"gm_flatness_pct": flatness(gm_by_ratio)}
 
-    def window_figures():
-        window = [c for c in cycles if c["role"] == "window"]
-        inside = [c["held"] for c in window if c["inwin"] > 0.5]
-        if inside:
-            figures.update({"window_inside_max_v": max(inside), "window_inside_min_v": min(inside)})
-        upper, lower = window_thresholds([c["held"] for c in window], [c["inwin"] for c in window])
-        return {"window_upper_v": upper, "window_lower_v": lower}
+    window = [c for c in cycles if c["role"] == "window"]
+    inside = [c["held"] for c in window if c["inwin"] > 0.5]
+    if inside:
+        figures.update({"window_inside_max_v": max(inside), "window_inside_min_v": min(inside)})
+
+    def window_figure(name, sign):
+        return {name: window_threshold([c["held"] for c in window], [c["inwin"] for c in window], sign)}
 
     section("centre code", centre_figures)
     for code, ratio in CASES:
         section(f"code {code} at N = {ratio}", lambda code=code, ratio=ratio: case_figures(code, ratio))
     section("gm over N", flatness_figures)
-    section("window", window_figures)
+    section("upper window", lambda: window_figure("window_upper_v", 1))
+    section("lower window", lambda: window_figure("window_lower_v", -1))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_minutes"] = (usage.ru_utime + usage.ru_stime) / 60

@@ -141,6 +141,15 @@ def test_window_thresholds_known_answer():
     assert lower == pytest.approx(-0.4)
 
 
+def test_window_threshold_of_one_side_alone():
+    held = [0.35, 0.65, -0.45, -0.55]
+    inwin = [1, 1, 1, 0]
+    assert bench.window_threshold(held, inwin, -1) == pytest.approx(-0.5)
+    assert bench.window_threshold(held[::-1], inwin[::-1], -1) == pytest.approx(-0.5)
+    with pytest.raises(bench.BenchError):
+        bench.window_threshold(held, inwin, 1)
+
+
 def test_window_thresholds_unbracketed_fails():
     with pytest.raises(bench.BenchError):
         bench.window_thresholds([0.35, -0.35, 0.65, -0.65], [1, 1, 1, 0])
