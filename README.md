@@ -85,7 +85,11 @@ The project's own rows:
 | ring_band_ratio | at least 1.30 | 1.364 / 1.229 / 1.493, missed at ss_hot | tuning, CI | schematic |
 | ring_vmid_position_low, ring_vmid_position_high | 32.5 to 67.5% | 59.0 to 61.1 / 61.3 to 63.7 / 60.2 to 61.7% | tuning, CI | schematic |
 | ring_lock_kvco | 200 to 700 MHz/V | 321 / 192 / 586 MHz/V, missed at ss_hot | tuning, CI | schematic |
-| detector_charge_zero_code0, _code8, _code15, detector_gm_flatness, detector_inwin_zero, detector_window_upper, detector_window_lower | +-0.05 fC, 5 %, inwin high at 0, window 0.4 to 0.6 V | not measured: the bench's main run did not end within its 20 minutes | detector, CI | schematic |
+| detector_charge_zero_code0, _code8, _code15 | +-0.05 fC | +0.118, +0.061, +0.109 / +0.053, +0.040, +0.064 / +0.106, +0.060, +0.041 fC, missed | detector, sim on 6c0af98 | schematic |
+| detector_gm_flatness | at most 5 % | 5.1 / 10.0 / 2.1 %, missed | detector, sim on 6c0af98 | schematic |
+| detector_inwin_zero | inwin high at zero held difference | 1.00 / 1.00 / 1.00 | detector, sim on 6c0af98 | schematic |
+| detector_window_lower | -0.6 to -0.4 V | -0.479 / -0.581 / -0.494 V | detector, sim on 6c0af98 | schematic |
+| detector_window_upper | 0.4 to 0.6 V | no threshold: inwin stays high up to +0.787 / +0.671 / +0.880 V, missed | detector, sim on 6c0af98 | schematic |
 | loop_start | 20 to 40 ps from the final lock point | 23.8 / about 39.5 / 23.7 ps | loop, CI | settling run |
 | loop_closed_cpu | at most 30 CPU minutes | 19.1 / about 27 / 18.1 min; the ss_hot settling run, which never counts as locked, ran past 0.9 us in that run, and the run is now capped at 0.9 us | loop, CI | |
 | loop_output_frequency | 0.8 to 1.0 GHz | 0.900 / 0.900 / 0.900 GHz | loop, CI | settling run |
@@ -93,6 +97,8 @@ The project's own rows:
 | loop_cycle_counts | no reference cycle of the ten with a count other than N | 0 / 0 / 0 | loop, CI | schematic |
 | loop_correction_sign | the ten cycles move toward the charge zero | 0 / 0 / 0, missed | loop, CI | schematic |
 | loop_transistor_excursion | at most 20 ps from the charge zero | 100.4 / 181.5 / 77.1 ps, missed | loop, CI | schematic |
+
+The detector rows come from `signoff sim signoff/pll.toml detector --corner CORNER -j 2` on commit 6c0af98, not from the CI run. That bench now measures the detector in steady state in short decks and takes about 12 CPU minutes a corner on a loaded machine (doc/notes/detector-bench-time-out.md).
 
 The ss_hot figures marked "about" were read from the settling run's waveform at 0.90 us with the bench's own functions, because that corner's loop bench had not ended when this README was written. The ten transistor cycles use the same deck and gain code as the settling run, with band 3 / 5 / 0 and the transistor equilibrium at vctrl 0.982 / 0.953 / 1.032 V.
 

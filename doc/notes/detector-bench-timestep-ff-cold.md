@@ -11,3 +11,5 @@ Not found yet. The stop falls in the part of the run where codes and ratios chan
 ## Fix
 
 Open. Slower edges on the bench's code sources, or a small series resistance between the detector's vctrl and its source, are the first things to try.
+
+The reworked bench changes codes only between cycles near zero held difference, half a reference period before the edge, and its ff_cold run ended without a time-step stop (note detector-bench-time-out). The cause of the stop is still unexplained.
