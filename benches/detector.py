@@ -27,7 +27,7 @@ PROBE_LEAST_MEMORY = -0.6
 AIM_SPAN = 25e-12
 AIM_SCHEDULE = [0, 1, 0, 1, 0, 1]
 
-# main deck
+# centre, case and window decks
 LEVEL_SPAN = blocks.LEVEL_SPAN
 LOW, HIGH = 0, 1
 CENTRE_SCHEDULE = [LOW] * 4 + [HIGH] * 4 + [LOW] * 4 + [HIGH] * 4
@@ -104,11 +104,6 @@ def window_threshold(held, inwin, sign):
     if first_out <= last_in:
         raise BenchError(f"inwin is not monotonic on the {side} side")
     return float(sign * (last_in + first_out) / 2)
-
-
-def window_thresholds(held, inwin):
-    """Upper and lower inwin thresholds from single cycles."""
-    return window_threshold(held, inwin, 1), window_threshold(held, inwin, -1)
 
 
 def flatness(gm_by_ratio):

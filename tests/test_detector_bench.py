@@ -133,12 +133,10 @@ def test_gains_single_level_fails():
 def test_window_thresholds_known_answer():
     held = [0.35, -0.35, 0.45, -0.45, 0.55, -0.55, 0.65, -0.65]
     inwin = [1, 1, 1, 0, 0, 0, 0, 0]
-    upper, lower = bench.window_thresholds(held, inwin)
-    assert upper == pytest.approx(0.5)
-    assert lower == pytest.approx(-0.4)
-    upper, lower = bench.window_thresholds(held[::-1], inwin[::-1])
-    assert upper == pytest.approx(0.5)
-    assert lower == pytest.approx(-0.4)
+    assert bench.window_threshold(held, inwin, 1) == pytest.approx(0.5)
+    assert bench.window_threshold(held, inwin, -1) == pytest.approx(-0.4)
+    assert bench.window_threshold(held[::-1], inwin[::-1], 1) == pytest.approx(0.5)
+    assert bench.window_threshold(held[::-1], inwin[::-1], -1) == pytest.approx(-0.4)
 
 
 def test_window_threshold_of_one_side_alone():
@@ -152,12 +150,12 @@ def test_window_threshold_of_one_side_alone():
 
 def test_window_thresholds_unbracketed_fails():
     with pytest.raises(bench.BenchError):
-        bench.window_thresholds([0.35, -0.35, 0.65, -0.65], [1, 1, 1, 0])
+        bench.window_threshold([0.35, -0.35, 0.65, -0.65], [1, 1, 1, 0], 1)
 
 
 def test_window_thresholds_not_monotonic_fails():
     with pytest.raises(bench.BenchError):
-        bench.window_thresholds([0.35, 0.45, 0.55, -0.5, -0.6], [0, 1, 0, 1, 0])
+        bench.window_threshold([0.35, 0.45, 0.55, -0.5, -0.6], [0, 1, 0, 1, 0], 1)
 
 
 def test_flatness_picks_the_worst_in_either_order():
