@@ -117,37 +117,45 @@ module pll_sequencer (
   );
 
   // Boundaries between codes c and c + 1 lie at 95.75 x 1.095^(7 - c) counts,
-  // which puts code 7.5 at 374 MHz/V.
+  // which puts code 7.5 at 374 MHz/V. The comparisons are summed in a tree,
+  // because synthesis without ABC keeps a chain of increments as it is written.
   function automatic logic [4:0] code_of(input logic signed [16:0] count);
-    logic [3:0] code;
-    code = 4'd0;
-    if (count < 17'sd181) code = code + 4'd1;
-    if (count < 17'sd166) code = code + 4'd1;
-    if (count < 17'sd151) code = code + 4'd1;
-    if (count < 17'sd138) code = code + 4'd1;
-    if (count < 17'sd126) code = code + 4'd1;
-    if (count < 17'sd115) code = code + 4'd1;
-    if (count < 17'sd105) code = code + 4'd1;
-    if (count < 17'sd96)  code = code + 4'd1;
-    if (count < 17'sd88)  code = code + 4'd1;
-    if (count < 17'sd80)  code = code + 4'd1;
-    if (count < 17'sd73)  code = code + 4'd1;
-    if (count < 17'sd67)  code = code + 4'd1;
-    if (count < 17'sd61)  code = code + 4'd1;
-    if (count < 17'sd56)  code = code + 4'd1;
-    if (count < 17'sd51)  code = code + 4'd1;
-    return {(count >= 17'sd198) || (count < 17'sd47), code};
+    logic [14:0]     below;
+    logic [7:0][1:0] pairs;
+    logic [3:0][2:0] quads;
+    logic [1:0][3:0] octets;
+
+    // compare with each boundary
+    below = {count < 17'sd51,  count < 17'sd56,  count < 17'sd61,  count < 17'sd67,
+             count < 17'sd73,  count < 17'sd80,  count < 17'sd88,  count < 17'sd96,
+             count < 17'sd105, count < 17'sd115, count < 17'sd126, count < 17'sd138,
+             count < 17'sd151, count < 17'sd166, count < 17'sd181};
+
+    // add the comparisons in pairs, then fours, then eights
+    for (int i = 0; i < 7; i++) pairs[i] = {1'b0, below[2 * i]} + {1'b0, below[2 * i + 1]};
+    pairs[7] = {1'b0, below[14]};
+    for (int i = 0; i < 4; i++) quads[i] = {1'b0, pairs[2 * i]} + {1'b0, pairs[2 * i + 1]};
+    for (int i = 0; i < 2; i++) octets[i] = {1'b0, quads[2 * i]} + {1'b0, quads[2 * i + 1]};
+
+    return {(count >= 17'sd198) || (count < 17'sd47), octets[0] + octets[1]};
   endfunction
 
   function automatic logic [7:0] distance_to_64(input logic [7:0] count);
     return (count >= 8'd64) ? count - 8'd64 : 8'd64 - count;
   endfunction
 
-  assign kvco_count = $signed({1'b0, measured_fast}) - $signed({1'b0, vmid_fast});
   assign {gain_clamped, gain_code} = code_of(kvco_count);
   assign window_bad = (measured_divider < 8'd63) || (measured_divider > 8'd65);
   assign trial_distance = distance_to_64(trial_count);
   assign neighbour_distance = distance_to_64(measured_divider);
+
+  // Register the difference to keep the subtractor out of the gain code's path.
+  // measured_fast is written at least one cycle before measure_done rises, and
+  // vmid_fast a whole window earlier, so the register is current when read.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) kvco_count <= '0;
+    else        kvco_count <= $signed({1'b0, measured_fast}) - $signed({1'b0, vmid_fast});
+  end
 
   // run one window of 4 settling and 64 counting cycles
   always_ff @(posedge clk or negedge rst_n) begin

@@ -66,7 +66,7 @@ Runs named "CI" are the benches of `signoff run signoff/pll.toml` in the clean-c
 | vernier_step, pp_reading, pp_reading_mismatch | 4 ps, 1 step | pending: the monitor is not built | none | |
 | logic_bench | 0 | 0 failed checks of 40 cases | logic, CI | RTL around its loop model |
 | logic_reset | 0 | 0 unknown outputs | logic, CI | RTL in Icarus |
-| route_violations, setup and hold slacks | 0, at least 0 ns | 0 violations, setup 0.272 / 2.755 ns and hold 0.156 / 0.082 ns at slow / fast | flow, sim | logic placed and routed on sky130hd (doc/logic_flow.md) |
+| route_violations, setup and hold slacks | 0, at least 0 ns | 0 violations, setup 0.256 / 2.787 ns and hold 0.130 / 0.068 ns at slow / fast | flow, sim | logic placed and routed on sky130hd (doc/logic_flow.md) |
 
 The project's own rows:
 

@@ -44,11 +44,11 @@ The two clocks are not put in asynchronous groups. Groups would remove every bou
 | Figure | Value |
 |---|---|
 | Routing violations | 0 |
-| Setup slack, slow / fast (ns) | 0.272 / 2.755 |
-| Hold slack, slow / fast (ns) | 0.156 / 0.082 |
-| Cell area (um2) | 23399 |
-| Cells, with taps, without fill | 2803 |
+| Setup slack, slow / fast (ns) | 0.256 / 2.787 |
+| Hold slack, slow / fast (ns) | 0.130 / 0.068 |
+| Cell area (um2) | 22404 |
+| Cells, with taps, without fill | 2586 |
 | Power, slow / fast, default activity (mW) | 1.80 / 2.62 |
-| CPU time (min) | 12.0 |
+| CPU time (min) | 11.8 |
 
-These figures come from the flow bench, `signoff sim signoff/pll.toml flow -j 1`, on the routed block with the flow's extracted parasitics. The worst setup path at the slow corner is the read path to reg_rdata. The gain code's register path takes 19.2 of the 20 ns at the slow corner and has 0.63 ns of slack, which is the logic's closest internal margin (note logic-flow-gain-code-path). Power is the flow's report_power at each corner with its default switching activity, so it is an estimate.
+These figures come from the flow bench, `signoff sim signoff/pll.toml flow -j 1`, on the routed block with the flow's extracted parasitics. The worst setup path at the slow corner is the read path to reg_rdata. The longest register path is the one from kvco_count into the gain code, with 7.27 ns of slack at the slow corner. It had 0.63 ns before the difference was registered and the code formed in an adder tree (the note Gain code path at the slow corner). Power is the flow's report_power at each corner with its default switching activity, so it is an estimate.
