@@ -575,10 +575,10 @@ class Bench:
         if high - low < LEVEL_SPAN:
             raise BenchError(f"N = {ratio}: steady levels only {(high - low) * 1e12:.1f} ps apart")
 
-        # The probe's zero can lie 50 to 70 ps late, and levels that miss the charge zero by
-        # more than the level span read the held difference where it flattens, so the run is
-        # repeated once about the charge zero that it found.
-        if not low - LEVEL_SPAN <= figures["charge_zero_offset"] <= high + LEVEL_SPAN:
+        # The probe's zero can lie 50 to 70 ps late, and levels on one side of the charge zero
+        # read the held difference where it flattens (at ss_hot 11 % below the loop's own
+        # gain), so the run is repeated once about the charge zero that it found.
+        if not low <= figures["charge_zero_offset"] <= high:
             target = self.lock_target(figures)
             self.log(f"#   N = {ratio}: charge zero at {figures['charge_zero_offset'] * 1e12:.1f} ps, outside the "
                      f"levels; steady run repeated about {target * 1e12:.1f} ps")
