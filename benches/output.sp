@@ -21,8 +21,16 @@ xtrackn ph_s vdd hold 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xtrackp ph_s 0 hold vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xhold hold 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* divider and pulsegen inputs on ph_d
-xdivider ph_d 0 0 vdd vdd divider_in sky130_fd_sc_hd__inv_1
+* divider at N = 18 into the phase detector's flip-flop
+vnsel1 nsel1 0 {vdd}
+xdivider vdd 0 ph_d 0 nsel1 0 div divider
+xpfdflop div vdd vdd 0 0 vdd vdd pfd_q sky130_fd_sc_hd__dfrtp_1
+cdiv div 0 5f
+
+* monitor counter input, idle as in normal operation
+xcountsel vdd 0 0 0 0 0 ph_d 0 0 0 0 count_clk mon_count_sel
+
+* pulsegen input on ph_d
 xpulsegen ph_d 0 0 vdd vdd pulsegen_in sky130_fd_sc_hd__inv_1
 
 * device under test

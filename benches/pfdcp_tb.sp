@@ -2,14 +2,9 @@ PFD and charge pump testbench
 .param vdd=1.8
 .param tref=20n
 
-* supplies and bias
+* supplies and bias block, enabled
 vdd vdd 0 {vdd}
-ibias vdd nbias 10u
-xnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrm1 vdd vmid 0 sky130_fd_pr__res_high_po_0p35 l=400
-xrm2 vmid 0 0 sky130_fd_pr__res_high_po_0p35 l=400
-xrc1 vdd vcal 0 sky130_fd_pr__res_high_po_0p35 l=311.1
-xrc2 vcal 0 0 sky130_fd_pr__res_high_po_0p35 l=488.9
+xbias vdd 0 vdd nbias pbias vmid vcal bias
 ven en0 0 {vdd}
 voff off0 0 0
 

@@ -6,8 +6,9 @@
 * supplies, the pulse generator on its own for power
 vsup vdd 0 {vdd}
 vpg vdd vdd_pg 0
-ibias vdd nbias 10u
-xnbias nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bias block, enabled
+xbias vdd 0 vdd nbias pbias vmid vcal bias
 
 * clocks through kit buffers, ph_d asynchronous to ref
 vref ref_src 0 pulse(0 {vdd} 2n 100p 100p {0.5/fref-100p} {1/fref})

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 # Ring tuning bench
-import math
 import os
 import resource
 import subprocess
@@ -13,6 +12,8 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from quietsample import edges as edge_times  # noqa: E402
+from quietsample import tuning  # noqa: E402
+from quietsample.ring_loads import ring_with_loads  # noqa: E402
 from quietsample.transistor_loop import kit_cell_include  # noqa: E402
 
 BANDS = range(8)
@@ -24,8 +25,9 @@ SLOPE_STEP = 1e-12
 FINE_STOP = 16e-9
 PERIODS = 4
 LOCK_FREQUENCY = 0.9e9
+VMID = 0.9
 # runs at once, one ngspice thread each
-PARALLEL_RUNS = int(os.environ.get("TUNING_PARALLEL_RUNS", "3"))
+PARALLEL_RUNS = max(1, int(os.environ.get("JOBS", "1")))
 
 DECK = """\
 * ring tuning, band {band}
@@ -42,22 +44,10 @@ vb1 band1 0 {b1}
 vb2 band2 0 {b2}
 vpreset vhold 0 0
 
-* bias block, enabled
-xbias vdd 0 vdd nbias pbias vmid vcal bias
-
-xring vdd 0 vctrl band0 band1 band2 nbias vhold ph_s ph_d ph_o ring
-
-* sampler copy on ph_s, tracking
-xtgn ph_s vload hold 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtgp ph_s 0 hold vload sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xhold hold 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-cws ph_s 0 5f
-
-* divider and pulsegen inputs on ph_d, outbuf input on ph_o
-xdiv ph_d 0 0 vload vload div_in sky130_fd_sc_hd__inv_1
-xpg ph_d 0 0 vload vload pg_in sky130_fd_sc_hd__inv_1
-xout ph_o 0 0 vload vload out_in sky130_fd_sc_hd__inv_4
-
+* sut selected on the monitor counter input, as in the gain calibration
+vcsel0 csel0 0 {{vdd}}
+vnsel1 nsel1 0 {{vdd}}
+{loads}
 * kick two ring nodes at start
 * Set the second node too, because with n1 alone the operating point can settle with a
 * ring node below ground, and the ring then stays still.
@@ -92,7 +82,8 @@ def simulate(band, levels, env, step, tstop=T_STOP):
     with open(deck, "w") as handle:
         handle.write(DECK.format(band=band, first=levels[0], header=env["header"],
                                  netlist=env["netlist"], kit=kit_cell_include(),
-                                 b0=bits[0], b1=bits[1], b2=bits[2], runs="\n".join(runs)))
+                                 b0=bits[0], b1=bits[1], b2=bits[2], runs="\n".join(runs),
+                                 loads=ring_with_loads(("band0", "band1", "band2"), ("0", "nsel1", "0"), "csel0")))
     for name in data:
         if os.path.exists(name):
             os.remove(name)
@@ -113,15 +104,13 @@ def simulate(band, levels, env, step, tstop=T_STOP):
 
 
 def measure(t, ph_o, ph_s, i_vdd, vdd, tag):
-    edges = edge_times.crossings(t, ph_o, vdd / 2, "rise")
-    edges = edges[edges > T_SETTLE]
-    if len(edges) < PERIODS + 1:
-        fail(f"{tag}: only {len(edges)} ph_o edges after settling")
-    last = edges[-(PERIODS + 1):]
-    period = (last[-1] - last[0]) / PERIODS
+    try:
+        frequency, last = tuning.frequency_from_edges(t, ph_o, vdd / 2, T_SETTLE, PERIODS)
+    except ValueError as error:
+        fail(f"{tag}: {error}")
     window = (t >= last[0]) & (t <= last[-1])
     power = -np.trapezoid(i_vdd[window], t[window]) / (last[-1] - last[0]) * vdd
-    return 1.0 / period, power, last
+    return frequency, power, last
 
 
 def falling_slope(t, ph_s, vdd, start):
@@ -174,33 +163,30 @@ def main():
                 handle.write(f"{band},{vctrl:.2f},{freq[band, vctrl] / 1e9:.5f}\n")
 
     # reduce to figures
-    f_min = min(freq[b, 0.4] for b in BANDS)
-    f_max = max(freq[b, 1.4] for b in BANDS)
-    overlap = min((freq[b, 1.4] / freq[b + 1, 0.4] - 1) * 100 for b in BANDS if b < 7)
-    kvco = [(freq[b, 1.15] - freq[b, 0.65]) / 0.5 / 1e6 for b in BANDS]
-    position = [100 * math.log(freq[b, 0.9] / freq[b, 0.4]) / math.log(freq[b, 1.4] / freq[b, 0.4])
-                for b in BANDS]
-    ratio = [freq[b, 1.4] / freq[b, 0.4] for b in BANDS]
-
-    # find the lock point, the band nearest 0.9 GHz at vmid and the segment that holds 0.9 GHz
-    lock_band = min(BANDS, key=lambda b: abs(freq[b, 0.9] - LOCK_FREQUENCY))
-    curve = [freq[lock_band, v] for v in VCTRL]
-    segment = next((k for k in range(len(VCTRL) - 1) if curve[k] <= LOCK_FREQUENCY <= curve[k + 1]), None)
-    if segment is None:
-        fail(f"band {lock_band} does not reach {LOCK_FREQUENCY / 1e9:g} GHz over the control range")
-    gain = (curve[segment + 1] - curve[segment]) / (VCTRL[segment + 1] - VCTRL[segment])
-    lock_vctrl = VCTRL[segment] + (LOCK_FREQUENCY - curve[segment]) / gain
-    print(f"# band ratio lowest {min(ratio):.3f}, fine-step check of band 4 at 0.9 V {f_mid / 1e9:.4f} GHz")
+    curves = {band: [freq[band, vctrl] for vctrl in VCTRL] for band in BANDS}
+    low, high = VCTRL[0], VCTRL[-1]
+    try:
+        f_min = min(curve[0] for curve in curves.values())
+        f_max = max(curve[-1] for curve in curves.values())
+        overlap_pair, overlap = tuning.worst(tuning.band_overlaps(curves, VCTRL, low, high), min)
+        ratio_band, ratio = tuning.worst(tuning.band_ratios(curves, VCTRL, low, high), min)
+        positions = tuning.vmid_positions(curves, VCTRL, low, VMID, high)
+        kvco = tuning.secant_gains(curves, VCTRL, 0.65, 1.15)
+        lock_band, lock_vctrl, gain = tuning.lock_point(curves, VCTRL, LOCK_FREQUENCY, VMID)
+    except ValueError as error:
+        fail(f"tuning table: {error}")
+    print(f"# band ratio lowest {ratio:.3f} in band {ratio_band}, overlap lowest between bands "
+          f"{overlap_pair[0]} and {overlap_pair[1]}, fine-step check of band 4 at 0.9 V {f_mid / 1e9:.4f} GHz")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# elapsed {time.time() - started:.0f} s, {cpu.ru_utime + cpu.ru_stime:.0f} CPU s in ngspice")
     print(f"f_min_ghz = {f_min / 1e9:.4f}")
     print(f"f_max_ghz = {f_max / 1e9:.4f}")
     print(f"overlap_min_pct = {overlap:.2f}")
-    print(f"ratio_min = {min(ratio):.4f}")
-    print(f"kvco_min_mhz_per_v = {min(kvco):.1f}")
-    print(f"kvco_max_mhz_per_v = {max(kvco):.1f}")
-    print(f"vmid_position_min_pct = {min(position):.1f}")
-    print(f"vmid_position_max_pct = {max(position):.1f}")
+    print(f"ratio_min = {ratio:.4f}")
+    print(f"kvco_min_mhz_per_v = {min(kvco.values()) / 1e6:.1f}")
+    print(f"kvco_max_mhz_per_v = {max(kvco.values()) / 1e6:.1f}")
+    print(f"vmid_position_min_pct = {min(positions.values()):.1f}")
+    print(f"vmid_position_max_pct = {max(positions.values()):.1f}")
     print(f"lock_band = {lock_band}")
     print(f"lock_vctrl_v = {lock_vctrl:.4f}")
     print(f"kvco_lock_mhz_per_v = {gain / 1e6:.1f}")

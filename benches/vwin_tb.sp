@@ -1,10 +1,9 @@
 Control voltage window testbench
 .param vdd=1.8
 
-* supplies and bias
+* supplies and bias block, enabled
 vdd vdd 0 {vdd}
-ibias vdd nbias 10u
-xnb nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias vdd 0 vdd nbias pbias vmid vcal bias
 
 * comparators loaded by the logic's input flip-flops
 vin vctrl 0 dc 0.9 ac 1
