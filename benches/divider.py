@@ -30,7 +30,8 @@ RING_STEP = 8e-12
 RING_SETTLE = 6e-9
 RING_SEARCH_STOP = 16e-9
 RING_SEARCH_PERIODS = 8
-JOBS = max(1, int(os.environ.get("JOBS", "1")))
+# decks at once, two without JOBS as under signoff run
+JOBS = max(1, int(os.environ.get("JOBS", "2")))
 
 CORNER = os.environ.get("SIGNOFF_CORNER", "tt")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -146,12 +147,12 @@ def cycles_needed(moduli):
 
 
 def count_test(name, f_ghz):
-    # run the two groups of moduli side by side, one thread each
-    jobs = [
-        (group, launch(f"{name}_{k}", f_ghz, group, cycles_needed(group)))
-        for k, group in enumerate(DECK_GROUPS)
-    ]
-    errors = sum(count_errors(finish(job), group) for group, job in jobs)
+    # run the two groups of moduli side by side when JOBS allows, one thread each
+    errors = 0
+    for first in range(0, len(DECK_GROUPS), JOBS):
+        batch = list(enumerate(DECK_GROUPS))[first:first + JOBS]
+        jobs = [(group, launch(f"{name}_{k}", f_ghz, group, cycles_needed(group))) for k, group in batch]
+        errors += sum(count_errors(finish(job), group) for group, job in jobs)
     log(f"{f_ghz:.3f} GHz: {errors} wrong counts")
     return errors
 

@@ -26,8 +26,9 @@ FINE_STOP = 16e-9
 PERIODS = 4
 LOCK_FREQUENCY = 0.9e9
 VMID = 0.9
-# runs at once, one ngspice thread each
-PARALLEL_RUNS = max(1, int(os.environ.get("JOBS", "1")))
+# Run JOBS decks at once, one ngspice thread each. Without JOBS, as under signoff run,
+# three at once keep the bench within its 20 minutes.
+PARALLEL_RUNS = max(1, int(os.environ.get("JOBS", "3")))
 
 DECK = """\
 * ring tuning, band {band}

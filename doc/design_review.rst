@@ -296,12 +296,12 @@ The loop with its logic, fitted model, noise budget, two-run loop bench, counter
      - Ideal sources stand between blocks: nbias in five block benches, vcal made by a bench divider and left floating in the loop deck, ph_d loaded by one inverter.
      - serious
      - The bias cell feeds every bench, has its own vcal tap, and ph_d carries its real loads.
-     - In part. The bias cell has a vcal port 0.2 V above vmid, and the cp_settle bench (row preset_cal_settling) and the loop and model decks take vcal from it. The detector bench takes nbias from the bias cell. The nbias of the vwin, pfdcp and pulsegen benches and the loads on ph_d are not yet changed.
+     - In part. The bias cell has a vcal port 0.2 V above vmid, and the cp_settle bench (row preset_cal_settling) and the loop and model decks take vcal from it. The cp_settle, vwin, pfdcp, pulsegen and detector benches take nbias from the bias cell, and the pfdcp bench also takes vmid and vcal from it. In the tuning, output and divider benches ph_d drives the divider at N = 18 into a phase detector flip-flop, the mon_count_sel input and the pulse generator's input, and the divider bench also counts from the ring's own ph_d driver in its top band (rows divider_counts, output_frequency and the tuning rows). The model bench's ring and noise decks still load ph_d with two inv_1.
    * - CR11
      - The README's set-up is wrong, JOBS is ignored, make shows no progress, a plots target has no rule, figures disagree between documents, and the tuning reductions are untested.
      - minor
      - Job counts honoured, progress through make, one source for each figure, reductions into quietsample with known-answer tests.
-     - In part. The loop and counter benches and the Makefile honour JOBS. The rest comes with the benches' rework.
+     - In part. The loop, counter, tuning and divider benches and the Makefile honour JOBS. The tuning bench's reductions are in quietsample.tuning, with known-answer tests in tests/test_tuning.py. The rest comes with the benches' rework.
    * - CR12
      - The reworked ring, the steered detector with its gain code, the ring with bleeders and the watchdog fix were kept off the main line because each missed a sub-target of the plan, and their netlists were lost.
      - serious

@@ -4,7 +4,7 @@ The noise budget estimates the integrated jitter of the locked PLL from transist
 
 ## How the estimate is built
 
-The ring runs free in the corner's lock band with vctrl at the lock point, biased by the bias block and loaded as in the tuning bench (a tracking sampler copy on ph_s, two inv_1 inputs on ph_d, one inv_4 input on ph_o). Its phase noise is built from its impulse sensitivity function (ISF) and from .noise at frozen points of its cycle.
+The ring runs free in the corner's lock band with vctrl at the lock point, biased by the bias block and loaded by a tracking sampler copy on ph_s, two inv_1 inputs on ph_d and one inv_4 input on ph_o (the tuning bench loads ph_d with the divider and mon_count_sel instead). Its phase noise is built from its impulse sensitivity function (ISF) and from .noise at frozen points of its cycle.
 
 1. One transient injects 24 charge packets of 2 fC into the first ring node, each at a different phase of a cycle and five cycles after the one before. Four packets of 1 fC follow the full packets that fall near the node's two edges. Every ring transient of the budget takes a 5 ps step, 200 steps a cycle at 1 GHz. The lasting shift of the node's rising edges gives Γ(θ) = Δφ q_max / Δq. The bench prints the ratio of each half-packet shift to its full-packet shift, and it stops when their mean lies outside 0.4 to 0.6.
 2. The three ring nodes are then held by voltage sources at 36 phases of a cycle, taken from the free-running transient, and .noise runs at each phase with the Sparse solver. The holding currents are weighted by each node's ISF at that phase and summed through current-controlled sources. The second and third nodes use the first node's ISF shifted by their measured delay. A source that reaches all three nodes, such as nbias or the V-to-I and starving references, therefore adds coherently.
