@@ -14,7 +14,9 @@ The closed-loop bandwidth must lie within 1.5 to 4.5 MHz at every corner. It is 
 | 4 | halved degeneration and doubled pair current, so that the pair settles before the gate; dump follower centred | code 15 at ff_cold and gm over N missed, not in the loop | detector-steered-third-attempt |
 | 5 | steered detector rebuilt and put in the loop with its gain code, gm centred on the steady-state loop gain (diode units 78 and 81) | 2.56 to 3.26 / 1.40 to 2.17 / 2.47 to 3.92 MHz over N = 16, 18, 20 and the middle third of the band (model bench, sim); only N = 20 at ss_hot misses | detector-steered-rebuilt, detector-gain-centring |
 
-The last miss comes from the calibration's secant, which reads band 6 at ss_hot 25 % steeper than it is at the N = 20 lock point. A common gain change cannot close it, because 7 % more gain takes the phase margin at ff_cold's low band end to 55.0 deg.
+| 6 | the detector measurement repeats its steady run about the charge zero when both levels lie on one side of it, so the held gain is read where the loop works (5.59 instead of 5.06 to 5.35 mV/ps at ss_hot) | 2.40 to 2.83 / 1.59 to 2.47 / 2.29 to 3.53 MHz, met at every corner, with 59.2 to 60.4 / 58.0 to 61.3 / 57.0 to 59.4 deg (model bench, sim on 849ff40) | detector-steady-centring |
+
+Until the fifth attempt the miss was put down to the calibration's secant, which reads band 6 at ss_hot 25 % steeper than it is at the N = 20 lock point. The sixth showed that most of it came from the measurement: at ss_hot the steady levels sat 15 to 45 ps before the charge zero, where the held difference flattens, and the held gain there was extrapolated about 10 % low. The transistor loop's own fit over its held and stepped cycles reads 6.00 mV/ps at ss_hot (loop bench, sim).
 
 ## jitter
 
