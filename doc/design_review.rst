@@ -266,7 +266,7 @@ The loop with its logic, fitted model, noise budget, two-run loop bench, counter
      - The model's detector gains were measured one sample a run from the hold's DC state, while the loop works in steady state with a hold that keeps part of its previous level.
      - serious
      - The model bench measures held gain, charge gain, the hold's memory alpha and the charge at zero held difference in steady state, eight cycles at each of two offsets about the charge zero, and the behavioural, cold-start and linear models carry the memory and the offset charge.
-     - Model bench (rows bandwidth and phase_margin, alpha and charge_at_zero printed). Row loop_held_gain compares that steady held gain with the transistor loop's own, fitted with the hold's memory over the loop bench's held and closed cycles: -0.9 % at tt and +1.7 % at ff_cold, -15.6 % at ss_hot, where the steady runs place both levels below the charge zero (sim).
+     - Model bench (rows bandwidth and phase_margin, alpha and charge_at_zero printed). The steady run is repeated about the charge zero when both its levels lie on one side of it (note detector-steady-centring). Row loop_held_gain compares that steady held gain with the transistor loop's own, fitted with the hold's memory over the loop bench's held and closed cycles.
    * - CR5
      - The agreement figure divides an 89 ps swing by a 9.4 ps start, because the ten transistor cycles start with the hold at its DC state.
      - serious
@@ -296,7 +296,7 @@ The loop with its logic, fitted model, noise budget, two-run loop bench, counter
      - Ideal sources stand between blocks: nbias in five block benches, vcal made by a bench divider and left floating in the loop deck, ph_d loaded by one inverter.
      - serious
      - The bias cell feeds every bench, has its own vcal tap, and ph_d carries its real loads.
-     - In part. The bias cell has a vcal port 0.2 V above vmid, and the cp_settle bench (row preset_cal_settling) and the loop and model decks take vcal from it. The cp_settle, vwin, pfdcp, pulsegen and detector benches take nbias from the bias cell, and the pfdcp bench also takes vmid and vcal from it. In the tuning, output and divider benches ph_d drives the divider at N = 18 into a phase detector flip-flop, the mon_count_sel input and the pulse generator's input, and the divider bench also counts from the ring's own ph_d driver in its top band (rows divider_counts, output_frequency and the tuning rows). The model bench's ring and noise decks still load ph_d with two inv_1.
+     - In part. The bias cell has a vcal port 0.2 V above vmid, and the cp_settle bench (row preset_cal_settling) and the loop and model decks take vcal from it. The cp_settle, vwin, pfdcp, pulsegen and detector benches take nbias from the bias cell, and the pfdcp bench also takes vmid and vcal from it. In the tuning, output and divider benches ph_d drives the divider at N = 18 into a phase detector flip-flop, the mon_count_sel input and the pulse generator's input, and the divider bench also counts from the ring's own ph_d driver in its top band (rows divider_counts, output_frequency and the tuning rows). The model and loop benches' ring staircases drive the divider and mon_count_sel (note model-bench-cost). Their detector and noise decks still load ph_d with two inv_1, which moves the ph_d edge by 65 ps and the ring period and ph_s slope by 0.02 % (one probe run at tt, sim).
    * - CR11
      - The README's set-up is wrong, JOBS is ignored, make shows no progress, a plots target has no rule, figures disagree between documents, and the tuning reductions are untested.
      - minor
