@@ -4,7 +4,7 @@ quietsample-pll is the forwarded-clock PLL of the transmit die of a chiplet die-
 
 Every analog block is a hand-written SPICE subcircuit on the sky130A kit, simulated in ngspice 45. The control logic is synthesisable SystemVerilog. The model is a behavioural ngspice loop (Verilog-A ring and filter compiled by OpenVAF, XSPICE divider, PFD and pump, and the logic co-simulated through d_cosim with Verilator) whose parameters are fitted at each corner from block simulations, with a noise budget from the ring's impulse sensitivity function and .noise.
 
-The loop runs on the rebuilt low-noise ring (doc/notes/ring-low-noise-rebuild.md) and the rebuilt steered detector with its 4-bit gain code (doc/notes/detector-steered-rebuilt.md), so the gain calibration acts: the code that the logic sets from the counted Kvco drives the detector in the model's cold start and in the loop bench's decks. The reference watchdog counts reference edges in a 2-bit Gray code, so a present reference is no longer flagged lost during the FLL's pull-in (doc/notes/logic-watchdog-gray-count.md). The model measures the detector in steady state, with the hold's memory and its offset charge, and its cold start takes each corner's measured pump, vwin, wide-flag and follower figures. The settling run of the loop bench (behavioural ring and divider, every other block schematic) locks at tt and ff_cold, but its ten transistor cycles start with the detector's hold at its DC state and move 77 to 181 ps away before turning back, so lock_tt and lock_corners are listed until the loop bench starts them from a settled detector. The jitter estimate now meets its row at every corner, and the bandwidth meets it everywhere except N = 20 at ss_hot. Still open: that bandwidth case, the agreement row and the loop bench's phase step, the jitter monitor beyond its counter, the detector's layout, the power bench and CI's time. doc/attempts.md records the attempts at every row still missed, and signoff/pending lists every part and row still open.
+The loop runs on the rebuilt low-noise ring (doc/notes/ring-low-noise-rebuild.md) and the rebuilt steered detector with its 4-bit gain code (doc/notes/detector-steered-rebuilt.md), so the gain calibration acts: the code that the logic sets from the counted Kvco drives the detector in the model's cold start and in the loop bench's decks. The reference watchdog counts reference edges in a 2-bit Gray code, and a reference event in the FLL, track or locked state goes through the preset straight back to the FLL with the band and gain code kept (doc/notes/logic-reference-relock.md). The model measures the detector in steady state about its charge zero, with the hold's memory and its offset charge, and its cold start takes each corner's measured pump, vwin, wide-flag and follower figures. The loop bench holds the loop at its equilibrium with the transconductor off, so the detector starts settled, and then closes it on a 32 ps reference step, in a settling run with a behavioural ring and divider and in a run of the whole transistor loop (doc/loop_bench.md). The logic goes through the kit's stock OpenROAD flow on sky130hd (doc/logic_flow.md). Still open: the detector's offset charge, gm flatness and upper window threshold (its own rows), the jitter monitor beyond its counter, the detector's layout, the power bench and CI's time. doc/attempts.md records the attempts at every row still missed, and signoff/pending lists every part and row still open.
 
 ## Block diagram
 
@@ -112,14 +112,29 @@ The clean-clone run of .ci/run on commit 7740c8c started at the same time as oth
 
 You need the sky130A PDK under `$PDK_ROOT`, ngspice 45, OpenVAF, Icarus Verilog, Verilator, Python 3.11, and the sign-off command `signoff`. `make build` makes a virtual environment in build/venv with the pinned packages of requirements.txt (numpy, scipy, pytest, matplotlib) and compiles the Verilog-A models, and every command bench runs from that environment.
 
-Two commands do the whole set-up on a fresh machine:
+Two commands do the whole set-up on a fresh machine. Each first runs `make build` (about 30 s), which makes the virtual environment and compiles the Verilog-A models.
 
 ```
-make loop      # the loop bench at tt, two-run form (about 45 CPU minutes on one core, more on a loaded machine)
-make test      # the Python tests
+make loop      # the loop bench at tt: about 35 CPU minutes, about 30 minutes on one core
+make test      # the Python tests: about 20 s
 ```
 
-`make loop CORNER=ss_hot` runs another corner, and `make model`, `make logic`, `make tuning`, `make output`, `make divider`, `make pfdcp`, `make cp_settle`, `make vwin`, `make bias`, `make pulsegen`, `make detector` and `make counter` run the other benches the same way, each on one core (`JOBS=N` gives a bench more). Each bench reports its progress as it runs. `make flow` takes the logic through the OpenROAD flow on sky130hd and times it at the slow and fast corners (doc/logic_flow.md). `make cold_start` runs the model's cold start at N = 18, 16 and 20 with the first-cut tt figures, and `make behavioural` runs the behavioural loop and prints its linear model.
+`make loop CORNER=ss_hot` runs another corner, and `make model`, `make logic`, `make tuning`, `make output`, `make divider`, `make pfdcp`, `make cp_settle`, `make vwin`, `make bias`, `make pulsegen`, `make detector`, `make counter` and `make flow` run the other benches the same way. The Makefile passes JOBS (default 1) to signoff and to the command benches, and a command bench starts at most JOBS ngspice processes at once: `make loop JOBS=2` runs the loop bench's settling and transistor runs side by side. Under `signoff run`, where JOBS is not set, the loop and model benches start two ngspice processes at once, the tuning bench three, the divider bench two and every other bench one. Each bench writes its progress to command.log in its run folder (build/signoff/pll.sim.BENCH/spec/BENCH/CORNER/) and prints its figures when it ends.
+
+| Bench | CPU minutes a corner (sim, loaded machine) | Content |
+|---|---|---|
+| loop | 34 to 39 | block measurements, presets, settling run and transistor run |
+| model | 16 to 17 | block measurements, linear loop, behavioural step, noise budget, cold start |
+| detector | about 12 | steady runs at codes 0, 8 and 15, N = 16 to 20, window |
+| tuning | 12 to 19 | band and vctrl staircases with the real ph_d loads |
+| divider | 11 to 13 | every N from a pulse source and from the ring's ph_d |
+| flow | about 12, once | logic through the OpenROAD flow, both corners |
+| counter | 5 to 8 | monitor counter and its input selection |
+| output | about 0.6 a sample, 20 samples | duty and frequency of clk_out |
+| pfdcp, pulsegen, cp_settle, vwin, bias | under 8 each | block decks |
+| logic | about 1, once | logic bench and reset test |
+
+`make cold_start` runs the model's cold start at N = 18, 16 and 20 with the first-cut tt figures, and `make behavioural` runs the behavioural loop and prints its linear model.
 
 ## Sign-off
 
