@@ -9,7 +9,7 @@ OSDI    := build/osdi/ring.osdi build/osdi/filter.osdi
 DEPS    := $(VENV)/.installed
 
 .PHONY: all build test loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model counter vwin cold_start \
-	behavioural flow plots signoff clean
+	behavioural flow signoff clean
 
 all: build
 
