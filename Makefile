@@ -9,7 +9,7 @@ OSDI    := build/osdi/ring.osdi build/osdi/filter.osdi
 DEPS    := $(VENV)/.installed
 
 .PHONY: all build test loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model counter vwin cold_start \
-	behavioural flow signoff clean
+	behavioural flow preset_offsets signoff clean
 
 all: build
 
@@ -37,6 +37,14 @@ loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model co
 # logic through the OpenROAD flow, work in build/flow
 flow: build
 	signoff sim $(CONFIG) flow -j 1
+
+# loop bench at tt with vctrl preset 0, +-1 and +-2 mV off its equilibrium, one run folder each
+PRESET_OFFSETS := 0 1 -1 2 -2
+preset_offsets: build
+	for offset in $(PRESET_OFFSETS); do \
+		LOOP_PRESET_OFFSET_MV=$$offset signoff sim $(CONFIG) loop --corner tt -j $(JOBS) \
+			--out build/preset_offsets/mv$$offset || exit 1; \
+	done
 
 behavioural: build
 	$(PYTHON) -m quietsample.behavioural

@@ -34,6 +34,8 @@ SLOPE_FITS = 3
 SLOPE_MATCH = 0.05
 # The two closed runs go side by side unless JOBS is 1, because the loop bench is the longest.
 JOBS = max(1, int(os.environ.get("JOBS", "2")))
+# preset error on vctrl of both closed runs, for the preset-offset target
+PRESET_OFFSET = float(os.environ.get("LOOP_PRESET_OFFSET_MV", "0")) * 1e-3
 
 
 def say(text):
@@ -175,10 +177,13 @@ def main():
     # held and stepped runs, side by side where the job count allows
     runs = {}
 
+    if PRESET_OFFSET:
+        say(f"# vctrl of both closed runs preset {PRESET_OFFSET * 1e3:+.1f} mV off the equilibrium")
+
     def stepped(name, loop, loop_vctrl, loop_timing, closed):
         try:
-            runs[name] = loop.stepped(band, loop_vctrl, loop_timing, loop_timing["offset"], HELD_CYCLES,
-                                      -STEP, closed)
+            runs[name] = loop.stepped(band, loop_vctrl + PRESET_OFFSET, loop_timing, loop_timing["offset"],
+                                      HELD_CYCLES, -STEP, closed)
         except Exception as error:  # reported after the join
             runs[name] = error
 
@@ -264,7 +269,8 @@ def main():
     figures["output_frequency_ghz"] = settling.target / (1 + figures["period_error_ppm"] * 1e-6) / 1e9
     figures["band"] = band
     figures["gain_code"] = code
-    figures["vctrl_preset_v"] = vctrl
+    figures["vctrl_preset_v"] = vctrl + PRESET_OFFSET
+    figures["preset_offset_mv"] = PRESET_OFFSET * 1e3
     figures["kvco_mhz_per_v"] = kvco / 1e6
     figures["held_gain_mv_per_ps"] = held_gain * 1e-9
     figures["loop_held_gain_mv_per_ps"] = short["held_gain"] * 1e-9
