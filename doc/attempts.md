@@ -32,10 +32,10 @@ The model must follow the transistor loop's response to a phase step within 20 %
 | 2 | two-run form, ten transistor cycles from the charge zero of two-cycle runs | 937.5 / 1048.8 / 545.8 % (CI on 8fa5952), excursion 89 / 94 / 53 ps | loop-charge-zero-drift |
 | 3 | ring's off band capacitors held by bleeders, so that the open-loop period stops drifting (ring on a branch, not merged because of the cold-start failure in model-cold-start-watchdog) | 816.0 % at tt, excursion 75.8 ps (sim) | ring-band-plate-drift, loop-charge-zero-drift |
 
-| 4 | loop held at its equilibrium with ss_en low for four cycles, then closed on a 32 ps reference step; model started at its own lock point with the corner's memory and offset charge | 10.0 % at ss_hot, 6.7 % at ff_cold (sim); 13.3 % at tt from the tt run's data with the corrected model start, 36.4 % in that run before the correction | loop-held-start |
+| 4 | loop held at its equilibrium with ss_en low for four cycles, then closed on a 32 ps reference step; model started at its own lock point with the corner's memory and offset charge | 10.9 / 12.1 / 11.3 % of the step, met at every corner (loop bench, CI on c819a81); 36.4 % at tt in the first sim run, before the model's start was corrected | loop-held-start |
 
 The third attempt removed the ring's drift but showed the larger cause. The detector keeps part of the previous cycle's held level, so the charge of the second cycle of a two-cycle run is about 1.5 fC from the steady state, and the transistor loop heads for a lock point about 80 ps away. Meeting the row needs the ten cycles to start from the detector's steady state, or a detector without that memory.
 
 ## loop_held_gain
 
-This is the loop bench's own row. It compares the model bench's steady held gain with the transistor loop's own, fitted with the hold's memory over the loop bench's fourteen cycles. The fourth attempt at agreement brought it within -0.9 % at tt and +1.7 % at ff_cold (sim). At ss_hot it reads -15.6 %, because the steady runs of the detector measurement land both levels 15 to 45 ps before the charge zero, where the held difference (-233 and -88 mV) flattens, and the gain there is extrapolated. The earlier excursion row of the ten transistor cycles went with the old start, and the correction row now bounds every closed cycle's error by the first's.
+This is the loop bench's own row. It compares the model bench's steady held gain with the transistor loop's own, fitted with the hold's memory over the loop bench's fourteen cycles. With the held start it read -0.9 % at tt and +1.7 % at ff_cold but -15.6 % at ss_hot (sim), because the steady runs of the detector measurement landed both levels before the charge zero, where the held difference flattens. With the steady run repeated about the charge zero it reads +2.0 / -6.7 / -0.3 % (CI on c819a81), and the row is met. The earlier excursion row of the ten transistor cycles went with the old start, and the correction row now bounds every closed cycle's error by the first's.

@@ -37,14 +37,14 @@ The model is the behavioural loop of the model bench, with the detector's memory
 
 ## Run time
 
-The figures below are the bench's own CPU minutes (ngspice children), from `signoff sim signoff/pll.toml loop --corner CORNER -j 2` on a machine that ran eight to ten other simulations beside it. The tt run was made before the model's lock point and the cycle count were corrected, which changed no run's length.
+The figures below are the bench's own CPU minutes (ngspice children) in the clean-clone CI run on commit c819a81, where eight benches ran side by side.
 
 | CPU minutes | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Whole bench | 34.3 | 34.7 | 38.6 |
-| Block measurements (ring, filter, steady detector) | 6.9 | 6.3 | 6.2 |
-| Settling run, 4 held and 66 closed cycles | 8.8 | 11.6 | 12.9 |
-| Transistor run, 4 held and 10 closed cycles | 9.8 | 10.3 | 11.5 |
+| Whole bench | 39.8 | 37.9 | 39.7 |
+| Block measurements (ring, filter, steady detector) | 9.9 | 9.5 | 10.7 |
+| Settling run, 4 held and 66 closed cycles | 11.8 | 12.1 | 12.9 |
+| Transistor run, 4 held and 10 closed cycles | 10.7 | 10.2 | 10.3 |
 
 The rest is the open-loop presets of both decks (four transistor runs of 40 ns, one to three of the settling deck for its slope) and the settling deck's held run. The earlier bench, which searched the charge zero with two-cycle runs and ran the settling run until it counted as locked, took 71 to 77 CPU minutes a corner in the clean-clone CI run on 7740c8c.
 
