@@ -271,7 +271,7 @@ The loop with its logic, fitted model, noise budget, two-run loop bench, counter
      - The agreement figure divides an 89 ps swing by a 9.4 ps start, because the ten transistor cycles start with the hold at its DC state.
      - serious
      - Start the transistor cycles from a settled detector and apply a phase step of at least 30 ps.
-     - Loop bench: both runs hold the loop at its equilibrium for four cycles with ss_en low, then close it on a 32 ps reference step, and the model, with the corner's memory and offset charge, starts from the transistors' first closed error. Row agreement (10.0 % at ss_hot and 6.7 % at ff_cold, sim; 13.3 % at tt from the same run's data replayed with the corrected model start). Both trajectories are plotted in the datasheet.
+     - Loop bench: both runs hold the loop at its equilibrium for four cycles with ss_en low, then close it on a 32 ps reference step, and the model, with the corner's memory and offset charge, starts from the transistors' first closed error. Row agreement: 10.9 / 12.1 / 11.3 % of the step at tt / ss_hot / ff_cold (CI on c819a81). Both trajectories are plotted in the datasheet.
    * - CR6
      - The model's cold start uses design values at every corner (pump current, vwin trips, wide threshold, follower, vcal offset).
      - minor
@@ -291,7 +291,7 @@ The loop with its logic, fitted model, noise budget, two-run loop bench, counter
      - loop_correction_sign passes a run from +9.4 to -89 ps, and inwin is high in 7 of the last 20 settling cycles at ff_cold.
      - serious
      - The correction test needs the error's magnitude to fall, and inwin is judged over the last 64 cycles as the logic judges it.
-     - Loop bench rows loop_correction_sign (the last closed error below half the first, none more than 10 % above it) and loop_inwin (inwin read at each rising reference edge, 64 of the last 64 at every corner, sim). The test of the correction fails the run from +9.4 to -89 ps (tests/test_lock.py).
+     - Loop bench rows loop_correction_sign (the last closed error below half the first, none more than 10 % above it) and loop_inwin (inwin read at each rising reference edge, 64 of the last 64 at every corner, CI on c819a81). The test of the correction fails the run from +9.4 to -89 ps (tests/test_lock.py).
    * - CR10
      - Ideal sources stand between blocks: nbias in five block benches, vcal made by a bench divider and left floating in the loop deck, ph_d loaded by one inverter.
      - serious
