@@ -86,7 +86,11 @@ The project's own rows:
 | ring_band_ratio | at least 1.30 | 1.364 / 1.229 / 1.493, missed at ss_hot | tuning, CI | schematic |
 | ring_vmid_position_low, ring_vmid_position_high | 32.5 to 67.5% | 59.0 to 61.1 / 61.3 to 63.7 / 60.2 to 61.7% | tuning, CI | schematic |
 | ring_lock_kvco | 200 to 700 MHz/V | 321 / 192 / 586 MHz/V, missed at ss_hot | tuning, CI | schematic |
-DETECTOR_ROWS
+| detector_charge_zero_code0, _code8, _code15 | +-0.05 fC | +0.118, +0.061, +0.109 / +0.052, +0.040, +0.064 / +0.107, +0.058, +0.041 fC, missed except code 8 at ss_hot and code 15 at ff_cold | detector, sim on 3edb02f | schematic |
+| detector_gm_flatness | at most 5 % | 5.1 / 10.0 / 2.1 %, missed at tt and ss_hot | detector, sim on 3edb02f | schematic |
+| detector_inwin_zero | inwin high at zero held difference | 1.00 / 1.00 / 1.00 | detector, sim on 3edb02f | schematic |
+| detector_window_lower | -0.6 to -0.4 V | -0.479 / -0.581 / -0.494 V | detector, sim on 3edb02f | schematic |
+| detector_window_upper | 0.4 to 0.6 V | no threshold: inwin stays high up to +0.787 / +0.671 / +0.880 V, missed | detector, sim on 3edb02f | schematic |
 | loop_start | 20 to 40 ps from the final lock point | 31.3 / 31.8 / 32.1 ps | loop, CI | settling run |
 | loop_closed_cpu | at most 30 CPU minutes | 11.8 / 12.1 / 12.9 min | loop, CI | |
 | loop_output_frequency | 0.8 to 1.0 GHz | 0.900 / 0.900 / 0.900 GHz | loop, CI | settling run |
@@ -95,13 +99,13 @@ DETECTOR_ROWS
 | loop_correction_sign | the last closed error below half the first, none above the first by more than 10% | 1 / 1 / 1 | loop, CI | schematic |
 | loop_inwin | inwin high in at least 60 of the settling run's last 64 cycles | 64 / 64 / 64 | loop, CI | settling run |
 
-DETECTOR_NOTE
+The detector rows come from `signoff sim signoff/pll.toml detector --corner CORNER -j 1` on commit 3edb02f, not from the CI run, whose detector bench stopped at once because its cell list lacked the divider that the ring runs now load ph_d with. The bench measures the detector in steady state in short decks and took 10.8 / 10.6 / 11.3 CPU minutes (doc/notes/detector-bench-time-out.md).
 
 The model bench measures the detector in steady state at N = 18 (CI): held gain 5.72 / 5.59 / 5.99 mV/ps, hold memory alpha 0.359 / 0.458 / 0.342, charge at zero held difference +0.022 / +0.025 / +0.070 fC, and gm 2.01 / 2.24 / 1.87 uA/V at the gain codes 8 / 12 / 6 that the counted Kvco gives. The steady run is repeated about the charge zero when its levels lie on one side of it, which raised the ss_hot held gain from 5.06 mV/ps and brought the N = 20 bandwidth there from 1.40 to 1.59 MHz (note detector-steady-centring). The co-simulated logic of the cold start chose the codes 7 / 12 / 4 from its own counts. The ring's stages and starving references give 78 to 83 % of the jitter, the filter resistor 7 to 10 %, the ph_s buffer 0.3 to 2.0 % and the output path under 0.2 %.
 
 ## CI time
 
-The clean-clone run of .ci/run on commit c819a81 took CI_WALL on this machine (8 cores), of which the build took 26 s, the tests 21 s and `signoff run` the rest, its checks 50 minutes and the three planted faults FAULT_TIME. Its benches took, in CPU minutes a corner (tt / ss_hot / ff_cold): loop 39.8 / 37.9 / 39.7 (settling runs 11.8 / 12.1 / 12.9, transistor runs 10.7 / 10.2 / 10.3, block measurements 9.9 / 9.5 / 10.7), model 17.1 / 16.5 / 17.4, tuning 21.2 / 20.9 / 23.8, divider 12.7 / 14.4 / 13.3, counter 3.4 / 2.9 / 4.5, and the flow 11.6 and the logic bench 0.8 once. The detector bench stopped at once in that run (its cell list lacked the divider that its ring runs now load ph_d with) and took about 12 CPU minutes a corner in its sim runs. With the model bench's rerun for the C1 fault, CI costs about 450 CPU minutes, over the 200 of its aim, and ci_time stays in signoff/pending.
+The clean-clone run of .ci/run on commit c819a81 took 75 minutes on this machine (8 cores): the build 26 s, the tests 21 s, the checks of `signoff run` 50 minutes and its three planted faults 24 minutes, most of it the model bench rerun at every corner for the C1 fault. It ended in SIGNOFF FAIL, because its detector bench stopped at once (see the next sentences) and two rows that it met, bandwidth and loop_held_gain, were still listed as pending. Both are fixed on main since, and that run is not repeated here. Its benches took, in CPU minutes a corner (tt / ss_hot / ff_cold): loop 39.8 / 37.9 / 39.7 (settling runs 11.8 / 12.1 / 12.9, transistor runs 10.7 / 10.2 / 10.3, block measurements 9.9 / 9.5 / 10.7), model 17.1 / 16.5 / 17.4, tuning 21.2 / 20.9 / 23.8, divider 12.7 / 14.4 / 13.3, counter 3.4 / 2.9 / 4.5, and the flow 11.6 and the logic bench 0.8 once. The detector bench stopped at once in that run (its cell list lacked the divider that its ring runs now load ph_d with) and took about 12 CPU minutes a corner in its sim runs. With the model bench's rerun for the C1 fault, CI costs about 450 CPU minutes, over the 200 of its aim, and ci_time stays in signoff/pending.
 
 ## Getting started
 
