@@ -133,7 +133,7 @@ make test      # the Python tests: about 20 s
 | pfdcp, pulsegen, cp_settle, vwin, bias | under 8 each | block decks |
 | logic | 0.8, once | logic bench and reset test |
 
-`make cold_start` runs the model's cold start at N = 18, 16 and 20 with the first-cut tt figures, and `make behavioural` runs the behavioural loop and prints its linear model.
+`make preset_offsets` runs the loop bench at tt five times, with vctrl preset 0, +1, -1, +2 and -2 mV off its equilibrium, into build/preset_offsets/ (about 200 CPU minutes). `make cold_start` runs the model's cold start at N = 18, 16 and 20 with the first-cut tt figures, and `make behavioural` runs the behavioural loop and prints its linear model.
 
 ## Sign-off
 
