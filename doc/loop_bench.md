@@ -17,7 +17,7 @@ Each run begins with the loop held at its equilibrium. vctrl and C1 are preset t
 
 The equilibrium vctrl comes from open-loop runs of the deck (a secant search that stops within 50 ppm). The ring's period settles with a time constant of about 5 ns from the operating point, so each open-loop run lasts 40 ns and reads its period and edges from 25 ns on. An earlier version read them from 10 ns and placed the transistor ring 1600 ppm slow, which moved the held samples 33 ps a cycle.
 
-The sampling offset of the hold comes from the model's steady detector measurement at the corner, which places the charge zero relative to the instant at which ph_s falls through the dummy's level as the bottom plates open. The held cycles then show where the deck's own equilibrium lies: the held difference of the last two held cycles, with the measured held gain, places the offset at which the hold reads the held difference of zero net charge. The errors of the closed cycles are taken from that equilibrium. The settling deck's start is a row of its own (loop_start), so a held-only run of five cycles finds that deck's equilibrium before its stepped run.
+The sampling offset of the hold comes from the model's steady detector measurement at the corner, which places the charge zero relative to the instant at which ph_s falls through the dummy's level as the bottom plates open. The run itself then shows where the deck's own equilibrium lies. The hold's memory, v[n] = α v[n−1] + (1 − α) g (x[n] − x0), is fitted to the held differences of all its cycles, held and closed, and the equilibrium is the offset at which that fit reads the held difference of zero net charge from the detector measurement. The errors of the closed cycles are taken from that equilibrium. The settling deck's start is a row of its own (loop_start), so a held-only run of five cycles finds that deck's equilibrium first, from the held difference of its last two cycles and the measured held gain, and its stepped run is aimed there.
 
 ## Settling run
 
@@ -27,9 +27,9 @@ The lock figures (locked over the last 20 reference cycles, period error, phase 
 
 ## Transistor run
 
-The whole transistor deck runs four held cycles and ten closed cycles. The bench counts the clk_out rises in each closed reference cycle (transistor_count_errors) and asks that the error's magnitude from the equilibrium falls over the closed cycles and never exceeds its first (transistor_correction_right). It also fits the hold's memory, v[n] = α v[n−1] + (1 − α) g (x[n] − x0), to the held differences of all fourteen cycles, which gives the loop's own steady held gain g for the loop_held_gain row.
+The whole transistor deck runs four held cycles and ten closed cycles. The bench counts the clk_out rises in each of the ten reference cycles from the last held sample on, the step's own cycle included (transistor_count_errors), and asks that the error's magnitude from the equilibrium falls over the closed cycles: the last closed error must lie below half the first, and none may lie above the first by more than 10 %, which leaves room for the first cycle, in which the loop has not yet acted (transistor_correction_right). The memory fit over its fourteen cycles gives the loop's own steady held gain g for the loop_held_gain row.
 
-loop.locked is 1 only when the settling run locks with inwin high in 60 of its last 64 cycles and the transistor run counts N in every closed cycle and corrects as above.
+loop.locked is 1 only when the settling run locks with inwin high in 60 of its last 64 cycles and the transistor run counts N in every cycle and corrects as above.
 
 ## Agreement
 
@@ -49,3 +49,7 @@ The figures below are the bench's own CPU minutes (ngspice children) in the clea
 The rest is the open-loop presets of both decks (four transistor runs of 40 ns, one to three of the settling deck for its slope) and the settling deck's held run. The earlier bench, which searched the charge zero with two-cycle runs and ran the settling run until it counted as locked, took 71 to 77 CPU minutes a corner in the clean-clone CI run on 7740c8c.
 
 The decks run KLU. On the settling deck it saved 13 % of the CPU time over 120 ns, with every clk_out edge within 0.013 ps of the default solver's.
+
+## Preset offsets
+
+`make preset_offsets` runs the bench at tt with vctrl of both stepped runs preset 0, +1, -1, +2 and -2 mV off the equilibrium (LOOP_PRESET_OFFSET_MV). It ran once (note loop-preset-offsets). The 0 mV run repeats the CI figures, but 1 mV already leaves the settling run unlocked within its 66 cycles and moves agreement to 105 / 41 %, because the ring drifts about 7 ps a cycle per mV before the loop closes and the model is not given the same offset. The equilibrium search keeps the presets within 50 ppm, 0.02 to 0.11 mV in the CI run.
