@@ -8,7 +8,7 @@ PYTHON  := $(VENV)/bin/python
 OSDI    := build/osdi/ring.osdi build/osdi/filter.osdi
 DEPS    := $(VENV)/.installed
 
-.PHONY: all build test loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model counter vwin cold_start \
+.PHONY: all build test loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model counter vwin filter cold_start \
 	behavioural flow preset_offsets signoff clean
 
 all: build
@@ -31,7 +31,15 @@ test: build
 # one bench at one corner, e.g. make loop CORNER=ss_hot
 # Command benches read JOBS for the ngspice runs they start at once.
 export JOBS
-loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model counter vwin: build
+# The bench's progress lines are followed from its command.log while it runs.
+COMMAND_BENCHES := loop tuning divider detector logic model counter
+DECK_BENCHES    := output pfdcp cp_settle bias pulsegen vwin filter
+$(COMMAND_BENCHES): build
+	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS) & sim=$$!; \
+	tail -q -F --pid=$$sim build/signoff/pll.sim.$@/spec/$@/$(CORNER)/command.log 2>/dev/null | grep --line-buffered -v -E '^[A-Za-z0-9_]+ = '; \
+	wait $$sim
+
+$(DECK_BENCHES): build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS)
 
 # logic through the OpenROAD flow, work in build/flow
