@@ -47,7 +47,7 @@ def model_run(folder, measured, ratio, gains, start):
 
     The detector carries the memory and the offset charge measured at the corner, and the
     ring's law is taken about the model's own lock point, where the deck's linear preset of
-    vctrl is exact. The deck's preset counts the ring as leading and includes the sampler's
+    vctrl is exact. vctrl and C1 start as far off it as the transistors' preset is. The deck's preset counts the ring as leading and includes the sampler's
     lag, so the first run's start is read back and the run is repeated once with the lead
     corrected.
     """
@@ -59,7 +59,7 @@ def model_run(folder, measured, ratio, gains, start):
     overrides.update({
         "n": ratio, "v0": vctrl, "slope": gains["held_gain"], "gmscale": gm / (1.6e-6 * ratio / 16),
         "k": blocks.GATE_CYCLES, "r": resistance, "c1": c1, "c2": c2, "tstop": MODEL_RUN,
-        "alpha": gains["alpha"], "qoffset": gains["charge_at_zero"],
+        "alpha": gains["alpha"], "qoffset": gains["charge_at_zero"], "voffset": PRESET_OFFSET,
     })
     parameters = behavioural.deck_parameters(behavioural.DECK.read_text())
     lead = -start - parameters["ron"] * parameters["chold"]

@@ -24,6 +24,7 @@ Sub-sampling loop, behavioural
 .param lead = 30e-12
 .param tstop = 2.5e-6
 .param tmax = 10e-12
+.param voffset = 0
 
 * derived values
 .param tref = {1/fref}
@@ -71,10 +72,10 @@ nlpf vctrl vz 0 lpf_model
 nring vctrl ph out 0 ring_model
 .model ring_model ring f0={f0} kvco={kvco} kvco2={kvco2} kvco3={kvco3} kvco4={kvco4} v0={v0} vdd={vdd} slope={slope}
 
-* preset to equilibrium with the ring leading by lead
+* preset to equilibrium with the ring leading by lead, vctrl voffset off it
 * The sampler tracks ron*chold behind the ring, so the lock point sits that far ahead of the
 * reference edge and the preset phase includes it.
-.ic v(vctrl)={vlock} v(vz)={vlock} v(ph)={phase0} v(hold)={vdd/2} v(previous)={vdd/2} v(hdummy)={vdd/2}
+.ic v(vctrl)={vlock + voffset} v(vz)={vlock + voffset} v(ph)={phase0} v(hold)={vdd/2} v(previous)={vdd/2} v(hdummy)={vdd/2}
 
 .options method=trap
 .tran {tmax} {tstop} 0 {tmax}

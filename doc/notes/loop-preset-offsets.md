@@ -19,4 +19,16 @@ The 0 mV run repeats the clean-clone CI run's figures at tt exactly.
 A preset 1 mV off puts the ring about 330 kHz (370 ppm) off N times 50 MHz at tt. The ring drifts about 7 ps a reference cycle from the preset on, so the first closed sample lands 43 to 44 ps from where it was aimed, and once the loop closes it must also move vctrl by 1 mV through the filter's slow zero (265 kHz), which leaves a frequency ramp in the settling run's last 20 cycles. The model is started at the transistors' first closed error but at its own exact lock frequency, so it has no such ramp to follow.
 
 ## Fix
-None yet. The bench's equilibrium search stops within 50 ppm. In the CI run on c819a81 the transistor deck's presets lay 7 / 17 / 49 ppm from N times 50 MHz at tt / ss_hot / ff_cold, 0.02 / 0.07 / 0.11 mV, a tenth or less of the smallest offset run here. Their own effect on the figures was not measured. Two steps would make the bench robust: give the model the same vctrl offset as the transistors, and take the equilibrium vctrl from the held cycles' own drift before the loop closes.
+The bench's equilibrium search stops within 50 ppm. In the CI run on c819a81 the transistor deck's presets lay 7 / 17 / 49 ppm from N times 50 MHz at tt / ss_hot / ff_cold, 0.02 / 0.07 / 0.11 mV, a tenth or less of the smallest offset run here. Their own effect on the figures was not measured. Two steps would make the bench robust: give the model the same vctrl offset as the transistors, and take the equilibrium vctrl from the held cycles' own drift before the loop closes.
+
+The first step is in the bench: the behavioural deck starts vctrl and C1 as far off its own lock point as the transistors' preset is (parameter voffset, 0 in every CI run, so the CI figures do not move). The +1 and -1 mV runs were repeated with it (`LOOP_PRESET_OFFSET_MV=1` and `-1`, `signoff sim signoff/pll.toml loop --corner tt -j 2`, sim on the commit that added voffset):
+
+| Preset offset (mV) | +1 | -1 |
+|---|---|---|
+| agreement without voffset (%) | 105.3 | 40.8 |
+| agreement with voffset (%) | 6.9 | 102.8 |
+| agreement against the settling run with voffset (%) | 31.3 | 69.8 |
+| Transistor run, first and tenth closed error (ps) | -12.7, -34.5 | 81.0, 19.7 |
+| loop.locked | 0 | 0 |
+
+The model now follows the transistors' ramp at +1 mV. At -1 mV it does not: the four held cycles drift the first closed sample to 81 ps, outside the detector's linear range, and the equilibrium that the memory fit reads from held cycles that drift is itself off. The second step, an equilibrium taken from the held cycles' drift, has not been tried. The settling run stays unlocked at both offsets, because 1 mV must still leave C1 through the filter's zero.
