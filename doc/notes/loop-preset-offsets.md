@@ -21,7 +21,7 @@ A preset 1 mV off puts the ring about 330 kHz (370 ppm) off N times 50 MHz at tt
 ## Fix
 The bench's equilibrium search stops within 50 ppm. In the CI run on c819a81 the transistor deck's presets lay 7 / 17 / 49 ppm from N times 50 MHz at tt / ss_hot / ff_cold, 0.02 / 0.07 / 0.11 mV, a tenth or less of the smallest offset run here. Their own effect on the figures was not measured. Two steps would make the bench robust: give the model the same vctrl offset as the transistors, and take the equilibrium vctrl from the held cycles' own drift before the loop closes.
 
-The first step is in the bench: the behavioural deck starts vctrl and C1 as far off its own lock point as the transistors' preset is (parameter voffset, 0 in every CI run, so the CI figures do not move). The +1 and -1 mV runs were repeated with it (`LOOP_PRESET_OFFSET_MV=1` and `-1`, `signoff sim signoff/pll.toml loop --corner tt -j 2`, sim on the commit that added voffset):
+The first step is in the bench: the behavioural deck starts vctrl and C1 as far off its own lock point as the transistors' preset is (parameter voffset, 0 in every CI run, so the CI figures do not move). The +1 and -1 mV runs were repeated with it (`LOOP_PRESET_OFFSET_MV=1` and `-1`, `signoff sim signoff/pll.toml loop --corner tt -j 2`, sim on 20f37ed):
 
 | Preset offset (mV) | +1 | -1 |
 |---|---|---|
