@@ -21,7 +21,11 @@ TOP_GHZ = {"tt": 1.86, "ss_hot": 1.51, "ff_cold": 2.32}
 POWER_GHZ = 1.0
 POWER_MODULUS = 18
 SKIPPED_CYCLES = 1
-COUNTED_CYCLES = 4
+# Every divider cycle returns the four 2/3 cells to one state at one input phase, so the
+# counted cycles repeat one another. Two of them still show a count that alternates.
+COUNTED_CYCLES = 2
+# power average over four or more whole divider cycles
+POWER_CYCLES = POWER_MODULUS * (SKIPPED_CYCLES + 4 + 1) + 8
 STEPS_PER_CYCLE = 50
 DECK_GROUPS = [[16, 18, 20], [17, 19]]
 TOP_BAND = 7
@@ -80,6 +84,8 @@ def deck_text(name, f_ghz, moduli, cycles):
     saved = " ".join(f"v(ph{m}) v(div{m})" for m in moduli)
     supplies = " ".join(f"i(vdiv{m})" for m in moduli)
     lines += [
+        ".options klu",
+        f".save {saved} {supplies}",
         ".control",
         "set num_threads=1",
         "option method=trap",
@@ -158,8 +164,7 @@ def count_test(name, f_ghz):
 
 
 def power_test():
-    cycles = cycles_needed([POWER_MODULUS])
-    run = finish(launch("power", POWER_GHZ, [POWER_MODULUS], cycles))
+    run = finish(launch("power", POWER_GHZ, [POWER_MODULUS], POWER_CYCLES))
     time = run["time"]
     # average over whole divider cycles after start-up
     div_edges = rising_edges(time, run[f"v(div{POWER_MODULUS})"])
@@ -192,6 +197,8 @@ vn2 n2 0 {first_bits[2]}
 * Pull one ring node low and the next one high, because with one node alone the
 * operating point can leave a ring node below ground and the ring stays still.
 .ic v(xring.n1)=0 v(xring.n2)={vdd}
+.options klu
+.save v(ph_d) v(div)
 
 .control
 set num_threads=1

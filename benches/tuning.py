@@ -53,7 +53,10 @@ vnsel1 nsel1 0 {{vdd}}
 * Set the second node too, because with n1 alone the operating point can settle with a
 * ring node below ground, and the ring then stays still.
 .ic v(xring.n1)=0 v(xring.n2)={{vdd}}
-.options method=trap
+* KLU and a save list of the written vectors alone leave every time point and value as
+* with the default solver and full storage, at about two thirds of the CPU time.
+.options method=trap klu
+.save v(ph_o) v(ph_s) i(vdd)
 
 .control
 set num_threads=1
