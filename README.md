@@ -105,7 +105,7 @@ The model bench measures the detector in steady state at N = 18 (CI): held gain 
 
 ## CI time
 
-The clean-clone run of .ci/run on commit c819a81 took 75 minutes on this machine (8 cores): the build 26 s, the tests 21 s, the checks of `signoff run` 50 minutes and its three planted faults 24 minutes, most of it the model bench rerun at every corner for the C1 fault. It ended in SIGNOFF FAIL, because its detector bench stopped at once at every corner (its cell list lacked the divider that its ring runs now load ph_d with, note detector-bench-cell-list) and two rows that it met, bandwidth and loop_held_gain, were still listed as pending. Both are fixed on main since. A second clean-clone run on commit 345935d ended in SIGNOFF OPEN with exit 0 after 45.6 minutes on the same machine, less loaded this time: checks 30 minutes, with every failing row in signoff/pending and the detector bench at 6.6 to 6.7 CPU minutes a corner, and the three faults 15 minutes, all caught. Its benches took, in CPU minutes a corner (tt / ss_hot / ff_cold): loop 39.8 / 37.9 / 39.7 (settling runs 11.8 / 12.1 / 12.9, transistor runs 10.7 / 10.2 / 10.3, block measurements 9.9 / 9.5 / 10.7), model 17.1 / 16.5 / 17.4, tuning 21.2 / 20.9 / 23.8, divider 12.7 / 14.4 / 13.3, counter 3.4 / 2.9 / 4.5, and the flow 11.6 and the logic bench 0.8 once. The detector bench took 10.8 / 10.6 / 11.3 CPU minutes in its sim runs on 3edb02f. With the model bench's rerun for the C1 fault, and an estimated 40 CPU minutes for the 60 duty samples and 35 for the other decks, which print no CPU figure, CI costs about 450 CPU minutes, over the 200 of its aim, and ci_time stays in signoff/pending.
+The clean-clone run of .ci/run on commit c819a81 took 75 minutes on this machine (8 cores): the build 26 s, the tests 21 s, the checks of `signoff run` 50 minutes and its three planted faults 24 minutes, most of it the model bench rerun at every corner for the C1 fault. It ended in SIGNOFF FAIL, because its detector bench stopped at once at every corner (its cell list lacked the divider that its ring runs now load ph_d with, note detector-bench-cell-list) and two rows that it met, bandwidth and loop_held_gain, were still listed as pending. Both are fixed on main since. A second clean-clone run on commit 345935d ended in SIGNOFF OPEN with exit 0 after 45.6 minutes on the same machine, less loaded this time: checks 30 minutes, with every failing row in signoff/pending and the detector bench at 6.6 to 6.7 CPU minutes a corner, and the three faults 15 minutes, all caught. Its benches took, in CPU minutes a corner (tt / ss_hot / ff_cold): loop 39.8 / 37.9 / 39.7 (settling runs 11.8 / 12.1 / 12.9, transistor runs 10.7 / 10.2 / 10.3, block measurements 9.9 / 9.5 / 10.7), model 17.1 / 16.5 / 17.4, tuning 21.2 / 20.9 / 23.8, divider 12.7 / 14.4 / 13.3, counter 3.4 / 2.9 / 4.5, and the flow 11.6 and the logic bench 0.8 once. The detector bench took 10.8 / 10.6 / 11.3 CPU minutes in its sim runs on 3edb02f. With the model bench's rerun for the C1 fault, and an estimated 40 CPU minutes for the 60 duty samples and 35 for the other decks, which print no CPU figure, CI costs about 450 CPU minutes, over the 200 of its aim, and ci_time stays in signoff/pending. Since then the divider bench counts two divider cycles a case instead of four and took 4.2 / 4.6 CPU minutes at tt / ss_hot against 8.0 / 6.7 before (sim on 965e6bf), with every figure unchanged. The tuning bench took 7.2 / 6.6 against 7.8 / 7.7 CPU minutes with the same figures. Its sweep reads the ring about 19 ns after the operating point, before the ring's starving reference has settled, so a shorter sweep would move its figures (doc/notes/tuning-divider-cpu-cost.md).
 
 ## Getting started
 

@@ -2,11 +2,11 @@
 
 The tuning bench runs each of the 40 band and vctrl points as its own 19 ns transient from the operating point, at an 8 ps maximum step, and reads the frequency over the last four ph_o periods. A ninth session reruns band 4 at 0.9 V for 16 ns at a 1 ps step for the ph_s slope and the ring power. The divider bench searches the ring's top band, counts N = 16 to 20 from a pulse source at 0.7 GHz and at 1.25 times the ring's top, counts them again from the ring's own ph_d at its top, and measures the divider's power at 1 GHz.
 
-All runs below are `signoff sim signoff/pll.toml BENCH --corner CORNER -j 2` with JOBS=2 on this machine, schematic cells, wrapped in `/usr/bin/time`. The machine was shared, with a load of 4 to 8 on its eight cores, so one deck's CPU time moves by up to 15 % from run to run. "Before" is the benches as on a49f514, "after" the benches of this change.
+All runs below are `signoff sim signoff/pll.toml BENCH --corner CORNER -j 2` with JOBS=2 on this machine, schematic cells, wrapped in `/usr/bin/time`. The machine was shared, with a load of 4 to 8 on its eight cores, so one deck's CPU time moves by up to 15 % from run to run. "Before" is the benches as on a49f514, "after" those of 965e6bf.
 
 ## Divider
 
-The ring-fed counts took 60 % of the bench and the pulse-fed counts 22 %. Rerun one by one after the change at tt, the decks took 36 s for the ring search, 54 s for the four pulse-fed decks, 145 s for the five ring-fed decks and 7 s for the power run.
+Rerun deck by deck after the change at tt (by hand, one ngspice thread each, two at once), the ring search took 36 s, the four pulse-fed decks 54 s, the five ring-fed decks 145 s and the power run 7 s. The ring-fed counts therefore hold 60 % of the bench.
 
 Each case now counts two divider cycles after the skipped start-up cycle instead of four. A cycle of the 2/3 chain ends with every cell back in the same state at the same input phase, so the later cycles repeat the first ones, and two cycles still show a count that alternates between cycles. This shortens the pulse-fed decks from 128 to 88 input cycles (N = 20) and the ring-fed runs by about 30 %. The power run keeps its 116 input cycles, because its average over two divider cycles read 0.1865 mW at ss_hot against 0.1866 over four. The decks also use KLU and save only the vectors they write.
 
@@ -63,7 +63,7 @@ Read from the CI run's own waveforms on 345935d with the bench's reductions, the
 | 16 ns | 1.3596 | 317.3 | 1.2251 | 190.2 |
 | 15 ns | 1.3575 | 319.3 | 1.2233 | 188.8 |
 
-A shorter stop therefore moves ratio_min by about 0.0013 a nanosecond and kvco_lock by 1 to 3 MHz/V, away from the settled ring. The settled values of the two ss_hot rows came from four runs of the sweep's deck at ss_hot, 60 ns each, with the frequency of the four periods before 40, 50 and 60 ns averaged. Their 19 ns readings equal the sweep's.
+A shorter stop therefore moves ratio_min by about 0.0013 a nanosecond and kvco_lock by up to 3.4 MHz/V within 4 ns, away from the settled ring. The settled values of the two ss_hot rows came from four runs of the sweep's deck at ss_hot, 60 ns each, with the frequency of the four periods before 40, 50 and 60 ns averaged. Their 19 ns readings equal the sweep's.
 
 | Point | 19 ns | Settled | Offset at 19 ns |
 |---|---|---|---|
@@ -72,7 +72,7 @@ A shorter stop therefore moves ratio_min by about 0.0013 a nanosecond and kvco_l
 | band 5, 0.9 V | 0.88767 GHz | 0.88547 GHz | +2487 ppm |
 | band 5, 1.15 V | 0.93568 GHz | 0.93455 GHz | +1211 ppm |
 
-The settled ring gives a band 7 ratio of 1.2353 against 1.2291, and a lock point in band 5 at 0.9740 V with 196.3 MHz/V against 0.9642 V and 192.0 MHz/V. Both rows stay missed, and the sweep's figures are therefore good to about 0.5 % in frequency, 0.006 in ratio and 5 MHz/V in Kvco, much coarser than their printed digits.
+The settled ring gives a band 7 ratio of 1.2353 against 1.2291, and a lock point in band 5 at 0.9740 V with 196.3 MHz/V against 0.9642 V and 192.0 MHz/V. Both rows stay missed. The sweep's figures are thus good to about 0.5 % in frequency, 0.006 in ratio and 5 MHz/V in Kvco, much coarser than their printed digits.
 
 A settled sweep would cost at least four fifths of the present one. A vctrl step moves nn by about 0.1 V, and 25 ns after each 0.25 V step of a vctrl staircase in band 5 the frequency still moved by 500 to 1000 ppm over the last 2 ns. A band step leaves nn where it is, and in a band staircase at 0.9 V the frequency 9 ns after each of its two completed steps lay within about 110 ppm of its value at 15 ns. Five such decks, one for each vctrl level, with 40 ns for the first band and 12 ns for each further band, simulate 620 ns against the present 760 ns. Both staircases stopped at their third step with "Timestep too small" (the band staircase with KLU and with the Sparse solver alike), which a bench would have to clear first. Cutting the tuning bench to half would need a different measurement, for example an exponential fit to the frequency of a shorter run, and that moves every tuning figure. Until then the sweep keeps its 19 ns points.
 
