@@ -15,7 +15,7 @@ Each case now counts two divider cycles after the skipped start-up cycle instead
 | tt | 8.0 min | 4.2 min | 480 s | 253 s |
 | ss_hot | 6.7 min | 4.6 min | 407 s | 279 s |
 
-Every printed figure is unchanged at both corners.
+Every printed figure is unchanged at both corners. At ff_cold the bench took 4.2 CPU minutes after the change (8.0 in the CI run on 345935d, under another load), with the CI run's figures (0 wrong counts, f_test_ghz 2.32, ring_top_ghz 1.853, ring_count_ghz 1.932, ring_count_vctrl_v 1.890, div_power_mw 0.222).
 
 | Figure | tt | ss_hot |
 |---|---|---|
