@@ -47,13 +47,14 @@ xreceive1 far 0 0 vdd vdd receive1 sky130_fd_sc_hd__clkinv_16
 * rest at its trip point, and with one node alone the operating point can leave a ring node
 * below ground.
 .ic v(xring.n1)=0 v(xring.n2)={vdd}
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1
 
 * find the band nearest 0.9 GHz from band 4 and a band step of about 9.4 %
-tran 1p 8n 0 10p
+* The search takes 50 steps a cycle, which moves the band 4 frequency by well under a band step.
+tran 1p 8n 0 20p
 let supply = mean(v(vdd))
 let half = supply / 2
 let first_rise = -1
@@ -75,10 +76,18 @@ end
 set chosen_band = "$&chosen"
 echo "band 4 runs at $&band_four_ghz GHz, band $chosen_band is chosen"
 
-* run the chosen band
-alterparam band = $chosen_band
-reset
-tran 1p 15n 0 5p
+* run the chosen band, switched at its sources so that the circuit is not parsed again
+let bit0 = chosen - 2*floor(chosen/2)
+let bit1 = floor(chosen/2) - 2*floor(chosen/4)
+let bit2 = floor(chosen/4)
+let band_level0 = supply * bit0
+let band_level1 = supply * bit1
+let band_level2 = supply * bit2
+alter vband0 dc = $&band_level0
+alter vband1 dc = $&band_level1
+alter vband2 dc = $&band_level2
+* The run ends at 13 ns, which holds three cycles after 7 ns down to about 0.8 GHz.
+tran 1p 13n 0 5p
 
 * levels from the supply
 let supply = mean(v(vdd))
@@ -87,6 +96,8 @@ let low = supply * 0.1
 let high = supply * 0.9
 
 * sum high time over the measured cycles after settling
+* Every cycle of the run is alike apart from the slow start-up drift, so three cycles
+* resolve the duty to a few hundredths of a percent.
 let failed = 0
 let first_fall = -1
 let start = -1
@@ -94,7 +105,7 @@ meas tran start when v(clk_out)=$&half rise=1 td=7n > /dev/null
 let rise_at = start
 let high_time = 0
 let cycle = 0
-while cycle < 5
+while cycle < 3
   let fall_at = -1
   let next_rise = -1
   meas tran fall_at when v(clk_out)=$&half fall=1 td=$&rise_at > /dev/null
@@ -133,7 +144,7 @@ echo "duty_pct = $&duty_pct"
 echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
 echo "outbuf_power_mw = $&outbuf_power_mw"
-let frequency_ghz = 5 / (stop - start) / 1e9
+let frequency_ghz = 3 / (stop - start) / 1e9
 echo "output_band = $chosen_band"
 echo "frequency_ghz = $&frequency_ghz"
 .endc

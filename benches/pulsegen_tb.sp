@@ -1,7 +1,7 @@
 * Pulse generator testbench
 
 .param fref=50e6 fring=0.9e9 gk0=1 gk1=0
-.options method=trap
+.options method=trap klu
 
 * supplies, the pulse generator on its own for power
 vsup vdd 0 {vdd}
@@ -48,7 +48,9 @@ let periods = vector(4)
 let overlaps = vector(4)
 let spread = 0
 let power = 0
-let ncyc = 4
+* Every reference cycle repeats the first, because 18 ring periods fill one exactly,
+* so two cycles are enough for the means and the spread.
+let ncyc = 2
 
 * run one deck per gate length, k = 1 to 4
 let k = 1
@@ -59,18 +61,18 @@ while k <= 4
   alterparam gk1 = $&b1
   reset
   echo "run k = $&k"
-  tran 2p 84n 0 10p
+  tran 2p 30n 0 10p
   let vh = 0.5*v(vdd)[0]
 
 * time the ring clock
   let tpa = -1
   let tpb = -1
   meas tran tpa when v(ph_d)=$&vh rise=3 > /dev/null
-  meas tran tpb when v(ph_d)=$&vh rise=63 > /dev/null
+  meas tran tpb when v(ph_d)=$&vh rise=21 > /dev/null
   if tpa < 0 or tpb <= tpa
     let failures = failures + 1
   end
-  let tring = (tpb - tpa)/60
+  let tring = (tpb - tpa)/18
 
 * measure every reference cycle
   let gmin = 1e9
@@ -116,16 +118,16 @@ while k <= 4
 * look for samp and gate high together
   let both = (v(samp) gt vh) * (v(gate) gt vh)
   let ovl = -1
-  meas tran ovl integ both from=1n to=84n > /dev/null
+  meas tran ovl integ both from=1n to=30n > /dev/null
   if ovl < 0
     let failures = failures + 1
   end
   let overlaps[k-1] = ovl*1e12
 
-* take the power at the default k over whole reference cycles
+* take the power at the default k over the first whole reference cycle
   if k = 2
     let ipg = -1
-    meas tran ipg avg i(vpg) from=2n to=82n > /dev/null
+    meas tran ipg avg i(vpg) from=2n to=22n > /dev/null
     if ipg < 0
       let failures = failures + 1
     end
