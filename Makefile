@@ -7,9 +7,10 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 OSDI    := build/osdi/ring.osdi build/osdi/filter.osdi
 DEPS    := $(VENV)/.installed
+GDS     := build/gds/detector.gds
 
 .PHONY: all build test loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model counter vwin cold_start \
-	behavioural flow preset_offsets signoff clean
+	behavioural flow preset_offsets layout_plot signoff clean
 
 all: build
 
@@ -19,7 +20,15 @@ $(DEPS): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: $(DEPS) $(OSDI)
+build: $(DEPS) $(OSDI) $(GDS)
+
+# detector layout from its drawing script
+$(GDS): layout/detector.py cells/detector.spice $(DEPS)
+	$(PYTHON) layout/detector.py
+
+# layout plot for the documentation, from the GDS
+layout_plot: build
+	$(PYTHON) scripts/plot_layout.py
 
 build/osdi/%.osdi: model/%.va
 	mkdir -p build/osdi
@@ -31,8 +40,12 @@ test: build
 # one bench at one corner, e.g. make loop CORNER=ss_hot
 # Command benches read JOBS for the ngspice runs they start at once.
 export JOBS
-loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model counter vwin: build
+loop tuning output divider pfdcp cp_settle bias pulsegen logic model counter vwin: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS)
+
+# detector bench on the extracted layout
+detector: build
+	signoff sim signoff/detector.toml $@ --corner $(CORNER) -j $(JOBS)
 
 # logic through the OpenROAD flow, work in build/flow
 flow: build
@@ -55,6 +68,7 @@ cold_start: build
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/detector.toml
 
 clean:
 	rm -rf build

@@ -297,6 +297,8 @@ def main():
             "lock_offset_ps": result["held_zero_offset"] * 1e12,
             "charge_gain_fc_per_v": result["charge_gain"] * 1e15,
             "charge_zero_fc": result["charge_at_zero"] * 1e15,
+            # The drawn block's own row reads the same case: code 8, N = 18, vctrl held at 0.9 V.
+            "offset_charge_fc": result["charge_at_zero"] * 1e15,
             "charge_zero_offset_ps": result["charge_zero_offset"] * 1e12,
             "gm_ua_per_v": result["charge_gain"] / gate_time * 1e6,
             "gate_time_ns": gate_time * 1e9,

@@ -18,14 +18,6 @@ xd7_n top_b top vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12
 xd7_p top_b top vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ drives both p top switches
 xd8_n late top_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ end of the bottom-plate window
 xd8_p late top_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ end of the bottom-plate window
-csamp_b samp_b vss 5f  $ wire-load estimate
-cearly early vss 5f  $ wire-load estimate
-cdelay3 delay3 vss 5f  $ wire-load estimate
-cdelay4 delay4 vss 5f  $ wire-load estimate
-cdelay5 delay5 vss 5f  $ wire-load estimate
-clate late vss 5f  $ wire-load estimate
-ctop top vss 20f  $ wire-load estimate, five fanouts
-ctop_b top_b vss 15f  $ wire-load estimate, four fanouts
 
 * open the bottom plates first and close them after the top switches
 xbn_a bottom_x samp_b bottom_y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nand of samp_b and late, drives two inverters
@@ -38,11 +30,6 @@ xbi2_n bottom bottom_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 xbi2_p bottom bottom_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the nfet for equal edges
 xbi3_n bottom_sense bottom vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ pass waits for the bottom plates
 xbi3_p bottom_sense bottom vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the nfet for equal edges
-cbottom_x bottom_x vss 5f  $ wire-load estimate
-cbottom_y bottom_y vss 5f  $ wire-load estimate
-cbottom_b bottom_b vss 5f  $ wire-load estimate
-cbottom_sense bottom_sense vss 5f  $ wire-load estimate
-cbottom bottom vss 10f  $ wire-load estimate, three fanouts
 
 * pass only once the bottom plates are back on vss
 xpn_a pass early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ nor of early and bottom_sense, series pfets twice as wide
@@ -51,17 +38,12 @@ xpp_a pass_y early vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xpp_b pass bottom_sense pass_y vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ nor of early and bottom_sense, series pfets twice as wide
 xpi_n pass_b pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, light load
 xpi_p pass_b pass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ twice the nfet for equal edges
-cpass pass vss 10f  $ wire-load estimate, three fanouts
-cpass_b pass_b vss 5f  $ wire-load estimate
-cpass_y pass_y vss 2f  $ wire-load estimate
 
 * sample the ring node
 xtm_n ph_s top vmain vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ low Vt for mid-rail conduction while tracking
 xtm_p ph_s top_b vmain vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ tracks near the top rail
 xcm vmain bottom_main sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92  $ 100 fF hold, bottom plate switched
 xbm bottom_main bottom vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ source on vss, so its turn-off does not follow ph_s
-cvmain vmain vss 5f  $ wire-load estimate
-cbottom_main bottom_main vss 5f  $ wire-load estimate
 
 * sample the replica trip point through an identical sampler
 xrep_n vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of the ring buffer inverter
@@ -71,9 +53,6 @@ xtd_n vrep top vdum vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 ad=6.96 as=6.96 
 xtd_p vrep top_b vdum vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ same as the main switch
 xcd vdum bottom_dummy sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92  $ 100 fF hold, bottom plate switched
 xbd bottom_dummy bottom vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as the main bottom switch
-cvrep vrep vss 5f  $ wire-load estimate
-cvdum vdum vss 5f  $ wire-load estimate
-cbottom_dummy bottom_dummy vss 5f  $ wire-load estimate
 
 * hand each hold to its pair gate after the window
 * The pair gates are shorted while the top switches track, so no held difference outlives its cycle.
@@ -83,24 +62,18 @@ xpass_dn vdum pass input_dummy vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.2
 xpass_dp vdum pass_b input_dummy vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as the main pass switch
 xshort_n input_main top input_dummy vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ equal charge into both gates
 xshort_p input_main top_b input_dummy vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ equal charge into both gates
-cinput_main input_main vss 5f  $ wire-load estimate
-cinput_dummy input_dummy vss 5f  $ wire-load estimate
 
 * mirror the bias unit once
 xtn tb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one bias unit
 xtp tb tb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode of the pmos tails
 xlocal_s nlocal tb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA
 xlocal nlocal nlocal vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ local unit, keeps sampling kicks off the shared nbias
-ctb tb vss 20f  $ wire-load estimate, six fanouts
-cnlocal nlocal vss 15f  $ wire-load estimate, five fanouts
 
 * compare the holds in a degenerated pmos pair
 xtail1 s1 tb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA, leaves the tail saturated at +0.2 V of held difference at ss_hot
 xtail2 s2 tb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 20 uA, matches xtail1
 xin1 na input_main s1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pmos for headroom at the replica level
 xin2 nd input_dummy s2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pmos for headroom at the replica level
-cs1 s1 vss 5f  $ wire-load estimate
-cs2 s2 vss 5f  $ wire-load estimate
 
 * scale the degeneration as 16/N
 xrd0 s1 segment1 vss sky130_fd_pr__res_high_po_0p35 l=76.31  $ fixed part
@@ -116,17 +89,12 @@ xns1_n nsel1_b nsel1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xns1_p nsel1_b nsel1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static
 xns2_n nsel2_b nsel2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static
 xns2_p nsel2_b nsel2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static
-csegment1 segment1 vss 5f  $ wire-load estimate
-csegment2 segment2 vss 5f  $ wire-load estimate
-csegment3 segment3 vss 5f  $ wire-load estimate
 
 * cascode biases
 xcasn_s ncas tb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA
 xcasn ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ keeps the unit drains near 0.2 V
 xcasp_s pcas nlocal vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA
 xcasp pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ keeps the unit drains near vdd - 0.2 V
-cncas ncas vss 20f  $ wire-load estimate, many cascode gates
-cpcas pcas vss 20f  $ wire-load estimate, many cascode gates
 
 * load each side on cascoded diodes, gain3 halves them
 xuda drain_da na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=78 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 78 units set gm at the middle code for a 2.5 MHz loop
@@ -140,20 +108,15 @@ xcdds nd ncas drain_dds vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=81 ad=0.145 as
 xgna_half_n na_half gain3_b na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgna_half_p na_half gain3 na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgna_half_off na_half gain3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the group off
-cna_half na_half vss 5f  $ wire-load estimate
 xgnd_half_n nd_half gain3_b nd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgnd_half_p nd_half gain3 nd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgnd_half_off nd_half gain3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the group off
-cnd_half nd_half vss 5f  $ wire-load estimate
-cna na vss 20f  $ wire-load estimate, unit array
-cnd nd vss 20f  $ wire-load estimate, unit array
 
 * fold the dummy side onto a pmos diode
 xuf drain_f nd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ fold copy
 xcf pq ncas drain_f vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
 xup drain_p pq vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ pmos diode, same unit count as the fold
 xcp pq pcas drain_p vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
-cpq pq vss 20f  $ wire-load estimate, unit array
 
 * sink the main side from the output node
 xusb drain_sb na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=12 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ units at code 0
@@ -163,19 +126,16 @@ xcs0 steer ncas drain_s0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.1
 xgna_gain0_n na_gain0 gain0 na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgna_gain0_p na_gain0 gain0_b na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgna_gain0_off na_gain0 gain0_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the group off
-cna_gain0 na_gain0 vss 3f  $ wire-load estimate
 xus1 drain_s1 na_gain1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ gain1 units
 xcs1 steer ncas drain_s1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
 xgna_gain1_n na_gain1 gain1 na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgna_gain1_p na_gain1 gain1_b na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgna_gain1_off na_gain1 gain1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the group off
-cna_gain1 na_gain1 vss 3f  $ wire-load estimate
 xus2 drain_s2 na_gain2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ gain2 units
 xcs2 steer ncas drain_s2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
 xgna_gain2_n na_gain2 gain2 na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgna_gain2_p na_gain2 gain2_b na vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgna_gain2_off na_gain2 gain2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the group off
-cna_gain2 na_gain2 vss 3f  $ wire-load estimate
 
 * source the dummy side into the output node
 xuob drain_ob pq vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=12 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ units at code 0
@@ -185,19 +145,16 @@ xco0 steer pcas drain_o0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.1
 xgpq_gain0_n pq_gain0 gain0 pq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgpq_gain0_p pq_gain0 gain0_b pq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgpq_gain0_off pq_gain0 gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the group off
-cpq_gain0 pq_gain0 vss 3f  $ wire-load estimate
 xuo1 drain_o1 pq_gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ gain1 units
 xco1 steer pcas drain_o1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
 xgpq_gain1_n pq_gain1 gain1 pq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgpq_gain1_p pq_gain1 gain1_b pq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgpq_gain1_off pq_gain1 gain1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the group off
-cpq_gain1 pq_gain1 vss 3f  $ wire-load estimate
 xuo2 drain_o2 pq_gain2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ gain2 units
 xco2 steer pcas drain_o2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=6 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ one cascode per unit, equal drain voltages
 xgpq_gain2_n pq_gain2 gain2 pq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgpq_gain2_p pq_gain2 gain2_b pq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static select
 xgpq_gain2_off pq_gain2 gain2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds the group off
-cpq_gain2 pq_gain2 vss 3f  $ wire-load estimate
 xgi0_n gain0_b gain0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static
 xgi0_p gain0_b gain0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ static
 xgi1_n gain1_b gain1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static
@@ -218,10 +175,6 @@ xsv_n steer gon vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xsv_p steer gonb vctrl vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, little channel charge
 xsd_n steer gonb dump vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ equal to the vctrl switches
 xsd_p steer gon dump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ equal to the vctrl switches
-csteer steer vss 5f  $ wire-load estimate
-cgate_b gate_b vss 3f  $ wire-load estimate
-cgon gon vss 5f  $ wire-load estimate
-cgonb gonb vss 5f  $ wire-load estimate
 
 * hold dump at vctrl
 xft follow_tail nlocal vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one bias unit
@@ -229,9 +182,6 @@ xfa follow_mirror vctrl follow_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0
 xfb dump dump follow_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matches xfa
 xfl1 follow_mirror follow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58  $ diode near 0.9 V, equal drain voltages at lock
 xfl2 dump follow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58  $ matches xfl1
-cfollow_mirror follow_mirror vss 5f  $ wire-load estimate
-cfollow_tail follow_tail vss 5f  $ wire-load estimate
-cdump dump vss 10f  $ wire-load estimate, two fanouts
 
 * window current from the supply
 xrx vdd window_ref vss sky130_fd_pr__res_high_po_0p35 l=250.23  $ sets the window with xrwu and xrwl, same material
@@ -240,8 +190,6 @@ xwn usb window_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 xwc window_p window_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy for the lower comparator
 xwp window_p window_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode
 xwq lsb window_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ offset of the lower comparator
-cwindow_ref window_ref vss 5f  $ wire-load estimate
-cwindow_p window_p vss 5f  $ wire-load estimate
 
 * upper comparator, above +0.5 V lets upper rise
 * Both input drains sit on diodes and the decision is made on a separate mirror node, so the output swing does not kick the holds.
@@ -256,12 +204,6 @@ xul3 upper upper_a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 p
 xul4 upper_f upper_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copies the dummy side
 xul5 upper_f upper_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode
 xul6 upper upper_f vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ twice the dummy side
-cusa usa vss 3f  $ wire-load estimate
-cusb usb vss 3f  $ wire-load estimate
-cupper_a upper_a vss 3f  $ wire-load estimate
-cupper_b upper_b vss 3f  $ wire-load estimate
-cupper_f upper_f vss 3f  $ wire-load estimate
-cupper upper vss 3f  $ wire-load estimate
 
 * lower comparator, below -0.5 V pulls lower low
 xla lower_a input_main lsa vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pmos, inputs down to 0.1 V
@@ -275,12 +217,6 @@ xll3 lower lower_a vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 p
 xll4 lower_f lower_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copies the dummy side
 xll5 lower_f lower_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode
 xll6 lower lower_f vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ twice the dummy side
-clsa lsa vss 3f  $ wire-load estimate
-clsb lsb vss 3f  $ wire-load estimate
-clower_a lower_a vss 3f  $ wire-load estimate
-clower_b lower_b vss 3f  $ wire-load estimate
-clower_f lower_f vss 3f  $ wire-load estimate
-clower lower vss 3f  $ wire-load estimate
 
 * combine and register at the next samp
 * The comparators get the whole cycle to resolve, and their inputs still hold the last sample when early rises.
@@ -295,9 +231,4 @@ xwn_b inside below vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xwp_a inside_y above vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ nor of above and below, minimum, static load
 xwp_b inside below inside_y vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ nor of above and below, minimum, static load
 xwflop early inside vss vss vdd vdd inwin sky130_fd_sc_hd__dfxtp_1  $ read once a cycle, before the pair gates are shorted
-cupper_inverted upper_inverted vss 3f  $ wire-load estimate
-cabove above vss 3f  $ wire-load estimate
-cbelow below vss 3f  $ wire-load estimate
-cinside inside vss 3f  $ wire-load estimate
-cinside_y inside_y vss 3f  $ wire-load estimate
 .ends detector
