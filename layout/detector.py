@@ -594,24 +594,17 @@ def main():
         lower.shift(-offset)
         axis -= offset
 
-    # rows about the channel
+    # lower row now, upper row once the channel's height is known
     lower_pins = place_row(top, lower, 0.0)
-    spans = {}
     channel_y0 = lower.height + ROW_CLEARANCE
-    # place the upper row once the channel's height is known
-    upper_probe = []
-    for canvas, x, *_ in upper.items:
-        for net, px, _ in canvas.pins:
-            upper_probe.append((net, x + px))
-    for net, x, _, _ in lower_pins:
-        spans.setdefault(net, [x, x])
-    for net, x in upper_probe:
-        spans.setdefault(net, [x, x])
-    for net, x, _, _ in lower_pins:
-        spans[net] = [min(spans[net][0], x), max(spans[net][1], x)]
-    for net, x in upper_probe:
-        spans[net] = [min(spans[net][0], x), max(spans[net][1], x)]
-    spans = {net: (span[0] - 0.3, span[1] + 0.3) for net, span in spans.items()}
+    upper_probe = [(net, x + px) for canvas, x, *_ in upper.items for net, px, _ in canvas.pins]
+
+    # each net's span over both rows
+    spans = {}
+    for net, x in [(net, x) for net, x, *_ in lower_pins] + upper_probe:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    spans = {net: (low - 0.3, high + 0.3) for net, (low, high) in spans.items()}
 
     # nets of the lower row alone run on met1 just above it, the others on met3 in the channel
     sides = {}
@@ -682,7 +675,10 @@ def main():
     height = upper_base
     rect(layout.layer(*LAYERS["boundary"]), 0, 0, width, height)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
+    # leave the time stamps out, so that the same script always writes the same file
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(OUTPUT), options)
     print(f"layout: {len(devices)} devices, rows {lower.cursor:.1f} and {upper.cursor:.1f} um long, "
           f"{local_count} met1 and {count} met3 track levels, "
           f"{width:.1f} x {height:.1f} um, "

@@ -4,7 +4,7 @@ quietsample-pll is the forwarded-clock PLL of the transmit die of a chiplet die-
 
 Every analog block is a hand-written SPICE subcircuit on the sky130A kit, simulated in ngspice 45. The control logic is synthesisable SystemVerilog. The model is a behavioural ngspice loop (Verilog-A ring and filter compiled by OpenVAF, XSPICE divider, PFD and pump, and the logic co-simulated through d_cosim with Verilator) whose parameters are fitted at each corner from block simulations, with a noise budget from the ring's impulse sensitivity function and .noise.
 
-The loop runs on the rebuilt low-noise ring (doc/notes/ring-low-noise-rebuild.md) and the rebuilt steered detector with its 4-bit gain code (doc/notes/detector-steered-rebuilt.md), so the gain calibration acts: the code that the logic sets from the counted Kvco drives the detector in the model's cold start and in the loop bench's decks. The reference watchdog counts reference edges in a 2-bit Gray code, and a reference event in the FLL, track or locked state goes through the preset straight back to the FLL with the band and gain code kept (doc/notes/logic-reference-relock.md). The model measures the detector in steady state about its charge zero, with the hold's memory and its offset charge, and its cold start takes each corner's measured pump, vwin, wide-flag and follower figures. The loop bench holds the loop at its equilibrium with the transconductor off, so the detector starts settled, and then closes it on a 32 ps reference step, in a settling run with a behavioural ring and divider and in a run of the whole transistor loop (doc/loop_bench.md). The logic goes through the kit's stock OpenROAD flow on sky130hd (doc/logic_flow.md). Still open: the detector's offset charge, gm flatness and upper window threshold (its own rows), the jitter monitor beyond its counter, the detector's layout, the power bench and CI's time. doc/attempts.md records the attempts at every row still missed, and signoff/pending lists every part and row still open.
+The loop runs on the rebuilt low-noise ring (doc/notes/ring-low-noise-rebuild.md) and the rebuilt steered detector with its 4-bit gain code (doc/notes/detector-steered-rebuilt.md), so the gain calibration acts: the code that the logic sets from the counted Kvco drives the detector in the model's cold start and in the loop bench's decks. The reference watchdog counts reference edges in a 2-bit Gray code, and a reference event in the FLL, track or locked state goes through the preset straight back to the FLL with the band and gain code kept (doc/notes/logic-reference-relock.md). The model measures the detector in steady state about its charge zero, with the hold's memory and its offset charge, and its cold start takes each corner's measured pump, vwin, wide-flag and follower figures. The loop bench holds the loop at its equilibrium with the transconductor off, so the detector starts settled, and then closes it on a 32 ps reference step, in a settling run with a behavioural ring and divider and in a run of the whole transistor loop (doc/loop_bench.md). The logic goes through the kit's stock OpenROAD flow on sky130hd (doc/logic_flow.md). The detector is drawn (doc/detector_layout.md) and signed off on its own in signoff/detector.toml, where its rows run on the extracted layout. Still open: the detector's switch timing on that layout, which loses the bottom-plate order and with it the detector's rows, the jitter monitor beyond its counter, the power bench and CI's time. doc/attempts.md records the attempts at every row still missed, and signoff/pending lists every part and row still open.
 
 ## Block diagram
 
@@ -45,7 +45,7 @@ The transmitter load in the loop and output benches is two kit clkinv_16 inputs 
 
 ## Results
 
-Runs named "CI" are the benches of `signoff run signoff/pll.toml` in the clean-clone run of .ci/run on commit c819a81, started with an empty HOME. Runs named "sim" are `signoff sim signoff/pll.toml BENCH --corner CORNER` on the commit named. The three corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). No block is drawn yet, so nothing is extracted. Figures are given as tt / ss_hot / ff_cold.
+Runs named "CI" are the benches of `signoff run signoff/pll.toml` in the clean-clone run of .ci/run on commit c819a81, started with an empty HOME. Runs named "sim" are `signoff sim signoff/pll.toml BENCH --corner CORNER` on the commit named. The three corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). Only the detector is drawn. Its own rows come from signoff/detector.toml on its extracted layout, and every other figure from the schematics, in which the detector no longer carries wire-load estimates. Figures are given as tt / ss_hot / ff_cold.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
@@ -99,7 +99,7 @@ The project's own rows:
 | loop_correction_sign | the last closed error below half the first, none above the first by more than 10% | 1 / 1 / 1 | loop, CI | schematic |
 | loop_inwin | inwin high in at least 60 of the settling run's last 64 cycles | 64 / 64 / 64 | loop, CI | settling run |
 
-The detector rows come from `signoff sim signoff/pll.toml detector --corner CORNER -j 1` on commit 3edb02f, not from the CI run, whose detector bench stopped at once because its cell list lacked the divider that the ring runs now load ph_d with. The bench measures the detector in steady state in short decks and took 10.8 / 10.6 / 11.3 CPU minutes (doc/notes/detector-bench-time-out.md).
+The detector rows in the table come from `signoff sim signoff/pll.toml detector --corner CORNER -j 1` on commit 3edb02f, on the schematic with its wire-load estimates, and took 10.8 / 10.6 / 11.3 CPU minutes (doc/notes/detector-bench-time-out.md). The bench and these rows have since moved to signoff/detector.toml, with the drawn detector's own row charge_offset. On the extracted layout at tt (`signoff sim signoff/detector.toml detector --corner tt -j 2` on 1b3e9c3) the bench reads +0.246 fC at zero held difference against +-0.1 fC, a held gain of 1.98 mV/ps, and no case or window threshold, in 25.4 CPU minutes; ss_hot and ff_cold have not been run on the layout (doc/detector_layout.md).
 
 The model bench measures the detector in steady state at N = 18 (CI): held gain 5.72 / 5.59 / 5.99 mV/ps, hold memory alpha 0.359 / 0.458 / 0.342, charge at zero held difference +0.022 / +0.025 / +0.070 fC, and gm 2.01 / 2.24 / 1.87 uA/V at the gain codes 8 / 12 / 6 that the counted Kvco gives. The steady run is repeated about the charge zero when its levels lie on one side of it, which raised the ss_hot held gain from 5.06 mV/ps and brought the N = 20 bandwidth there from 1.40 to 1.59 MHz (note detector-steady-centring). The co-simulated logic of the cold start chose the codes 7 / 12 / 4 from its own counts. The ring's stages and starving references give 78 to 83 % of the jitter, the filter resistor 7 to 10 %, the ph_s buffer 0.3 to 2.0 % and the output path under 0.2 %.
 
@@ -109,7 +109,7 @@ The clean-clone run of .ci/run on commit c819a81 took 75 minutes on this machine
 
 ## Getting started
 
-You need the sky130A PDK under `$PDK_ROOT`, ngspice 45, OpenVAF, Icarus Verilog, Verilator, Python 3.11, and the sign-off command `signoff`. `make build` makes a virtual environment in build/venv with the pinned packages of requirements.txt (numpy, scipy, pytest, matplotlib) and compiles the Verilog-A models, and every command bench runs from that environment.
+You need the sky130A PDK under `$PDK_ROOT`, ngspice 45, OpenVAF, Icarus Verilog, Verilator, Python 3.11, and the sign-off command `signoff`. `make build` makes a virtual environment in build/venv with the pinned packages of requirements.txt (numpy, scipy, pytest, matplotlib, klayout), compiles the Verilog-A models and draws the detector's layout into build/gds/detector.gds, and every command bench runs from that environment.
 
 Two commands do the whole set-up on a fresh machine. Each first runs `make build` (about 30 s), which makes the virtual environment and compiles the Verilog-A models.
 
@@ -126,7 +126,7 @@ make test      # the Python tests: about 20 s
 | model | 16.5 to 17.4 | block measurements, linear loop, behavioural step, noise budget, cold start |
 | tuning | 21 to 24 | band and vctrl staircases with the real ph_d loads |
 | divider | 13 to 14 | every N from a pulse source and from the ring's ph_d |
-| detector | about 12 (sim) | steady runs at codes 0, 8 and 15, N = 16 to 20, window |
+| detector | 25.4 at tt on the extracted layout (sim) | steady runs at codes 0, 8 and 15, N = 16 to 20, window; in signoff/detector.toml |
 | flow | 11.6, once | logic through the OpenROAD flow, both corners |
 | counter | 3 to 5 | monitor counter and its input selection |
 | output | under 1 a sample, 20 samples | duty and frequency of clk_out |
@@ -137,6 +137,6 @@ make test      # the Python tests: about 20 s
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/pll.toml` runs every bench at tt, ss_hot and ff_cold and holds each figure to the specification's limits in signoff/pll.limits.toml, a locked copy that must not be edited (signoff/detector.limits.toml, the drawn detector's, waits for its layout). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the project's list of rows not met and parts not built, which CI prints on every run. Three planted faults (tests/faults/) must each fail their row in CI: a pump enable left without the watchdog's clear (logic_bench), the C1 preset switch wired to vctrl (preset_settling), and C1 entered with a quarter of its plates (phase_margin).
+The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/pll.toml` runs every bench at tt, ss_hot and ff_cold and holds each figure to the specification's limits in signoff/pll.limits.toml, a locked copy that must not be edited. `signoff run signoff/detector.toml` checks the drawn detector in the same way against its own locked limits, signoff/detector.limits.toml, with DRC, LVS, extraction and its bench on the extracted netlist. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the project's list of rows not met and parts not built, which CI prints on every run. Four planted faults (tests/faults/) must each fail their check in CI: a pump enable left without the watchdog's clear (logic_bench), the C1 preset switch wired to vctrl (preset_settling), C1 entered with a quarter of its plates (phase_margin), and the detector's dummy sampler drawn with its bottom plate on the main sampler's net (the detector's LVS).
 
 CI (.ci/run) builds the virtual environment and the OSDI models, runs the tests, prints signoff/pending and runs `signoff run` whole on each configuration in signoff/.

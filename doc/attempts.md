@@ -39,3 +39,14 @@ The third attempt removed the ring's drift but showed the larger cause. The dete
 ## loop_held_gain
 
 This is the loop bench's own row. It compares the model bench's steady held gain with the transistor loop's own, fitted with the hold's memory over the loop bench's fourteen cycles. With the held start it read -0.9 % at tt and +1.7 % at ff_cold but -15.6 % at ss_hot (sim), because the steady runs of the detector measurement landed both levels before the charge zero, where the held difference flattens. With the steady run repeated about the charge zero it reads +2.0 / -6.7 / -0.3 % (CI on c819a81), and the row is met. The earlier excursion row of the ten transistor cycles went with the old start, and the correction row now bounds every closed cycle's error by the first's.
+
+## charge_offset
+
+The drawn detector's net charge into vctrl at zero held difference must lie within +-0.1 fC at every corner on its extracted layout (N = 18, middle gain code, vctrl at 0.9 V). The same case reads +0.031 fC at tt on the schematic without its wire-load estimates (`signoff sim signoff/detector.toml detector --corner tt -j 2 --schematic`).
+
+| Attempt | What was tried | Result | Note |
+|---|---|---|---|
+| 1 | first clean layout, every net on a met3 track in one channel between two rows | the bench stopped in its probe deck at tt: the bottom plates never opened (bottom fell only to 1.36 V) | detector-layout-switch-timing |
+| 2 | pair over the samplers' axis, timing chain in signal order beside the samplers, lower-row nets on met1 just above the row, tall parts in the upper row (1b3e9c3) | +0.246 fC at tt, held gain 1.98 mV/ps, the top switches open 63 ps before the bottom plates (detector bench on the extracted layout, sim) | detector-layout-switch-timing, detector-layout-pair-gate-wiring |
+
+The schematic's switch chain ends 16 ps before the sampling pulse does, so the next attempt belongs in the schematic (stronger first stages of the chain, a shorter chain to late or a wider pulse) and must then be checked on the extracted netlist at every corner.
