@@ -43,7 +43,7 @@ The main sampler (xcm, xbm, xpass_mn, xtm_n, xtm_p, xpass_mp) is drawn once. The
 | res_high_po_0p35 above 26 um | an odd number of equal straight bodies of at most 26 um in series, joined on li1 over their heads |
 | sky130_fd_sc_hd__dfxtp_1 | the kit's cell with a tapvpwrvgnd_1 beside it |
 
-Every MOS strip has its own body tap along its outer edge, and the pmos cells of a row share one n-well. LVS merges parallel fingers and series resistor bodies, so it compares the schematic's sizes. Note that each folded resistor body carries the model's end resistance (590 Ohm) once, so the folded resistors read slightly high in simulation: xrx (11 bodies) by 2.1 % and xrwu and xrwl (19 bodies) by 2.0 %, which nearly cancel in the window threshold, and xrd0 (3 bodies) by 1.4 %.
+Every MOS strip has its own body tap along its outer edge, and each run of neighbouring pmos cells shares one n-well. LVS merges parallel fingers and series resistor bodies, so it compares the schematic's sizes. Note that each folded resistor body carries the model's end resistance (590 Ohm) once, so the folded resistors read slightly high in simulation: xrx (11 bodies) by 2.1 % and xrwu and xrwl (19 bodies) by 2.0 %, which nearly cancel in the window threshold, and xrd0 (3 bodies) by 1.4 %.
 
 ## Ports
 
