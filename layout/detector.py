@@ -16,8 +16,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "polyres": (66, 13), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
     "rpm": (86, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5), "met1_label": (68, 5), "via3": (70, 44),
-    "met4": (71, 20), "capm": (89, 44), "boundary": (235, 4),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "met1_label": (68, 5), "met3_label": (70, 5), "boundary": (235, 4),
 }
 
 GRID = 0.005
@@ -94,7 +94,6 @@ class Canvas:
             self.square("via3", x, y, 0.2)
             self.square("met4", x, y, 0.4)
         self.pins.append((net, x, y))
-
 
 
 def read_schematic():
@@ -495,11 +494,15 @@ class Band:
     def place(self, span, quiet):
         """First level that takes span; a quiet net also keeps the levels beside it empty."""
         level = 1 if quiet else 0
-        while not (self.fits(level, span) and (not quiet or (self.fits(level - 1, span) and self.fits(level + 1, span)))):
+        while not all(self.fits(other, span) for other in self.taken(level, quiet)):
             level += 1
-        for neighbour in ((level - 1, level, level + 1) if quiet else (level,)):
-            self.levels[neighbour].append(span)
+        for other in self.taken(level, quiet):
+            self.levels[other].append(span)
         return level
+
+    @staticmethod
+    def taken(level, quiet):
+        return (level - 1, level, level + 1) if quiet else (level,)
 
 
 def assign_levels(nets, sides, reserved):

@@ -7,8 +7,8 @@ from pathlib import Path
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}
 NETS = ["vmain", "vdum", "bottom_main", "bottom_dummy", "input_main", "input_dummy", "vrep", "na", "nd", "pq",
-        "steer", "samp_b", "early", "top", "top_b", "late", "bottom_x", "bottom_b", "bottom", "pass", "pass_b", "s1", "s2",
-        "vctrl", "dump"]
+        "steer", "samp_b", "early", "top", "top_b", "late", "bottom_x", "bottom_b", "bottom", "pass", "pass_b",
+        "s1", "s2", "vctrl", "dump"]
 
 
 def value(text):
