@@ -99,7 +99,7 @@ The project's own rows:
 | loop_correction_sign | the last closed error below half the first, none above the first by more than 10% | 1 / 1 / 1 | loop, CI | schematic |
 | loop_inwin | inwin high in at least 60 of the settling run's last 64 cycles | 64 / 64 / 64 | loop, CI | settling run |
 
-The detector rows in the table come from `signoff sim signoff/pll.toml detector --corner CORNER -j 1` on commit 3edb02f, on the schematic with its wire-load estimates, and took 10.8 / 10.6 / 11.3 CPU minutes (doc/notes/detector-bench-time-out.md). The bench and these rows have since moved to signoff/detector.toml, with the drawn detector's own row charge_offset. On the extracted layout at tt (`signoff sim signoff/detector.toml detector --corner tt -j 2` on 1b3e9c3) the bench reads +0.246 fC at zero held difference against +-0.1 fC, a held gain of 1.98 mV/ps, and no case or window threshold, in 25.4 CPU minutes; ss_hot and ff_cold have not been run on the layout (doc/detector_layout.md).
+The detector rows in the table come from `signoff sim signoff/pll.toml detector --corner CORNER -j 1` on commit 3edb02f, on the schematic with its wire-load estimates, and took 10.8 / 10.6 / 11.3 CPU minutes (doc/notes/detector-bench-time-out.md). The bench and these rows have since moved to signoff/detector.toml, with the drawn detector's own row charge_offset. On the extracted layout at tt (`signoff sim signoff/detector.toml detector --corner tt -j 2` on 1b3e9c3) the bench reads +0.246 fC at zero held difference against +-0.1 fC, a held gain of 1.98 mV/ps, and no case or window threshold, in 25.4 CPU minutes. At ss_hot it reads -0.217 fC, and at ff_cold it stops in its centre deck (doc/detector_layout.md).
 
 The model bench measures the detector in steady state at N = 18 (CI): held gain 5.72 / 5.59 / 5.99 mV/ps, hold memory alpha 0.359 / 0.458 / 0.342, charge at zero held difference +0.022 / +0.025 / +0.070 fC, and gm 2.01 / 2.24 / 1.87 uA/V at the gain codes 8 / 12 / 6 that the counted Kvco gives. The steady run is repeated about the charge zero when its levels lie on one side of it, which raised the ss_hot held gain from 5.06 mV/ps and brought the N = 20 bandwidth there from 1.40 to 1.59 MHz (note detector-steady-centring). The co-simulated logic of the cold start chose the codes 7 / 12 / 4 from its own counts. The ring's stages and starving references give 78 to 83 % of the jitter, the filter resistor 7 to 10 %, the ph_s buffer 0.3 to 2.0 % and the output path under 0.2 %.
 

@@ -47,6 +47,6 @@ The drawn detector's net charge into vctrl at zero held difference must lie with
 | Attempt | What was tried | Result | Note |
 |---|---|---|---|
 | 1 | first clean layout, every net on a met3 track in one channel between two rows | the bench stopped in its probe deck at tt: the bottom plates never opened (bottom fell only to 1.36 V) | detector-layout-switch-timing |
-| 2 | pair over the samplers' axis, timing chain in signal order beside the samplers, lower-row nets on met1 just above the row, tall parts in the upper row (1b3e9c3) | +0.246 fC at tt, held gain 1.98 mV/ps, the top switches open 63 ps before the bottom plates (detector bench on the extracted layout, sim) | detector-layout-switch-timing, detector-layout-pair-gate-wiring |
+| 2 | pair over the samplers' axis, timing chain in signal order beside the samplers, lower-row nets on met1 just above the row, tall parts in the upper row (1b3e9c3) | +0.246 / -0.217 fC at tt / ss_hot, held gain 1.98 / 2.70 mV/ps, the top switches open 63 ps before the bottom plates at tt; the bench stops in its centre deck at ff_cold (detector bench on the extracted layout, sim) | detector-layout-switch-timing, detector-layout-pair-gate-wiring |
 
 The schematic's switch chain ends 16 ps before the sampling pulse does, so the next attempt belongs in the schematic (stronger first stages of the chain, a shorter chain to late or a wider pulse) and must then be checked on the extracted netlist at every corner.

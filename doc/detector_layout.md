@@ -97,7 +97,7 @@ The wiring on the nets that matter most, from scripts/net_capacitance.py on the 
 | pass, pass_b | 42.2, 33.1 fF | 10, 5 fF |
 | s1, s2 | 29.5, 37.9 fF | 5, 5 fF |
 
-The detector bench was run once at tt on the extracted layout (`signoff sim signoff/detector.toml detector --corner tt -j 2` on 1b3e9c3) and once on the schematic as it now stands, without the estimates (the same command with --schematic). ss_hot and ff_cold were not run on the extracted layout. The last column is the schematic with its estimates (sim on 3edb02f). Every case is at N = 18 and code 8 unless named, with vctrl held at 0.9 V by a source.
+The detector bench was run at tt on the extracted layout (`signoff sim signoff/detector.toml detector --corner tt -j 2` on 1b3e9c3) and once on the schematic as it now stands, without the estimates (the same command with --schematic). The last column is the schematic with its estimates (sim on 3edb02f). Every case is at N = 18 and code 8 unless named, with vctrl held at 0.9 V by a source.
 
 | Figure | Extracted | Schematic | Schematic with estimates |
 |---|---|---|---|
@@ -113,4 +113,14 @@ The detector bench was run once at tt on the extracted layout (`signoff sim sign
 | inwin at zero held difference | 0.999 | 1 | 1.00 |
 | CPU minutes | 25.4 | 6.1 | 10.8 |
 
-The drawn detector misses its own row, charge_offset, at tt: +0.246 fC against +-0.1 fC. Its switch timing chain, sized for the estimates, runs about 1.7 times slower on the extracted wiring, so the top switches open before the bottom plates and the detector samples on its top plates. The held gain drops to about 38 % of the schematic's, and the held difference at a given sampling offset moves between decks, so the case and window rows cannot be read (note detector-layout-switch-timing). The schematic leaves only 16 ps between the end of that chain and the end of the sampling pulse, so the order has to be restored in the schematic before the layout can meet the row. The bench also costs about four times as much on the extracted netlist, because each finger is its own device (note detector-layout-extracted-cost).
+The same bench on the same layout at the other corners (`--corner ss_hot` and `--corner ff_cold`):
+
+| Corner | offset_charge_fc | Held gain | Hold memory | inwin at zero | CPU minutes |
+|---|---|---|---|---|---|
+| tt | +0.246 fC | 1.98 mV/ps | 0.404 | 0.999 | 25.4 |
+| ss_hot | -0.217 fC | 2.70 mV/ps | 0.303 | 0.999 | 19.1 |
+| ff_cold | not measured | 5.95 mV/ps in the aim deck | | not measured | none printed, about 10 minutes of wall time |
+
+At ff_cold the bench stopped in its centre deck, whose sampling phase drifted by -52.9 ps a cycle and whose fitted hold memory was 1.014, so no row has a value there. At ss_hot the bottom plates opened 918 ps after samp fell, at ff_cold 497 ps.
+
+The drawn detector misses its own row, charge_offset, at tt and ss_hot: +0.246 and -0.217 fC against +-0.1 fC. Its switch timing chain, sized for the estimates, runs about 1.7 times slower on the extracted wiring, so the top switches open before the bottom plates and the detector samples on its top plates. The held gain drops to about 38 % of the schematic's, and the held difference at a given sampling offset moves between decks, so the case and window rows cannot be read (note detector-layout-switch-timing). The schematic leaves only 16 ps between the end of that chain and the end of the sampling pulse, so the order has to be restored in the schematic before the layout can meet the row. The bench also costs about four times as much on the extracted netlist, because each finger is its own device (note detector-layout-extracted-cost).

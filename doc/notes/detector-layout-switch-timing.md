@@ -11,4 +11,4 @@ Partly fixed by the layout. The chain is drawn in signal order next to the sampl
 
 Because the schematic keeps only 16 ps between late's rise and samp's fall, even a standard-cell style layout of the chain would leave little margin at the slow corner. The order should be restored in the schematic, with stronger first stages (xd1 to xd5), a shorter chain to late or a wider sampling pulse, and then checked on the extracted netlist at every corner.
 
-On the extracted netlist the detector bench at tt (`signoff sim signoff/detector.toml detector --corner tt -j 2` on 1b3e9c3) found bottom plates opening 656 ps after samp falls, a held gain of 1.98 mV/ps with a memory of 0.40 where the schematic gave about 5.6 mV/ps, and +0.246 fC at zero held difference. The held difference also depended on the deck: the case deck held -0.23 to -0.29 V at the centre deck's held zero, so no case and neither window threshold could be measured.
+On the extracted netlist the detector bench at tt (`signoff sim signoff/detector.toml detector --corner tt -j 2` on 1b3e9c3) found bottom plates opening 656 ps after samp falls, a held gain of 1.98 mV/ps with a memory of 0.40 where the schematic gave about 5.6 mV/ps, and +0.246 fC at zero held difference. The held difference also depended on the deck: the case deck held -0.23 to -0.29 V at the centre deck's held zero, so no case and neither window threshold could be measured. At ss_hot the bottom plates opened 918 ps after samp fell and the bench read -0.217 fC with a held gain of 2.70 mV/ps. At ff_cold it stopped in its centre deck, whose sampling phase drifted by -52.9 ps a cycle.
