@@ -7,9 +7,10 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 OSDI    := build/osdi/ring.osdi build/osdi/filter.osdi
 DEPS    := $(VENV)/.installed
+GDS     := build/gds/detector.gds
 
 .PHONY: all build test loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model counter vwin filter cold_start \
-	behavioural flow preset_offsets signoff clean
+	behavioural flow preset_offsets layout_plot signoff clean
 
 all: build
 
@@ -19,7 +20,15 @@ $(DEPS): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: $(DEPS) $(OSDI)
+build: $(DEPS) $(OSDI) $(GDS)
+
+# detector layout from its drawing script
+$(GDS): layout/detector.py cells/detector.spice $(DEPS)
+	$(PYTHON) layout/detector.py
+
+# layout plot for the documentation, from the GDS
+layout_plot: build
+	$(PYTHON) scripts/plot_layout.py
 
 build/osdi/%.osdi: model/%.va
 	mkdir -p build/osdi
@@ -32,7 +41,7 @@ test: build
 # Command benches read JOBS for the ngspice runs they start at once.
 export JOBS
 # The bench's progress lines are followed from its command.log while it runs.
-COMMAND_BENCHES := loop tuning divider detector logic model counter
+COMMAND_BENCHES := loop tuning divider logic model counter
 DECK_BENCHES    := output pfdcp cp_settle bias pulsegen vwin filter
 $(COMMAND_BENCHES): build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS) & sim=$$!; \
@@ -41,6 +50,12 @@ $(COMMAND_BENCHES): build
 
 $(DECK_BENCHES): build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS)
+
+# detector bench on the extracted layout
+detector: build
+	signoff sim signoff/detector.toml $@ --corner $(CORNER) -j $(JOBS) & sim=$$!; \
+	tail -q -F --pid=$$sim build/signoff/detector.sim.$@/spec/$@/$(CORNER)/command.log 2>/dev/null | grep --line-buffered -v -E '^[A-Za-z0-9_]+ = '; \
+	wait $$sim
 
 # logic through the OpenROAD flow, work in build/flow
 flow: build
@@ -63,6 +78,7 @@ cold_start: build
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/detector.toml
 
 clean:
 	rm -rf build
