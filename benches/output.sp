@@ -47,6 +47,13 @@ xreceive1 far 0 0 vdd vdd receive1 sky130_fd_sc_hd__clkinv_16
 * rest at its trip point, and with one node alone the operating point can leave a ring node
 * below ground.
 .ic v(xring.n1)=0 v(xring.n2)={vdd}
+
+* hold the ring's starving references at the start, idle in the band search
+vstart_gain start_gain 0 0
+vstart_nn start_nn 0 0
+vstart_ni start_ni 0 0
+bstart_nn xring.nn 0 i = (v(xring.nn) - v(start_nn)) * v(start_gain)
+bstart_ni xring.ni 0 i = (v(xring.ni) - v(start_ni)) * v(start_gain)
 .options method=trap klu
 
 .control
@@ -86,8 +93,26 @@ let band_level2 = supply * bit2
 alter vband0 dc = $&band_level0
 alter vband1 dc = $&band_level1
 alter vband2 dc = $&band_level2
-* The run ends at 13 ns, which holds three cycles after 7 ns down to about 0.8 GHz.
-tran 1p 13n 0 5p
+* hold nn and ni at the search's operating point, then release them
+* Started from the stopped ring, the mirror sources rise by about 0.1 V in the first cycle and
+* kick nn by about 80 mV, which then settles over some 20 ns. The running means of nn and ni lie
+* within 0.3 mV of the operating point, so 10 mS to it for 1 ns takes the kick out. The hold is
+* released over 2.5 ns because a release over 1.5 ns left nn 1 to 4 mV high and the frequency
+* 0.1 to 0.2 % high.
+let operating_nn = -1
+let operating_ni = -1
+meas tran operating_nn find v(xring.nn) at=0 > /dev/null
+meas tran operating_ni find v(xring.ni) at=0 > /dev/null
+if (operating_nn <= 0) | (operating_ni <= 0)
+  echo "error: no operating point of nn or ni"
+  quit 1
+end
+alter vstart_nn dc = $&operating_nn
+alter vstart_ni dc = $&operating_ni
+alter @vstart_gain[pulse] = [ 0.01 0 1n 2.5n 1p 1 2 ]
+
+* The run ends at 8.5 ns, which holds three cycles after 3.5 ns down to about 0.8 GHz.
+tran 1p 8.5n 0 5p
 
 * levels from the supply
 let supply = mean(v(vdd))
@@ -95,15 +120,16 @@ let half = supply / 2
 let low = supply * 0.1
 let high = supply * 0.9
 
-* sum high time over the measured cycles after settling
-* Every cycle of the run is alike apart from the slow start-up drift, so three cycles
-* resolve the duty to a few hundredths of a percent.
+* sum high time and edge times over three cycles after the hold is released
+* Single edges of the settled ring scatter by 0.15 to 0.5 ps with the time step, so the edge
+* times are the mean of the three cycles.
 let failed = 0
-let first_fall = -1
 let start = -1
-meas tran start when v(clk_out)=$&half rise=1 td=7n > /dev/null
+meas tran start when v(clk_out)=$&half rise=1 td=3.5n > /dev/null
 let rise_at = start
 let high_time = 0
+let rise_sum = 0
+let fall_sum = 0
 let cycle = 0
 while cycle < 3
   let fall_at = -1
@@ -114,21 +140,27 @@ while cycle < 3
     let failed = 1
     break
   end
-  if cycle = 0
-    let first_fall = fall_at
+  let edge_fall = -1
+  let edge_rise = -1
+  meas tran edge_fall trig v(clk_out) val=$&high fall=1 td=$&rise_at targ v(clk_out) val=$&low fall=1 td=$&rise_at > /dev/null
+  meas tran edge_rise trig v(clk_out) val=$&low rise=1 td=$&fall_at targ v(clk_out) val=$&high rise=1 td=$&fall_at > /dev/null
+  if (edge_fall <= 0) | (edge_rise <= 0)
+    let failed = 1
+    break
   end
   let high_time = high_time + fall_at - rise_at
+  let fall_sum = fall_sum + edge_fall
+  let rise_sum = rise_sum + edge_rise
   let rise_at = next_rise
   let cycle = cycle + 1
 end
 let stop = rise_at
 
-* edge times and outbuf supply over the same cycles
-let rise_time = -1
-let fall_time = -1
+let rise_time = rise_sum / 3
+let fall_time = fall_sum / 3
+
+* outbuf supply over the same cycles
 let current = 1
-meas tran rise_time trig v(clk_out) val=$&low rise=1 td=$&first_fall targ v(clk_out) val=$&high rise=1 td=$&first_fall > /dev/null
-meas tran fall_time trig v(clk_out) val=$&high fall=1 td=$&start targ v(clk_out) val=$&low fall=1 td=$&start > /dev/null
 meas tran current avg i(voutbuf) from=$&start to=$&stop > /dev/null
 
 * report, or fail the run

@@ -99,6 +99,83 @@ outbuf_power_mw moved by 0.7 to 1.3 %. The supply current averaged over single c
 
 ## What is left
 
-The output bench is now the largest of the three, and 7 of its 13 ns at the 5 ps step are start-up. When the ring starts from its two set nodes, the sources of the stage pull-down mirrors (dn1 to dn3) rise from 0 to about 0.1 V and kick the pull-down reference nn up by 78 mV (tt, band 3). nn then settles with a time constant of about 4.5 ns, and the period drifts from 1125 ps at 2.5 ns to 1150.8 ps after 25 ns. The frequency taken from 7 ns is therefore 0.7 % above the settled ring's, and an earlier window would move it further. Starting dn1 to dn3 and sn1 to sn3 at their running means cut the kick to 11 mV, but the period still drifted by 0.4 % after 7 ns (one probe run at tt, band 3). Those starting values would have to come from each sample's own search run. A start that puts nn and its mirrors at their running state would let the window open within a few nanoseconds and halve the bench again, but it would also move frequency_ghz toward the settled value by up to 0.7 %. That has not been done.
+The output bench is now the largest of the three, and 7 of its 13 ns at the 5 ps step are start-up. When the ring starts from its two set nodes, the sources of the stage pull-down mirrors (dn1 to dn3) rise from 0 to about 0.1 V and kick the pull-down reference nn up by 78 mV (tt, band 3). nn then settles with a time constant of about 4.5 ns, and the period drifts from 1125 ps at 2.5 ns to 1150.8 ps after 25 ns. The frequency taken from 7 ns is therefore 0.7 % above the settled ring's, and an earlier window would move it further. Starting dn1 to dn3 and sn1 to sn3 at their running means cut the kick to 11 mV, but the period still drifted by 0.4 % after 7 ns (one probe run at tt, band 3). Those starting values would have to come from each sample's own search run. The section "Output bench start" below describes what replaced it.
 
 In the pfdcp bench the two DC points now take about a third of the cost, because each one falls back to gmin stepping.
+
+## Output bench start
+
+The measured run of the output bench now starts with the starving references nn and ni held at the operating point of the band search. Two behavioural current sources in the testbench pull each node towards that voltage with 10 mS for the first nanosecond, and the conductance then falls linearly to zero by 3.5 ns. During the band search the conductance is zero. The mirror sources still rise by about 0.1 V in the first cycle, but the hold takes up the charge that used to kick nn. The window opens at the first rising edge of clk_out after 3.5 ns and the run ends at 8.5 ns instead of 13 ns, which leaves three cycles down to about 0.8 GHz. The rise and fall times are now the mean of the three cycles' edges, because single edges of the settled ring scatter by 0.15 to 0.5 ps with the time step.
+
+The hold works because the running means of nn and ni sit within 0.3 mV of their operating point at every corner (0.1, 0.3 and 0.1 mV for nn at tt, ss_hot and ff_cold, from the reference runs below). Its target is read from the search's own operating point, so each mismatch sample starts from its own values. The band search itself is untouched and chose the same band at every corner.
+
+### Reference runs
+
+Each reference is the present deck with its measured run extended to 40 ns and the window moved to 33 ns. The generated run.sp of a `signoff sim` run was edited and run with ngspice, with SPICE_USERINIT_DIR set to that run's spice folder. Without signoff's .spiceinit the ss_hot and ff_cold figures move (the ff_cold duty by 0.055 points), so you must keep it when you rerun a generated deck by hand. The period changes by less than 0.01 % over the last 8 ns at every corner.
+
+| Corner | frequency_ghz | duty_pct | rise_ps | fall_ps | Mean of 12 cycles after 25 ns: duty, rise, fall | Edge spread, rise and fall (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.868928 | 51.1237 | 57.0822 | 53.0373 | 51.124, 57.10, 53.09 | 57.02 to 57.17, 53.00 to 53.16 | 36.0 |
+| ss_hot | 0.885572 | 53.1804 | 69.1592 | 73.5215 | 53.179, 69.12, 73.51 | 69.03 to 69.20, 73.44 to 73.57 | 34.9 |
+| ff_cold | 0.838739 | 49.1576 | 46.2961 | 35.7364 | 49.157, 46.41, 35.82 | 46.24 to 46.50, 35.50 to 36.00 | 41.6 |
+
+The settled period at tt, 1150.8 ps, agrees with the drift recorded in the section above.
+
+### Figures against the settled ring
+
+The runs are `signoff sim signoff/pll.toml output --corner C -j 2 --samples 0` (sim, schematic), "before" with the deck of 007ae6f and "after" with this change. The rise and fall columns compare with the 12-cycle means.
+
+| Corner | Figure | Before | After | Reference | Before − reference | After − reference |
+|---|---|---|---|---|---|---|
+| tt | frequency_ghz | 0.876612 | 0.86925 | 0.868928 | +0.88 % | +0.037 % |
+| tt | duty_pct | 51.0478 | 51.119 | 51.1237 | −0.076 | −0.005 |
+| tt | rise_ps | 57.0237 | 57.102 | 57.10 | −0.08 | 0.00 |
+| tt | fall_ps | 53.0829 | 53.138 | 53.09 | −0.01 | +0.05 |
+| ss_hot | frequency_ghz | 0.892582 | 0.88596 | 0.885572 | +0.79 % | +0.044 % |
+| ss_hot | duty_pct | 53.098 | 53.161 | 53.1804 | −0.082 | −0.019 |
+| ss_hot | rise_ps | 69.066 | 69.119 | 69.12 | −0.05 | 0.00 |
+| ss_hot | fall_ps | 73.570 | 73.508 | 73.51 | +0.06 | 0.00 |
+| ff_cold | frequency_ghz | 0.843514 | 0.83904 | 0.838739 | +0.57 % | +0.036 % |
+| ff_cold | duty_pct | 49.107 | 49.157 | 49.1576 | −0.051 | −0.001 |
+| ff_cold | rise_ps | 46.358 | 46.406 | 46.41 | −0.05 | 0.00 |
+| ff_cold | fall_ps | 35.982 | 35.794 | 35.82 | +0.16 | −0.03 |
+
+Every figure is now within 0.05 % in frequency and 0.02 points in duty of the settled ring. The tt fall time is the one figure that moved away from the reference, by 0.05 ps, which is inside the spread of single edges. The output_frequency row reads the settled ring now, 0.7 to 0.9 % lower than before, and still lies between 0.8 and 1.0 GHz.
+
+### Duty under mismatch
+
+The duty row at tt, from `signoff sim signoff/pll.toml output --corner tt -j 2` with its 20 samples (sim, schematic):
+
+| Figure | Before | After |
+|---|---|---|
+| mean of 20 samples (%) | 50.823 | 50.891 |
+| sigma (%) | 0.331 | 0.331 |
+| mean + 3 sigma, the row's figure (%) | 51.816 | 51.883 |
+| mean − 3 sigma (%) | 49.830 | 49.899 |
+
+The mean moved up by 0.068 points, as the nominal duty did, and the sigma did not change. Every sample chose band 3 before and after.
+
+### CPU
+
+Every figure is user plus system seconds from `/usr/bin/time -f '%U %S' signoff sim signoff/pll.toml output --corner C -j 2`, with `--samples 0` for the nominal rows.
+
+| Run | Before (CPU s) | After (CPU s) | After / before |
+|---|---|---|---|
+| tt, nominal | 14.18 | 10.50 | 0.74 |
+| ss_hot, nominal | 17.36 | 10.23 | 0.59 |
+| ff_cold, nominal | 22.53 | 17.03 | 0.76 |
+| tt, nominal and 20 samples | 312.3 | 250.5 | 0.80 |
+
+The bench did not reach half its cost. At tt the ngspice run takes about 1.1 s to read the netlist and models, 2.2 s for the band search and 6.7 s for the 8.5 ns measured run. The search and the netlist are a third of what is left, and the measured run cannot open its window before the hold is released.
+
+### Starts that were tried
+
+| Start | Frequency against the reference | Why it was not kept |
+|---|---|---|
+| dn1 to dn3, sn1 to sn3 and sp1 to sp3 pinned at the search run's means for the operating point, nn and ni free | period 0.7 % long at tt | The ring starts with n1 low and n2 high, where the mirror sources carry no current, so the means do not fit the first cycle. |
+| nn, ni and the nine mirror sources pinned at the search run's state where n3 has just fallen, nn and ni moved to their operating point | −0.05 % at tt, +0.10 % at ss_hot, −0.32 % at ff_cold | The search runs band 4, whose waveform differs from the chosen band's, most at ff_cold where band 0 is chosen. |
+| as above, then a 4.5 ns run of the chosen band at 20 ps whose state seeds the measured run | +0.20 % at tt, +0.16 % at ss_hot, +0.20 % at ff_cold | The short run had not settled either, and it cost 1.1 s. |
+| hold from 0 to 1 ns, released over 1.5 ns, window from the second rising edge | +0.21 % at tt | The fast release leaves nn 1 to 4 mV above its operating point in the window. The hold flattens nn's ripple, and the charge left at the release most likely gives a different mean once the ripple returns. |
+| hold from 0 to 0.5 ns, released over 2.5 ns, window after 3 ns | +0.106 % at tt, +0.108 % at ss_hot, +0.079 % at ff_cold | The same, to a smaller degree. |
+
+The second, third and fifth rows ran through signoff at all three corners, like the kept start. The first and fourth ran only at tt, as plain ngspice runs of the generated deck, which give signoff's figures at tt.
