@@ -23,7 +23,6 @@ BAND_DWELL = 7e-9
 BAND_TAIL = 5e-9
 
 # probe and aim deck about its predicted zero
-PROBE_LEAST_MEMORY = -0.6
 AIM_SPAN = 25e-12
 AIM_SCHEDULE = [0, 1, 0, 1, 0, 1]
 
@@ -229,9 +228,8 @@ def main():
     log(f"  band {band} at {frequencies[band] / 1e9:.4f} GHz")
 
     # ring period, pulse delay and the predicted zero
-    # Accept a dummy hold that overshoots its level, as at ff_cold, because the aim deck corrects the zero.
     log("two-sample probe of the centre code")
-    probe = bench.detector_probe(band, RATIO, RING_CONTROL, CENTRE_CODE, least_memory=PROBE_LEAST_MEMORY)
+    probe = bench.detector_probe(band, RATIO, RING_CONTROL, CENTRE_CODE)
 
     # aim deck: held gain, memory, zero and the ring's drift against the probe's period
     log("aim deck about the predicted zero")

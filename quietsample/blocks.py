@@ -33,6 +33,7 @@ RING_STEP = 16e-12
 SAMPLE_AFTER = 30e-9
 PERIOD_AFTER = 20e-9
 DUMMY_SETTLED = 1e-3
+PROBE_LEAST_MEMORY = -0.6
 SLOPE_SPAN = 10e-12
 HOLD_READ = 3e-9
 CHARGE_WINDOW = 6e-9
@@ -428,7 +429,7 @@ class Bench:
             raise BenchError("bottom plates do not open after each samp fall")
         return float(np.mean(delays))
 
-    def detector_probe(self, band, ratio, vctrl, gain_code, least_memory=0.0):
+    def detector_probe(self, band, ratio, vctrl, gain_code, least_memory=PROBE_LEAST_MEMORY):
         """Ring period, pulse delay and the predicted offset of zero held difference.
 
         Two samples are taken at one offset. The dummy hold's approach over them
@@ -436,7 +437,8 @@ class Bench:
         crosses that level predicts where the main hold settles to zero held
         difference. A single sample from the hold's DC state can't, because the
         hold keeps part of its previous level. least_memory below 0 also takes a
-        dummy hold that overshoots its level and rings back to it.
+        dummy hold that overshoots its level and rings back to it, as at ff_cold; the
+        aiming and steady runs that follow correct the predicted zero.
         """
         half = self.corner.vdd / 2
         first_rise = SAMPLE_AFTER - PULSE_DELAY_GUESS
