@@ -8,8 +8,9 @@ PYTHON  := $(VENV)/bin/python
 OSDI    := build/osdi/ring.osdi build/osdi/filter.osdi
 DEPS    := $(VENV)/.installed
 GDS     := build/gds/detector.gds
+LUMPED  := build/lumped/detector.spice
 
-.PHONY: all build test loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model counter vwin filter cold_start \
+.PHONY: all build lumped test loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model counter vwin filter cold_start \
 	behavioural flow preset_offsets layout_plot signoff clean
 
 all: build
@@ -25,6 +26,13 @@ build: $(DEPS) $(OSDI) $(GDS)
 # detector layout from its drawing script
 $(GDS): layout/detector.py cells/detector.spice $(DEPS)
 	$(PYTHON) layout/detector.py
+
+# detector's schematic devices with Magic's capacitors, not used by sign-off
+lumped: $(LUMPED)
+
+$(LUMPED): layout/merge_extracted.py cells/detector.spice $(GDS) $(DEPS)
+	signoff extract signoff/detector.toml detector
+	$(PYTHON) layout/merge_extracted.py
 
 # layout plot for the documentation, from the GDS
 layout_plot: build

@@ -72,6 +72,26 @@ python3 scripts/net_capacitance.py
 
 The first check takes about 7 s. The extraction writes build/extracted/detector.spice, and scripts/net_capacitance.py sums its capacitors on the nets named in it.
 
+## Reduced netlists
+
+Magic's netlist has one device for each finger, which makes the detector bench about four times as slow as on the schematic. `make lumped` extracts the layout and runs layout/merge_extracted.py, which writes two smaller netlists of the same layout into build/lumped/. Neither is used by the sign-off yet.
+
+| Netlist | Devices | Capacitors |
+|---|---|---|
+| detector.spice | the schematic's devices with their own m and sizes, the flip-flop as its kit transistors (211) | every capacitor of Magic's netlist, one per net pair, those on nets that only the layout has moved to the nearest schematic net |
+| detector_fingers.spice (`--fingers`) | Magic's devices with identical parallel fingers joined into one device with m (201 transistors, 58 resistor bodies and MIM plates) | every capacitor of Magic's netlist, unchanged |
+
+The nearest schematic net is the one reached through the fewest channels or resistor bodies, and a tie shares the capacitance equally. In the detector only the joints between the bodies of the folded resistors are such nets. A capacitor that ends up with both ends on one net is dropped. The script prints the totals:
+
+| Figure | Value |
+|---|---|
+| Magic's netlist | 1,291 capacitors, 3,062.4 fF |
+| detector.spice | 3,056.1 fF in 1,086 capacitors, of which 3,034.3 fF stay between the same nets |
+| moved from the 48 resistor joints | 21.8 fF, to lsa, lsb, usa, usb, window_ref, vdd, s1 and segment1 |
+| dropped | 6.3 fF, between a joint and the end it was moved to |
+
+Both netlists pass LVS and the extraction check when set as the detector's extracted netlist (`signoff run signoff/detector.toml --only lvs,pex`). On the detector bench at tt, detector_fingers.spice repeats every figure of Magic's netlist in 6.5 CPU minutes, while detector.spice reads +0.053 fC at zero held difference against +0.246 fC and a 20 % higher gm, because the schematic's wide devices and unshared diffusions are not what the layout draws (note detector-layout-lumped-netlist).
+
 ## Results
 
 The layout passes DRC in both decks with no error, and LVS matches 211 devices and 15 ports: the 188 devices of cells/detector.spice, with the flip-flop as its kit transistors. The planted fault (tests/faults/detector_dummy_plate_net.patch) drops the dummy's bottom-plate net from the mirror's net map, and LVS fails on it. These figures come from `signoff run signoff/detector.toml --only drc,lvs,pex,faults` on the committed script.

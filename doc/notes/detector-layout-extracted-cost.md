@@ -8,3 +8,5 @@ Magic extracts every finger as its own device, and netgen merges them only for t
 
 ## Fix
 None in the layout: drawing the units as they are specified (w = 0.5 um, m = 78) gives one device for each finger. The bench's time limit in signoff/detector.toml is 60 minutes, about two and a half times the measured run, because CI runs it on a loaded machine. Moving the bench from signoff/pll.toml to signoff/detector.toml keeps it to one run a corner, but each run costs about 2.3 times as much as before.
+
+Joining Magic's identical parallel fingers into one device with m brings the bench back to 6.5 CPU minutes at tt with the same figures (`layout/merge_extracted.py --fingers`, note detector-layout-lumped-netlist). The sign-off does not use that netlist yet.
