@@ -27,12 +27,13 @@ build: $(DEPS) $(OSDI) $(GDS)
 $(GDS): layout/detector.py cells/detector.spice $(DEPS)
 	$(PYTHON) layout/detector.py
 
-# detector's schematic devices with Magic's capacitors, not used by sign-off
+# detector's reduced extracted netlists, not used by sign-off
 lumped: $(LUMPED)
 
 $(LUMPED): layout/merge_extracted.py cells/detector.spice $(GDS) $(DEPS)
 	signoff extract signoff/detector.toml detector
 	$(PYTHON) layout/merge_extracted.py
+	$(PYTHON) layout/merge_extracted.py --fingers
 
 # layout plot for the documentation, from the GDS
 layout_plot: build

@@ -90,7 +90,7 @@ The nearest schematic net is the one reached through the fewest channels or resi
 | moved from the 48 resistor joints | 21.8 fF, to lsa, lsb, usa, usb, window_ref, vdd, s1 and segment1 |
 | dropped | 6.3 fF, between a joint and the end it was moved to |
 
-Both netlists pass LVS and the extraction check when set as the detector's extracted netlist (`signoff run signoff/detector.toml --only lvs,pex`). On the detector bench at tt, detector_fingers.spice repeats every figure of Magic's netlist in 6.5 CPU minutes, while detector.spice reads +0.053 fC at zero held difference against +0.246 fC and a 20 % higher gm, because the schematic's wide devices and unshared diffusions are not what the layout draws (note detector-layout-lumped-netlist).
+Both netlists pass LVS and the extraction check when set as the detector's extracted netlist (`signoff run signoff/detector.toml --only lvs,pex`). On the detector bench at tt, detector_fingers.spice repeats every figure of Magic's netlist in 6.5 CPU minutes, while detector.spice reads +0.053 fC at zero held difference against +0.246 fC and a 20 % higher gm, because the schematic's wide devices and unshared diffusions are not what the layout draws. At ss_hot, detector_fingers.spice agrees with Magic's netlist cycle by cycle, but the bench extrapolates its charge at zero over about 0.6 V of held difference there, and it reads +0.180 fC against -0.217 fC (note detector-layout-lumped-netlist).
 
 ## Results
 
