@@ -9,6 +9,7 @@ OSDI    := build/osdi/ring.osdi build/osdi/filter.osdi
 DEPS    := $(VENV)/.installed
 GDS     := build/gds/detector.gds
 LUMPED  := build/lumped/detector.spice
+FINGERS := build/lumped/detector_fingers.spice
 
 .PHONY: all build lumped test loop tuning output divider pfdcp cp_settle bias detector pulsegen logic model counter vwin filter cold_start \
 	behavioural flow preset_offsets layout_plot signoff clean
@@ -21,19 +22,23 @@ $(DEPS): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build: $(DEPS) $(OSDI) $(GDS)
+build: $(DEPS) $(OSDI) $(GDS) $(FINGERS)
 
 # detector layout from its drawing script
 $(GDS): layout/detector.py cells/detector.spice $(DEPS)
 	$(PYTHON) layout/detector.py
 
-# detector's reduced extracted netlists, not used by sign-off
+# detector's extracted netlist with its parallel fingers joined, which sign-off simulates
+$(FINGERS): layout/merge_extracted.py cells/detector.spice $(GDS) $(DEPS)
+	signoff extract signoff/detector.toml detector -D extracted=
+	$(PYTHON) layout/merge_extracted.py --fingers
+
+# schematic devices with the extracted capacitors, for comparison only
 lumped: $(LUMPED)
 
 $(LUMPED): layout/merge_extracted.py cells/detector.spice $(GDS) $(DEPS)
-	signoff extract signoff/detector.toml detector
+	signoff extract signoff/detector.toml detector -D extracted=
 	$(PYTHON) layout/merge_extracted.py
-	$(PYTHON) layout/merge_extracted.py --fingers
 
 # layout plot for the documentation, from the GDS
 layout_plot: build

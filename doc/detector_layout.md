@@ -74,7 +74,7 @@ The first check takes about 7 s. The extraction writes build/extracted/detector.
 
 ## Reduced netlists
 
-Magic's netlist has one device for each finger, which makes the detector bench about four times as slow as on the schematic. `make lumped` extracts the layout and runs layout/merge_extracted.py, which writes two smaller netlists of the same layout into build/lumped/. Neither is used by the sign-off yet.
+Magic's netlist has one device for each finger, which makes the detector bench about four times as slow as on the schematic. layout/merge_extracted.py writes two smaller netlists of the same layout into build/lumped/ from Magic's. `make build` writes detector_fingers.spice, and signoff/detector.toml signs off on it as the detector's extracted netlist, because joining identical parallel fingers into one device with m leaves the circuit as it is. `make lumped` also writes detector.spice, which is kept for comparison only.
 
 | Netlist | Devices | Capacitors |
 |---|---|---|
