@@ -48,5 +48,6 @@ The drawn detector's net charge into vctrl at zero held difference must lie with
 |---|---|---|---|
 | 1 | first clean layout, every net on a met3 track in one channel between two rows | the bench stopped in its probe deck at tt: the bottom plates never opened (bottom fell only to 1.36 V) | detector-layout-switch-timing |
 | 2 | pair over the samplers' axis, timing chain in signal order beside the samplers, lower-row nets on met1 just above the row, tall parts in the upper row (1b3e9c3) | +0.246 / -0.217 fC at tt / ss_hot, held gain 1.98 / 2.70 mV/ps, the top switches open 63 ps before the bottom plates at tt; the bench stops in its centre deck at ff_cold (detector bench on the extracted layout, sim) | detector-layout-switch-timing, detector-layout-pair-gate-wiring |
+| 3 | switch chain sized for its drawn wiring: late a nand of top_b and delay3, so that it rises three stages after samp, and the first five stages and the bottom-plate path two to three times wider (9c8bcd3) | the bottom plates open 135 / 159 / 111 ps ahead of the top switches at tt / ss_hot / ff_cold (probe deck on the extracted layout); +0.319 fC at tt with a held gain of 4.14 mV/ps (`signoff sim signoff/detector.toml detector --corner tt -j 2`), +0.238 fC with 5.74 mV/ps at ss_hot (`--corner ss_hot`), +0.036 fC at tt on the schematic (the same with --schematic); ff_cold not run | detector-switch-chain-drawn-wiring |
 
-The schematic's switch chain ends 16 ps before the sampling pulse does, so the next attempt belongs in the schematic (stronger first stages of the chain, a shorter chain to late or a wider pulse) and must then be checked on the extracted netlist at every corner.
+The third attempt restored the switch order with margin at every corner, so the extracted detector samples on its bottom plates again, but its charge at zero held difference reads +0.319 / +0.238 fC at tt / ss_hot, and the charge follows the held difference less linearly than on the schematic (gm flatness 10.9 %, code 15 at -1.07 fC). The switch timing no longer explains the miss. With the capacitors of the mirror and steering nets deleted from the extraction, the same centre deck reads +0.032 fC, and with those of the pair gates deleted it reads +0.330 fC, so the next attempt has to shorten or split the mirror and steering wiring (na, nd, pq and steer carry 120 to 155 fF each) and then run the bench at every corner. The resized chain is not in cells/detector.spice, because it did not improve charge_offset and it moves the bottom-plate aperture that the loop and model benches read; its device lines are in the note detector-switch-chain-drawn-wiring.
