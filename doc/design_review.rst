@@ -51,7 +51,7 @@ The plan was reviewed before design work by readers who had no part in it, and a
      - A short transistor run from a large error, or a 1 mV preset error, moves the lock and agreement figures on a working loop.
      - serious
      - Preset to the loop's own equilibrium from open-loop runs of the same deck on C1 and C2, 30 ps start, run of at most 2.4 us.
-     - The loop bench presets vctrl from open-loop runs of its own deck, searched to within 50 ppm (about 0.14 mV at tt), holds the loop at its equilibrium and steps the reference by 32 ps; the settling run starts 31.3 / 31.8 / 32.1 ps from its lock point (CI on c819a81). make preset_offsets ran once at tt (note loop-preset-offsets): 0 mV repeats the CI figures, but 1 mV of preset error already unlocks the settling run within its 66 cycles and moves agreement to 105 / 41 % at +1 / -1 mV, so the finding stays open.
+     - The loop bench presets vctrl from open-loop runs of its own deck, searched to within 50 ppm (about 0.14 mV at tt), holds the loop at its equilibrium and steps the reference by 32 ps; the settling run starts 31.3 / 31.8 / 32.1 ps from its lock point (CI on c819a81). make preset_offsets ran once at tt (note loop-preset-offsets): 0 mV repeats the CI figures, but 1 mV of preset error already unlocks the settling run within its 66 cycles and moved agreement to 105 / 41 % at +1 / -1 mV. With the model given the same vctrl offset the +1 and -1 mV runs read 6.9 and 102.8 % (sim on 20f37ed), so the finding stays open.
    * - DR9
      - Kit flip-flops at the taps need the data 22 to 179 ps ahead of the clock, so every tap reads the same.
      - serious

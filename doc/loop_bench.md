@@ -52,4 +52,4 @@ The decks run KLU. On the settling deck it saved 13 % of the CPU time over 120 n
 
 ## Preset offsets
 
-`make preset_offsets` runs the bench at tt with vctrl of both stepped runs preset 0, +1, -1, +2 and -2 mV off the equilibrium (LOOP_PRESET_OFFSET_MV). It ran once (note loop-preset-offsets). The 0 mV run repeats the CI figures, but 1 mV already leaves the settling run unlocked within its 66 cycles and moves agreement to 105 / 41 %, because the ring drifts about 7 ps a cycle per mV before the loop closes and the model is not given the same offset. The equilibrium search keeps the presets within 50 ppm, 0.02 to 0.11 mV in the CI run.
+`make preset_offsets` runs the bench at tt with vctrl of both stepped runs preset 0, +1, -1, +2 and -2 mV off the equilibrium (LOOP_PRESET_OFFSET_MV). It ran once (note loop-preset-offsets). The 0 mV run repeats the CI figures, but 1 mV already leaves the settling run unlocked within its 66 cycles and moved agreement to 105 / 41 %, because the ring drifts about 7 ps a cycle per mV before the loop closes. The model now starts vctrl and C1 as far off its own lock point as the transistors' preset is (parameter voffset of the behavioural deck), and the +1 and -1 mV runs then read 6.9 and 102.8 % (sim on 20f37ed): at -1 mV the held cycles carry the first closed sample to 81 ps, outside the detector's linear range. The equilibrium search keeps the presets within 50 ppm, 0.02 to 0.11 mV in the CI run.
