@@ -4,7 +4,7 @@ quietsample-pll is the forwarded-clock PLL of the transmit die of a chiplet die-
 
 Every analog block is a hand-written SPICE subcircuit on the sky130A kit, simulated in ngspice 45. The control logic is synthesisable SystemVerilog. The model is a behavioural ngspice loop (Verilog-A ring and filter compiled by OpenVAF, XSPICE divider, PFD and pump, and the logic co-simulated through d_cosim with Verilator) whose parameters are fitted at each corner from block simulations, with a noise budget from the ring's impulse sensitivity function and .noise.
 
-The loop runs on the rebuilt low-noise ring (doc/notes/ring-low-noise-rebuild.md) and the rebuilt steered detector with its 4-bit gain code (doc/notes/detector-steered-rebuilt.md), so the gain calibration acts: the code that the logic sets from the counted Kvco drives the detector in the model's cold start and in the loop bench's decks. The reference watchdog counts reference edges in a 2-bit Gray code, and a reference event in the FLL, track or locked state goes through the preset straight back to the FLL with the band and gain code kept (doc/notes/logic-reference-relock.md). The model measures the detector in steady state about its charge zero, with the hold's memory and its offset charge, and its cold start takes each corner's measured pump, vwin, wide-flag and follower figures. The loop bench holds the loop at its equilibrium with the transconductor off, so the detector starts settled, and then closes it on a 32 ps reference step, in a settling run with a behavioural ring and divider and in a run of the whole transistor loop (doc/loop_bench.md). The logic goes through the kit's stock OpenROAD flow on sky130hd (doc/logic_flow.md). The detector is drawn (doc/detector_layout.md) and signed off on its own in signoff/detector.toml, where its rows run on the extracted layout. Still open: the detector's switch timing on that layout, which loses the bottom-plate order and with it the detector's rows, the jitter monitor beyond its counter, the power bench and CI's time. doc/attempts.md records the attempts at every row still missed, and signoff/pending lists every part and row still open.
+The loop runs on the rebuilt low-noise ring (doc/notes/ring-low-noise-rebuild.md) and the rebuilt steered detector with its 4-bit gain code (doc/notes/detector-steered-rebuilt.md), so the gain calibration acts: the code that the logic sets from the counted Kvco drives the detector in the model's cold start and in the loop bench's decks. The reference watchdog counts reference edges in a 2-bit Gray code, and a reference event in the FLL, track or locked state goes through the preset straight back to the FLL with the band and gain code kept (doc/notes/logic-reference-relock.md). The model measures the detector in steady state about its charge zero, with the hold's memory and its offset charge, and its cold start takes each corner's measured pump, vwin, wide-flag and follower figures. The loop bench holds the loop at its equilibrium with the transconductor off, so the detector starts settled, and then closes it on a 32 ps reference step, in a settling run with a behavioural ring and divider and in a run of the whole transistor loop (doc/loop_bench.md). The logic goes through the kit's stock OpenROAD flow on sky130hd (doc/logic_flow.md). The detector is drawn by a klayout.db script (doc/detector_layout.md) and signed off on its own in signoff/detector.toml, where DRC and LVS pass and its rows run on the extracted netlist. Still open: on that netlist the detector's switch timing chain, slowed by the drawn wiring, opens the top switches before the bottom plates, so its offset charge and its own rows miss (a resized chain restored the order but left +0.32 fC from the mirror and steering wiring, doc/attempts.md), the loop is still simulated with the detector's schematic, the jitter monitor beyond its counter and the power bench are not built, and CI's CPU time. doc/attempts.md records the attempts at every row still missed, and signoff/pending lists every part and row still open.
 
 ## Block diagram
 
@@ -137,6 +137,6 @@ make test      # the Python tests: about 20 s
 
 ## Sign-off
 
-The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/pll.toml` runs every bench at tt, ss_hot and ff_cold and holds each figure to the specification's limits in signoff/pll.limits.toml, a locked copy that must not be edited. `signoff run signoff/detector.toml` checks the drawn detector in the same way against its own locked limits, signoff/detector.limits.toml, with DRC, LVS, extraction and its bench on the extracted netlist. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the project's list of rows not met and parts not built, which CI prints on every run. Four planted faults (tests/faults/) must each fail their check in CI: a pump enable left without the watchdog's clear (logic_bench), the C1 preset switch wired to vctrl (preset_settling), C1 entered with a quarter of its plates (phase_margin), and the detector's dummy sampler drawn with its bottom plate on the main sampler's net (the detector's LVS).
+The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/pll.toml` runs every bench at tt, ss_hot and ff_cold and holds each figure to the specification's limits in signoff/pll.limits.toml, a locked copy that must not be edited. `signoff run signoff/detector.toml` checks the drawn detector in the same way against its own locked limits, signoff/detector.limits.toml, with DRC, LVS, extraction and its bench on the extracted netlist. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the project's list of rows not met and parts not built, which CI prints on every run. Four planted faults (tests/faults/) must each fail their check in CI: a pump enable left without the watchdog's clear (logic_bench), the C1 preset switch wired to vctrl (preset_settling), C1 entered with a quarter of its plates (filter_phase_lead, the filter bench's phase lead at the planned 1.6 MHz crossover, which drops from 71 to 47 deg), and the detector's dummy sampler drawn with its bottom plate on the main sampler's net (the detector's LVS).
 
-CI (.ci/run) builds the virtual environment and the OSDI models, runs the tests, prints signoff/pending and runs `signoff run` whole on each configuration in signoff/.
+CI (.ci/run) builds the virtual environment, the OSDI models, the detector's GDS and its extracted netlist, runs the tests, prints signoff/pending and runs `signoff run` whole on each configuration in signoff/, both at once, each into its own log (build/ci-pll.log, build/ci-detector.log), which it prints when both have ended. Its last lines give the wall time and the CPU minutes of every process that it started.
