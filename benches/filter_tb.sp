@@ -4,8 +4,9 @@ Loop filter impedance testbench
 iin 0 vctrl dc 0 ac 1
 xdut vctrl nz 0 lpf
 
-* the loop's vctrl node has no DC path of its own
-rleak vctrl 0 1T
+* vctrl held near mid-supply, where the loop works, through a leak far above the filter's impedance
+vmid mid 0 {vdd/2}
+rleak vctrl mid 1T
 
 .control
 set num_threads=1
