@@ -301,7 +301,7 @@ The loop with its logic, fitted model, noise budget, two-run loop bench, counter
      - The README's set-up is wrong, JOBS is ignored, make shows no progress, a plots target has no rule, figures disagree between documents, and the tuning reductions are untested.
      - minor
      - Job counts honoured, progress through make, one source for each figure, reductions into quietsample with known-answer tests.
-     - In part. The README's set-up names the two commands with their cost, a table gives each bench's CPU minutes, and it states how many ngspice processes each bench starts with and without JOBS, which the loop, model, counter, tuning, divider and detector benches and the Makefile honour. The tuning bench's reductions are in quietsample.tuning, with known-answer tests in tests/test_tuning.py, and the import circle between quietsample.blocks and quietsample.transistor_loop is gone (both import quietsample.netlist). The plots target is gone. Each command bench writes its progress to its run's command.log, and `make BENCH` follows that log while the bench runs and prints the figures when it ends (seen with `make counter`).
+     - The README's set-up names the two commands with their cost, a table gives each bench's CPU minutes, and it states how many ngspice processes each bench starts with and without JOBS, which the loop, model, counter, tuning, divider and detector benches and the Makefile honour. The tuning bench's reductions are in quietsample.tuning, with known-answer tests in tests/test_tuning.py, and the import circle between quietsample.blocks and quietsample.transistor_loop is gone (both import quietsample.netlist). The plots target is gone. Each command bench writes its progress to its run's command.log, and `make BENCH` follows that log while the bench runs and prints the figures when it ends (seen with `make counter`). The README's tables and the datasheet take their figures from the same CI run on 344c554.
    * - CR12
      - The reworked ring, the steered detector with its gain code, the ring with bleeders and the watchdog fix were kept off the main line because each missed a sub-target of the plan, and their netlists were lost.
      - serious

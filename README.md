@@ -45,24 +45,24 @@ The transmitter load in the loop and output benches is two kit clkinv_16 inputs 
 
 ## Results
 
-Runs named "CI" are the benches of `signoff run signoff/pll.toml` in the clean-clone run of .ci/run on commit c819a81, started with an empty HOME. Runs named "sim" are `signoff sim signoff/pll.toml BENCH --corner CORNER` on the commit named. The three corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). Only the detector is drawn. Its own rows come from signoff/detector.toml on its extracted layout, and every other figure from the schematics, in which the detector no longer carries wire-load estimates. Figures are given as tt / ss_hot / ff_cold.
+Runs named "CI" are the benches of `signoff run signoff/pll.toml` and `signoff run signoff/detector.toml` in the clean-clone run of .ci/run on commit 344c554, started with an empty HOME. Runs named "sim" are `signoff sim signoff/pll.toml BENCH --corner CORNER` on the commit named. The three corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). Only the detector is drawn. Its own rows come from signoff/detector.toml on its extracted netlist, and every other figure from the schematics, in which the detector no longer carries wire-load estimates. Every figure below is from that run unless a row names another. Figures are given as tt / ss_hot / ff_cold.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
 | range_low | at most 0.8 GHz | 0.489 / 0.436 / 0.611 GHz | tuning, CI | schematic |
 | range_high | at least 1.0 GHz | 1.421 / 1.146 / 1.851 GHz | tuning, CI | schematic |
 | band_overlap | at least 5% | 25.9 / 13.0 / 39.0% | tuning, CI | schematic |
-| duty | 45 to 55%, mean and 3 sigma of 20 samples | 3 sigma about the mean 49.84 to 51.83 / 51.89 to 53.80 / 47.54 to 50.25% | output, CI | schematic |
+| duty | 45 to 55%, mean and 3 sigma of 20 samples | 3 sigma about the mean 49.90 to 51.88 / 51.96 to 53.85 / 47.58 to 50.30% | output, CI | schematic |
 | power | at most 20 mW | pending: no power bench, the monitor is not built | none | |
-| lock_tt | locked | locked: the settling run spreads 1.03 ps over its last 20 cycles at 2.4 ppm with inwin high in 64 of its last 64 cycles, and the transistor run counts 18 in each of its ten closed cycles and corrects from 36.0 to 3.8 ps | loop, CI | settling run: behavioural ring and divider, other blocks schematic; transistor run: schematic |
-| lock_corners | locked at every corner | locked / locked / locked (settling run 1.03 / 1.14 / 0.86 ps and 2.4 / 3.1 / 2.6 ppm; transistor run from 36.0 / 39.5 / 26.2 ps to 3.8 / 11.5 / -3.3 ps) | loop, CI | as lock_tt |
-| spur | at most -35 dBc | -89.5 / -83.5 / -69.2 dBc | loop, CI | settling run, schematic detector, not extracted |
+| lock_tt | locked | locked: the settling run spreads 1.03 ps over its last 20 cycles at 3.0 ppm with inwin high in 64 of its last 64 cycles, and the transistor run counts 18 in each of its ten closed cycles and corrects from 28.3 to 1.9 ps | loop, CI | settling run: behavioural ring and divider, other blocks schematic; transistor run: schematic |
+| lock_corners | locked at every corner | locked / locked / locked (settling run 1.03 / 0.95 / 0.49 ps and 3.0 / 2.2 / 2.0 ppm; transistor run from 28.3 / 43.1 / 34.1 ps to 1.9 / 8.7 / 0.7 ps) | loop, CI | as lock_tt |
+| spur | at most -35 dBc | -85.3 / -81.6 / -75.4 dBc | loop, CI | settling run, schematic detector, not extracted |
 | spur_stretch | at most -40 dBc (stretch) | as spur | loop, CI | as spur |
-| lock_time | at most 15 us | 12.03 / 11.81 / 11.53 us, cold start at N = 18 from C1 at 0 V, gain code from the co-simulated logic | model, CI | model fitted to the schematic |
-| bandwidth | 1.5 to 4.5 MHz | 2.40 to 2.83 / 1.59 to 2.47 / 2.29 to 3.53 MHz over N = 16, 18, 20 and the middle third of the band | model, CI | model fitted to the schematic |
-| phase_margin | at least 55 deg | 59.2 to 60.4 / 58.0 to 61.3 / 57.0 to 59.4 deg | model, CI | model fitted to the schematic |
-| jitter | at most 12 ps rms | 4.04 / 4.11 / 4.18 ps (estimate) | model, CI | estimate from the schematic |
-| agreement | at most 20% | 10.9 / 12.1 / 11.3% of the 32 ps step (transistor run against the model; 9.1 / 12.8 / 5.8% against the settling run) | loop, CI | model against schematic |
+| lock_time | at most 15 us | 12.01 / 11.73 / 11.51 us, cold start at N = 18 from C1 at 0 V, gain code from the co-simulated logic | model, CI | model fitted to the schematic |
+| bandwidth | 1.5 to 4.5 MHz | 2.64 to 3.18 / 1.78 to 2.74 / 2.33 to 3.61 MHz over N = 16, 18, 20 and the middle third of the band | model, CI | model fitted to the schematic |
+| phase_margin | at least 55 deg | 58.5 to 60.2 / 58.3 to 62.0 / 57.6 to 59.9 deg | model, CI | model fitted to the schematic |
+| jitter | at most 12 ps rms | 3.81 / 3.85 / 4.08 ps (estimate) | model, CI | estimate from the schematic |
+| agreement | at most 20% | 13.6 / 12.2 / 4.7% of the 32 ps step (transistor run against the model; 5.8 / 8.7 / 6.9% against the settling run) | loop, CI | model against schematic |
 | vernier_step, pp_reading, pp_reading_mismatch | 4 ps, 1 step | pending: the monitor is not built | none | |
 | logic_bench | 0 | 0 failed checks of 49 cases | logic, CI | RTL around its loop model |
 | logic_reset | 0 | 0 unknown outputs | logic, CI | RTL in Icarus |
@@ -81,57 +81,58 @@ The project's own rows:
 | pump_current | 27 to 33 uA | 29.09 / 31.55 / 28.50 uA, nbias from the bias cell | pfdcp, CI | schematic |
 | wide_200ps_lead, wide_200ps_lag, wide_300ps_lead, wide_300ps_lag | flag clear at 200 ps, set at 300 ps | as required at every corner | pfdcp, CI | schematic |
 | counter_counts | 0 wrong counts | 0 / 0 / 0 | counter, CI | schematic |
-| output_frequency | 0.8 to 1.0 GHz | 0.875 / 0.891 / 0.843 GHz | output, CI | schematic |
+| output_frequency | 0.8 to 1.0 GHz | 0.869 / 0.886 / 0.839 GHz, the output bench started at the ring's running state | output, CI | schematic |
 | ring_noise_tt, ring_noise | at most -94 dBc/Hz at tt, -92 at every corner | -98.0 / -99.0 / -97.4 dBc/Hz at 1 MHz (estimate) | model, CI | estimate from the schematic |
 | ring_band_ratio | at least 1.30 | 1.364 / 1.229 / 1.493, missed at ss_hot | tuning, CI | schematic |
 | ring_vmid_position_low, ring_vmid_position_high | 32.5 to 67.5% | 59.0 to 61.1 / 61.3 to 63.7 / 60.2 to 61.7% | tuning, CI | schematic |
 | ring_lock_kvco | 200 to 700 MHz/V | 321 / 192 / 586 MHz/V, missed at ss_hot | tuning, CI | schematic |
-| detector_charge_zero_code0, _code8, _code15 | +-0.05 fC | +0.118, +0.061, +0.109 / +0.052, +0.040, +0.064 / +0.107, +0.058, +0.041 fC, missed except code 8 at ss_hot and code 15 at ff_cold | detector, sim on 3edb02f | schematic |
-| detector_gm_flatness | at most 5 % | 5.1 / 10.0 / 2.1 %, missed at tt and ss_hot | detector, sim on 3edb02f | schematic |
-| detector_inwin_zero | inwin high at zero held difference | 1.00 / 1.00 / 1.00 | detector, sim on 3edb02f | schematic |
-| detector_window_lower | -0.6 to -0.4 V | -0.479 / -0.581 / -0.494 V | detector, sim on 3edb02f | schematic |
-| detector_window_upper | 0.4 to 0.6 V | no threshold: inwin stays high up to +0.787 / +0.671 / +0.880 V, missed | detector, sim on 3edb02f | schematic |
-| loop_start | 20 to 40 ps from the final lock point | 31.3 / 31.8 / 32.1 ps | loop, CI | settling run |
-| loop_closed_cpu | at most 30 CPU minutes | 11.8 / 12.1 / 12.9 min | loop, CI | |
+| filter_phase_lead | at least 55 deg, the filter's phase lead at the planned 1.6 MHz crossover | 71.4 / 71.0 / 70.5 deg | filter, CI | schematic |
+| detector_charge_zero_code0, _code8, _code15 | +-0.05 fC | code 8: +0.246 / +0.180 fC and no figure at ff_cold; codes 0 and 15: no figure, missed | detector (signoff/detector.toml), CI | extracted detector, drivers schematic |
+| detector_gm_flatness | at most 5 % | no figure, missed | detector, CI | extracted detector |
+| detector_inwin_zero | inwin high at zero held difference | 0.999 / 0.999 / no figure | detector, CI | extracted detector |
+| detector_window_lower, detector_window_upper | -0.6 to -0.4 V, 0.4 to 0.6 V | no threshold within the held range reached, missed | detector, CI | extracted detector |
+| charge_offset (drawn detector) | +-0.1 fC | +0.246 / +0.180 fC and no figure at ff_cold, missed | detector, CI | extracted detector |
+| loop_start | 20 to 40 ps from the final lock point | 33.4 / 32.9 / 27.1 ps | loop, CI | settling run |
+| loop_closed_cpu | at most 30 CPU minutes | 7.1 / 6.8 / 7.9 min | loop, CI | |
 | loop_output_frequency | 0.8 to 1.0 GHz | 0.900 / 0.900 / 0.900 GHz | loop, CI | settling run |
-| loop_held_gain | the model's steady held gain within 10% of the transistor loop's own | +2.0 / -6.7 / -0.3% (5.72 / 5.59 / 5.99 against 5.60 / 5.99 / 6.01 mV/ps) | loop, CI | schematic |
+| loop_held_gain | the model's steady held gain within 10% of the transistor loop's own | -4.7 / -8.5 / -9.8% (5.25 / 4.85 / 5.70 against 5.50 / 5.30 / 6.31 mV/ps) | loop, CI | schematic |
 | loop_cycle_counts | no closed reference cycle with a count other than N | 0 / 0 / 0 | loop, CI | schematic |
 | loop_correction_sign | the last closed error below half the first, none above the first by more than 10% | 1 / 1 / 1 | loop, CI | schematic |
 | loop_inwin | inwin high in at least 60 of the settling run's last 64 cycles | 64 / 64 / 64 | loop, CI | settling run |
 
-The detector rows in the table come from `signoff sim signoff/pll.toml detector --corner CORNER -j 1` on commit 3edb02f, on the schematic with its wire-load estimates, and took 10.8 / 10.6 / 11.3 CPU minutes (doc/notes/detector-bench-time-out.md). The bench and these rows have since moved to signoff/detector.toml, with the drawn detector's own row charge_offset. On the extracted layout at tt (`signoff sim signoff/detector.toml detector --corner tt -j 2` on 1b3e9c3) the bench reads +0.246 fC at zero held difference against +-0.1 fC, a held gain of 1.98 mV/ps, and no case or window threshold, in 25.4 CPU minutes. At ss_hot it reads -0.217 fC, and at ff_cold it stops in its centre deck (doc/detector_layout.md).
+The detector's rows run in signoff/detector.toml on Magic's extracted netlist with its identical parallel fingers joined (doc/detector_layout.md), fed from the ring's ph_s buffer and the bias cell, whose schematics it simulates. signoff therefore reports each row twice: the item on the extracted layout waits for the drivers to be drawn, and the item named ROW/schematic carries the figures above. On the extracted netlist the switch timing chain, slowed by the drawn wiring, opens the top switches before the bottom plates, the held gain falls to 1.98 / 2.65 mV/ps and the bench stops in its centre deck at ff_cold. On the schematic without its wire-load estimates the same bench read +0.031 fC and 5.24 mV/ps at tt (sim on 1b3e9c3). A resized chain that restores the order was tried and is not in the cell (doc/attempts.md, charge_offset).
 
-The model bench measures the detector in steady state at N = 18 (CI): held gain 5.72 / 5.59 / 5.99 mV/ps, hold memory alpha 0.359 / 0.458 / 0.342, charge at zero held difference +0.022 / +0.025 / +0.070 fC, and gm 2.01 / 2.24 / 1.87 uA/V at the gain codes 8 / 12 / 6 that the counted Kvco gives. The steady run is repeated about the charge zero when its levels lie on one side of it, which raised the ss_hot held gain from 5.06 mV/ps and brought the N = 20 bandwidth there from 1.40 to 1.59 MHz (note detector-steady-centring). The co-simulated logic of the cold start chose the codes 7 / 12 / 4 from its own counts. The ring's stages and starving references give 78 to 83 % of the jitter, the filter resistor 7 to 10 %, the ph_s buffer 0.3 to 2.0 % and the output path under 0.2 %.
+The model bench measures the detector's schematic in steady state at N = 18: held gain 5.25 / 4.85 / 5.70 mV/ps, hold memory alpha 0.339 / 0.401 / 0.314, charge at zero held difference -0.014 / +0.004 / +0.047 fC, and gm 2.43 / 2.86 / 2.01 uA/V at the gain codes 8 / 12 / 6 that the counted Kvco gives. The co-simulated logic of the cold start chose the codes 7 / 12 / 4 from its own counts. Without the wire-load estimates the held gain at tt fell from 5.72 to 5.25 mV/ps and the bandwidth at ss_hot rose from 1.59 to 1.78 MHz at its lowest.
 
 ## CI time
 
-The clean-clone run of .ci/run on commit c819a81 took 75 minutes on this machine (8 cores): the build 26 s, the tests 21 s, the checks of `signoff run` 50 minutes and its three planted faults 24 minutes, most of it the model bench rerun at every corner for the C1 fault. It ended in SIGNOFF FAIL, because its detector bench stopped at once at every corner (its cell list lacked the divider that its ring runs now load ph_d with, note detector-bench-cell-list) and two rows that it met, bandwidth and loop_held_gain, were still listed as pending. Both are fixed on main since. A second clean-clone run on commit 345935d ended in SIGNOFF OPEN with exit 0 after 45.6 minutes on the same machine, less loaded this time: checks 30 minutes, with every failing row in signoff/pending and the detector bench at 6.6 to 6.7 CPU minutes a corner, and the three faults 15 minutes, all caught. Its benches took, in CPU minutes a corner (tt / ss_hot / ff_cold): loop 39.8 / 37.9 / 39.7 (settling runs 11.8 / 12.1 / 12.9, transistor runs 10.7 / 10.2 / 10.3, block measurements 9.9 / 9.5 / 10.7), model 17.1 / 16.5 / 17.4, tuning 21.2 / 20.9 / 23.8, divider 12.7 / 14.4 / 13.3, counter 3.4 / 2.9 / 4.5, and the flow 11.6 and the logic bench 0.8 once. The detector bench took 10.8 / 10.6 / 11.3 CPU minutes in its sim runs on 3edb02f. With the model bench's rerun for the C1 fault, and an estimated 40 CPU minutes for the 60 duty samples and 35 for the other decks, which print no CPU figure, CI costs about 450 CPU minutes, over the 200 of its aim, and ci_time stays in signoff/pending. Since then the divider bench counts two divider cycles a case instead of four and took 4.2 / 4.6 CPU minutes at tt / ss_hot against 8.0 / 6.7 before (sim on 965e6bf), with every figure unchanged. The tuning bench took 7.2 / 6.6 against 7.8 / 7.7 CPU minutes with the same figures. Its sweep reads the ring about 19 ns after the operating point, before the ring's starving reference has settled, so a shorter sweep would move its figures (doc/notes/tuning-divider-cpu-cost.md).
+The clean-clone run of .ci/run on commit 344c554 ended in SIGNOFF OPEN for both configurations, with exit 0, after 32.9 minutes on this machine (8 cores): the build 22 s, the tests 13 s, and the two `signoff run` commands side by side, 32.3 minutes for signoff/pll.toml with its three faults (43 s) and 15.9 minutes for signoff/detector.toml with its layout fault. By the shell's own count all its processes took 231.9 CPU minutes, over the aim of 200, so ci_time stays in signoff/pending. The benches' own CPU figures a corner (tt / ss_hot / ff_cold) were: loop 24.9 / 23.6 / 25.7 (settling runs 7.1 / 6.8 / 7.9, transistor runs 7.1 / 6.8 / 6.2), model 12.4 / 11.4 / 12.3, tuning 9.8 / 9.6 / 11.4 in ngspice, divider 5.2 / 5.8 / 6.0 in ngspice, counter 2.6 / 2.1 / 3.0, the flow 8.5 and the logic bench 0.6 once; the machine ran both configurations at once at a load of about 13, which makes every figure higher than on a quiet machine. Against the run on 345935d, the C1 fault now fails the loop filter's own AC bench in seconds instead of rerunning the model bench at every corner, the divider, pfdcp, pulsegen and output benches simulate less time for the same figures (doc/notes/tuning-divider-cpu-cost.md, doc/notes/decks-cpu-cost.md), and the detector bench runs once a corner, on the extracted netlist. A trimmed detector aim in the model bench saved about 15 % of that bench at tt and ff_cold and nothing at ss_hot (sim) and was left out.
 
 ## Getting started
 
-You need the sky130A PDK under `$PDK_ROOT`, ngspice 45, OpenVAF, Icarus Verilog, Verilator, Python 3.11, and the sign-off command `signoff`. `make build` makes a virtual environment in build/venv with the pinned packages of requirements.txt (numpy, scipy, pytest, matplotlib, klayout), compiles the Verilog-A models and draws the detector's layout into build/gds/detector.gds, and every command bench runs from that environment.
+You need the sky130A PDK under `$PDK_ROOT`, ngspice 45, OpenVAF, Icarus Verilog, Verilator, Python 3.11, and the sign-off command `signoff`. `make build` makes a virtual environment in build/venv with the pinned packages of requirements.txt (numpy, scipy, pytest, matplotlib, klayout), compiles the Verilog-A models and draws the detector's layout into build/gds/detector.gds and its extracted netlist into build/lumped/, and every command bench runs from that environment.
 
-Two commands do the whole set-up on a fresh machine. Each first runs `make build` (about 30 s), which makes the virtual environment and compiles the Verilog-A models.
+Two commands do the whole set-up on a fresh machine. Each first runs `make build` (about 30 s), which makes the virtual environment, compiles the Verilog-A models and draws and extracts the detector.
 
 ```
-make loop      # the loop bench at tt: about 40 CPU minutes, about as long on one core
+make loop      # the loop bench at tt: about 25 CPU minutes, about as long on one core
 make test      # the Python tests: about 20 s
 ```
 
-`make loop CORNER=ss_hot` runs another corner, and `make model`, `make logic`, `make tuning`, `make output`, `make divider`, `make pfdcp`, `make cp_settle`, `make vwin`, `make bias`, `make pulsegen`, `make detector`, `make counter` and `make flow` run the other benches the same way. The Makefile passes JOBS (default 1) to signoff and to the command benches, and a command bench starts at most JOBS ngspice processes at once: `make loop JOBS=2` runs the loop bench's settling and transistor runs side by side. Under `signoff run`, where JOBS is not set, the loop and model benches start two ngspice processes at once, the tuning bench three, the divider bench two and every other bench one. Each bench writes its progress to command.log in its run folder (build/signoff/pll.sim.BENCH/spec/BENCH/CORNER/) and prints its figures when it ends.
+`make loop CORNER=ss_hot` runs another corner, and `make model`, `make logic`, `make tuning`, `make output`, `make divider`, `make pfdcp`, `make cp_settle`, `make vwin`, `make bias`, `make pulsegen`, `make filter`, `make counter` and `make flow` run the other benches the same way, and `make detector` runs the detector bench of signoff/detector.toml on the extracted netlist. The Makefile passes JOBS (default 1) to signoff and to the command benches, and a command bench starts at most JOBS ngspice processes at once: `make loop JOBS=2` runs the loop bench's settling and transistor runs side by side. Under `signoff run`, where JOBS is not set, the loop and model benches start two ngspice processes at once, the tuning bench three, the divider bench two and every other bench one. Each command bench writes its progress to command.log in its run folder (build/signoff/pll.sim.BENCH/spec/BENCH/CORNER/), which make prints while the bench runs, and the figures follow when it ends.
 
-| Bench | CPU minutes a corner (CI on c819a81) | Content |
+| Bench | CPU minutes a corner (CI on 344c554) | Content |
 |---|---|---|
-| loop | 38 to 40 | block measurements, presets, settling run and transistor run |
-| model | 16.5 to 17.4 | block measurements, linear loop, behavioural step, noise budget, cold start |
-| tuning | 21 to 24 | band and vctrl staircases with the real ph_d loads |
-| divider | 13 to 14 | every N from a pulse source and from the ring's ph_d |
-| detector | 25.4 at tt on the extracted layout (sim) | steady runs at codes 0, 8 and 15, N = 16 to 20, window; in signoff/detector.toml |
-| flow | 11.6, once | logic through the OpenROAD flow, both corners |
-| counter | 3 to 5 | monitor counter and its input selection |
-| output | under 1 a sample, 20 samples | duty and frequency of clk_out |
-| pfdcp, pulsegen, cp_settle, vwin, bias | under 8 each | block decks |
-| logic | 0.8, once | logic bench and reset test |
+| loop | 23.6 to 25.7 | block measurements, presets, settling run and transistor run |
+| model | 11.4 to 12.4 | block measurements, linear loop, behavioural step, noise budget, cold start |
+| tuning | 9.6 to 11.4 in ngspice | band and vctrl points with the real ph_d loads |
+| divider | 5.2 to 6.0 in ngspice | every N from a pulse source and from the ring's ph_d |
+| detector | 9.2 to 9.4 (stops early at ff_cold) | extracted detector: steady runs at codes 0, 8 and 15, N = 16 to 20, window; in signoff/detector.toml |
+| flow | 8.5, once | logic through the OpenROAD flow, both corners |
+| counter | 2.1 to 3.0 | monitor counter and its input selection |
+| output | under 0.5 a run, 20 samples | duty and frequency of clk_out |
+| pfdcp, pulsegen, cp_settle, vwin, bias, filter | under 3 each | block decks |
+| logic | 0.6, once | logic bench and reset test |
 
 `make preset_offsets` runs the loop bench at tt five times, with vctrl preset 0, +1, -1, +2 and -2 mV off its equilibrium, into build/preset_offsets/ (about 200 CPU minutes). `make cold_start` runs the model's cold start at N = 18, 16 and 20 with the first-cut tt figures, and `make behavioural` runs the behavioural loop and prints its linear model.
 

@@ -37,8 +37,8 @@ Before the sampling loop takes over, the band and vctrl must bring the ring with
 | Band and Kvco at the 0.9 GHz lock point (MHz/V) | 3, 321 | 5, 192 | 1, 586 | tuning |
 | ph_s falling slope at mid-swing (mV/ps) | 11.6 | 10.3 | 13.5 | tuning |
 | Ring and bias power at band 4, 0.9 V (mW) | 2.95 | 2.61 | 3.55 | tuning |
-| Duty cycle at clk_out, 20 mismatch samples, 3 sigma about the mean (%) | 49.84 to 51.83 | 51.89 to 53.80 | 47.54 to 50.25 | output |
-| Output bench frequency, band nearest 0.9 GHz, nominal (GHz) | 0.875 | 0.891 | 0.843 | output |
+| Duty cycle at clk_out, 20 mismatch samples, 3 sigma about the mean (%) | 49.90 to 51.88 | 51.96 to 53.85 | 47.58 to 50.30 | output |
+| Output bench frequency, band nearest 0.9 GHz, nominal (GHz) | 0.869 | 0.886 | 0.839 | output |
 | Divider, every N, from a pulse source at (GHz) | 1.86 | 1.51 | 2.32 | divider |
 | Unit bias current (uA) | 10.00 | 10.81 | 9.82 | bias |
 | vmid and vcal (V) | 0.894, 1.095 | 0.850, 1.040 | 0.939, 1.150 | bias |
@@ -47,30 +47,31 @@ Before the sampling loop takes over, the band and vctrl must bring the ring with
 | C1 settling from vmid to vcal (us) | 0.129 | 0.167 | 0.100 | cp_settle |
 | vwin low / high threshold (V) | 0.506 / 1.303 | 0.478 / 1.300 | 0.525 / 1.310 | vwin |
 | Transconductor gate length at k = 2 (ring periods) | 1.981 | 1.996 | 1.975 | pulsegen |
-| Detector held gain, steady state about the charge zero, N = 18 (mV/ps) | 5.72 | 5.59 | 5.99 | model |
-| Hold memory alpha | 0.359 | 0.458 | 0.342 | model |
-| Charge at zero held difference, N = 18 (fC) | +0.022 | +0.025 | +0.070 | model |
-| Gain code from the counted Kvco, N = 18, and gm there (uA/V) | 8, 2.01 | 12, 2.24 | 6, 1.87 | model |
-| Closed-loop bandwidth over N and band (MHz) | 2.40 to 2.83 | 1.59 to 2.47 | 2.29 to 3.53 | model |
-| Phase margin (deg) | 59.2 to 60.4 | 58.0 to 61.3 | 57.0 to 59.4 | model |
-| Lock time from cold start, N = 18 (us) | 12.03 | 11.81 | 11.53 | model |
+| Detector held gain, steady state about the charge zero, N = 18 (mV/ps) | 5.25 | 4.85 | 5.70 | model |
+| Hold memory alpha | 0.339 | 0.401 | 0.314 | model |
+| Charge at zero held difference, N = 18 (fC) | -0.014 | +0.004 | +0.047 | model |
+| Gain code from the counted Kvco, N = 18, and gm there (uA/V) | 8, 2.43 | 12, 2.86 | 6, 2.01 | model |
+| Closed-loop bandwidth over N and band (MHz) | 2.64 to 3.18 | 1.78 to 2.74 | 2.33 to 3.61 | model |
+| Phase margin (deg) | 58.5 to 60.2 | 58.3 to 62.0 | 57.6 to 59.9 | model |
+| Loop filter phase lead at the planned 1.6 MHz crossover (deg) | 71.4 | 71.0 | 70.5 | filter |
+| Lock time from cold start, N = 18 (us) | 12.01 | 11.73 | 11.51 | model |
 | Ring phase noise at 1 MHz, estimate (dBc/Hz) | -98.0 | -99.0 | -97.4 | model |
-| Integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | 4.04 | 4.11 | 4.18 | model |
+| Integrated jitter 10 kHz to 100 MHz, estimate (ps rms) | 3.81 | 3.85 | 4.08 | model |
 | Settling run: locked, inwin high in the last 64 cycles | locked, 64 | locked, 64 | locked, 64 | loop |
-| Settling run: spread over the last 20 cycles (ps), period error (ppm) | 1.03, 2.4 | 1.14, 3.1 | 0.86, 2.6 | loop |
-| Reference spur, settling run (dBc) | -89.5 | -83.5 | -69.2 | loop |
-| Transistor run: error from equilibrium, first and tenth closed cycle after the 32 ps step (ps) | 36.0, 3.8 | 39.5, 11.5 | 26.2, -3.3 | loop |
-| Transistor loop's own held gain and memory, fitted over its cycles (mV/ps) | 5.60, 0.31 | 5.99, 0.36 | 6.01, 0.28 | loop |
-| Model against transistors on the step, largest difference (% of the step) | 10.9 | 12.1 | 11.3 | loop |
-| Kvco at the transistor lock point (MHz/V) | 328 | 216 | 417 | loop |
+| Settling run: spread over the last 20 cycles (ps), period error (ppm) | 1.03, 3.0 | 0.95, 2.2 | 0.49, 2.0 | loop |
+| Reference spur, settling run (dBc) | -85.3 | -81.6 | -75.4 | loop |
+| Transistor run: error from equilibrium, first and tenth closed cycle after the 32 ps step (ps) | 28.3, 1.9 | 43.1, 8.7 | 34.1, 0.7 | loop |
+| Transistor loop's own held gain and memory, fitted over its cycles (mV/ps) | 5.50, 0.29 | 5.30, 0.32 | 6.31, 0.27 | loop |
+| Model against transistors on the step, largest difference (% of the step) | 13.6 | 12.2 | 4.7 | loop |
+| Kvco at the transistor lock point (MHz/V) | 328 | 216 | 497 | loop |
 
-Every figure in this table comes from the clean-clone CI run on commit c819a81 (`signoff run signoff/pll.toml`, schematics with estimated wire loads). The loop rows come from the loop bench's settling run (behavioural ring and divider fitted at the corner, every other block schematic) or its transistor run, as each row says. The model rows come from the model bench, whose parameters are fitted from block simulations at the same corner. The monitor counter counted every window right with no runt at each corner's top test frequency. The logic, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow, has 0.256 / 2.787 ns of setup slack and 0.130 / 0.068 ns of hold slack at the slow / fast corner with a 5 % derate, 22404 um2 and 2586 cells, and draws 1.80 / 2.62 mW at the flow's default activity, an estimate (doc/logic_flow.md).
+Every figure in this table comes from the clean-clone CI run on commit 344c554 (`signoff run signoff/pll.toml`, schematics, the detector's without wire-load estimates). The loop rows come from the loop bench's settling run (behavioural ring and divider fitted at the corner, every other block schematic) or its transistor run, as each row says. The model rows come from the model bench, whose parameters are fitted from block simulations at the same corner. The monitor counter counted every window right with no runt at each corner's top test frequency. The logic, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow, has 0.256 / 2.787 ns of setup slack and 0.130 / 0.068 ns of hold slack at the slow / fast corner with a 5 % derate, 22404 um2 and 2586 cells, and draws 1.80 / 2.62 mW at the flow's default activity, an estimate (doc/logic_flow.md).
 
 ## Tuning
 
 ![Tuning curves](plots/tuning_tt.png)
 
-The curves come from the tuning bench at tt in the CI run on commit c819a81, with the divider and mon_count_sel on ph_d, plotted from its tuning.csv by scripts/plot_tuning.py. Each band spans at least 1.36 times over vctrl = 0.4 to 1.4 V at tt, and f(vmid) sits at 59 to 61 % of each band on a log scale. At ss_hot the least band ratio is 1.229, under the plan's 1.30, while the overlap of adjacent bands stays at 13 % or more.
+The curves come from the tuning bench at tt in the CI run on commit 344c554, with the divider and mon_count_sel on ph_d, plotted from its tuning.csv by scripts/plot_tuning.py. Each band spans at least 1.36 times over vctrl = 0.4 to 1.4 V at tt, and f(vmid) sits at 59 to 61 % of each band on a log scale. At ss_hot the least band ratio is 1.229, under the plan's 1.30, while the overlap of adjacent bands stays at 13 % or more.
 
 ## Lock transient
 
@@ -78,17 +79,31 @@ The curves come from the tuning bench at tt in the CI run on commit c819a81, wit
 ![Lock transient at ss_hot](plots/lock_ss_hot.png)
 ![Lock transient at ff_cold](plots/lock_ff_cold.png)
 
-Each plot is the loop bench at one corner in the CI run on commit c819a81, drawn by scripts/plot_lock.py. The upper trace compares the transistor run with the model on the 32 ps step: the error of clk_out at each closed sampling instant from the loop's equilibrium, and the behavioural model with the corner's fitted blocks, hold memory and offset charge, started at the transistors' first closed error. The middle trace is the settling run's error from its final lock point (behavioural ring and divider, every other block schematic), with the lock criterion's band of ±2 ps. The lower trace is the settling run's vctrl, flat over its four held cycles and then correcting the step. Both runs start held at their own equilibrium, so the detector's hold is settled before the loop closes.
+Each plot is the loop bench at one corner in the CI run on commit 344c554, drawn by scripts/plot_lock.py. The upper trace compares the transistor run with the model on the 32 ps step: the error of clk_out at each closed sampling instant from the loop's equilibrium, and the behavioural model with the corner's fitted blocks, hold memory and offset charge, started at the transistors' first closed error. The middle trace is the settling run's error from its final lock point (behavioural ring and divider, every other block schematic), with the lock criterion's band of ±2 ps. The lower trace is the settling run's vctrl, flat over its four held cycles and then correcting the step. Both runs start held at their own equilibrium, so the detector's hold is settled before the loop closes.
 
 ## Phase noise
 
 ![Phase noise by source at tt](plots/phase_noise_tt.png)
 
-The plot is the model bench's noise budget at tt in the CI run on commit c819a81, an estimate from the ring's impulse sensitivity function and .noise at frozen points, drawn by scripts/plot_phase_noise.py. The ring's stages and its starving references set most of the output's phase noise, and the filter resistor about a tenth. The ph_s buffer and the output path each give under 3 % of the jitter. doc/noise_budget.md describes the method.
+The plot is the model bench's noise budget at tt in the CI run on commit 344c554, an estimate from the ring's impulse sensitivity function and .noise at frozen points, drawn by scripts/plot_phase_noise.py. The ring's stages and its starving references set most of the output's phase noise, and the filter resistor about a tenth. The ph_s buffer and the output path each give under 3 % of the jitter. doc/noise_budget.md describes the method.
+
+## Detector layout
+
+![Detector layout](plots/detector_layout.png)
+
+The sampling detector is drawn by layout/detector.py (doc/detector_layout.md). It passes DRC and LVS through `signoff run signoff/detector.toml`, where its rows run on the extracted netlist with the drivers' schematics. Its area is 37,475 um2 (546.5 x 68.6 um) and its extracted wiring 3,062 fF (signoff's detector.area_um2 and detector.wiring_fF).
+
+| Figure at N = 18, code 8, vctrl 0.9 V | Schematic | Extracted |
+|---|---|---|
+| Charge at zero held difference (fC), tt / ss_hot / ff_cold | +0.031 at tt | +0.246 / +0.180 / no figure |
+| Held gain (mV/ps), tt / ss_hot | 5.24 at tt | 1.98 / 2.65 |
+| Reference spur (dBc), tt / ss_hot / ff_cold | see Performance | not measured |
+
+The schematic column is the detector bench with --schematic at tt (sim on 1b3e9c3, the same cell as now), the extracted column the detector bench in signoff/detector.toml (CI). On the extracted netlist the switch timing chain, slowed by the drawn wiring, opens the top switches before the bottom plates, so the detector samples on its top plates, and at ff_cold the bench stops in its centre deck. The loop and model benches still simulate the detector's schematic, so the spur has not been measured with the extracted detector.
 
 ## Known limits
 
-- The detector delivers +0.02 to +0.07 fC a cycle at zero held difference in the model bench's steady runs at N = 18, and its own bench reads up to +0.12 fC at codes 0 and 15, against +-0.05 fC. Its gm rises with N at tt and ss_hot, and its upper window comparator does not trip within the held range that the ring reaches (signoff/pending).
-- The detector's hold keeps 0.28 to 0.46 of its previous level each cycle, which the model carries as a first-order memory.
+- On its extracted netlist the drawn detector samples on its top plates, because its switch timing chain, sized for the estimated wiring, is slowed by the drawn wiring. Its charge at zero held difference reads +0.246 / +0.180 fC at tt / ss_hot against +-0.1 fC, and its own rows (codes 0 and 15, gm over N, window thresholds) have no figure (signoff/pending).
+- The detector's hold keeps 0.27 to 0.40 of its previous level each cycle, which the model carries as a first-order memory.
 - The unit bias current follows the beta multiplier's law. It is 15.7 uA at tt, 125 C with low resistance and 6.9 uA at tt, -40 C with high resistance (bias bench at the crossings), so the ph_s slope spreads with it.
 - The band ratio at ss_hot (1.229) and the Kvco at the ss_hot lock point (192 MHz/V) miss the plan's own targets of 1.30 and 200 MHz/V, without moving a row of the specification.
