@@ -106,7 +106,7 @@ The model bench measures the detector's schematic in steady state at N = 18: hel
 
 ## CI time
 
-The clean-clone run of .ci/run on commit 344c554 ended in SIGNOFF OPEN for both configurations, with exit 0, after 32.9 minutes on this machine (8 cores): the build 22 s, the tests 13 s, and the two `signoff run` commands side by side, 32.3 minutes for signoff/pll.toml with its three faults (43 s) and 15.9 minutes for signoff/detector.toml with its layout fault. By the shell's own count all its processes took 231.9 CPU minutes, over the aim of 200, so ci_time stays in signoff/pending. The benches' own CPU figures a corner (tt / ss_hot / ff_cold) were: loop 24.9 / 23.6 / 25.7 (settling runs 7.1 / 6.8 / 7.9, transistor runs 7.1 / 6.8 / 6.2), model 12.4 / 11.4 / 12.3, tuning 9.8 / 9.6 / 11.4 in ngspice, divider 5.2 / 5.8 / 6.0 in ngspice, counter 2.6 / 2.1 / 3.0, the flow 8.5 and the logic bench 0.6 once; the machine ran both configurations at once at a load of about 13, which makes every figure higher than on a quiet machine. Against the run on 345935d, the C1 fault now fails the loop filter's own AC bench in seconds instead of rerunning the model bench at every corner, the divider, pfdcp, pulsegen and output benches simulate less time for the same figures (doc/notes/tuning-divider-cpu-cost.md, doc/notes/decks-cpu-cost.md), and the detector bench runs once a corner, on the extracted netlist. A trimmed detector aim in the model bench saved about 15 % of that bench at tt and ff_cold and nothing at ss_hot (sim) and was left out.
+The clean-clone run of .ci/run on commit 344c554 ended in SIGNOFF OPEN for both configurations, with exit 0, after 32.9 minutes on this machine (8 cores): the build 25 s, the tests 15 s (306 passed), and the two `signoff run` commands side by side, 32.3 minutes for signoff/pll.toml with its three faults (43 s) and 15.9 minutes for signoff/detector.toml with its layout fault. By the shell's own count all its processes took 231.9 CPU minutes, over the aim of 200, so ci_time stays in signoff/pending. The benches' own CPU figures a corner (tt / ss_hot / ff_cold) were: loop 24.9 / 23.6 / 25.7 (settling runs 7.1 / 6.8 / 7.9, transistor runs 7.1 / 6.8 / 6.2), model 12.4 / 11.4 / 12.3, tuning 9.8 / 9.6 / 11.4 in ngspice, divider 5.2 / 5.8 / 6.0 in ngspice, counter 2.6 / 2.1 / 3.0, the flow 8.5 and the logic bench 0.6 once; the machine ran both configurations at once at a load of about 13, which makes every figure higher than on a quiet machine. Against the run on 345935d, the C1 fault now fails the loop filter's own AC bench in seconds instead of rerunning the model bench at every corner, the divider, pfdcp, pulsegen and output benches simulate less time for the same figures (doc/notes/tuning-divider-cpu-cost.md, doc/notes/decks-cpu-cost.md), and the detector bench runs once a corner, on the extracted netlist. A trimmed detector aim in the model bench saved about 15 % of that bench at tt and ff_cold and nothing at ss_hot (sim) and was left out.
 
 ## Getting started
 
@@ -130,8 +130,8 @@ make test      # the Python tests: about 20 s
 | detector | 9.2 to 9.4 (stops early at ff_cold) | extracted detector: steady runs at codes 0, 8 and 15, N = 16 to 20, window; in signoff/detector.toml |
 | flow | 8.5, once | logic through the OpenROAD flow, both corners |
 | counter | 2.1 to 3.0 | monitor counter and its input selection |
-| output | under 0.5 a run, 20 samples | duty and frequency of clk_out |
-| pfdcp, pulsegen, cp_settle, vwin, bias, filter | under 3 each | block decks |
+| output | no CPU figure printed; about 0.2 a run in sim (doc/notes/decks-cpu-cost.md), 21 runs a corner | duty and frequency of clk_out |
+| pfdcp, pulsegen, cp_settle, vwin, bias, filter | no CPU figure printed; under 2.1 each in sim | block decks |
 | logic | 0.6, once | logic bench and reset test |
 
 `make preset_offsets` runs the loop bench at tt five times, with vctrl preset 0, +1, -1, +2 and -2 mV off its equilibrium, into build/preset_offsets/ (about 200 CPU minutes). `make cold_start` runs the model's cold start at N = 18, 16 and 20 with the first-cut tt figures, and `make behavioural` runs the behavioural loop and prints its linear model.
