@@ -28,16 +28,19 @@ build: $(DEPS) $(OSDI) $(GDS) $(FINGERS)
 $(GDS): layout/detector.py cells/detector.spice $(DEPS)
 	$(PYTHON) layout/detector.py
 
-# detector's extracted netlist with its parallel fingers joined, which sign-off simulates
-$(FINGERS): layout/merge_extracted.py cells/detector.spice $(GDS) $(DEPS)
+# Magic's netlist of the drawn detector
+EXTRACTED := build/extracted/detector.spice
+$(EXTRACTED): $(GDS) cells/detector.spice
 	signoff extract signoff/detector.toml detector -D extracted=
+
+# detector's extracted netlist with its parallel fingers joined, which sign-off simulates
+$(FINGERS): layout/merge_extracted.py $(EXTRACTED) $(DEPS)
 	$(PYTHON) layout/merge_extracted.py --fingers
 
 # schematic devices with the extracted capacitors, for comparison only
 lumped: $(LUMPED)
 
-$(LUMPED): layout/merge_extracted.py cells/detector.spice $(GDS) $(DEPS)
-	signoff extract signoff/detector.toml detector -D extracted=
+$(LUMPED): layout/merge_extracted.py $(EXTRACTED) $(DEPS)
 	$(PYTHON) layout/merge_extracted.py
 
 # layout plot for the documentation, from the GDS
@@ -55,21 +58,23 @@ test: build
 # Command benches read JOBS for the ngspice runs they start at once.
 export JOBS
 # The bench's progress lines are followed from its command.log while it runs.
+define follow
+	signoff sim signoff/$(1).toml $@ --corner $(CORNER) -j $(JOBS) & sim=$$!; \
+	tail -q -F --pid=$$sim build/signoff/$(1).sim.$@/spec/$@/$(CORNER)/command.log 2>/dev/null | grep --line-buffered -v -E '^[A-Za-z0-9_]+ = '; \
+	wait $$sim
+endef
+
 COMMAND_BENCHES := loop tuning divider logic model counter
 DECK_BENCHES    := output pfdcp cp_settle bias pulsegen vwin filter
 $(COMMAND_BENCHES): build
-	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS) & sim=$$!; \
-	tail -q -F --pid=$$sim build/signoff/pll.sim.$@/spec/$@/$(CORNER)/command.log 2>/dev/null | grep --line-buffered -v -E '^[A-Za-z0-9_]+ = '; \
-	wait $$sim
+	$(call follow,pll)
 
 $(DECK_BENCHES): build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS)
 
 # detector bench on the extracted layout
 detector: build
-	signoff sim signoff/detector.toml $@ --corner $(CORNER) -j $(JOBS) & sim=$$!; \
-	tail -q -F --pid=$$sim build/signoff/detector.sim.$@/spec/$@/$(CORNER)/command.log 2>/dev/null | grep --line-buffered -v -E '^[A-Za-z0-9_]+ = '; \
-	wait $$sim
+	$(call follow,detector)
 
 # logic through the OpenROAD flow, work in build/flow
 flow: build

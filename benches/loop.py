@@ -47,9 +47,9 @@ def model_run(folder, measured, ratio, gains, start):
 
     The detector carries the memory and the offset charge measured at the corner, and the
     ring's law is taken about the model's own lock point, where the deck's linear preset of
-    vctrl is exact. vctrl and C1 start as far off it as the transistors' preset is. The deck's preset counts the ring as leading and includes the sampler's
-    lag, so the first run's start is read back and the run is repeated once with the lead
-    corrected.
+    vctrl is exact, and vctrl and C1 start as far off it as the transistors' preset is. The
+    deck's preset counts the ring as leading and includes the sampler's lag, so the first
+    run's start is read back and the run is repeated once with the lead corrected.
     """
     resistance, c1, c2 = measured.filter
     curve = measured.curves[measured.chosen[ratio]]

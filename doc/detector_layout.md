@@ -74,7 +74,7 @@ The first check takes about 7 s. The extraction writes build/extracted/detector.
 
 ## Reduced netlists
 
-Magic's netlist has one device for each finger, which makes the detector bench about four times as slow as on the schematic. layout/merge_extracted.py writes two smaller netlists of the same layout into build/lumped/ from Magic's. `make build` writes detector_fingers.spice, and signoff/detector.toml signs off on it as the detector's extracted netlist, because joining identical parallel fingers into one device with m leaves the circuit as it is. `make lumped` also writes detector.spice, which is kept for comparison only.
+Magic's netlist has one device for each finger, which makes the detector bench about four times as slow as on the schematic. layout/merge_extracted.py writes two smaller netlists of the same layout into build/lumped/ from Magic's. `make build` writes detector_fingers.spice, and signoff/detector.toml signs off on it as the detector's extracted netlist, because joining parallel fingers of one size into one device with m keeps each group's total width and diffusion, and it repeated every tt figure of Magic's netlist on the detector bench. At ss_hot the two read +0.180 and -0.217 fC, where the bench extrapolates its charge at zero over about 0.6 V of held difference (note detector-layout-lumped-netlist). `make lumped` also writes detector.spice, which is kept for comparison only.
 
 | Netlist | Devices | Capacitors |
 |---|---|---|
