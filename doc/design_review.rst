@@ -307,3 +307,8 @@ The loop with its logic, fitted model, noise budget, two-run loop bench, counter
      - serious
      - A cell goes into the loop when it improves a specification row and keeps every met row, and a missed sub-target stays as an own row in pending.
      - The rebuilt low-noise ring with bleeders, the rebuilt steered detector with its 4-bit gain code and the Gray-coded watchdog are in the loop. Rows bandwidth and jitter at every corner, and the own rows ring_noise_tt, ring_noise, ring_band_ratio and ring_lock_kvco.
+   * - CR13
+     - Range fails at ff, 1.89 V, 125 C; the drawn detector's held gain fails bandwidth and lock time; inwin stays high through slips.
+     - serious
+     - Open; the documents state each.
+     - No bench; signoff/pending corner_crossings, drawn_detector_loop and the detector window rows.

@@ -49,7 +49,7 @@ Runs named "CI" are the benches of `signoff run signoff/pll.toml` and `signoff r
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| range_low | at most 0.8 GHz | 0.489 / 0.436 / 0.611 GHz | tuning, CI | schematic |
+| range_low | at most 0.8 GHz | 0.489 / 0.436 / 0.611 GHz. At ff, 1.89 V, 125 C the lowest band stays above 0.8 GHz over the vwin window, so the range row fails there and N = 16 does not lock. | tuning, CI | schematic |
 | range_high | at least 1.0 GHz | 1.421 / 1.146 / 1.851 GHz | tuning, CI | schematic |
 | band_overlap | at least 5% | 25.9 / 13.0 / 39.0% | tuning, CI | schematic |
 | duty | 45 to 55%, mean and 3 sigma of 20 samples | 3 sigma about the mean 49.90 to 51.88 / 51.96 to 53.85 / 47.58 to 50.30% | output, CI | schematic |
@@ -58,9 +58,9 @@ Runs named "CI" are the benches of `signoff run signoff/pll.toml` and `signoff r
 | lock_corners | locked at every corner | locked / locked / locked (settling run 1.03 / 0.95 / 0.49 ps and 3.0 / 2.2 / 2.0 ppm; transistor run from 28.3 / 43.1 / 34.1 ps to 1.9 / 8.7 / 0.7 ps) | loop, CI | as lock_tt |
 | spur | at most -35 dBc | -85.3 / -81.6 / -75.4 dBc | loop, CI | settling run, schematic detector, not extracted |
 | spur_stretch | at most -40 dBc (stretch) | as spur | loop, CI | as spur |
-| lock_time | at most 15 us | 12.01 / 11.73 / 11.51 us, cold start at N = 18 from C1 at 0 V, gain code from the co-simulated logic | model, CI | model fitted to the schematic |
-| bandwidth | 1.5 to 4.5 MHz | 2.64 to 3.18 / 1.78 to 2.74 / 2.33 to 3.61 MHz over N = 16, 18, 20 and the middle third of the band | model, CI | model fitted to the schematic |
-| phase_margin | at least 55 deg | 58.5 to 60.2 / 58.3 to 62.0 / 57.6 to 59.9 deg | model, CI | model fitted to the schematic |
+| lock_time | at most 15 us | 12.01 / 11.73 / 11.51 us, cold start at N = 18 from C1 at 0 V, gain code from the co-simulated logic. These figures come from the detector's schematic. With the drawn detector's held gain (1.98 / 2.65 mV/ps at tt / ss_hot) the bandwidth row fails, under 1.5 MHz, and the lock-time row fails, over 15 us. | model, CI | model fitted to the schematic |
+| bandwidth | 1.5 to 4.5 MHz | 2.64 to 3.18 / 1.78 to 2.74 / 2.33 to 3.61 MHz over N = 16, 18, 20 and the middle third of the band. These figures come from the detector's schematic. With the drawn detector's held gain (1.98 / 2.65 mV/ps at tt / ss_hot) the bandwidth row fails, under 1.5 MHz, and the lock-time row fails, over 15 us. | model, CI | model fitted to the schematic |
+| phase_margin | at least 55 deg | 58.5 to 60.2 / 58.3 to 62.0 / 57.6 to 59.9 deg. These figures come from the detector's schematic. With the drawn detector's held gain (1.98 / 2.65 mV/ps at tt / ss_hot) the bandwidth row fails, under 1.5 MHz, and the lock-time row fails, over 15 us. | model, CI | model fitted to the schematic |
 | jitter | at most 12 ps rms | 3.81 / 3.85 / 4.08 ps (estimate) | model, CI | estimate from the schematic |
 | agreement | at most 20% | 13.6 / 12.2 / 4.7% of the 32 ps step (transistor run against the model; 5.8 / 8.7 / 6.9% against the settling run) | loop, CI | model against schematic |
 | vernier_step, pp_reading, pp_reading_mismatch | 4 ps, 1 step | pending: the monitor is not built | none | |

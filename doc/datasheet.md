@@ -1,6 +1,6 @@
 # quietsample-pll datasheet
 
-quietsample-pll multiplies a 50 MHz reference by N = 16 to 20 to give the 0.8 to 1.0 GHz forwarded clock of a chiplet link's transmit die. It is a sub-sampling PLL on SKY130 at 1.8 V around a three-stage current-starved ring with eight switched-capacitor bands. Every figure on this page is from a schematic simulation in ngspice 45 with junction areas and estimated wire loads, and names the run that made it. No block has been drawn yet, so no figure comes from an extracted layout.
+quietsample-pll multiplies a 50 MHz reference by N = 16 to 20 to give the 0.8 to 1.0 GHz forwarded clock of a chiplet link's transmit die. It is a sub-sampling PLL on SKY130 at 1.8 V around a three-stage current-starved ring with eight switched-capacitor bands. Every figure on this page is from a schematic simulation in ngspice 45 with junction areas and estimated wire loads, and names the run that made it. Only the sampling detector is drawn. Its extracted figures are under Detector layout, and every other figure comes from schematics.
 
 ## Operation
 
@@ -22,7 +22,7 @@ Before the sampling loop takes over, the band and vctrl must bring the ring with
 | vhold, calsel | in | preset switches on vctrl and C1 closed, follower on vcal (vmid + 0.2 V) instead of vmid |
 | vlow, vhigh | out | vctrl below 0.5 V or above 1.3 V (vwin) |
 | clk_out | out | forwarded clock, N × 50 MHz |
-| inwin | out | held sample within about 0.25 V of the replica level |
+| inwin | out | held sample inside the window comparators' thresholds (see Known limits) |
 | wide | out | PFD phase error above 250 ps |
 
 ## Performance
@@ -104,6 +104,9 @@ The schematic column is the detector bench with --schematic at tt (sim on 1b3e9c
 ## Known limits
 
 - On its extracted netlist the drawn detector samples on its top plates, because its switch timing chain, sized for the estimated wiring, is slowed by the drawn wiring. Its charge at zero held difference reads +0.246 / +0.180 fC at tt / ss_hot against +-0.1 fC, and its own rows (codes 0 and 15, gm over N, window thresholds) have no figure (signoff/pending).
+- At ff, 1.89 V, 125 C the lowest band stays above 0.8 GHz over the vwin window, so the range row fails there and N = 16 does not lock.
+- Bandwidth, phase margin and lock time: These figures come from the detector's schematic. With the drawn detector's held gain (1.98 / 2.65 mV/ps at tt / ss_hot) the bandwidth row fails, under 1.5 MHz, and the lock-time row fails, over 15 us.
+- On the drawn detector the window comparators do not trip, and inwin stays high through most of a slip. A loop that slips cycles therefore keeps its lock flag unless the divider count leaves 63 to 65, a frequency error above about 1.6 %.
 - The detector's hold keeps 0.27 to 0.40 of its previous level each cycle, which the model carries as a first-order memory.
 - The unit bias current follows the beta multiplier's law. It is 15.7 uA at tt, 125 C with low resistance and 6.9 uA at tt, -40 C with high resistance (bias bench at the crossings), so the ph_s slope spreads with it.
 - The band ratio at ss_hot (1.229) and the Kvco at the ss_hot lock point (192 MHz/V) miss the plan's own targets of 1.30 and 200 MHz/V, without moving a row of the specification.

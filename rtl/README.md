@@ -6,7 +6,7 @@ After reset the sequencer holds vctrl and C1 at vmid for 15 reference cycles (0.
 
 The FLL then runs with vhold low and cp_en high. Once wide has been low for 32 consecutive cycles, cp_en falls and ss_en rises on the same reference edge. If that has not happened within 256 cycles, or vlow or vhigh has stayed set for 64 cycles, the band is stepped once (up on vhigh, down on vlow, otherwise to the other band of the last pair), and the FLL starts again from the preset. A second failure sets cal_fail and stops with vctrl held at vmid.
 
-After the handover, lock is declared when inwin has been high in at least 60 of the last 64 cycles. Lock is lost when inwin is low in 8 of the last 16 cycles, or when two successive divider counts fall outside 63 to 65. The divider is counted continuously after the handover for this purpose. If lock is not declared within 1024 cycles of the handover, or two successive counts are wrong before it, the sequence restarts from the preset, and a window flag held for 8 cycles steps the band as in the FLL. A loss sets STATUS.lol and restarts the sequence from the preset, and so does a write that changes CTRL.nsel or a write of CTRL.restart.
+After the handover, lock is declared when inwin has been high in at least 60 of the last 64 cycles. Lock is lost when inwin is low in 8 of the last 16 cycles, or when two successive divider counts fall outside 63 to 65. The divider is counted continuously after the handover for this purpose. On the drawn detector the window comparators do not trip, and inwin stays high through most of a slip. A loop that slips cycles therefore keeps its lock flag unless the divider count leaves 63 to 65, a frequency error above about 1.6 %. If lock is not declared within 1024 cycles of the handover, or two successive counts are wrong before it, the sequence restarts from the preset, and a window flag held for 8 cycles steps the band as in the FLL. A loss sets STATUS.lol and restarts the sequence from the preset, and so does a write that changes CTRL.nsel or a write of CTRL.restart.
 
 The watchdog has two heartbeats from the reference domain. The slow heartbeat toggles every 4 reference cycles. The fast heartbeat is a 2-bit Gray count of falling reference edges (00, 01, 11, 10), and both of its bits pass through two flip-flops on the divider clock. A divider cycle is quiet when the synchronised value has not changed since the cycle before. The watchdog flags ref_lost after 16 divider cycles without a change of the slow heartbeat, or after two quiet cycles in a row while the pump or the transconductor is enabled. Only one bit of the count changes at an edge, so a sample taken during a change reads either the old or the new count, and a divider cycle that holds two reference edges still reads as a change. With the loop active, a present reference therefore cannot be flagged unless the divider runs more than twice as fast as the reference or about four times slower. A stopped reference is flagged within four to five divider cycles of its last edge.
 
