@@ -57,6 +57,8 @@ test: build
 # one bench at one corner, e.g. make loop CORNER=ss_hot
 # Command benches read JOBS for the ngspice runs they start at once.
 export JOBS
+# ngspice runs one thread each; JOBS sets how many run at once.
+export OMP_NUM_THREADS := 1
 # The bench's progress lines are followed from its command.log while it runs.
 define follow
 	signoff sim signoff/$(1).toml $@ --corner $(CORNER) -j $(JOBS) & sim=$$!; \
