@@ -106,7 +106,7 @@ The model bench measures the detector's schematic in steady state at N = 18: hel
 
 ## CI time
 
-The clean-clone run of .ci/run on commit 344c554 ended in SIGNOFF OPEN for both configurations, with exit 0, after 32.9 minutes on this machine (8 cores): the build 25 s, the tests 15 s (306 passed), and the two `signoff run` commands side by side, 32.3 minutes for signoff/pll.toml with its three faults (43 s) and 15.9 minutes for signoff/detector.toml with its layout fault. By the shell's own count all its processes took 231.9 CPU minutes, over the aim of 200, so ci_time stays in signoff/pending. A second clean-clone run on a3c9386, which changes only the Makefile's rules and documents, ended the same way after 32.5 minutes and 234.8 CPU minutes, with the same figures. The benches' own CPU figures a corner (tt / ss_hot / ff_cold) were: loop 24.9 / 23.6 / 25.7 (settling runs 7.1 / 6.8 / 7.9, transistor runs 7.1 / 6.8 / 6.2), model 12.4 / 11.4 / 12.3, tuning 9.8 / 9.6 / 11.4 in ngspice, divider 5.2 / 5.8 / 6.0 in ngspice, counter 2.6 / 2.1 / 3.0, the flow 8.5 and the logic bench 0.6 once; the machine ran both configurations at once at a load of about 13, which makes every figure higher than on a quiet machine. Against the run on 345935d, the C1 fault now fails the loop filter's own AC bench in seconds instead of rerunning the model bench at every corner, the divider, pfdcp, pulsegen and output benches simulate less time for the same figures (doc/notes/tuning-divider-cpu-cost.md, doc/notes/decks-cpu-cost.md), and the detector bench runs once a corner, on the extracted netlist. A trimmed detector aim in the model bench saved about 15 % of that bench at tt and ff_cold and nothing at ss_hot (sim) and was left out.
+The clean-clone run of .ci/run on commit 344c554 ended in SIGNOFF OPEN for both configurations, with exit 0, after 32.9 minutes on this machine (8 cores): the build 25 s, the tests 15 s (306 passed), and the two `signoff run` commands side by side, 32.3 minutes for signoff/pll.toml with its three faults (43 s) and 15.9 minutes for signoff/detector.toml with its layout fault. By the shell's own count all its processes took 231.9 CPU minutes, over the aim of 200, so ci_time stays in signoff/pending. A second clean-clone run on a3c9386, which changes only the Makefile's rules and documents, ended the same way after 32.5 minutes and 234.8 CPU minutes, with the same figures. The benches' own CPU figures a corner (tt / ss_hot / ff_cold) were: loop 24.9 / 23.6 / 25.7 (settling runs 7.1 / 6.8 / 7.9, transistor runs 7.1 / 6.8 / 6.2), model 12.4 / 11.4 / 12.3, tuning 9.8 / 9.6 / 11.4 in ngspice, divider 5.2 / 5.8 / 6.0 in ngspice, counter 2.6 / 2.1 / 3.0, the flow 8.5 and the logic bench 0.6 once; the machine ran both configurations at once at a load of about 13, which makes every figure higher than on a quiet machine. Against the run on 345935d, the C1 fault now fails the loop filter's own AC bench in seconds instead of rerunning the model bench at every corner, the divider, pfdcp, pulsegen and output benches simulate less time for the same figures (doc/notes/tuning-divider-cpu-cost.md, doc/notes/decks-cpu-cost.md), and the detector bench runs once a corner, on the extracted netlist. A trimmed detector aim in the model bench saved about 15 % of that bench at tt and ff_cold and nothing at ss_hot (sim) and was left out. On a machine with slower cores (AMD EPYC, family 23, at 2.0 GHz) the clean-clone run on c0224ae ended in SIGNOFF FAIL for signoff/pll.toml after 86.9 minutes and 582.0 CPU minutes, because the loop bench passed its 60-minute time-out at every corner; signoff/detector.toml ended in SIGNOFF OPEN after 50.0 minutes (doc/notes/ci-loop-time-out-slow-cores.md).
 
 ## Getting started
 
