@@ -59,8 +59,8 @@ Runs named "CI" are the benches of `signoff run signoff/pll.toml` and `signoff r
 | spur | at most -35 dBc | -85.3 / -81.6 / -75.4 dBc | loop, CI | settling run, schematic detector, not extracted |
 | spur_stretch | at most -40 dBc (stretch) | as spur | loop, CI | as spur |
 | lock_time | at most 15 us | 12.01 / 11.73 / 11.51 us, cold start at N = 18 from C1 at 0 V, gain code from the co-simulated logic. These figures come from the detector's schematic. With the drawn detector's held gain (1.98 / 2.65 mV/ps at tt / ss_hot) the bandwidth row fails, under 1.5 MHz, and the lock-time row fails, over 15 us. | model, CI | model fitted to the schematic |
-| bandwidth | 1.5 to 4.5 MHz | 2.64 to 3.18 / 1.78 to 2.74 / 2.33 to 3.61 MHz over N = 16, 18, 20 and the middle third of the band. These figures come from the detector's schematic. With the drawn detector's held gain (1.98 / 2.65 mV/ps at tt / ss_hot) the bandwidth row fails, under 1.5 MHz, and the lock-time row fails, over 15 us. | model, CI | model fitted to the schematic |
-| phase_margin | at least 55 deg | 58.5 to 60.2 / 58.3 to 62.0 / 57.6 to 59.9 deg. These figures come from the detector's schematic. With the drawn detector's held gain (1.98 / 2.65 mV/ps at tt / ss_hot) the bandwidth row fails, under 1.5 MHz, and the lock-time row fails, over 15 us. | model, CI | model fitted to the schematic |
+| bandwidth | 1.5 to 4.5 MHz | 2.64 to 3.18 / 1.78 to 2.74 / 2.33 to 3.61 MHz over N = 16, 18, 20 and the middle third of the band. These figures come from the detector's schematic; for the drawn detector see lock_time. | model, CI | model fitted to the schematic |
+| phase_margin | at least 55 deg | 58.5 to 60.2 / 58.3 to 62.0 / 57.6 to 59.9 deg. These figures come from the detector's schematic; for the drawn detector see lock_time. | model, CI | model fitted to the schematic |
 | jitter | at most 12 ps rms | 3.81 / 3.85 / 4.08 ps (estimate) | model, CI | estimate from the schematic |
 | agreement | at most 20% | 13.6 / 12.2 / 4.7% of the 32 ps step (transistor run against the model; 5.8 / 8.7 / 6.9% against the settling run) | loop, CI | model against schematic |
 | vernier_step, pp_reading, pp_reading_mismatch | 4 ps, 1 step | pending: the monitor is not built | none | |
@@ -106,7 +106,7 @@ The model bench measures the detector's schematic in steady state at N = 18: hel
 
 ## CI time
 
-The clean-clone run of .ci/run on commit 344c554 ended in SIGNOFF OPEN for both configurations, with exit 0, after 32.9 minutes on this machine (8 cores): the build 25 s, the tests 15 s (306 passed), and the two `signoff run` commands side by side, 32.3 minutes for signoff/pll.toml with its three faults (43 s) and 15.9 minutes for signoff/detector.toml with its layout fault. By the shell's own count all its processes took 231.9 CPU minutes, over the aim of 200, so ci_time stays in signoff/pending. A second clean-clone run on a3c9386, which changes only the Makefile's rules and documents, ended the same way after 32.5 minutes and 234.8 CPU minutes, with the same figures. The benches' own CPU figures a corner (tt / ss_hot / ff_cold) were: loop 24.9 / 23.6 / 25.7 (settling runs 7.1 / 6.8 / 7.9, transistor runs 7.1 / 6.8 / 6.2), model 12.4 / 11.4 / 12.3, tuning 9.8 / 9.6 / 11.4 in ngspice, divider 5.2 / 5.8 / 6.0 in ngspice, counter 2.6 / 2.1 / 3.0, the flow 8.5 and the logic bench 0.6 once; the machine ran both configurations at once at a load of about 13, which makes every figure higher than on a quiet machine. Against the run on 345935d, the C1 fault now fails the loop filter's own AC bench in seconds instead of rerunning the model bench at every corner, the divider, pfdcp, pulsegen and output benches simulate less time for the same figures (doc/notes/tuning-divider-cpu-cost.md, doc/notes/decks-cpu-cost.md), and the detector bench runs once a corner, on the extracted netlist. A trimmed detector aim in the model bench saved about 15 % of that bench at tt and ff_cold and nothing at ss_hot (sim) and was left out. On a machine with slower cores (AMD EPYC, family 23, at 2.0 GHz) the clean-clone run on c0224ae ended in SIGNOFF FAIL for signoff/pll.toml after 86.9 minutes and 582.0 CPU minutes, because the loop bench passed its 60-minute time-out at every corner; signoff/detector.toml ended in SIGNOFF OPEN after 50.0 minutes (doc/notes/ci-loop-time-out-slow-cores.md).
+The clean-clone run of .ci/run on commit 344c554 ended in SIGNOFF OPEN for both configurations, with exit 0, after 32.9 minutes on the machine of that run (8 cores): the build 25 s, the tests 15 s (306 passed), and the two `signoff run` commands side by side, 32.3 minutes for signoff/pll.toml with its three faults (43 s) and 15.9 minutes for signoff/detector.toml with its layout fault. By the shell's own count all its processes took 231.9 CPU minutes, over the aim of 200, so ci_time stays in signoff/pending. A second clean-clone run on a3c9386, which changes only the Makefile's rules and documents, ended the same way after 32.5 minutes and 234.8 CPU minutes, with the same figures. The benches' own CPU figures a corner (tt / ss_hot / ff_cold) were: loop 24.9 / 23.6 / 25.7 (settling runs 7.1 / 6.8 / 7.9, transistor runs 7.1 / 6.8 / 6.2), model 12.4 / 11.4 / 12.3, tuning 9.8 / 9.6 / 11.4 in ngspice, divider 5.2 / 5.8 / 6.0 in ngspice, counter 2.6 / 2.1 / 3.0, the flow 8.5 and the logic bench 0.6 once; the machine ran both configurations at once at a load of about 13, which makes every figure higher than on a quiet machine. Against the run on 345935d, the C1 fault now fails the loop filter's own AC bench in seconds instead of rerunning the model bench at every corner, the divider, pfdcp, pulsegen and output benches simulate less time for the same figures (doc/notes/tuning-divider-cpu-cost.md, doc/notes/decks-cpu-cost.md), and the detector bench runs once a corner, on the extracted netlist. A trimmed detector aim in the model bench saved about 15 % of that bench at tt and ff_cold and nothing at ss_hot (sim) and was left out. On a machine with slower cores (AMD EPYC, family 23, at 2.0 GHz) the clean-clone run on c0224ae ended in SIGNOFF FAIL for signoff/pll.toml after 86.9 minutes and 582.0 CPU minutes, because the loop bench passed its 60-minute time-out at every corner; signoff/detector.toml ended in SIGNOFF OPEN after 50.0 minutes (doc/notes/ci-loop-time-out-slow-cores.md). Its benches' CPU figures a corner (tt / ss_hot / ff_cold) were: loop no figure, its block measurements alone 20.3 / 19.3 / 21.5 before the time-out, model 36.8 / 34.5 / 37.7, detector 29.8 / 27.7 / none (it stops early at ff_cold), tuning 30.9 / 30.1 / 34.8 in ngspice, divider 17.6 / 18.7 / 19.1 in ngspice, counter 7.1 / 5.9 / 8.4, the flow 22.7 and the logic bench 1.7 once.
 
 ## Getting started
 
