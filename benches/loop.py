@@ -3,7 +3,7 @@
 import argparse
 import os
 import sys
-import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -32,7 +32,8 @@ MODEL_RUN = 1.5e-6
 SLOPE_SPAN = 20e-12
 SLOPE_FITS = 3
 SLOPE_MATCH = 0.05
-# The two closed runs go side by side unless JOBS is 1, because the loop bench is the longest.
+# The detector's steady runs and the transistor deck's search, and then the two closed runs,
+# go side by side unless JOBS is 1, because the loop bench is the longest.
 JOBS = max(1, int(os.environ.get("JOBS", "2")))
 # preset error on vctrl of both closed runs, for the preset-offset target
 PRESET_OFFSET = float(os.environ.get("LOOP_PRESET_OFFSET_MV", "0")) * 1e-3
@@ -111,39 +112,18 @@ def analyse(time, waves, loop, closed, charge_zero_held):
             "equilibrium": equilibrium, "held_gain": own_gain, "alpha": own_alpha}
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--ratio", type=int, default=18)
-    arguments = parser.parse_args()
-    ratio = arguments.ratio
+def gain_code_of(setting, detector_has_gain):
+    """Gain code of the decks: the calibration's, or the decks' default without a code."""
+    return setting.code if (setting and detector_has_gain) else tl.LoopSetting.gain_code
 
-    # block measurements and fits of the model at this corner
-    fitting.PARALLEL_RUNS = JOBS
-    corner = blocks.Corner.from_environment()
-    ratios = tuple(sorted({ratio, fitting.CENTRE_RATIO}))
-    measured = fitting.measure(blocks.Bench(corner, log=say), ratios=ratios, helper_blocks=False)
-    fitting.write_fitted(measured)
-    gains = measured.detector[ratio]
-    setting = measured.settings[ratio]
-    code = setting.code if (setting and measured.detector_has_gain) else tl.LoopSetting.gain_code
-    band = measured.chosen[ratio]
-    held_gain = gains["held_gain"]
-    charge_zero_held = -gains["charge_at_zero"] / gains["charge_gain"]
-    # The steady runs place the charge zero off the probe's ph_s crossing, because each sample
-    # kicks ph_s, and the aim keeps that shift.
-    shift = gains["charge_zero_offset"] - gains["probe_zero"]
-    say(f"# band {band}, gain code {code}; the detector gives no charge at {charge_zero_held * 1e3:.1f} mV "
-        f"of held difference, {shift * 1e12:.1f} ps from the ph_s crossing's prediction")
 
-    # presets of both decks
-    level = gains["sampling_level"]
-    curve = measured.curves[band]
-    transistors = tl.Loop(ratio=ratio, log=say, gain_code=code, name="transistor")
-    vctrl, kvco, time, waves = equilibrium(transistors, band, curve)
-    slope, timing = timing_of(transistors, time, waves, level, shift)
+def settling_chain(ratio, band, code, curve, slope, level, shift, held_gain, charge_zero_held):
+    """Settling deck fitted to the transistor ring's ph_s slope, its equilibrium, and its
+    held and stepped run.
 
-    # The taps and the sampler's load flatten the fitted oscillator's ph_s, so its slope is
-    # scaled to the transistor ring's at the sampling level. The slope moves no edge.
+    The taps and the sampler's load flatten the fitted oscillator's ph_s, so its slope is
+    scaled to the transistor ring's at the sampling level. The slope moves no edge.
+    """
     settling_vctrl = float(curve.vctrl_for(ratio * blocks.REFERENCE_FREQUENCY))
     ring_model = tl.RingModel(dict(zip(fitting.RING_PARAMETERS, map(float, curve.about(settling_vctrl)))),
                               settling_vctrl, slope)
@@ -174,32 +154,63 @@ def main():
         ", ".join(f"{h * 1e3:.1f}" for h in held) + f" mV held, so its equilibrium lies at "
         f"{settling_timing['offset'] * 1e12:.1f} ps")
 
-    # held and stepped runs, side by side where the job count allows
-    runs = {}
+    # held and stepped run
+    stepped = settling.stepped(band, settling_vctrl + PRESET_OFFSET, settling_timing, settling_timing["offset"],
+                               HELD_CYCLES, -STEP, SETTLING_CYCLES)
+    return settling, settling_timing, mismatch, stepped
 
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ratio", type=int, default=18)
+    arguments = parser.parse_args()
+    ratio = arguments.ratio
+
+    # Block measurements and fits of the model at this corner. The transistor deck's search
+    # for its equilibrium needs only the ring's tuning curve, so it runs beside the
+    # detector's steady runs.
+    fitting.PARALLEL_RUNS = JOBS
+    corner = blocks.Corner.from_environment()
+    ratios = tuple(sorted({ratio, fitting.CENTRE_RATIO}))
+    bench = blocks.Bench(corner, log=say)
+
+    def transistor_preset(chosen, curves, lock_points, settings):
+        band = chosen[ratio]
+        transistors = tl.Loop(ratio=ratio, log=say, gain_code=gain_code_of(settings[ratio], bench.detector_has_gain),
+                              name="transistor")
+        return transistors, equilibrium(transistors, band, curves[band])
+
+    measured = fitting.measure(bench, ratios=ratios, helper_blocks=False, beside=transistor_preset)
+    fitting.write_fitted(measured)
+    gains = measured.detector[ratio]
+    code = gain_code_of(measured.settings[ratio], measured.detector_has_gain)
+    band = measured.chosen[ratio]
+    held_gain = gains["held_gain"]
+    charge_zero_held = -gains["charge_at_zero"] / gains["charge_gain"]
+    # The steady runs place the charge zero off the probe's ph_s crossing, because each sample
+    # kicks ph_s, and the aim keeps that shift.
+    shift = gains["charge_zero_offset"] - gains["probe_zero"]
+    say(f"# band {band}, gain code {code}; the detector gives no charge at {charge_zero_held * 1e3:.1f} mV "
+        f"of held difference, {shift * 1e12:.1f} ps from the ph_s crossing's prediction")
+
+    # preset of the transistor deck
+    level = gains["sampling_level"]
+    curve = measured.curves[band]
+    transistors, (vctrl, kvco, time, waves) = measured.beside
+    slope, timing = timing_of(transistors, time, waves, level, shift)
+
+    # The transistor run goes as soon as its preset is known, beside the settling deck's
+    # fit, held run and stepped run, where the job count allows.
     if PRESET_OFFSET:
         say(f"# vctrl of both closed runs preset {PRESET_OFFSET * 1e3:+.1f} mV off the equilibrium")
-
-    def stepped(name, loop, loop_vctrl, loop_timing, closed):
-        try:
-            runs[name] = loop.stepped(band, loop_vctrl + PRESET_OFFSET, loop_timing, loop_timing["offset"],
-                                      HELD_CYCLES, -STEP, closed)
-        except Exception as error:  # reported after the join
-            runs[name] = error
-
-    jobs = [threading.Thread(target=stepped, args=("transistor", transistors, vctrl, timing,
-                                                   TRANSISTOR_CYCLES)),
-            threading.Thread(target=stepped, args=("settling", settling, settling_vctrl, settling_timing,
-                                                   SETTLING_CYCLES))]
-    for index, job in enumerate(jobs):
-        job.start()
-        if JOBS == 1 or index == len(jobs) - 1:
-            job.join()
-    for job in jobs:
-        job.join()
-    for result in runs.values():
-        if isinstance(result, Exception):
-            raise result
+    with ThreadPoolExecutor(min(JOBS, 2)) as pool:
+        transistor_run = pool.submit(transistors.stepped, band, vctrl + PRESET_OFFSET, timing, timing["offset"],
+                                     HELD_CYCLES, -STEP, TRANSISTOR_CYCLES)
+        settling_run = pool.submit(settling_chain, ratio, band, code, curve, slope, level, shift, held_gain,
+                                   charge_zero_held)
+        settling, settling_timing, mismatch, settling_stepped = settling_run.result()
+        transistor_stepped = transistor_run.result()
+    runs = {"transistor": transistor_stepped, "settling": settling_stepped}
 
     # transistor run
     time, waves, _ = runs["transistor"]

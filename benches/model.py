@@ -99,8 +99,22 @@ def lock_time(measured):
     say(f"lock_time_us = {worst:.4f}")
 
 
+def noise_environment(corner):
+    return {"header": corner.header, "netlist": corner.netlist, "vdd": corner.vdd}
+
+
+def ring_noise(corner):
+    """Free-running ring noise at the centre ratio's lock point, a function of the ring's
+    measurements that runs beside the detector's."""
+    def run(chosen, curves, lock, settings):
+        setting = {"band": chosen[CENTRE_RATIO], "vctrl": lock[CENTRE_RATIO]}
+        return noise_runs.ring_noise(noise_environment(corner), corner.folder / "noise",
+                                     noise_runs.ring_setting(setting), say)
+    return run
+
+
 def jitter(measured):
-    """Noise budget at the centre ratio's lock point."""
+    """Noise budget at the centre ratio's lock point, on the ring noise measured beside the detector."""
     resistance, c1, c2 = measured.filter
     gains = measured.detector[CENTRE_RATIO]
     curve = measured.curves[measured.chosen[CENTRE_RATIO]]
@@ -110,9 +124,8 @@ def jitter(measured):
             "alpha": gains["alpha"], "sampling_level": gains["sampling_level"],
             "r": resistance, "c1": c1, "c2": c2}
     parameters = noise_runs.loop_noise_parameters(loop, measured.corner.temperature + 273.15)
-    env = {"header": measured.corner.header, "netlist": measured.corner.netlist,
-           "vdd": measured.corner.vdd}
-    figures = noise_runs.jitter_budget(env, measured.corner.folder / "noise", parameters, say)
+    figures = noise_runs.loop_budget(noise_environment(measured.corner), measured.corner.folder / "noise",
+                                     measured.beside, parameters, say)
     for name in ("ring_frequency_ghz", "isf_halving_ratio", "gamma_rms", "gamma_dc", "q_max_fc",
                  "isf_dc_check_ratio", "ring_pn_1mhz_dbc", "ring_flicker_corner_khz", "phs_edge_fs",
                  "output_edge_fs"):
@@ -136,7 +149,7 @@ def main():
     if not bench.detector_has_gain:
         say("# the detector has no gain code yet, so every case uses the measured gm")
 
-    measured = measure(bench)
+    measured = measure(bench, beside=ring_noise(corner))
     write_fitted(measured)
     for step in MODEL_STEPS:
         step(measured)

@@ -33,31 +33,35 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
-def measure_ring(bench, ratios=RATIOS):
-    """Bands that the search picks, their tuning curves and the lock points."""
+def choose_bands(bench, ratios=RATIOS):
+    """Ring frequency of every band at vmid, and the band that the logic's search picks for
+    each ratio."""
     at_vmid, vmid = bench.bands_at_vmid()
     say(f"# vmid {vmid:.4f} V, band frequencies at vmid (GHz): " +
         ", ".join(f"{b}: {f / 1e9:.4f}" for b, f in sorted(at_vmid.items())))
-
-    # choose each ratio's band as the logic's search would
     chosen = {}
     for ratio in ratios:
         band, counts = lm.search_band(lambda b: at_vmid[b], ratio)
         chosen[ratio] = band
         say(f"# N = {ratio}: band {band}, search counts " +
             ", ".join(f"{b}: {c}" for b, c in sorted(counts.items())))
+    return vmid, chosen, at_vmid
 
-    # sweep vctrl in each chosen band
-    curves = {}
-    bands = sorted(set(chosen.values()))
-    with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        sweeps = list(pool.map(bench.vctrl_sweep, bands))
-    for band, (levels, frequencies) in zip(bands, sweeps):
-        curves[band] = lm.TuningCurve.fit(band, levels, frequencies)
-        say(f"# band {band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f}" for v, f in
-                                          zip(levels, frequencies)) +
-            f" GHz, fit within {curves[band].worst_residual * 100:.3f} %")
-    return vmid, chosen, curves, at_vmid
+
+def fit_sweep(band, sweep):
+    """Tuning curve of a band from its vctrl sweep."""
+    levels, frequencies = sweep
+    curve = lm.TuningCurve.fit(band, levels, frequencies)
+    say(f"# band {band}: " + ", ".join(f"{v:.3f} V {f / 1e9:.4f}" for v, f in zip(levels, frequencies)) +
+        f" GHz, fit within {curve.worst_residual * 100:.3f} %")
+    return curve
+
+
+def lock_point(curve, ratio):
+    """vctrl at which a band's curve runs at N x 50 MHz."""
+    vctrl = curve.vctrl_for(ratio * blocks.REFERENCE_FREQUENCY)
+    say(f"# N = {ratio}: lock at vctrl {vctrl:.4f} V, Kvco {curve.kvco(vctrl) / 1e6:.1f} MHz/V")
+    return vctrl
 
 
 def calibrate(curve, vmid):
@@ -166,37 +170,55 @@ class Measured:
     detector_has_gain: bool
     helpers: dict = field(default_factory=dict)
     cases: list = field(default_factory=list)
+    beside: object = None
 
 
-def measure(bench, ratios=RATIOS, helper_blocks=True):
-    """Ring, filter and detector at the corner, for ratios that hold the centre ratio."""
+def measure(bench, ratios=RATIOS, helper_blocks=True, beside=None):
+    """Ring, filter and detector at the corner, for ratios that hold the centre ratio.
+
+    beside, a function of the chosen bands, their tuning curves, the lock points and the
+    gain settings, runs in the pool of the detector, filter and helper runs once the ring
+    is measured, so that a bench's own runs that need only the ring go on while the
+    detector's steady runs follow each other. Its result is the Measured's beside.
+    """
     if CENTRE_RATIO not in ratios:
         raise ValueError(f"the measured ratios {ratios} leave out N = {CENTRE_RATIO}")
     corner = bench.corner
 
-    # ring
-    vmid, chosen, curves, at_vmid = measure_ring(bench, ratios)
-    lock = {}
-    for ratio in ratios:
-        curve = curves[chosen[ratio]]
-        lock[ratio] = curve.vctrl_for(ratio * blocks.REFERENCE_FREQUENCY)
-        say(f"# N = {ratio}: lock at vctrl {lock[ratio]:.4f} V, Kvco {curve.kvco(lock[ratio]) / 1e6:.1f} MHz/V")
-    centre = curves[chosen[CENTRE_RATIO]]
-    ends = centre.middle_third()
-    say(f"# band {centre.band} middle third: " + ", ".join(
-        f"{v:.4f} V Kvco {centre.kvco(v) / 1e6:.1f} MHz/V" for v in ends))
-    settings = {ratio: calibrate(curves[chosen[ratio]], vmid) for ratio in ratios}
-
-    # filter and detector, steady at the centre ratio and probed at the others
-    # A steady run costs about two CPU minutes, so the other ratios scale the centre
-    # ratio's gains by their own ph_s slope.
+    # The centre ratio's band is swept first, and the detector's steady runs, the longest
+    # chain of runs, start as soon as its lock point is known; the other bands are swept
+    # beside them. A steady run costs about two CPU minutes, so the other ratios scale the
+    # centre ratio's gains by their own ph_s slope.
+    vmid, chosen, at_vmid = choose_bands(bench, ratios)
+    centre_band = chosen[CENTRE_RATIO]
+    others = sorted(set(chosen.values()) - {centre_band})
+    curves, lock, settings = {}, {}, {}
     with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-        steady_run = pool.submit(measure_detector, bench, CENTRE_RATIO, chosen[CENTRE_RATIO],
+        sweeps = {band: pool.submit(bench.vctrl_sweep, band)
+                  for band in [centre_band] + others[:PARALLEL_RUNS - 1]}
+        curves[centre_band] = fit_sweep(centre_band, sweeps[centre_band].result())
+        lock[CENTRE_RATIO] = lock_point(curves[centre_band], CENTRE_RATIO)
+        settings[CENTRE_RATIO] = calibrate(curves[centre_band], vmid)
+        steady_run = pool.submit(measure_detector, bench, CENTRE_RATIO, centre_band,
                                  lock[CENTRE_RATIO], settings[CENTRE_RATIO])
+        sweeps.update({band: pool.submit(bench.vctrl_sweep, band) for band in others[PARALLEL_RUNS - 1:]})
+        for band in others:
+            curves[band] = fit_sweep(band, sweeps[band].result())
+        for ratio in ratios:
+            if ratio != CENTRE_RATIO:
+                lock[ratio] = lock_point(curves[chosen[ratio]], ratio)
+                settings[ratio] = calibrate(curves[chosen[ratio]], vmid)
+        centre = curves[centre_band]
+        ends = centre.middle_third()
+        say(f"# band {centre.band} middle third: " + ", ".join(
+            f"{v:.4f} V Kvco {centre.kvco(v) / 1e6:.1f} MHz/V" for v in ends))
+
+        # filter and detector, steady at the centre ratio and probed at the others
         probe_runs = {ratio: pool.submit(probe_detector, bench, ratio, chosen[ratio], lock[ratio],
                                          settings[ratio]) for ratio in ratios if ratio != CENTRE_RATIO}
         filter_run = pool.submit(measure_filter, bench)
         helper_run = pool.submit(measure_helpers, bench) if helper_blocks else None
+        beside_run = pool.submit(beside, chosen, curves, lock, settings) if beside else None
         detector = {CENTRE_RATIO: steady_run.result()}
         for ratio, run in probe_runs.items():
             detector[ratio] = scaled_gains(detector[CENTRE_RATIO], run.result(), ratio)
@@ -204,9 +226,10 @@ def measure(bench, ratios=RATIOS, helper_blocks=True):
                 f"slope, gm {detector[ratio]['gm'] * 1e6:.3f} uA/V, {detector[ratio]['source']}")
         filter_values = filter_run.result()
         helper_values = helper_run.result() if helper_blocks else {}
+        beside_value = beside_run.result() if beside else None
     say(f"# block measurements: {bench.runs} ngspice runs, {cpu_minutes():.2f} CPU minutes so far")
     return Measured(corner, vmid, chosen, curves, lock, ends, settings, filter_values, detector,
-                    at_vmid, bench.detector_has_gain, helper_values)
+                    at_vmid, bench.detector_has_gain, helper_values, beside=beside_value)
 
 
 def write_fitted(measured):

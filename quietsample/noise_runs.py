@@ -625,9 +625,17 @@ def jitter_budget(env, folder, loop_parameters, log=print):
     fref) and the other sources (temperature, c_hold, gm_noise, reference_l).
     Returns the figures and writes phase_noise.csv into folder.
     """
+    ring = ring_noise(env, folder, ring_setting(loop_parameters), log)
+    return loop_budget(env, folder, ring, loop_parameters, log)
+
+
+def ring_noise(env, folder, setting, log=print):
+    """Free-running ring phase noise at the lock band and vctrl of setting, from its ISF and .noise.
+
+    It needs nothing of the loop, so the model bench runs it beside the detector's runs.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    setting = ring_setting(loop_parameters)
     vdd = env["vdd"]
 
     # impulse sensitivity function
@@ -677,6 +685,21 @@ def jitter_budget(env, folder, loop_parameters, log=print):
         log(f"# ring {group}: {noise.dbc(value):.1f} dBc/Hz at 1 MHz")
     log(f"# free-running ring: {noise.dbc(at_offset):.1f} dBc/Hz at 1 MHz, "
         f"1/f^3 corner {corner / 1e3:.0f} kHz")
+    return {"setting": setting, "isf": isf, "halving_ratio": ratio, "gamma_rms": gamma_rms,
+            "gamma_dc": gamma_dc, "q_max": q_max, "dc_check": dc_check, "grid": grid,
+            "ring_parts": ring_parts, "ring_l": ring_l, "at_offset": at_offset, "corner": corner}
+
+
+def loop_budget(env, folder, ring, loop_parameters, log=print):
+    """The loop's integrated jitter by source, from the free-running ring of ring_noise.
+
+    Returns the figures and writes phase_noise.csv into folder.
+    """
+    folder = Path(folder)
+    setting = ring["setting"]
+    if setting != ring_setting(loop_parameters):
+        raise NoiseRunError(f"ring noise taken at {setting}, loop at {ring_setting(loop_parameters)}")
+    grid, ring_parts, ring_l = ring["grid"], ring["ring_parts"], ring["ring_l"]
 
     # buffer edges at their crossings
     loop_parameters = dict(loop_parameters)
@@ -711,14 +734,14 @@ def jitter_budget(env, folder, loop_parameters, log=print):
             handle.write(",".join(row) + "\n")
 
     return {
-        "ring_frequency_ghz": isf["frequency"] / 1e9,
-        "isf_halving_ratio": ratio,
-        "gamma_rms": gamma_rms,
-        "gamma_dc": gamma_dc,
-        "q_max_fc": q_max * 1e15,
-        "ring_pn_1mhz_dbc": float(noise.dbc(at_offset)),
-        "ring_flicker_corner_khz": corner / 1e3,
-        "isf_dc_check_ratio": dc_check,
+        "ring_frequency_ghz": ring["isf"]["frequency"] / 1e9,
+        "isf_halving_ratio": ring["halving_ratio"],
+        "gamma_rms": ring["gamma_rms"],
+        "gamma_dc": ring["gamma_dc"],
+        "q_max_fc": ring["q_max"] * 1e15,
+        "ring_pn_1mhz_dbc": float(noise.dbc(ring["at_offset"])),
+        "ring_flicker_corner_khz": ring["corner"] / 1e3,
+        "isf_dc_check_ratio": ring["dc_check"],
         "loop_bandwidth_mhz": bandwidth / 1e6,
         "jitter_rms_ps": total * 1e12,
         "phs_edge_fs": math.sqrt(loop_parameters["phs_timing"]) * 1e15,

@@ -9,7 +9,7 @@ Both runs start from a settled detector and take the same phase step, and both n
 
     signoff sim signoff/pll.toml loop --corner tt -j 2
 
-With JOBS=2 (as `-j 2` sets) the two runs go side by side, and with JOBS=1 one after the other.
+With JOBS=2 (as `-j 2` sets) the bench keeps two ngspice runs going where its order allows: the transistor deck's search for its equilibrium runs beside the detector's steady runs, which need only the ring's tuning curve before them, and the transistor run starts as soon as its preset is known, beside the settling deck's slope fit, held run and settling run. With JOBS=1 the same runs go one after the other. The decks and their inputs are the same in both orders.
 
 ## Held start and phase step
 

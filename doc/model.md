@@ -6,7 +6,7 @@ You run it at one corner with
 
     signoff sim signoff/pll.toml model --corner tt -j 1
 
-It reports its progress as comment lines that begin with #, and prints its own CPU minutes (cpu_minutes) at the end. Up to JOBS decks run side by side (two unless JOBS is set in the environment), each as its own single-threaded ngspice, so its wall time is shorter than its CPU time.
+It reports its progress as comment lines that begin with #, and prints its own CPU minutes (cpu_minutes) at the end. Up to JOBS decks run side by side (two unless JOBS is set in the environment), each as its own single-threaded ngspice, so its wall time is shorter than its CPU time. The aiming and steady runs of the detector at N = 18 follow each other and are the longest chain, so the bench sweeps the centre ratio's band first, starts that chain as soon as its lock point is known, and runs the other bands' sweeps, the probes at N = 16 and 20, the filter, the helper blocks and the free-running ring's noise runs beside it. The cold start and the rest of the noise budget, which need the detector's figures, follow. The decks are the same in any order.
 
 ## Measurements
 
