@@ -33,8 +33,10 @@ SLOPE_SPAN = 20e-12
 SLOPE_FITS = 3
 SLOPE_MATCH = 0.05
 # The detector's steady runs and the transistor deck's search, and then the two closed runs,
-# go side by side unless JOBS is 1, because the loop bench is the longest.
-JOBS = max(1, int(os.environ.get("JOBS", "2")))
+# go side by side unless JOBS is 1, because the loop bench is the longest. LOOP_JOBS, where
+# set, stands for JOBS here, so that CI can give this bench two runs at once and every other
+# bench one.
+JOBS = max(1, int(os.environ.get("LOOP_JOBS", os.environ.get("JOBS", "2"))))
 # preset error on vctrl of both closed runs, for the preset-offset target
 PRESET_OFFSET = float(os.environ.get("LOOP_PRESET_OFFSET_MV", "0")) * 1e-3
 

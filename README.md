@@ -119,7 +119,7 @@ make loop      # the loop bench at tt: about 25 CPU minutes, about as long on on
 make test      # the Python tests: about 20 s
 ```
 
-`make loop CORNER=ss_hot` runs another corner, and `make model`, `make logic`, `make tuning`, `make output`, `make divider`, `make pfdcp`, `make cp_settle`, `make vwin`, `make bias`, `make pulsegen`, `make filter`, `make counter` and `make flow` run the other benches the same way, and `make detector` runs the detector bench of signoff/detector.toml on the extracted netlist. The Makefile passes JOBS (default 1) to signoff and to the command benches, and a command bench starts at most JOBS ngspice processes at once: `make loop JOBS=2` runs the loop bench's settling and transistor runs side by side. Under `signoff run`, where JOBS is not set, the loop and model benches start two ngspice processes at once, the tuning bench three, the divider bench two and every other bench one. Each command bench writes its progress to command.log in its run folder (build/signoff/pll.sim.BENCH/spec/BENCH/CORNER/), which make prints while the bench runs, and the figures follow when it ends.
+`make loop CORNER=ss_hot` runs another corner, and `make model`, `make logic`, `make tuning`, `make output`, `make divider`, `make pfdcp`, `make cp_settle`, `make vwin`, `make bias`, `make pulsegen`, `make filter`, `make counter` and `make flow` run the other benches the same way, and `make detector` runs the detector bench of signoff/detector.toml on the extracted netlist. The Makefile passes JOBS (default 1) to signoff and to the command benches, and a command bench starts at most JOBS ngspice processes at once: `make loop JOBS=2` runs the transistor deck's equilibrium search beside the detector's steady runs, and the transistor run beside the settling deck's runs (doc/loop_bench.md). Under `signoff run` where JOBS is not set, the loop and model benches start two ngspice processes at once, the tuning bench three, the divider bench two and every other bench one. The loop bench reads LOOP_JOBS before JOBS, and CI sets JOBS=1 and LOOP_JOBS=2. Each command bench writes its progress to command.log in its run folder (build/signoff/pll.sim.BENCH/spec/BENCH/CORNER/), which make prints while the bench runs, and the figures follow when it ends.
 
 | Bench | CPU minutes a corner (CI on 344c554) | Content |
 |---|---|---|
@@ -140,4 +140,4 @@ make test      # the Python tests: about 20 s
 
 The project is signed off by `signoff`, a tool that this project needs and does not contain. `signoff run signoff/pll.toml` runs every bench at tt, ss_hot and ff_cold and holds each figure to the specification's limits in signoff/pll.limits.toml, a locked copy that must not be edited. `signoff run signoff/detector.toml` checks the drawn detector in the same way against its own locked limits, signoff/detector.limits.toml, with DRC, LVS, extraction and its bench on the extracted netlist. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the project's list of rows not met and parts not built, which CI prints on every run. Four planted faults (tests/faults/) must each fail their check in CI: a pump enable left without the watchdog's clear (logic_bench), the C1 preset switch wired to vctrl (preset_settling), C1 entered with a quarter of its plates (filter_phase_lead, the filter bench's phase lead at the planned 1.6 MHz crossover, which drops from 71 to 47 deg), and the detector's dummy sampler drawn with its bottom plate on the main sampler's net (the detector's LVS).
 
-CI (.ci/run) builds the virtual environment, the OSDI models, the detector's GDS and its extracted netlist, runs the tests, prints signoff/pending and runs `signoff run` whole on each configuration in signoff/, both at once, each into its own log (build/ci-pll.log, build/ci-detector.log), which it prints when both have ended. Its last lines give the wall time and the CPU minutes of every process that it started.
+CI (.ci/run) builds the virtual environment, the OSDI models, the detector's GDS and its extracted netlist, runs the tests, prints signoff/pending and runs `signoff run` whole on each configuration in signoff/, both at once, each into its own log (build/ci-pll.log, build/ci-detector.log), which it prints when both have ended. It sets JOBS=1 and LOOP_JOBS=2, so that each bench runs one ngspice at a time but the loop bench, the longest chain of runs, two, and gives `signoff run -j` a quarter of the cores for signoff/detector.toml and the rest for signoff/pll.toml, so that about as many simulations run as there are cores. Its last lines give the wall time and the CPU minutes of every process that it started.
