@@ -93,7 +93,7 @@ The project's own rows:
 | detector_window_lower, detector_window_upper | -0.6 to -0.4 V, 0.4 to 0.6 V | no threshold within the held range reached, missed | detector, CI | extracted detector |
 | charge_offset (drawn detector) | +-0.1 fC | +0.246 / +0.180 fC and no figure at ff_cold, missed | detector, CI | extracted detector |
 | loop_start | 20 to 40 ps from the final lock point | 33.4 / 32.9 / 27.1 ps | loop, CI | settling run |
-| loop_closed_cpu | at most 30 CPU minutes | 7.1 / 6.8 / 7.9 min | loop, CI | |
+| loop_closed_cpu | at most 30 CPU minutes | 7.1 / 6.8 / 7.9 min; 16.7 / 15.6 / 17.4 min on the slower machine of the clean-clone run on b0b45bb (CI time) | loop, CI | |
 | loop_output_frequency | 0.8 to 1.0 GHz | 0.900 / 0.900 / 0.900 GHz | loop, CI | settling run |
 | loop_held_gain | the model's steady held gain within 10% of the transistor loop's own | -4.7 / -8.5 / -9.8% (5.25 / 4.85 / 5.70 against 5.50 / 5.30 / 6.31 mV/ps) | loop, CI | schematic |
 | loop_cycle_counts | no closed reference cycle with a count other than N | 0 / 0 / 0 | loop, CI | schematic |
@@ -106,7 +106,7 @@ The model bench measures the detector's schematic in steady state at N = 18: hel
 
 ## CI time
 
-The clean-clone run of .ci/run on commit 344c554 ended in SIGNOFF OPEN for both configurations, with exit 0, after 32.9 minutes on the machine of that run (8 cores): the build 25 s, the tests 15 s (306 passed), and the two `signoff run` commands side by side, 32.3 minutes for signoff/pll.toml with its three faults (43 s) and 15.9 minutes for signoff/detector.toml with its layout fault. By the shell's own count all its processes took 231.9 CPU minutes, over the aim of 200, so ci_time stays in signoff/pending. A second clean-clone run on a3c9386, which changes only the Makefile's rules and documents, ended the same way after 32.5 minutes and 234.8 CPU minutes, with the same figures. The benches' own CPU figures a corner (tt / ss_hot / ff_cold) were: loop 24.9 / 23.6 / 25.7 (settling runs 7.1 / 6.8 / 7.9, transistor runs 7.1 / 6.8 / 6.2), model 12.4 / 11.4 / 12.3, tuning 9.8 / 9.6 / 11.4 in ngspice, divider 5.2 / 5.8 / 6.0 in ngspice, counter 2.6 / 2.1 / 3.0, the flow 8.5 and the logic bench 0.6 once; the machine ran both configurations at once at a load of about 13, which makes every figure higher than on a quiet machine. Against the run on 345935d, the C1 fault now fails the loop filter's own AC bench in seconds instead of rerunning the model bench at every corner, the divider, pfdcp, pulsegen and output benches simulate less time for the same figures (doc/notes/tuning-divider-cpu-cost.md, doc/notes/decks-cpu-cost.md), and the detector bench runs once a corner, on the extracted netlist. A trimmed detector aim in the model bench saved about 15 % of that bench at tt and ff_cold and nothing at ss_hot (sim) and was left out. On a machine with slower cores (AMD EPYC, family 23, at 2.0 GHz) the clean-clone run on c0224ae ended in SIGNOFF FAIL for signoff/pll.toml after 86.9 minutes and 582.0 CPU minutes, because the loop bench passed its 60-minute time-out at every corner; signoff/detector.toml ended in SIGNOFF OPEN after 50.0 minutes (doc/notes/ci-loop-time-out-slow-cores.md). Its benches' CPU figures a corner (tt / ss_hot / ff_cold) were: loop no figure, its block measurements alone 20.3 / 19.3 / 21.5 before the time-out, model 36.8 / 34.5 / 37.7, detector 29.8 / 27.7 / none (it stops early at ff_cold), tuning 30.9 / 30.1 / 34.8 in ngspice, divider 17.6 / 18.7 / 19.1 in ngspice, counter 7.1 / 5.9 / 8.4, the flow 22.7 and the logic bench 1.7 once.
+The clean-clone run of .ci/run on commit 344c554 ended in SIGNOFF OPEN for both configurations, with exit 0, after 32.9 minutes on the machine of that run (8 cores): the build 25 s, the tests 15 s (306 passed), and the two `signoff run` commands side by side, 32.3 minutes for signoff/pll.toml with its three faults (43 s) and 15.9 minutes for signoff/detector.toml with its layout fault. By the shell's own count all its processes took 231.9 CPU minutes, over the aim of 200, so ci_time stays in signoff/pending. A second clean-clone run on a3c9386, which changes only the Makefile's rules and documents, ended the same way after 32.5 minutes and 234.8 CPU minutes, with the same figures. The benches' own CPU figures a corner (tt / ss_hot / ff_cold) were: loop 24.9 / 23.6 / 25.7 (settling runs 7.1 / 6.8 / 7.9, transistor runs 7.1 / 6.8 / 6.2), model 12.4 / 11.4 / 12.3, tuning 9.8 / 9.6 / 11.4 in ngspice, divider 5.2 / 5.8 / 6.0 in ngspice, counter 2.6 / 2.1 / 3.0, the flow 8.5 and the logic bench 0.6 once; the machine ran both configurations at once at a load of about 13, which makes every figure higher than on a quiet machine. Against the run on 345935d, the C1 fault now fails the loop filter's own AC bench in seconds instead of rerunning the model bench at every corner, the divider, pfdcp, pulsegen and output benches simulate less time for the same figures (doc/notes/tuning-divider-cpu-cost.md, doc/notes/decks-cpu-cost.md), and the detector bench runs once a corner, on the extracted netlist. A trimmed detector aim in the model bench saved about 15 % of that bench at tt and ff_cold and nothing at ss_hot (sim) and was left out. On a machine with slower cores (AMD EPYC, family 23, at 2.0 GHz) the clean-clone run on c0224ae ended in SIGNOFF FAIL for signoff/pll.toml after 86.9 minutes and 582.0 CPU minutes, because the loop bench passed its 60-minute time-out at every corner; signoff/detector.toml ended in SIGNOFF OPEN after 50.0 minutes (doc/notes/ci-loop-time-out-slow-cores.md). Its benches' CPU figures a corner (tt / ss_hot / ff_cold) were: loop no figure, its block measurements alone 20.3 / 19.3 / 21.5 before the time-out, model 36.8 / 34.5 / 37.7, detector 29.8 / 27.7 / none (it stops early at ff_cold), tuning 30.9 / 30.1 / 34.8 in ngspice, divider 17.6 / 18.7 / 19.1 in ngspice, counter 7.1 / 5.9 / 8.4, the flow 22.7 and the logic bench 1.7 once. About twenty ngspice runs shared the eight cores there, because each configuration took every core and the loop, model, tuning and divider benches start two or three runs each. CI now sets JOBS=1 and LOOP_JOBS=2 and gives signoff/detector.toml a quarter of the cores and signoff/pll.toml the rest, and the loop and model benches start their longest chain of runs first (doc/notes/ci-loop-time-out-slow-cores.md). On the slower machine the clean-clone run on b0b45bb, started with an empty HOME and without ../shared beside it (so signoff's lock check was not applicable), then ended in SIGNOFF OPEN for both configurations with exit 0, after 68.3 minutes and 474.1 CPU minutes, with the same worst figures and ranges in signoff's report as the README's rows but loop_closed_cpu. The loop bench took 36 to 40 minutes a corner against its 60 and the model bench 28 to 30 against its 40. Its benches' CPU figures a corner were: loop 54.7 / 50.9 / 55.9, model 27.8 / 26.7 / 27.7, detector 21.0 / 19.9 / none, tuning 20.5 / 19.1 / 23.3 in ngspice, divider 10.0 / 10.8 / 10.3 in ngspice, counter 3.5 / 2.8 / 4.1, the flow 13.8 and the logic bench 1.4 once. The run on 0c5a18e, with every bench at one ngspice run, ended the same way after 71.0 minutes and 459.4 CPU minutes, but its loop bench took 44 to 51 minutes a corner. Both runs stay over the aims of 30 minutes and 200 CPU minutes, so ci_time stays in signoff/pending.
 
 ## Getting started
 
@@ -115,7 +115,7 @@ You need the sky130A PDK under `$PDK_ROOT`, ngspice 45, OpenVAF, Icarus Verilog,
 Two commands do the whole set-up on a fresh machine. Each first runs `make build` (about 30 s), which makes the virtual environment, compiles the Verilog-A models and draws and extracts the detector.
 
 ```
-make loop      # the loop bench at tt: about 25 CPU minutes, about as long on one core
+make loop      # the loop bench at tt: 42 CPU minutes on the slower machine of doc/notes/ci-loop-time-out-slow-cores.md, about as long on one core
 make test      # the Python tests: about 20 s
 ```
 

@@ -46,7 +46,7 @@ The figures below are the bench's own CPU minutes (ngspice children) in the clea
 | Settling run, 4 held and 66 closed cycles | 11.8 | 12.1 | 12.9 |
 | Transistor run, 4 held and 10 closed cycles | 10.7 | 10.2 | 10.3 |
 
-The rest is the open-loop presets of both decks (four transistor runs of 40 ns, one to three of the settling deck for its slope) and the settling deck's held run. The earlier bench, which searched the charge zero with two-cycle runs and ran the settling run until it counted as locked, took 71 to 77 CPU minutes a corner in the clean-clone CI run on 7740c8c.
+The rest is the open-loop presets of both decks (four transistor runs of 40 ns, one to three of the settling deck for its slope) and the settling deck's held run. On the slower machine of doc/notes/ci-loop-time-out-slow-cores.md the bench took 41.7 CPU minutes and 27 minutes of wall time at tt with JOBS=2 on the idle machine, and 54.7 / 50.9 / 55.9 CPU minutes and 39 / 36 / 40 minutes of wall time under CI's load in the clean-clone run on b0b45bb, where LOOP_JOBS=2 (settling run 16.7 / 15.6 / 17.4, transistor run 13.4 / 12.4 / 12.8). The earlier bench, which searched the charge zero with two-cycle runs and ran the settling run until it counted as locked, took 71 to 77 CPU minutes a corner in the clean-clone CI run on 7740c8c.
 
 The decks run KLU. On the settling deck it saved 13 % of the CPU time over 120 ns, with every clk_out edge within 0.013 ps of the default solver's.
 
