@@ -1,6 +1,6 @@
 # quietsample-pll datasheet
 
-quietsample-pll multiplies a 50 MHz reference by N = 16 to 20 to give the 0.8 to 1.0 GHz forwarded clock of a chiplet link's transmit die. It is a sub-sampling PLL on SKY130 at 1.8 V around a three-stage current-starved ring with eight switched-capacitor bands. Every figure on this page is from a schematic simulation in ngspice 45 with junction areas and estimated wire loads, and names the run that made it. Only the sampling detector is drawn. Its extracted figures are under Detector layout, and every other figure comes from schematics.
+quietsample-pll multiplies a 50 MHz reference by N = 16 to 20 to give the 0.8 to 1.0 GHz forwarded clock of a chiplet link's transmit die. It is a sub-sampling PLL on SKY130 at 1.8 V around a three-stage current-starved ring with eight switched-capacitor bands. Every figure on this page names the run that made it. Only the sampling detector is drawn. Its extracted figures are under Detector layout, and every other figure comes from a schematic simulation in ngspice 45 with junction areas and estimated wire loads.
 
 ## Operation
 
