@@ -53,7 +53,7 @@ The budget takes about 2 CPU minutes of the bench's run and writes phase_noise.c
 build/venv/bin/python scripts/plot_phase_noise.py DIR/spec/model/tt/noise/phase_noise.csv doc/plots/phase_noise_tt.png --run "model bench, tt"
 ```
 
-The model bench calls `jitter_budget(env, folder, loop_parameters, log)` in quietsample/noise_runs.py with its own fitted figures. env holds the corner's header, netlist and vdd, and loop_parameters holds the keys below. The function returns the figures as a dictionary and writes phase_noise.csv into folder.
+`jitter_budget(env, folder, loop_parameters, log)` in quietsample/noise_runs.py works out the whole budget. env holds the corner's header, netlist and vdd, and loop_parameters holds the keys below. The function returns the figures as a dictionary and writes phase_noise.csv into folder. It is `ring_noise(env, folder, setting, log)`, the free-running ring at the band and vctrl of setting, followed by `loop_budget(env, folder, ring, loop_parameters, log)`, the loop's part. The model bench calls the two apart with its own fitted figures: ring_noise beside the detector's steady runs, since it needs only the ring's lock point, and loop_budget once the detector is measured.
 
 | Key | Unit | Meaning |
 |---|---|---|
